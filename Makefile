@@ -1,0 +1,32 @@
+# Pretrack build
+
+PYTHON ?= python3
+CELLS := diff_pair ptap_ring
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all layout netlist pictures test wirecheck signoff clean
+
+all: layout netlist
+
+layout:
+	$(PYTHON) -m pretrack.build --build build $(CELLS)
+
+netlist:
+	bash scripts/netlist.sh
+
+pictures: layout
+	for cell in $(CELLS); do \
+	  klayout -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest
+
+wirecheck:
+	$(PYTHON) -m pretrack.wirecheck ptap_ring
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

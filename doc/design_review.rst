@@ -1,0 +1,171 @@
+Design review
+=============
+
+The comparator and the string DAC were planned before any schematic was drawn. The plan was then read against
+the requirements and the locked specification with the aim of breaking it, one kind of failure at a time
+(ordinary operation, limits and mode changes, budgets). Each finding below comes with a case worked by hand at
+the corner where it is worst, and the plan was changed as the fix says. No requirement or limit was eased to
+close a finding.
+
+Apart from the CI step times of finding 9, none of the tests and runs in the last column exists yet. Each is
+built in the step of the order of work (the architecture, section Order of work) that you find in parentheses,
+and it stands on the pending list until then.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 9 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted in the plan
+     - Covered by
+   * - 1
+     - A PMOS-input slave latch sees its gates at 2.3 to 3.3 V on the master nodes, which leaves at most 0.09 V
+       of overdrive at tt_27 and none at ss_m40. Its outputs also reset low, the forbidden state of a NAND SR
+       latch, so OUTP and OUTN are both high for half of each period.
+     - high
+     - The slave is an NMOS-input StrongARM latch with its outputs precharged high, and its input is counted in
+       C_node.
+     - A check in each comparator bench that fails a run in which OUTP equals OUTN (step 3 on the schematic,
+       step 5 extracted). The crossing run at ss_m40 (crossing study, step 7).
+   * - 2
+     - An input pair sized for offset (about 28 um2, Cgs about 44 fF) kicks about 500 ohm x I_tail x 0.45 into
+       each input when the track switch opens. With a 25 % bias spread, the kickback ceiling of about 36 uA and
+       the tau floor at ss_125 of about 35 uA leave no room for the tail current.
+     - high
+     - The last strobe buffer stage stretches the hand-over to 0.3 to 0.5 ns, and a capacitor is placed on the
+       common source. The sizing module evaluates the kick equation at every corner with the bias spread and
+       holds it to half the specification's limit.
+     - The kickback row at the nine corners (extracted benches, step 5). A sizing test that compares the kick
+       equation with the schematic kickback bench at tt_27 (step 3).
+   * - 3
+     - After EN rises the mirror gate charges from VSS on the reference current. With a 1:4 mirror it reaches
+       threshold only after 0.6 ns at ss_m40, so a t_lead of five preamplifier constants leaves the tail off or
+       partly on at the strobe.
+     - high
+     - t_lead is the sum of the gate slew, five gate-node constants, the common-source slew and five
+       preamplifier constants, all at ss_m40 with high capacitance.
+     - The regen bench holds the tail current at the strobe within 5 % of its final value at ss_m40 (step 3 on
+       the schematic, step 5 extracted). A sizing test of t_lead against an EN transient (step 3).
+   * - 4
+     - A trip point known only to 0.05 mV swamps dVin of 1 to 25 uV. The tau slope then reads 0.5 to 0.76 of the
+       true value and a 450 ps latch passes. A latch pair cut to W 0.42 um has gm R near 1 and does not reach
+       0.4 V, which voids the run and counts as a crash, not a catch.
+     - medium
+     - The trip point is bisected to 0.1 uV with reltol 1e-5 and vntol 1e-9, and dVin runs from 10 uV to 10 mV
+       on both sides. The fault's W gives a hand tau of twice the limit with gm R of at least 1.3. The plan also
+       bounded tau by the EN window where a point does not cross, and case 2 of the second reading below
+       replaces that bound.
+     - A unit test of the tau fit on synthetic decision times with a known tau and a trip-point error (step 3).
+       The shrunk-latch fault (mismatch rows and comparator faults, step 6).
+   * - 5
+     - trnoise sources sized only at the tracking point give the latch pair no noise, which reads the noise
+       figure 11 to 15 % low.
+     - medium
+     - The latch pair sources are sized at a held latching point and are active only while the latch
+       regenerates.
+     - The static-case noise sizing test at both points (noise sizing study, step 7).
+   * - 6
+     - The sigma of 40 samples has a relative error of about 11 %, so a hand sigma of 3.0 mV fails on about half
+       of all seed sets. The load term was also taken as Vov/2 (82 mV) where Id/gm is 130 mV, the res_high_po
+       head mismatch was left out, and load and latch terms were added in quadrature although they act with the
+       same sign.
+     - medium
+     - The hand sigma is held to 2.45 mV and the systematic offset to 1.2 mV, taken from one extracted nominal
+       run. The load term uses Id/gm with the head mismatch, and the load and latch terms add linearly.
+     - A sizing test against a 40-sample schematic Monte Carlo at tt_27 (step 3). The offset rows at the nine
+       corners (mismatch rows, step 6).
+   * - 7
+     - The string DAC drives INN from about 17 kohm at mid-scale, so the kick at INN recovers over nanoseconds
+       while INP recovers at once. The difference is an offset that no comparator bench measures.
+     - high for the system, outside the first release
+     - The DAC step adds a system bench with the extracted DAC at code 32 on INN and sizes the remedy there.
+     - The system bench on INN, held to the offset_mean and kickback limits (string DAC, step 8).
+   * - 8
+     - An NMOS input pair needs a common mode of about 1.2 V (1.55 V at ss_m40), so the icmr_low stretch row
+       cannot reach 0.5 V and the claim of an input range across the whole supply was wrong. A 50 mV sweep of
+       Vcm at nine corners also cost more than the offset bench.
+     - medium
+     - The claim is corrected, and the row stays printed as unmet with this analysis until a complementary PMOS
+       pair is added. Each edge is bisected with a 10 mV decision criterion, and the expected misses are listed
+       in may_fail.
+     - The icmr bench at the nine corners (extracted benches, step 5).
+   * - 9
+     - About 20,000 decision cycles at 1 s each on the extracted netlist take 2.8 h on two cores, against the CI
+       limit of 60 minutes.
+     - high
+     - Each bench has a budget in decision cycles, decision cycles last 20 ns outside the energy bench, edges
+       are bisected, and the time of one extracted cycle is measured with the first comparator layout.
+     - .ci/run prints the time of each step, which step 1 delivers. These times are compared with the
+       decision-cycle budget once step 4 has measured one extracted cycle.
+   * - 10
+     - A single issue for the comparator layout with the whole table leaves room for one full sign-off run and
+       no rerun in three hours.
+     - medium
+     - The work is split into layout and extraction, then extracted benches without mismatch, then mismatch rows
+       and faults.
+     - The order of work itself (steps 4, 5 and 6).
+
+Checks after the review
+-----------------------
+
+Findings 1, 3 and 8 follow from the device thresholds alone and were checked by reading only. The mismatch
+figures behind findings 2 and 6 come from a 40-sample schematic Monte Carlo under ``signoff sim`` at tt_27 on a
+probe cell outside the project. That probe is not part of this repository, and it was not rerun here.
+
+================  ==============================  =======================  =======
+Matched pair      Size                            Figure                   Sigma
+================  ==============================  =======================  =======
+nfet_g5v0d10v5    W 7 um, L 4 um (28 um2), 20 uA  gate voltage difference  2.64 mV
+res_high_po_1p41  L 7 um                          resistance ratio         1.15 %
+================  ==============================  =======================  =======
+
+The transistor figure is about 20 % worse than the hand estimate of 2.2 mV, and the resistor figure alone puts
+the load term near 1.5 mV. The input pair is therefore sized at 60 to 80 um2, and the loads use wider resistors.
+
+A larger input pair does not raise the kick without bound. While the track switch opens, each gate carries
+I_tail Cgs / C_source, which is at most half the tail current, so the kick through 500 ohm is at most 250 ohm
+times I_tail. The capacitor on the common source lowers it further by the ratio 2 Cgs / C_source. Its slew at EN
+rise enters t_lead and the energy.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+The plan with the fixes above was read a second time, and two more cases were found. Both follow from the plan's
+own numbers, so they are held for the plan as they stand. Nothing was simulated, because the comparator is not
+built yet, and both cases stand on the pending list until the checks named here run. The decision times of
+case 2 follow t = tau ln(0.4 V / (gain x dVin)).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 42 8 27 20
+
+   * - No.
+     - Case
+     - Severity
+     - Rule adopted
+     - Checked in
+   * - 1
+     - While EN is low the input pair can charge C_source and nothing discharges it, so the node keeps the
+       input's earlier peak. With INP held at 2.5 V and returned to 1.65 V just before EN rises (INN at 1.65 V),
+       the common source starts about 0.85 V high. At the 0.17 V/ns that the kick budget allows, the tail needs
+       about 5 ns more, while the five preamplifier constants in t_lead (5 kohm, 100 fF) give only about 2.5 ns.
+       At the strobe the pair is still off and the latch offset decides.
+     - high
+     - t_lead takes dVs from the highest input allowed while EN is low, and the energy is checked again with
+       that lead.
+     - A comparator bench that holds INP at 2.5 V until just before EN rises (step 3 on the schematic, step 5
+       extracted).
+   * - 2
+     - With a preamplifier gain of 4, a true tau of 400 ps and EN falling 2.5 ns after the strobe, the times to
+       0.4 V for dVin of 10 mV, 1 mV, 0.1 mV and 10 uV are 0.92, 1.84, 2.76 and 3.68 ns. The last two are
+       entered as 2.5 ns, which fits a slope of 234 ps, and the bound 2.5 ns / ln(0.4 V / 40 uV) gives 271 ps.
+       Both pass the 300 ps row, because the EN window gives only a lower bound on tau.
+     - medium
+     - The regen bench keeps EN high until every point reaches 0.4 V even at twice the tau limit. Where a point
+       still misses, the bench prints a fixed figure far above the limit.
+     - The regen bench (step 3). The shrunk-latch fault (step 6).

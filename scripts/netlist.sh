@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# Netlists from the schematics
+set -euo pipefail
+
+repo=$(cd "$(dirname "$0")/.." && pwd)
+rcfile=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/xschem/xschemrc
+[ -f "$rcfile" ] || { echo "netlist: no xschemrc at $rcfile" >&2; exit 1; }
+command -v xschem > /dev/null || { echo "netlist: xschem not found" >&2; exit 1; }
+
+# Without a .xschem folder in HOME some xschem runs exit 1 and write nothing
+mkdir -p "$HOME/.xschem"
+
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+fail() {
+    echo "netlist: $*" >&2
+    exit 1
+}
+
+symbol_pins() {
+    awk '/^B 5 / && match($0, /name=[^ }]+/) { printf " %s", substr($0, RSTART + 5, RLENGTH - 5) }' "$1"
+}
+
+netlist() {
+    local kind=$1 cell=$2 output=$3 title=${4:-}
+    local options='set undo_type memory'
+    [ "$kind" = cell ] && options="$options; set top_is_subckt 1"
+    echo "netlist: xschem/$cell.sch -> $output"
+
+    # Run from xschem/ because xschem looks up the project's own symbols in the current folder
+    rm -f "$work/$cell.spice"
+    (cd "$repo/xschem" && xschem -n -s -q -x --rcfile "$rcfile" --tcl "$options" \
+        -o "$work" -N "$cell.spice" "$cell.sch") > "$work/xschem.log" 2>&1 ||
+        { cat "$work/xschem.log" >&2; fail "xschem failed on $cell.sch"; }
+    [ -s "$work/$cell.spice" ] || { cat "$work/xschem.log" >&2; fail "xschem wrote no netlist for $cell.sch"; }
+    if grep -q 'IS MISSING' "$work/$cell.spice"; then
+        grep 'IS MISSING' "$work/$cell.spice" >&2
+        fail "$cell.sch uses a symbol that xschem cannot find"
+    fi
+    if [ "$kind" = cell ]; then
+        local ports=".subckt $cell$(symbol_pins "$repo/xschem/$cell.sym")"
+        grep -qFx "$ports" "$work/$cell.spice" || fail "$cell.spice lacks the line '$ports'"
+        echo "netlist:   $ports"
+    fi
+
+    # Strip the checkout folder from the path comments so that the output is the same in any clone
+    mkdir -p "$(dirname "$repo/$output")"
+    {
+        [ -z "$title" ] || printf '%s\n' "$title"
+        sed "s|$repo/||g" "$work/$cell.spice"
+    } > "$repo/$output"
+}
+
+netlist cell diff_pair cells/diff_pair.spice
+netlist cell ptap_ring cells/ptap_ring.spice
+netlist bench pair_tb benches/pair.spice "Pair offset bench"
+echo "netlist: done"

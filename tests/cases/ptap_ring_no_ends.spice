@@ -1,0 +1,2 @@
+* ptap_ring cut short
+.subckt ptap_ring VSS
