@@ -1,7 +1,7 @@
 # Pretrack build
 
 PYTHON ?= python3
-CELLS := diff_pair ptap_ring
+CELLS := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout netlist pictures test wirecheck signoff clean
@@ -24,6 +24,7 @@ test:
 
 wirecheck:
 	$(PYTHON) -m pretrack.wirecheck ptap_ring
+	$(PYTHON) -m pretrack.wirecheck nwell_ring
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -54,5 +54,12 @@ netlist() {
 
 netlist cell diff_pair cells/diff_pair.spice
 netlist cell ptap_ring cells/ptap_ring.spice
+netlist cell current_mirror cells/current_mirror.spice
+netlist cell latch_pair cells/latch_pair.spice
+netlist cell resistor_array cells/resistor_array.spice
+netlist cell nwell_ring cells/nwell_ring.spice
 netlist bench pair_tb benches/pair.spice "Pair offset bench"
+netlist bench mirror_tb benches/mirror.spice "Mirror ratio bench"
+netlist bench latch_tb benches/latch.spice "Latch offset bench"
+netlist bench resistors_tb benches/resistors.spice "Resistor ratio bench"
 echo "netlist: done"

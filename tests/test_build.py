@@ -31,7 +31,8 @@ def test_cell_builds_with_every_port_labelled(tmp_path, name):
     gds = tmp_path / "gds" / f"{name}.gds"
     top, found = labels(gds)
     assert top == name
-    assert set(CELLS[name].ports) <= found
+    cell = CELLS[name](**CELLS[name].reference)
+    assert set(cell.ports) <= found
 
 
 def test_build_on_wrong_kit_fails(tmp_path):

@@ -62,3 +62,13 @@ def test_garbled_schematic_fails(built):
 def test_missing_schematic_fails(built, tmp_path):
     with pytest.raises(WireCheckError, match="no schematic"):
         check(built / "ptap_ring.gds", tmp_path / "none.spice", "ptap_ring")
+
+
+def test_nwell_ring_as_built_passes(built):
+    lines = check(built / "nwell_ring.gds", ROOT / "cells" / "nwell_ring.spice", "nwell_ring")
+    assert lines == ["nwell_ring: no device, ports VNW as in the schematic"]
+
+
+def test_nwell_ring_against_the_ptap_schematic_fails(built):
+    with pytest.raises(WireCheckError):
+        check(built / "nwell_ring.gds", ROOT / "cells" / "ptap_ring.spice", "ptap_ring")

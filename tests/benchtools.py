@@ -1,0 +1,158 @@
+"""Bench runs with ngspice"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+
+SUBCKT_BLOCK = r"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n"
+NFET = re.compile(r"^(XM\d+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_g5v0d10v5 (.*)$")
+
+# Figure names such as ratio_error_pct must not count, and ngspice can glue an
+# Error to the end of a number, so a lookbehind stands in for \b.
+ERROR = re.compile(r"(?<![a-z_])error", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+# Netlist text
+
+def subckt_block(text, name):
+    found = re.findall(SUBCKT_BLOCK.format(name=name), text, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise BenchError(f"expected one .subckt {name} block, found {len(found)}")
+    return found[0]
+
+
+def without_subckt(text, name):
+    subckt_block(text, name)
+    return re.sub(SUBCKT_BLOCK.format(name=name), "", text, flags=re.M | re.S | re.I)
+
+
+def circuit_lines(block):
+    # xschem breaks a long line at different points in a bench and in a cell
+    # netlist, so join continuations and collapse spacing before comparing.
+    joined = re.sub(r"\n\+", " ", block)
+    return [" ".join(line.split()) for line in joined.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def instance_lines(block):
+    joined = re.sub(r"\n\+", " ", block)
+    return [line for line in joined.splitlines() if line[:1] in ("X", "x")]
+
+
+def parameters(text):
+    return dict(re.findall(r"\b(\w+)=(\S+)", text))
+
+
+def nfets(block):
+    """(name, drain, gate, source, body, parameters) for every instance of the block."""
+    found = []
+    for line in instance_lines(block):
+        match = NFET.match(line)
+        if not match:
+            raise BenchError(f"not an nfet_g5v0d10v5 instance: {line!r}")
+        *nodes, values = match.groups()
+        found.append((*nodes, parameters(values)))
+    return found
+
+
+def renamed_cell(name, new_name):
+    cell = (CELLS / f"{name}.spice").read_text()
+    subckt_block(cell, name)
+    return re.sub(rf"^\.subckt {name}\b", f".subckt {new_name}", cell, flags=re.M | re.I)
+
+
+def bench_deck(bench, cell, definitions):
+    """The bench with its own cell replaced by the given definitions."""
+    deck = without_subckt(bench, cell)
+    deck, ends = re.subn(r"^\.end\s*$", definitions + "\n.end", deck, flags=re.M | re.I)
+    if ends != 1:
+        raise BenchError(f"expected one .end line in the bench, found {ends}")
+    return deck
+
+
+# Figures
+
+def figure_from(log, name):
+    if ERROR.search(log):
+        raise BenchError("ngspice reported an error:\n" + log)
+    named = [line for line in log.splitlines() if line.split(" ", 1)[0] == name]
+    if len(named) != 1:
+        raise BenchError(f"expected one {name} line, found {len(named)}:\n" + log)
+    match = re.match(rf"^{name} = (\S+)$", named[0])
+    if not match:
+        raise BenchError(f"{name} line is not '{name} = number': {named[0]!r}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {named[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite: {named[0]!r}")
+    return value
+
+
+def run_bench(folder, bench, figure, deck, includes=()):
+    """Run one deck with ngspice in batch, on one thread, and return its figure."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    if not MODELS.is_file():
+        pytest.fail(f"no models at {MODELS}")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in includes:
+        (folder / name).write_text(text)
+    spinit = KIT_SPINIT.read_text() if KIT_SPINIT.is_file() else ""
+    (folder / ".spiceinit").write_text(spinit + "set num_threads=1\n")
+    (folder / f"{bench}.spice").write_text(deck)
+
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    print(f"{bench} bench: ngspice in {folder}", flush=True)
+    result = subprocess.run(
+        [ngspice, "-b", f"{bench}.spice"], cwd=folder, env=env,
+        capture_output=True, text=True, timeout=600,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{bench}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}:\n" + log)
+    value = figure_from(log, figure)
+    print(f"{bench} bench: {figure} = {value:+.6g}", flush=True)
+    return value
+
+
+def run_schematic(folder, bench, cell, figure, text=None):
+    """The bench on the schematic cell; text stands in for the bench deck when given."""
+    deck = bench_deck(text or (BENCHES / f"{bench}.spice").read_text(), cell, f".include {cell}.spice")
+    return run_bench(folder, bench, figure, deck, [(f"{cell}.spice", (CELLS / f"{cell}.spice").read_text())])
+
+
+def run_planted(folder, bench, cell, figure, case, plants, unplanted=None):
+    """The bench on a wrapper from tests/cases around the schematic cell renamed NAME_unplanted."""
+    definitions = "\n".join([
+        ".param " + " ".join(f"{name}={value}" for name, value in plants.items()),
+        f".include {cell}_unplanted.spice",
+        f".include {case.name}",
+    ])
+    deck = bench_deck((BENCHES / f"{bench}.spice").read_text(), cell, definitions)
+    includes = [
+        (f"{cell}_unplanted.spice", unplanted or renamed_cell(cell, f"{cell}_unplanted")),
+        (case.name, case.read_text()),
+    ]
+    print(f"{bench} bench: planted {case.name} with " + ", ".join(f"{n}={v}" for n, v in plants.items()))
+    return run_bench(folder, bench, figure, deck, includes)

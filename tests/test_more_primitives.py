@@ -1,0 +1,156 @@
+"""Mirror, latch, resistor and n-well generators"""
+
+import pytest
+
+from pretrack.kit import Kit, KitError, ParameterError
+from pretrack.primitives import CurrentMirror, LatchPair, NwellRing, ResistorArray
+from pretrack.primitives.current_mirror import finger_order as mirror_order
+from pretrack.primitives.resistor_array import chain, unit_order
+
+
+def centroid(order, kind):
+    places = [index for index, letter in enumerate(order) if letter == kind]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("reference, ratio, expected", [
+    (2, 1, "DROORD"),
+    (1, 4, "DOOROOD"),
+    (2, 4, "DOOROOOOROOD"),
+    (4, 1, "DROROORORD"),
+    (1, 2, "DOROD"),
+    (3, 2, "DOROOROOROD"),
+])
+def test_mirror_order(reference, ratio, expected):
+    print(f"mirror {reference} reference fingers at 1:{ratio}")
+    order = mirror_order(reference, ratio)
+    assert order == expected
+    assert order.count("O") == ratio * order.count("R")
+    assert order == order[::-1]
+    assert centroid(order, "R") == centroid(order, "O")
+
+
+@pytest.mark.parametrize("reference, ratio", [(1, 1), (3, 1), (1, 3), (0, 4), (2, 0)])
+def test_mirror_order_without_symmetry_or_too_small_fails(reference, ratio):
+    with pytest.raises(ParameterError):
+        mirror_order(reference, ratio)
+
+
+@pytest.mark.parametrize("value", ["two", None, 1.5, True])
+def test_mirror_order_garbled_fails(value):
+    with pytest.raises(ParameterError):
+        mirror_order(value, 4)
+    with pytest.raises(ParameterError):
+        mirror_order(2, value)
+
+
+@pytest.mark.parametrize("cell", [CurrentMirror, LatchPair])
+@pytest.mark.parametrize("w, l, message", [
+    (0.415, 2.0, "w = 0.415 um is below the kit minimum of 0.42 um"),
+    (4.0, 0.495, "l = 0.495 um is below the kit minimum of 0.5 um"),
+    ("wide", 2.0, "w must be a length"),
+])
+def test_mos_size_past_the_limit_or_garbled_fails(cell, w, l, message):
+    parameters = dict(cell.reference, w=w, l=l)
+    with pytest.raises(ParameterError) as error:
+        cell(**parameters)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("cell", [CurrentMirror, LatchPair])
+def test_mos_cells_at_the_kit_minimum_are_drawn(cell):
+    built = cell(**dict(cell.reference, w=0.42, l=0.5))
+    assert built.finger.w == 0.42
+
+
+@pytest.mark.parametrize("cell", [CurrentMirror, LatchPair, ResistorArray])
+def test_wrong_kit_fails(cell):
+    with pytest.raises(KitError):
+        cell(**cell.reference, kit=Kit("nokit"))
+
+
+def test_mirror_layout():
+    mirror = CurrentMirror(**CurrentMirror.reference)
+    layout = mirror.layout()
+    assert mirror.ratio == 4
+    assert layout.instances == 12
+    assert layout.ports == ["REF", "OUT", "G", "S", "VSS"]
+
+
+def test_latch_layout_has_cross_links_of_one_length():
+    latch = LatchPair(**LatchPair.reference)
+    assert latch.order == "DABBAABBAD"
+    layout = latch.layout()
+    assert layout.instances == 10
+    assert layout.ports == ["D1", "D2", "S", "VSS"]
+    (left, left_start, left_end), (right, right_start, right_end) = latch.links
+    assert round(left.height, 3) == round(right.height, 3)
+    assert left.cx == left_start and right.cx == right_end
+    assert round(left_end - left_start, 3) == round(right_end - right_start, 3)
+
+
+@pytest.mark.parametrize("groups, units, expected", [
+    (2, 2, "DABBAD"),
+    (2, 4, "DABBAABBAD"),
+    (1, 3, "DAAAD"),
+    (1, 64, "D" + "A" * 64 + "D"),
+])
+def test_unit_order(groups, units, expected):
+    print(f"array of {groups} groups of {units}")
+    assert unit_order(groups, units) == expected
+
+
+@pytest.mark.parametrize("groups, units", [(3, 2), (0, 2), (2, 3), (2, 1), (1, 0), ("two", 2), (2, None)])
+def test_unit_order_refused(groups, units):
+    with pytest.raises(ParameterError):
+        unit_order(groups, units)
+
+
+def test_series_chain_alternates_sides():
+    links, ends = chain([0, 3, 4, 7], "series")
+    assert links == [("top", 0, 3), ("bottom", 3, 4), ("top", 4, 7)]
+    assert ends == [("bottom", 0), ("bottom", 7)]
+    links, ends = chain([1, 2, 5], "series")
+    assert ends == [("bottom", 1), ("top", 5)]
+    assert chain([4], "series") == ([], [("bottom", 4), ("top", 4)])
+
+
+def test_parallel_chain_joins_every_unit():
+    links, ends = chain([1, 2, 5, 6], "parallel")
+    assert links == [("bottom", 1, 6), ("top", 1, 6)]
+    assert ends == [("bottom", 1), ("top", 1)]
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ({"w": 1.0}, "not a res_high_po width"),
+    ({"l": 0.495}, "below the kit minimum of 0.5 um"),
+    ({"l": "long"}, "l must be a length"),
+    ({"connection": "mesh"}, "must be 'series' or 'parallel'"),
+    ({"units": 3}, "must be even"),
+])
+def test_resistor_array_refuses(parameters, message):
+    with pytest.raises(ParameterError) as error:
+        ResistorArray(**dict(ResistorArray.reference, **parameters))
+    assert message in str(error.value)
+
+
+def test_resistor_array_layout():
+    array = ResistorArray(**ResistorArray.reference)
+    layout = array.layout()
+    assert array.model == "sky130_fd_pr__res_high_po_1p41"
+    assert layout.instances == 10
+    assert layout.ports == ["A1", "A2", "B1", "B2", "VSS"]
+    one = ResistorArray(w=1.41, l=7.0, units=8, groups=1, connection="parallel")
+    assert one.layout().ports == ["A1", "A2", "VSS"]
+
+
+@pytest.mark.parametrize("width, height", [(1.995, 10.0), ("ten", 10.0)])
+def test_nwell_ring_refuses(width, height):
+    with pytest.raises(ParameterError):
+        NwellRing(width, height)
+
+
+def test_nwell_ring_layout():
+    tcl = NwellRing(**NwellRing.reference).layout().tcl("x.gds")
+    assert tcl.count("paint nwell") == 1
+    assert tcl.count("paint mvnsd") == 4 and tcl.count("paint mvnsc") == 4

@@ -1,0 +1,157 @@
+"""Resistor ratio bench"""
+
+import re
+
+import pytest
+
+from benchtools import (
+    BENCHES, CASES, CELLS, BenchError, bench_deck, circuit_lines, figure_from, instance_lines,
+    parameters, run_planted, run_schematic, subckt_block, without_subckt,
+)
+
+BENCH = BENCHES / "resistors.spice"
+PLANT_OHMS = 75
+UNIT = re.compile(r"^(XR\d+) (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po_1p41 (.*)$")
+
+
+def run_resistors(folder, bench=None):
+    return run_schematic(folder, "resistors", "resistor_array", "ratio_error_pct", bench)
+
+
+def run_resistors_planted(folder, group):
+    case = CASES / f"resistors_known_error_{group}.spice"
+    return run_planted(folder, "resistors", "resistor_array", "ratio_error_pct", case, {"plant": PLANT_OHMS})
+
+
+def units():
+    block = subckt_block((CELLS / "resistor_array.spice").read_text(), "resistor_array")
+    found = [UNIT.match(line) for line in instance_lines(block)]
+    if not all(found):
+        raise BenchError("resistor_array holds an instance that is not a res_high_po_1p41 unit")
+    return [match.groups() for match in found]
+
+
+@pytest.fixture(scope="module")
+def group_ohms(tmp_path_factory):
+    """R_B of the schematic, as the bench itself computes it."""
+    bench, printed = re.subn(r"^print ratio_error_pct$", "print r_b", BENCH.read_text(), flags=re.M)
+    assert printed == 1
+    folder = tmp_path_factory.mktemp("group_ohms")
+    return run_schematic(folder, "resistors", "resistor_array", "r_b", bench)
+
+
+# Netlists
+
+def test_cell_ports():
+    text = (CELLS / "resistor_array.spice").read_text()
+    print(f"resistor_array: {text.splitlines()[1]}")
+    assert re.findall(r"^\.subckt .*$", text, re.M | re.I) == [".subckt resistor_array A1 A2 B1 B2 VSS"]
+
+
+def test_resistor_units():
+    found = units()
+    assert len(found) == 8
+    for name, first, second, body, values in found:
+        print(f"{name}: {first} to {second} body {body} {values}")
+        assert body == "VSS"
+        values = parameters(values)
+        assert values["L"] == "7"
+        assert values.get("m", "1") == values.get("mult", "1") == "1"
+
+
+@pytest.mark.parametrize("group", ["A", "B"])
+def test_groups_are_chains_of_four(group):
+    remaining = units()
+    node, path = f"{group}1", [f"{group}1"]
+    for _ in range(4):
+        touching = [unit for unit in remaining if node in unit[1:3]]
+        assert len(touching) == 1, f"{len(touching)} units meet at {node}"
+        name, first, second, *_ = touching[0]
+        remaining.remove(touching[0])
+        node = second if node == first else first
+        path += [name, node]
+    print(" - ".join(path))
+    assert node == f"{group}2"
+    assert not set(path[2:-1:2]) & {"A1", "A2", "B1", "B2", "VSS"}
+
+
+def test_bench_carries_the_cell():
+    bench = BENCH.read_text()
+    title = bench.splitlines()[0]
+    print(f"bench title: {title}")
+    assert title and not title.startswith(("*", "."))
+    assert re.search(r"^x\w* A1 GND B1 GND VSS resistor_array$", bench, re.M)
+    cell = (CELLS / "resistor_array.spice").read_text()
+    assert circuit_lines(subckt_block(bench, "resistor_array")) == circuit_lines(subckt_block(cell, "resistor_array"))
+
+
+# Ratio error
+
+def test_nominal_error(tmp_path):
+    error = run_resistors(tmp_path)
+    assert abs(error) < 0.001
+
+
+def test_group_ohms_is_four_units(group_ohms):
+    # The kit symbol's own estimate of one unit
+    unit = 255.8 + 324.4 * 7 / 1.41
+    print(f"R_B = {group_ohms:.3f} ohm, symbol estimate {4 * unit:.3f} ohm")
+    assert group_ohms == pytest.approx(4 * unit, rel=0.05)
+
+
+@pytest.mark.parametrize("group", ["a", "b"])
+def test_planted_error(tmp_path, group_ohms, group):
+    unplanted = group_ohms
+    if group == "a":
+        expected = PLANT_OHMS / unplanted * 100
+    else:
+        expected = -PLANT_OHMS / (unplanted + PLANT_OHMS) * 100
+    print(f"resistors bench: expect {expected:+.5f} % from R = {unplanted:.3f} ohm")
+    error = run_resistors_planted(tmp_path, group)
+    assert error == pytest.approx(expected, abs=0.01)
+
+
+# Broken decks
+
+def test_bench_without_print_fails(tmp_path):
+    bench = BENCH.read_text()
+    cut, removed = re.subn(r"^print .*\n", "", bench, flags=re.M | re.I)
+    assert removed == 1
+    with pytest.raises(BenchError, match="ratio_error_pct"):
+        run_resistors(tmp_path, cut)
+
+
+def test_bench_without_ammeter_fails(tmp_path):
+    bench = BENCH.read_text()
+    cut, removed = re.subn(r"^VB .*\n", "", bench, flags=re.M)
+    assert removed == 1
+    with pytest.raises(BenchError, match="error"):
+        run_resistors(tmp_path, cut)
+
+
+def test_broken_netlist_fails(tmp_path):
+    bench = BENCH.read_text()
+    broken, cut = re.subn(r"^(Vbulk \S+).*$", r"\1", bench, flags=re.M)
+    assert cut == 1
+    with pytest.raises(BenchError, match="ngspice exited|error"):
+        run_resistors(tmp_path, broken)
+
+
+def test_bench_without_cell_fails():
+    bench = without_subckt(BENCH.read_text(), "resistor_array")
+    with pytest.raises(BenchError, match="subckt resistor_array"):
+        bench_deck(bench, "resistor_array", ".include resistor_array.spice")
+
+
+@pytest.mark.parametrize("log", [
+    "ratio_error_pct = 0.1\nratio_error_pct = 0.2\n",
+    "ratio_error_pct = \n",
+    "ratio_error_pct = nan\n",
+    "ratio_error_pct = 1e-3%\n",
+    "Error: RHS \"(r_a / r_b - 1) * 100\" invalid\nratio_error_pct = 0.1\n",
+    "no figure\n",
+])
+def test_garbled_log_fails(log):
+    print(f"log: {log!r}")
+    with pytest.raises(BenchError):
+        figure_from(log, "ratio_error_pct")
