@@ -1,10 +1,11 @@
 # Pretrack build
 
 PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/src
 CELLS := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout netlist pictures test wirecheck signoff clean
+.PHONY: all layout netlist pictures test wirecheck layoutcheck signoff clean
 
 all: layout netlist
 
@@ -21,6 +22,9 @@ pictures: layout
 
 test:
 	$(PYTHON) -m pytest
+
+layoutcheck:
+	$${PYTHON_EXE:-python3} -m pretrack.layoutcheck $(CELLS:%=build/gds/%.gds)
 
 wirecheck:
 	$(PYTHON) -m pretrack.wirecheck ptap_ring

@@ -1,0 +1,230 @@
+Primitive library
+=================
+
+The library holds four matched cells and two guard rings. Every matched cell is one row of identical units
+(nf=1 fingers of sky130_fd_pr__nfet_g5v0d10v5, or res_high_po units) with a dummy unit at each end, inside a
+closed p-tap ring that is tied to VSS. The units are drawn by the kit's own device generators through
+``magic::gencell``. Wiring runs on met1 stubs up and down from each unit to met2 buses above and below the row.
+Every bus spans the same active units, and every port is labelled at the middle of the row, so the wiring of the
+two sides of a matched cell is mirror-symmetric about the row's centre. A dummy has its gate, source and drain
+(or both resistor ends) tied to the ring, so LVS drops it as a shorted device.
+
+You draw a cell by making an instance and passing its layout to ``pretrack.magic.run``:
+
+.. code-block:: python
+
+   from pretrack import magic
+   from pretrack.kit import Kit
+   from pretrack.primitives import CurrentMirror
+
+   mirror = CurrentMirror(w=4.0, l=2.0, fingers=2, ratio=4)
+   magic.run(mirror.layout(), Kit(), "build")
+
+``make layout`` draws every cell at its reference size into build/mag/CELL/ and build/gds/CELL.gds.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 22 34
+
+   * - Cell
+     - Parameters
+     - Ports
+     - Reference instance
+   * - diff_pair
+     - ``w``, ``l``, ``fingers`` (a side, even)
+     - D1 D2 G1 G2 S VSS
+     - W 8 um, L 2 um, 4 fingers a side, order ABBAABBA, 64 um2 a side
+   * - current_mirror
+     - ``w``, ``l``, ``fingers`` (reference), ``ratio``
+     - REF OUT G S VSS
+     - W 4 um, L 2 um, 2 reference fingers at 1:4, order OOROOOOROO
+   * - latch_pair
+     - ``w``, ``l``, ``fingers`` (a side, even)
+     - D1 D2 S VSS
+     - W 2 um, L 0.5 um, 4 fingers a side, order ABBAABBA
+   * - resistor_array
+     - ``w`` (0.35, 0.69, 1.41, 2.85 or 5.73 um), ``l``, ``units`` (a group), ``groups`` (1 or 2),
+       ``connection`` (series or parallel)
+     - A1 A2 B1 B2 VSS (A1 A2 VSS for one group)
+     - res_high_po_1p41, L 7 um, two series groups of 4 units, order ABBAABBA
+   * - ptap_ring
+     - ``width``, ``height`` of the box inside
+     - VSS
+     - 10 um x 10 um
+   * - nwell_ring
+     - ``width``, ``height`` of the box inside
+     - VNW
+     - 10 um x 10 um, n-well over the box and the ring
+
+In diff_pair, G1 drives the A fingers, whose drains are D1, and G2 drives the B fingers. In latch_pair, the A
+gates are joined to D2 by a link at the left end of the row and the B gates to D1 by a link at the right end. D2
+and the A gate bus lie one bus pitch below D1 and the B gate bus, so both links have the same length. In
+current_mirror, G is a port of its own, because the comparator switches the tail gate between the diode and
+VSS. You tie G to REF for a plain mirror.
+
+The mirror spreads the reference fingers R mirror-symmetrically among the output fingers O. An odd number of
+reference fingers with an odd ratio has no such order and is refused. In a series resistor_array the units of a
+group are chained in row order by links that alternate between the tracks above and below the row, and A1 and B1
+are the bottom ends of the first unit of each group.
+
+A width below 0.42 um, a length below 0.5 um, a value off the 0.005 um grid, an odd finger count for a common
+centroid or a value that is not a number raises ``ParameterError`` and names the limit. A kit that is not
+installed under PDK_ROOT raises ``KitError``.
+
+.. image:: diff_pair.png
+   :alt: diff_pair layout
+.. image:: current_mirror.png
+   :alt: current_mirror layout
+.. image:: latch_pair.png
+   :alt: latch_pair layout
+.. image:: resistor_array.png
+   :alt: resistor_array layout
+.. image:: ptap_ring.png
+   :alt: ptap_ring layout
+.. image:: nwell_ring.png
+   :alt: nwell_ring layout
+
+The pictures are rendered from the built GDS by ``make pictures`` (scripts/render.py in ``klayout -zz``).
+
+Benches
+-------
+
+Each matched cell has a bench at its reference size, an xschem testbench netlisted into benches/. Under
+``signoff run`` it runs on the extracted netlist of the cell at the nine corners of the specification, and
+40 fixed-seed mismatch samples at tt_27 give the sigma rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Bench
+     - Figure
+     - Method
+   * - pair
+     - offset_mv
+     - Both drains held at 2 V, 40 uA drawn from S, V(G1) - V(G2) swept about vdd/2. The figure is the
+       difference at which the drain currents are equal.
+   * - mirror
+     - ratio_error_pct
+     - 20 uA forced into REF with G tied to REF, OUT held at V(REF). The figure is I(OUT) / (4 x 20 uA) - 1.
+   * - latch
+     - offset_mv
+     - D1 and D2 held at the one voltage that gives a mean drain current of 20 uA. The figure is the current
+       difference divided by the mean gate transconductance of the two sides, positive when D1 carries more.
+   * - resistors
+     - ratio_error_pct
+     - The same voltage across the two groups. The figure is R_A / R_B - 1.
+
+Each bench is tested on the schematic against a planted error of known size and sign (tests/test_*_bench.py).
+
+Results
+-------
+
+These figures come from ``signoff run signoff/primitives.toml`` on 2026-12-23, on the extracted netlists with
+Magic RC extraction. Each binding row is the worst of the nine corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst corner
+   * - pair_offset
+     - -0.0053 mV
+     - -0.2 to 0.2 mV
+     - ss_m40
+   * - mirror_error
+     - 0.0101 %
+     - -0.3 to 0.3 %
+     - ff_m40
+   * - latch_offset
+     - 0.0050 mV
+     - -0.5 to 0.5 mV
+     - ff_125
+   * - resistor_error
+     - -0.0297 %
+     - -0.1 to 0.1 %
+     - ff_m40
+   * - pair_sigma (stretch)
+     - 1.25 mV
+     - none
+     - tt_27
+   * - mirror_sigma (stretch)
+     - 1.41 %
+     - none
+     - tt_27
+   * - latch_sigma (stretch)
+     - 7.68 mV
+     - none
+     - tt_27
+   * - resistor_sigma (stretch)
+     - 0.65 %
+     - none
+     - tt_27
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - diff_pair
+     - 582
+     - 40.0
+   * - current_mirror
+     - 486
+     - 34.3
+   * - latch_pair
+     - 229
+     - 19.7
+   * - resistor_array
+     - 516
+     - 15.6
+   * - ptap_ring
+     - 143
+     - 0
+   * - nwell_ring
+     - 159
+     - 22.5
+
+Every cell is clean in the kit's KLayout deck and in Magic's full rules, and the four matched cells match their
+schematics in LVS. Only the reference instance of each cell was run through sign-off. Other sizes, the other
+res_high_po widths and the parallel connection are drawn by the same code but have not been through DRC or LVS.
+
+LVS of ptap_ring and nwell_ring stays open, because ``signoff`` fails a cell whose schematic holds no device.
+``make wirecheck`` stands in. It extracts each ring with Magic and checks that the layout holds no device and
+exactly the ports of the schematic. The p-tap ring is also matched as the VSS net inside every matched cell.
+
+Layout check
+------------
+
+``make layoutcheck`` runs ``python -m pretrack.layoutcheck`` with $PYTHON_EXE on every built GDS. It merges the
+tap layer (65/44) of the flattened cell and counts each merged piece as a ring, which must be one closed loop
+(a polygon with exactly one hole). Every MOS gate (poly over diffusion) and every res_high_po body (66/13) must
+lie inside the hole of a closed ring. Devices whose vertical spans overlap form a row, and the first and the last
+device of each row must be dummies. A dummy is found by tracing the nets of its gate and both diffusion sides (or
+both resistor ends) through licon, li, mcon, met1, via and met2 to the net of a tap ring. The check does not look
+at the ring's li and met1, which are not needed for the ring to bias the substrate.
+
+The command prints one line a cell and a verdict line, and exits with 1 on any failure, including a missing, empty
+or unreadable GDS. This is its output on the cells as built:
+
+.. code-block:: text
+
+   diff_pair: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
+   ptap_ring: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
+   current_mirror: rings 1 (0 open), devices 12 (0 outside a ring), rows DMMMMMMMMMMD: PASS
+   latch_pair: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
+   resistor_array: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
+   nwell_ring: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
+   LAYOUT CHECK PASS: 6 of 6 cells passed
+
+Two faults of the specification are planted by ``signoff run`` in a copy of the project, and each makes the
+check fail: tests/faults/ring_segment.patch erases the left side of the p-tap ring of diff_pair, and
+tests/faults/dummy.patch draws diff_pair without its right-hand dummy. tests/test_layoutcheck.py also draws a
+ring with a gap of one grid step (0.005 um), a closed ring that misses one device, and rows with a dummy missing
+at either end, and each must fail.

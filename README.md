@@ -15,50 +15,9 @@ Each primitive is a Python class that writes Magic Tcl. The Tcl calls the kit's 
 | ptap_ring | closed p-tap ring (tap, licon, li, mcon, met1) around a given box | VSS | 10 um x 10 um inside |
 | nwell_ring | n-well over a given box with a closed n-tap ring (tap, licon, li, mcon, met1), biased from its own port | VNW | 10 um x 10 um inside |
 
-G1 drives the fingers marked A, whose drains are D1, and G2 drives the fingers marked B, whose drains are D2. The sources of all fingers are joined on S. The buses run on met2 above (gates) and below (drains and source) the row, and every port is labelled at the middle of the row, so the wiring is mirror-symmetric about the row's centre.
+The user guide of the library, with the parameters, the benches, the layout check and the sign-off figures, is doc/primitives.rst. The design review table is doc/design_review.rst.
 
 ![diff_pair](doc/diff_pair.png)
-
-The parameters of diff_pair and latch_pair are the finger width `w`, the length `l` and the fingers per side `fingers`, which must be even for a common centroid in one row. current_mirror takes `w`, `l`, the reference fingers `fingers` and the `ratio`, and refuses a combination that has no mirror-symmetric order (an odd number of reference fingers with an odd ratio). In the latch, the gates of side A are joined to D2 at the left end of the row and those of side B to D1 at the right end. resistor_array takes the unit width `w` (one of the res_high_po widths 0.35, 0.69, 1.41, 2.85 and 5.73 um), the length `l`, the `units` of each group, `groups` (1 or 2) and `connection` ("series" or "parallel"). In series, the units of a group are chained in row order with links that alternate between the tracks above and below the row. A width below 0.42 um, a length below 0.5 um, a value off the 0.005 um grid or a value that is not a number raises `ParameterError` with the limit that was broken. A kit that is not installed under PDK_ROOT raises `KitError`.
-
-```python
-from pretrack.primitives import DiffPair
-from pretrack import magic
-from pretrack.kit import Kit
-
-pair = DiffPair(w=8.0, l=2.0, fingers=4)
-magic.run(pair.layout(), Kit(), "build")   # build/mag/diff_pair/, build/gds/diff_pair.gds
-```
-
-## Results
-
-The figures below come from `signoff run signoff/primitives.toml` on the extracted netlists (Magic RC extraction of each matched cell), run on 2026-12-23 in this repository. Each binding row is the worst of the nine corners, and each sigma is taken over 40 fixed-seed mismatch samples at tt_27.
-
-| Row | Figure | Limit | Worst corner |
-|---|---|---|---|
-| pair_offset | -0.0053 mV | -0.2 to 0.2 mV | ss_m40 |
-| mirror_error | 0.0101 % | -0.3 to 0.3 % | ff_m40 |
-| latch_offset | 0.0050 mV | -0.5 to 0.5 mV | ff_125 |
-| resistor_error | -0.0297 % | -0.1 to 0.1 % | ff_m40 |
-| pair_sigma (stretch) | 1.25 mV | none | tt_27 |
-| mirror_sigma (stretch) | 1.41 % | none | tt_27 |
-| latch_sigma (stretch) | 7.68 mV | none | tt_27 |
-| resistor_sigma (stretch) | 0.65 % | none | tt_27 |
-
-| Cell | Area (um2) | Wiring capacitance (fF) |
-|---|---|---|
-| diff_pair | 582 | 40.0 |
-| current_mirror | 486 | 34.3 |
-| latch_pair | 229 | 19.7 |
-| resistor_array | 516 | 15.6 |
-| ptap_ring | 143 | 0 |
-| nwell_ring | 159 | 22.5 |
-
-Only the reference size of each cell was run through sign-off. Other sizes, the other res_high_po widths and the parallel connection are drawn by the same code but have not been through DRC and LVS.
-
-The benches work as follows. The pair bench holds both drains at 2 V, draws 40 uA from S, sweeps V(G1) - V(G2) around a common mode of vdd/2 and reports the difference at which the drain currents are equal. The mirror bench forces 20 uA into REF with G tied to REF, holds OUT at V(REF) and reports I(OUT) / (4 x 20 uA) - 1. The latch bench holds D1 and D2 at the one voltage that gives a mean drain current of 20 uA and divides the current difference by the mean gate transconductance of the two sides. The resistors bench puts the same voltage across the two groups and reports R_A / R_B - 1.
-
-LVS of ptap_ring and nwell_ring is open, because `signoff` fails a cell whose schematic holds no device. `make wirecheck` stands in for it. It extracts each ring with Magic and checks that the layout holds no device and exactly the ports of the schematic.
 
 ## Building and sign-off
 
@@ -76,7 +35,7 @@ Run the tests with:
 make test
 ```
 
-`make layout` draws the cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make wirecheck` runs the ring's own connectivity match, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
+`make layout` draws the cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make layoutcheck` runs the guard-ring and dummy check on every built GDS, `make wirecheck` runs the rings' own connectivity match, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
 
 ## Repository
 
