@@ -127,6 +127,13 @@ res_high_po_1p41  L 7 um                          resistance ratio         1.15 
 The transistor figure is about 20 % worse than the hand estimate of 2.2 mV, and the resistor figure alone puts
 the load term near 1.5 mV. The input pair is therefore sized at 60 to 80 um2, and the loads use wider resistors.
 
+The primitive library now measures the same kind of figure on its own cells. In ``signoff run
+signoff/primitives.toml`` of 2026-12-23, the extracted diff_pair at W 8 um, L 2 um with four fingers a side
+(64 um2 a side, 20 uA a side) gave a pair_sigma of 1.25 mV over 40 samples at tt_27, and the resistor_array
+(two series groups of four res_high_po_1p41 units at L 7 um) gave a resistor_sigma of 0.65 %. These are
+stretch rows of the primitive specification and cover none of the findings by themselves. The comparator's
+own offset sizing test of finding 6 is still to be written.
+
 A larger input pair does not raise the kick without bound. While the track switch opens, each gate carries
 I_tail Cgs / C_source, which is at most half the tail current, so the kick through 500 ohm is at most 250 ohm
 times I_tail. The capacitor on the common source lowers it further by the ratio 2 Cgs / C_source. Its slew at EN

@@ -5,7 +5,8 @@ import re
 import pytest
 
 from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, circuit_lines, figure_from, nfets,
+    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
+    figure_from, nfets,
     run_planted, run_schematic, subckt_block, without_subckt,
 )
 
@@ -66,13 +67,7 @@ def test_gated_cell_keeps_the_devices():
 
 
 def test_bench_carries_the_cell():
-    bench = BENCH.read_text()
-    title = bench.splitlines()[0]
-    print(f"bench title: {title}")
-    assert title and not title.startswith(("*", "."))
-    assert re.search(r"^x\w* D1 D2 S VSS latch_pair$", bench, re.M)
-    cell = (CELLS / "latch_pair.spice").read_text()
-    assert circuit_lines(subckt_block(bench, "latch_pair")) == circuit_lines(subckt_block(cell, "latch_pair"))
+    check_bench_carries(BENCH, "latch_pair", "D1 D2 S VSS")
 
 
 # Offset

@@ -97,7 +97,7 @@ def test_empty_gds_fails(tmp_path):
 
 def test_garbled_gds_fails():
     with pytest.raises(LayoutCheckError, match="not readable"):
-        check(ROOT / "tests" / "cases" / "garbled.gds")
+        check(ROOT / "tests" / "cases" / "garbled_layout.txt")
 
 
 def test_wrong_cell_fails(folder):

@@ -5,7 +5,8 @@ import re
 import pytest
 
 from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, circuit_lines, figure_from, nfets,
+    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
+    figure_from, nfets,
     run_planted, run_schematic, subckt_block, without_subckt,
 )
 
@@ -44,20 +45,11 @@ def test_mirror_devices():
 
 
 def test_nwell_ring_has_no_devices():
-    block = subckt_block((CELLS / "nwell_ring.spice").read_text(), "nwell_ring")
-    body = circuit_lines(block)[1:-1]
-    print(f"nwell_ring: {len(body)} device lines")
-    assert body == []
+    check_no_devices("nwell_ring")
 
 
 def test_bench_carries_the_cell():
-    bench = BENCH.read_text()
-    title = bench.splitlines()[0]
-    print(f"bench title: {title}")
-    assert title and not title.startswith(("*", "."))
-    assert re.search(r"^x\w* REF OUT REF S VSS current_mirror$", bench, re.M)
-    cell = (CELLS / "current_mirror.spice").read_text()
-    assert circuit_lines(subckt_block(bench, "current_mirror")) == circuit_lines(subckt_block(cell, "current_mirror"))
+    check_bench_carries(BENCH, "current_mirror", "REF OUT REF S VSS")
 
 
 # Ratio error

@@ -5,7 +5,8 @@ import re
 import pytest
 
 from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, circuit_lines, figure_from, nfets,
+    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
+    figure_from, nfets,
     run_planted, run_schematic, subckt_block, without_subckt,
 )
 
@@ -45,20 +46,11 @@ def test_pair_devices():
 
 
 def test_ring_has_no_devices():
-    block = subckt_block((CELLS / "ptap_ring.spice").read_text(), "ptap_ring")
-    body = circuit_lines(block)[1:-1]
-    print(f"ptap_ring: {len(body)} device lines")
-    assert body == []
+    check_no_devices("ptap_ring")
 
 
 def test_bench_carries_the_cell():
-    bench = BENCH.read_text()
-    title = bench.splitlines()[0]
-    print(f"bench title: {title}")
-    assert title and not title.startswith(("*", "."))
-    assert re.search(r"^x\w* D1 D2 G1 G2 S VSS diff_pair$", bench, re.M)
-    cell = (CELLS / "diff_pair.spice").read_text()
-    assert circuit_lines(subckt_block(bench, "diff_pair")) == circuit_lines(subckt_block(cell, "diff_pair"))
+    check_bench_carries(BENCH, "diff_pair", "D1 D2 G1 G2 S VSS")
 
 
 # Offset

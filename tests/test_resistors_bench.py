@@ -5,7 +5,8 @@ import re
 import pytest
 
 from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, circuit_lines, figure_from, instance_lines,
+    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
+    figure_from, instance_lines,
     parameters, run_planted, run_schematic, subckt_block, without_subckt,
 )
 
@@ -76,13 +77,7 @@ def test_groups_are_chains_of_four(group):
 
 
 def test_bench_carries_the_cell():
-    bench = BENCH.read_text()
-    title = bench.splitlines()[0]
-    print(f"bench title: {title}")
-    assert title and not title.startswith(("*", "."))
-    assert re.search(r"^x\w* A1 GND B1 GND VSS resistor_array$", bench, re.M)
-    cell = (CELLS / "resistor_array.spice").read_text()
-    assert circuit_lines(subckt_block(bench, "resistor_array")) == circuit_lines(subckt_block(cell, "resistor_array"))
+    check_bench_carries(BENCH, "resistor_array", "A1 GND B1 GND VSS")
 
 
 # Ratio error

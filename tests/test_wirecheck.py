@@ -45,8 +45,8 @@ def test_missing_layout_fails(tmp_path):
 
 
 def test_garbled_layout_fails():
-    with pytest.raises(WireCheckError):
-        check(CASES / "garbled.gds", ROOT / "cells" / "ptap_ring.spice", "ptap_ring")
+    with pytest.raises(WireCheckError, match="could not extract"):
+        check(CASES / "garbled_layout.txt", ROOT / "cells" / "ptap_ring.spice", "ptap_ring")
 
 
 def test_wrong_cell_name_fails(built):

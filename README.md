@@ -29,6 +29,8 @@ On a fresh machine, install the package and run the main job, which builds every
 python3 -m pip install -e ".[test]" && make signoff
 ```
 
+The Python packages are numpy, scipy and pytest from PyPI. Every package that the requirements name is served here, so none is replaced.
+
 Run the tests with:
 
 ```sh
