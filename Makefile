@@ -3,6 +3,8 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 CELLS := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring
+VARIANTS := diff_pair_min current_mirror_1to1 latch_pair_min resistor_array_parallel \
+  resistor_array_string resistor_array_wide ptap_ring_wide
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout netlist pictures test wirecheck layoutcheck signoff clean
@@ -10,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: layout netlist
 
 layout:
-	$(PYTHON) -m pretrack.build --build build $(CELLS)
+	$(PYTHON) -m pretrack.build --build build $(CELLS) $(VARIANTS)
 
 netlist:
 	bash scripts/netlist.sh
@@ -24,11 +26,12 @@ test:
 	$(PYTHON) -m pytest
 
 layoutcheck:
-	$${PYTHON_EXE:-python3} -m pretrack.layoutcheck $(CELLS:%=build/gds/%.gds)
+	$${PYTHON_EXE:-python3} -m pretrack.layoutcheck $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
 
 wirecheck:
 	$(PYTHON) -m pretrack.wirecheck ptap_ring
 	$(PYTHON) -m pretrack.wirecheck nwell_ring
+	$(PYTHON) -m pretrack.wirecheck ptap_ring_wide --schematic build/cells/ptap_ring_wide.spice
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

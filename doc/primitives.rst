@@ -191,13 +191,56 @@ Magic RC extraction. Each binding row is the worst of the nine corners.
      - 159
      - 22.5
 
-Every cell is clean in the kit's KLayout deck and in Magic's full rules, and the four matched cells match their
-schematics in LVS. Only the reference instance of each cell was run through sign-off. Other sizes, the other
-res_high_po widths and the parallel connection are drawn by the same code but have not been through DRC or LVS.
+Every cell is clean in the kit's KLayout deck and in Magic's full rules, and every matched cell matches its
+schematic in LVS.
+
+The 40-sample sigma scatters from one seed set to the next. Three seed sets of ``signoff sim
+signoff/primitives.toml latch --corner tt_27 --samples 40`` (seeds 1, 2 and 3) gave 7.68, 4.97 and 7.67 mV on
+the extracted latch_pair and 5.78, 6.72 and 4.96 mV with ``--schematic``, so the extracted and schematic
+figures agree within that scatter.
+
+Other sizes
+-----------
+
+Seven more instances are drawn and signed off beside the reference cells, so that the generators are checked
+away from their reference size. ``pretrack.build`` writes each one's netlist into build/cells/ from the same
+class that draws it, and LVS matches the layout against that netlist. For every reference cell, a test checks
+that the class writes the same devices as the xschem netlist in cells/. No bench runs on these instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Parameters
+     - Area (um2)
+   * - diff_pair_min
+     - W 0.42 um, L 0.5 um, 2 fingers a side
+     - 118
+   * - current_mirror_1to1
+     - W 4 um, L 2 um, 2 reference fingers at 1:1 (ROOR)
+     - 259
+   * - latch_pair_min
+     - W 0.42 um, L 0.5 um, 2 fingers a side
+     - 133
+   * - resistor_array_parallel
+     - res_high_po_1p41, L 7 um, two parallel groups of 4 units
+     - 516
+   * - resistor_array_string
+     - res_high_po_0p69, L 3 um, one series group of 8 units
+     - 260
+   * - resistor_array_wide
+     - res_high_po_5p73, L 4 um, two series groups of 2 units
+     - 701
+   * - ptap_ring_wide
+     - 30 um x 4 um inside
+     - 191
+
+Sizes other than these are drawn by the same code but have not been through sign-off.
 
 LVS of ptap_ring and nwell_ring stays open, because ``signoff`` fails a cell whose schematic holds no device.
 ``make wirecheck`` stands in. It extracts each ring with Magic and checks that the layout holds no device and
-exactly the ports of the schematic. The p-tap ring is also matched as the VSS net inside every matched cell.
+exactly the ports of the schematic, for ptap_ring, ptap_ring_wide and nwell_ring. The p-tap ring is also matched
+as the VSS net inside every matched cell.
 
 Layout check
 ------------
@@ -207,7 +250,8 @@ tap layer (65/44) of the flattened cell and counts each merged piece as a ring, 
 (a polygon with exactly one hole). Every MOS gate (poly over diffusion) and every res_high_po body (66/13) must
 lie inside the hole of a closed ring. Devices whose vertical spans overlap form a row, and the first and the last
 device of each row must be dummies. A dummy is found by tracing the nets of its gate and both diffusion sides (or
-both resistor ends) through licon, li, mcon, met1, via and met2 to the net of a tap ring. The check does not look
+of the two poly pieces that touch a resistor body) through licon, li, mcon, met1, via and met2 to the net of a
+tap ring. The check does not look
 at the ring's li and met1, which are not needed for the ring to bias the substrate.
 
 The command prints one line a cell and a verdict line, and exits with 1 on any failure, including a missing, empty
@@ -221,7 +265,14 @@ or unreadable GDS. This is its output on the cells as built:
    latch_pair: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
    resistor_array: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
    nwell_ring: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
-   LAYOUT CHECK PASS: 6 of 6 cells passed
+   diff_pair_min: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
+   current_mirror_1to1: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
+   latch_pair_min: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
+   resistor_array_parallel: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
+   resistor_array_string: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
+   resistor_array_wide: rings 1 (0 open), devices 6 (0 outside a ring), rows DRRRRD: PASS
+   ptap_ring_wide: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
+   LAYOUT CHECK PASS: 13 of 13 cells passed
 
 Two faults of the specification are planted by ``signoff run`` in a copy of the project, and each makes the
 check fail: tests/faults/ring_segment.patch erases the left side of the p-tap ring of diff_pair, and

@@ -9,7 +9,7 @@ from pretrack.devices import NFET
 from pretrack.kit import Kit
 from pretrack.layoutcheck import LayoutCheckError, check, main
 from pretrack.magic import Rect
-from pretrack.primitives import CELLS, DiffPair, PtapRing
+from pretrack.primitives import CELLS, VARIANTS, DiffPair, PtapRing, make
 from pretrack.primitives.ptap_ring import RING_WIDTH
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,9 +31,9 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("layouts")
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+@pytest.mark.parametrize("name", list(CELLS) + list(VARIANTS))
 def test_every_primitive_passes(folder, name):
-    cell = CELLS[name](**CELLS[name].reference)
+    cell = make(name)
     result = check(draw(cell.layout(), folder), name)
     print(result.line())
     assert result.passed

@@ -1,11 +1,15 @@
 """Mirror, latch, resistor and n-well generators"""
 
+from pathlib import Path
+
 import pytest
 
 from pretrack.kit import Kit, KitError, ParameterError
-from pretrack.primitives import CurrentMirror, LatchPair, NwellRing, ResistorArray
+from pretrack.primitives import CELLS, VARIANTS, CurrentMirror, LatchPair, NwellRing, ResistorArray, make
 from pretrack.primitives.current_mirror import finger_order as mirror_order
 from pretrack.primitives.resistor_array import chain, unit_order
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def centroid(order, kind):
@@ -154,3 +158,46 @@ def test_nwell_ring_layout():
     tcl = NwellRing(**NwellRing.reference).layout().tcl("x.gds")
     assert tcl.count("paint nwell") == 1
     assert tcl.count("paint mvnsd") == 4 and tcl.count("paint mvnsc") == 4
+
+
+def devices(text):
+    """Device lines of a netlist as (nodes, model, W, L) with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = []
+    for line in joined:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        nodes = tuple(words[1:words.index(model)])
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        found.append((nodes, model, values.get("W"), values.get("L")))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_generated_netlist_matches_the_schematic(name):
+    generated = CELLS[name](**CELLS[name].reference).netlist()
+    schematic = (ROOT / "cells" / f"{name}.spice").read_text()
+    print(f"{name}: {len(devices(generated))} devices")
+    assert generated.splitlines()[0] == next(line for line in schematic.splitlines() if line.startswith(".subckt"))
+    assert devices(generated) == devices(schematic)
+
+
+def test_netlist_comparison_sees_a_swapped_drain():
+    generated = CurrentMirror(**CurrentMirror.reference).netlist()
+    schematic = (ROOT / "cells" / "current_mirror.spice").read_text()
+    swapped = generated.replace("XM3 REF G", "XM3 OUT G")
+    assert devices(swapped) != devices(schematic)
+
+
+@pytest.mark.parametrize("name", list(VARIANTS))
+def test_variants_are_valid(name):
+    cell = make(name)
+    assert cell.netlist().startswith(f".subckt {name} ")
+    assert cell.layout().cell == name

@@ -2,30 +2,35 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import magic
 from .kit import Kit
-from .primitives import CELLS
+from .primitives import CELLS, VARIANTS, make
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pretrack.build")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive)")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive and variant)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--kit", default=None)
     args = parser.parse_args(argv)
 
     kit = Kit(args.kit)
-    names = args.cells or list(CELLS)
+    known = list(CELLS) + list(VARIANTS)
+    names = args.cells or known
     for name in names:
-        if name not in CELLS:
-            parser.error(f"no cell {name!r}; known: {', '.join(CELLS)}")
+        if name not in known:
+            parser.error(f"no cell {name!r}; known: {', '.join(known)}")
+    netlists = Path(args.build) / "cells"
+    netlists.mkdir(parents=True, exist_ok=True)
     for name in names:
-        primitive = CELLS[name]
-        cell = primitive(**primitive.reference, kit=kit) if "kit" in primitive.__init__.__code__.co_varnames else primitive(**primitive.reference)
+        cell = make(name, kit)
         print(f"drawing {name}", flush=True)
         gds = magic.run(cell.layout(), kit, args.build)
-        print(f"  wrote {gds}", flush=True)
+        netlist = netlists / f"{name}.spice"
+        netlist.write_text(f"* {name}, written by pretrack.build\n" + cell.netlist())
+        print(f"  wrote {gds} and {netlist}", flush=True)
     return 0
 
 

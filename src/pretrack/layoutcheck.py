@@ -126,13 +126,13 @@ def check(gds, cell=None):
                 net(terminals, box.left - PROBE, box.center().y),
                 net(terminals, box.right + PROBE, box.center().y)]
         result.devices.append(Device("M", box, nets))
+    wires = flat(poly)
     for polygon in flat(layers["resistor"]).each():
         box = polygon.bbox().to_dtype(dbu)
-        if box.height() >= box.width():
-            ends = [(box.center().x, box.bottom - PROBE), (box.center().x, box.top + PROBE)]
-        else:
-            ends = [(box.left - PROBE, box.center().y), (box.right + PROBE, box.center().y)]
-        result.devices.append(Device("R", box, [net(poly, x, y) for x, y in ends]))
+        ends = [piece.bbox().center().to_dtype(dbu) for piece in wires.interacting(db.Region(polygon)).each()]
+        if len(ends) != 2:
+            result.problems.append(f"resistor at {box.center()} has {len(ends)} terminals")
+        result.devices.append(Device("R", box, [net(poly, end.x, end.y) for end in ends]))
 
     for device in result.devices:
         device.dummy = bool(ring_nets) and all(n is not None and n in ring_nets for n in device.nets)

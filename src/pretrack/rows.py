@@ -96,3 +96,18 @@ class MosRow:
     def label_ring(self, layout, name="VSS"):
         ring = self.ring
         layout.port(name, "metal1", Rect(self.middle - 0.2, ring.y0 + 0.2, self.middle + 0.2, ring.y0 + 0.6))
+
+
+def mos_netlist(name, ports, finger, order, wiring, nets=None):
+    """SPICE subcircuit of a row, dummies left out."""
+    nets = nets or {}
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    number = 0
+    for kind in order:
+        if kind == "D":
+            continue
+        number += 1
+        terminals = [nets.get(wiring[kind][key], wiring[kind][key]) for key in ("drain", "gate", "source")]
+        lines.append(f"XM{number} {' '.join(terminals)} VSS {finger.model} W={finger.w:g} L={finger.l:g} nf=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

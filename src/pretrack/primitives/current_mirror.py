@@ -5,7 +5,7 @@ import math
 from ..devices import NFET, Finger
 from ..kit import Kit, ParameterError, count
 from ..magic import Layout
-from ..rows import MosRow
+from ..rows import MosRow, mos_netlist
 
 
 def finger_order(reference, ratio):
@@ -50,3 +50,6 @@ class CurrentMirror:
             row.label(layout, name)
         row.label_ring(layout)
         return layout
+
+    def netlist(self):
+        return mos_netlist(self.name, self.ports, self.finger, self.order, self.wiring)

@@ -3,7 +3,7 @@
 from ..devices import NFET, Finger
 from ..kit import Kit, ParameterError, count
 from ..magic import Layout
-from ..rows import MosRow
+from ..rows import MosRow, mos_netlist
 
 
 def finger_order(per_side):
@@ -43,3 +43,6 @@ class DiffPair:
             row.label(layout, name)
         row.label_ring(layout)
         return layout
+
+    def netlist(self):
+        return mos_netlist(self.name, self.ports, self.finger, self.order, self.wiring)

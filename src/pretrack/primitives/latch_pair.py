@@ -3,7 +3,7 @@
 from ..devices import NFET, Finger
 from ..kit import Kit
 from ..magic import Layout, Rect
-from ..rows import CLEAR, MosRow
+from ..rows import CLEAR, MosRow, mos_netlist
 from .diff_pair import finger_order
 
 LINK_ROOM = 0.8
@@ -50,3 +50,6 @@ class LatchPair:
             row.label(layout, name)
         row.label_ring(layout)
         return layout
+
+    def netlist(self):
+        return mos_netlist(self.name, self.ports, self.finger, self.order, self.wiring, {"G1": "D2", "G2": "D1"})

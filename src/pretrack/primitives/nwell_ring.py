@@ -26,3 +26,6 @@ class NwellRing:
         outer = draw_ring(layout, inner, tap="mvnsd", contact="mvnsc")
         layout.port("VNW", "metal1", Rect(outer.cx - 0.2, outer.y0 + 0.2, outer.cx + 0.2, outer.y0 + 0.6))
         return layout
+
+    def netlist(self):
+        return f".subckt {self.name} {' '.join(self.ports)}\n.ends\n"

@@ -52,3 +52,6 @@ class PtapRing:
         outer = draw_ring(layout, inner)
         layout.port("VSS", "metal1", Rect(outer.cx - 0.2, outer.y0 + 0.2, outer.cx + 0.2, outer.y0 + 0.6))
         return layout
+
+    def netlist(self):
+        return f".subckt {self.name} {' '.join(self.ports)}\n.ends\n"
