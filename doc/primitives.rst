@@ -93,7 +93,7 @@ Benches
 -------
 
 Each matched cell has a bench at its reference size, an xschem testbench netlisted into benches/. Under
-``signoff run`` it runs on the extracted netlist of the cell at the nine corners of the specification, and
+``signoff run`` it runs on the extracted netlist of the cell at the eleven corners of the configuration, and
 40 fixed-seed mismatch samples at tt_27 give the sigma rows.
 
 .. list-table::
@@ -124,7 +124,10 @@ Results
 -------
 
 These figures come from ``signoff run signoff/primitives.toml`` on 2026-12-23, on the extracted netlists with
-Magic RC extraction. Each binding row is the worst of the nine corners.
+Magic RC extraction. Each binding row is the worst of eleven corners: the nine of the specification and two
+crossings of transistors against passives that the configuration adds (ss_m40_rlow, slow transistors with low
+resistance and capacitance, and ff_125_rhigh, fast transistors with high resistance and capacitance). Every
+corner is at 3.3 V, because the specification has no other supply.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +149,9 @@ Magic RC extraction. Each binding row is the worst of the nine corners.
      - -0.5 to 0.5 mV
      - ff_125
    * - resistor_error
-     - -0.0297 %
+     - -0.0301 %
      - -0.1 to 0.1 %
-     - ff_m40
+     - ss_m40_rlow
    * - pair_sigma (stretch)
      - 1.25 mV
      - none
