@@ -97,6 +97,12 @@ class MosRow:
         ring = self.ring
         layout.port(name, "metal1", Rect(self.middle - 0.2, ring.y0 + 0.2, self.middle + 0.2, ring.y0 + 0.6))
 
+    def label_ports(self, layout, ports):
+        """Label every port on its bus in order, the last one on the ring."""
+        for name in ports[:-1]:
+            self.label(layout, name)
+        self.label_ring(layout, ports[-1])
+
 
 def mos_netlist(name, ports, finger, order, wiring, nets=None):
     """SPICE subcircuit of a row, dummies left out."""

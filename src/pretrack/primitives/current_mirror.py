@@ -46,9 +46,7 @@ class CurrentMirror:
     def layout(self):
         layout = Layout(self.name)
         row = MosRow(self.finger, self.order, self.wiring, ["OUT", "REF", "S"], ["G"]).draw(layout)
-        for name in self.ports[:-1]:
-            row.label(layout, name)
-        row.label_ring(layout)
+        row.label_ports(layout, self.ports)
         return layout
 
     def netlist(self):

@@ -39,9 +39,7 @@ class DiffPair:
     def layout(self):
         layout = Layout(self.name)
         row = MosRow(self.finger, self.order, self.wiring, ["D2", "D1", "S"], ["G1", "G2"]).draw(layout)
-        for name in self.ports[:-1]:
-            row.label(layout, name)
-        row.label_ring(layout)
+        row.label_ports(layout, self.ports)
         return layout
 
     def netlist(self):

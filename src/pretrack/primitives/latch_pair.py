@@ -46,9 +46,7 @@ class LatchPair:
             layout.via1(x, row.bus[gate])
             layout.via1(x, row.bus[drain])
 
-        for name in self.ports[:-1]:
-            row.label(layout, name)
-        row.label_ring(layout)
+        row.label_ports(layout, self.ports)
         return layout
 
     def netlist(self):
