@@ -8,7 +8,7 @@ from pretrack import magic
 from pretrack.devices import NFET
 from pretrack.kit import Kit
 from pretrack.layoutcheck import LayoutCheckError, check, main
-from pretrack.magic import Rect
+from pretrack.magic import Layout, Rect
 from pretrack.primitives import CELLS, VARIANTS, DiffPair, PtapRing, make
 from pretrack.primitives.ptap_ring import RING_WIDTH
 
@@ -81,6 +81,14 @@ def test_row_with_a_dummy_at_one_end_only_fails(folder, order, side):
     print(result.line())
     assert not result.passed
     assert result.problems == [f"row 1 does not end in a dummy on the {side}"]
+
+
+def test_cell_without_a_ring_fails(folder):
+    layout = Layout("no_ring")
+    layout.paint("metal1", Rect(0.0, 0.0, 2.0, 2.0))
+    result = check(draw(layout, folder))
+    print(result.line())
+    assert result.problems == ["no guard ring"]
 
 
 def test_missing_gds_fails(tmp_path):

@@ -13,7 +13,7 @@ class Finger:
     """One nf=1 device drawn by the kit generator with its gate contact on top.
 
     The offsets below were read from cells that the generator drew for
-    W 0.42 to 8 um and L 0.5 to 4 um. tests/test_devices.py draws them again.
+    W 0.42 to 8 um and L 0.5 to 4 um. tests/test_build.py draws some of them again.
     """
 
     w: float

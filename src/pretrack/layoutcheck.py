@@ -8,7 +8,6 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {
-    "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -116,6 +115,8 @@ def check(gds, cell=None):
             result.open_rings += 1
             continue
         inside += db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    if not result.rings:
+        result.problems.append("no guard ring")
     if result.open_rings:
         result.problems.append(f"{result.open_rings} ring(s) not closed")
 
