@@ -2,9 +2,7 @@
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
-CELLS := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring
-VARIANTS := diff_pair_min current_mirror_1to1 latch_pair_min resistor_array_parallel \
-  resistor_array_string resistor_array_wide ptap_ring_wide
+PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout netlist pictures test wirecheck layoutcheck signoff clean
@@ -12,13 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: layout netlist
 
 layout:
-	$(PYTHON) -m pretrack.build --build build $(CELLS) $(VARIANTS)
+	$(PYTHON) -m pretrack.build --build build
 
 netlist:
 	bash scripts/netlist.sh
 
 pictures: layout
-	for cell in $(CELLS); do \
+	for cell in $(PICTURES); do \
 	  klayout -zz -r scripts/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 
@@ -26,7 +24,7 @@ test:
 	$(PYTHON) -m pytest
 
 layoutcheck:
-	$${PYTHON_EXE:-python3} -m pretrack.layoutcheck $(CELLS:%=build/gds/%.gds) $(VARIANTS:%=build/gds/%.gds)
+	$${PYTHON_EXE:-python3} -m pretrack.layoutcheck --build build
 
 wirecheck:
 	$(PYTHON) -m pretrack.wirecheck ptap_ring

@@ -120,3 +120,9 @@ def test_command_exits_non_zero_on_any_failure(folder, tmp_path, capsys):
     assert main([str(gds), str(tmp_path / "none.gds")]) == 1
     out = capsys.readouterr().out
     assert "LAYOUT CHECK FAIL: 1 of 2 cells passed" in out
+
+
+def test_command_checks_every_cell_by_default(tmp_path, capsys):
+    assert main(["--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert f"LAYOUT CHECK FAIL: 0 of {len(CELLS) + len(VARIANTS)} cells passed" in out

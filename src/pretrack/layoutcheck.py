@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .primitives import CELLS, VARIANTS
+
 LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
@@ -180,8 +182,11 @@ def _inward(edge, dbu):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pretrack.layoutcheck")
-    parser.add_argument("gds", nargs="+")
+    parser.add_argument("gds", nargs="*", help="layouts to check (default: every cell under --build)")
+    parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
+    if not args.gds:
+        args.gds = [str(Path(args.build) / "gds" / f"{name}.gds") for name in list(CELLS) + list(VARIANTS)]
     failed = 0
     for gds in args.gds:
         try:
