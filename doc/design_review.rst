@@ -35,7 +35,9 @@ Findings
    * - 2
      - An input pair sized for offset (about 28 um2, Cgs about 44 fF) kicks about 500 ohm x I_tail x 0.45 into
        each input when the track switch opens. With a 25 % bias spread, the kickback ceiling of about 36 uA and
-       the tau floor at ss_125 of about 35 uA leave no room for the tail current.
+       the tau floor at ss_125 of about 35 uA leave no room for the tail current. The review puts the kick at
+       about 21 mV at 50 uA, but its own product gives 500 ohm x 50 uA x 0.45 = 11 mV; the sizing test of
+       step 3 settles it against the schematic bench.
      - high
      - The last strobe buffer stage stretches the hand-over to 0.3 to 0.5 ns, and a capacitor is placed on the
        common source. The sizing module evaluates the kick equation at every corner with the bias spread and
