@@ -119,6 +119,8 @@ Each matched cell has a bench at its reference size, an xschem testbench netlist
      - The same voltage across the two groups. The figure is R_A / R_B - 1.
 
 Each bench is tested on the schematic against a planted error of known size and sign (tests/test_*_bench.py).
+The tests alike for all four benches (cell ports, the cell inside each bench, broken decks and garbled logs)
+are in tests/test_benches.py.
 
 Results
 -------

@@ -156,21 +156,3 @@ def run_planted(folder, bench, cell, figure, case, plants, unplanted=None):
     ]
     print(f"{bench} bench: planted {case.name} with " + ", ".join(f"{n}={v}" for n, v in plants.items()))
     return run_bench(folder, bench, figure, deck, includes)
-
-
-def check_bench_carries(bench, cell, pins):
-    """The bench has a title line, one instance of cell on pins, and the cell's own netlist."""
-    text = bench.read_text()
-    title = text.splitlines()[0]
-    print(f"bench title: {title}")
-    assert title and not title.startswith(("*", "."))
-    assert re.search(rf"^x\w* {pins} {cell}$", text, re.M)
-    netlist = (CELLS / f"{cell}.spice").read_text()
-    assert circuit_lines(subckt_block(text, cell)) == circuit_lines(subckt_block(netlist, cell))
-
-
-def check_no_devices(cell):
-    block = subckt_block((CELLS / f"{cell}.spice").read_text(), cell)
-    body = circuit_lines(block)[1:-1]
-    print(f"{cell}: {len(body)} device lines")
-    assert body == []

@@ -4,11 +4,7 @@ import re
 
 import pytest
 
-from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
-    figure_from, nfets,
-    run_planted, run_schematic, subckt_block, without_subckt,
-)
+from benchtools import BENCHES, CASES, CELLS, BenchError, nfets, run_planted, run_schematic, subckt_block
 
 BENCH = BENCHES / "latch.spice"
 PLANTED = CASES / "latch_known_offset.spice"
@@ -38,11 +34,6 @@ def run_latch_planted(folder, plant_d1, plant_d2):
 
 # Netlists
 
-def test_cell_ports():
-    text = (CELLS / "latch_pair.spice").read_text()
-    print(f"latch_pair: {text.splitlines()[1]}")
-    assert re.findall(r"^\.subckt .*$", text, re.M | re.I) == [".subckt latch_pair D1 D2 S VSS"]
-
 
 def test_latch_devices():
     devices = nfets(subckt_block((CELLS / "latch_pair.spice").read_text(), "latch_pair"))
@@ -64,10 +55,6 @@ def test_gated_cell_keeps_the_devices():
         print(f"{name}: gate {gate} -> {gated_gate}")
         assert gated_gate == {"D2": "GATE1", "D1": "GATE2"}[gate]
         assert gated_rest == rest
-
-
-def test_bench_carries_the_cell():
-    check_bench_carries(BENCH, "latch_pair", "D1 D2 S VSS")
 
 
 # Offset
@@ -102,31 +89,3 @@ def test_bias_outside_sweep_fails(tmp_path):
     assert changed == 1
     with pytest.raises(BenchError, match="error"):
         run_latch(tmp_path, moved)
-
-
-def test_broken_netlist_fails(tmp_path):
-    bench = BENCH.read_text()
-    broken, cut = re.subn(r"^(VD2 \S+).*$", r"\1", bench, flags=re.M)
-    assert cut == 1
-    with pytest.raises(BenchError, match="ngspice exited|error"):
-        run_latch(tmp_path, broken)
-
-
-def test_bench_without_cell_fails():
-    bench = without_subckt(BENCH.read_text(), "latch_pair")
-    with pytest.raises(BenchError, match="subckt latch_pair"):
-        bench_deck(bench, "latch_pair", ".include latch_pair.spice")
-
-
-@pytest.mark.parametrize("log", [
-    "offset_mv = 0.1\noffset_mv = 0.2\n",
-    "offset_mv = \n",
-    "offset_mv = nan\n",
-    "offset_mv = 0.1 mV\n",
-    " Reference value :  0.00000e+00Error: no such vector vbias\noffset_mv = -0.000000e+00\n",
-    "no figure\n",
-])
-def test_garbled_log_fails(log):
-    print(f"log: {log!r}")
-    with pytest.raises(BenchError):
-        figure_from(log, "offset_mv")

@@ -4,11 +4,7 @@ import re
 
 import pytest
 
-from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
-    figure_from, nfets,
-    run_planted, run_schematic, subckt_block, without_subckt,
-)
+from benchtools import BENCHES, CASES, CELLS, BenchError, nfets, run_planted, run_schematic, subckt_block
 
 BENCH = BENCHES / "mirror.spice"
 PLANTED = CASES / "mirror_known_error.spice"
@@ -24,12 +20,6 @@ def run_mirror_planted(folder, plant_out):
 
 # Netlists
 
-def test_cell_ports():
-    for name, ports in [("current_mirror", "REF OUT G S VSS"), ("nwell_ring", "VNW")]:
-        text = (CELLS / f"{name}.spice").read_text()
-        print(f"{name}: {text.splitlines()[1]}")
-        assert re.findall(r"^\.subckt .*$", text, re.M | re.I) == [f".subckt {name} {ports}"]
-
 
 def test_mirror_devices():
     devices = nfets(subckt_block((CELLS / "current_mirror.spice").read_text(), "current_mirror"))
@@ -42,14 +32,6 @@ def test_mirror_devices():
         assert (values["W"], values["L"], values["nf"]) == ("4", "2", "1")
         assert values.get("m", "1") == values.get("mult", "1") == "1"
     assert drains == {"REF": 2, "OUT": 8}
-
-
-def test_nwell_ring_has_no_devices():
-    check_no_devices("nwell_ring")
-
-
-def test_bench_carries_the_cell():
-    check_bench_carries(BENCH, "current_mirror", "REF OUT REF S VSS")
 
 
 # Ratio error
@@ -76,36 +58,3 @@ def test_bench_without_print_fails(tmp_path):
     assert removed == 1
     with pytest.raises(BenchError, match="ratio_error_pct"):
         run_mirror(tmp_path, cut)
-
-
-def test_broken_netlist_fails(tmp_path):
-    bench = BENCH.read_text()
-    broken, cut = re.subn(r"^(Vout \S+).*$", r"\1", bench, flags=re.M)
-    assert cut == 1
-    with pytest.raises(BenchError, match="ngspice exited|error"):
-        run_mirror(tmp_path, broken)
-
-
-def test_bench_without_cell_fails():
-    bench = without_subckt(BENCH.read_text(), "current_mirror")
-    with pytest.raises(BenchError, match="subckt current_mirror"):
-        bench_deck(bench, "current_mirror", ".include current_mirror.spice")
-
-
-@pytest.mark.parametrize("log", [
-    "ratio_error_pct = 0.1\nratio_error_pct = 0.2\n",
-    "ratio_error_pct = \n",
-    "ratio_error_pct = inf\n",
-    "ratio_error_pct = 0.1 %\n",
-    "Error: no such vector vout#branch\nratio_error_pct = 0.1\n",
-    " Reference value :  0.00000e+00Error: no such vector vbias\nratio_error_pct = 0.1\n",
-    "no figure\n",
-])
-def test_garbled_log_fails(log):
-    print(f"log: {log!r}")
-    with pytest.raises(BenchError):
-        figure_from(log, "ratio_error_pct")
-
-
-def test_figure_name_is_not_an_error():
-    assert figure_from("ratio_error_pct = 1.5e-03\n", "ratio_error_pct") == 1.5e-03

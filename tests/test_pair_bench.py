@@ -4,11 +4,7 @@ import re
 
 import pytest
 
-from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
-    figure_from, nfets,
-    run_planted, run_schematic, subckt_block, without_subckt,
-)
+from benchtools import BENCHES, CASES, CELLS, BenchError, nfets, run_planted, run_schematic, subckt_block
 
 BENCH = BENCHES / "pair.spice"
 PLANTED = CASES / "pair_known_offset.spice"
@@ -25,12 +21,6 @@ def run_pair_planted(folder, plant_g1, plant_g2):
 
 # Netlists
 
-def test_cell_ports():
-    for name, ports in [("diff_pair", "D1 D2 G1 G2 S VSS"), ("ptap_ring", "VSS")]:
-        text = (CELLS / f"{name}.spice").read_text()
-        print(f"{name}: {text.splitlines()[1]}")
-        assert re.findall(r"^\.subckt .*$", text, re.M | re.I) == [f".subckt {name} {ports}"]
-
 
 def test_pair_devices():
     devices = nfets(subckt_block((CELLS / "diff_pair.spice").read_text(), "diff_pair"))
@@ -43,14 +33,6 @@ def test_pair_devices():
         assert (values["W"], values["L"], values["nf"]) == ("8", "2", "1")
         assert values.get("m", "1") == values.get("mult", "1") == "1"
     assert sides == {"D1 G1": 4, "D2 G2": 4}
-
-
-def test_ring_has_no_devices():
-    check_no_devices("ptap_ring")
-
-
-def test_bench_carries_the_cell():
-    check_bench_carries(BENCH, "diff_pair", "D1 D2 G1 G2 S VSS")
 
 
 # Offset
@@ -79,34 +61,6 @@ def test_bench_without_measure_fails(tmp_path):
         run_pair(tmp_path, cut)
 
 
-def test_broken_netlist_fails(tmp_path):
-    bench = BENCH.read_text()
-    broken, cut = re.subn(r"^(Vbulk \S+).*$", r"\1", bench, flags=re.M)
-    assert cut == 1
-    with pytest.raises(BenchError, match="ngspice exited|error"):
-        run_pair(tmp_path, broken)
-
-
 def test_offset_outside_sweep_fails(tmp_path):
     with pytest.raises(BenchError):
         run_pair_planted(tmp_path, "30m", "0")
-
-
-def test_bench_without_cell_fails():
-    bench = without_subckt(BENCH.read_text(), "diff_pair")
-    with pytest.raises(BenchError, match="subckt diff_pair"):
-        bench_deck(bench, "diff_pair", ".include diff_pair.spice")
-
-
-@pytest.mark.parametrize("log", [
-    "offset_mv = 0.1\noffset_mv = 0.2\n",
-    "offset_mv = \n",
-    "offset_mv = nan\n",
-    "offset_mv = 0.1 mV\n",
-    "Error: RHS \"offset * 1000\" invalid\noffset_mv = 0.1\n",
-    "no figure\n",
-])
-def test_garbled_log_fails(log):
-    print(f"log: {log!r}")
-    with pytest.raises(BenchError):
-        figure_from(log, "offset_mv")

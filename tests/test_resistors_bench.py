@@ -5,9 +5,7 @@ import re
 import pytest
 
 from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, bench_deck, check_bench_carries, check_no_devices,
-    figure_from, instance_lines,
-    parameters, run_planted, run_schematic, subckt_block, without_subckt,
+    BENCHES, CASES, CELLS, BenchError, instance_lines, parameters, run_planted, run_schematic, subckt_block,
 )
 
 BENCH = BENCHES / "resistors.spice"
@@ -43,11 +41,6 @@ def group_ohms(tmp_path_factory):
 
 # Netlists
 
-def test_cell_ports():
-    text = (CELLS / "resistor_array.spice").read_text()
-    print(f"resistor_array: {text.splitlines()[1]}")
-    assert re.findall(r"^\.subckt .*$", text, re.M | re.I) == [".subckt resistor_array A1 A2 B1 B2 VSS"]
-
 
 def test_resistor_units():
     found = units()
@@ -74,10 +67,6 @@ def test_groups_are_chains_of_four(group):
     print(" - ".join(path))
     assert node == f"{group}2"
     assert not set(path[2:-1:2]) & {"A1", "A2", "B1", "B2", "VSS"}
-
-
-def test_bench_carries_the_cell():
-    check_bench_carries(BENCH, "resistor_array", "A1 GND B1 GND VSS")
 
 
 # Ratio error
@@ -122,31 +111,3 @@ def test_bench_without_ammeter_fails(tmp_path):
     assert removed == 1
     with pytest.raises(BenchError, match="error"):
         run_resistors(tmp_path, cut)
-
-
-def test_broken_netlist_fails(tmp_path):
-    bench = BENCH.read_text()
-    broken, cut = re.subn(r"^(Vbulk \S+).*$", r"\1", bench, flags=re.M)
-    assert cut == 1
-    with pytest.raises(BenchError, match="ngspice exited|error"):
-        run_resistors(tmp_path, broken)
-
-
-def test_bench_without_cell_fails():
-    bench = without_subckt(BENCH.read_text(), "resistor_array")
-    with pytest.raises(BenchError, match="subckt resistor_array"):
-        bench_deck(bench, "resistor_array", ".include resistor_array.spice")
-
-
-@pytest.mark.parametrize("log", [
-    "ratio_error_pct = 0.1\nratio_error_pct = 0.2\n",
-    "ratio_error_pct = \n",
-    "ratio_error_pct = nan\n",
-    "ratio_error_pct = 1e-3%\n",
-    "Error: RHS \"(r_a / r_b - 1) * 100\" invalid\nratio_error_pct = 0.1\n",
-    "no figure\n",
-])
-def test_garbled_log_fails(log):
-    print(f"log: {log!r}")
-    with pytest.raises(BenchError):
-        figure_from(log, "ratio_error_pct")

@@ -1,6 +1,5 @@
 """Rows of MOS fingers"""
 
-from .devices import NFET
 from .magic import Rect
 from .primitives.ptap_ring import RING_WIDTH, draw_ring
 
@@ -61,7 +60,7 @@ class MosRow:
             layout.paint("metal2", Rect(self.first, y - BUS / 2, self.last, y + BUS / 2))
 
         for index, (kind, x) in enumerate(zip(self.order, self.positions)):
-            layout.device(NFET if finger.model == NFET else finger.model, f"M{index}", x, self.row_y,
+            layout.device(finger.model, f"M{index}", x, self.row_y,
                           finger.parameters)
             source = finger.source(x, self.row_y)
             drain = finger.drain(x, self.row_y)

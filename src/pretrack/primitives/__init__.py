@@ -37,6 +37,6 @@ def make(name, kit=None):
         primitive, parameters = VARIANTS[name]
     else:
         raise KeyError(name)
-    if primitive in (PtapRing, NwellRing):
+    if issubclass(primitive, PtapRing):
         return primitive(**parameters, name=name)
     return primitive(**parameters, name=name, kit=kit)

@@ -1,30 +1,20 @@
 """Cross-coupled latch pair"""
 
-from ..devices import NFET, Finger
-from ..kit import Kit
 from ..magic import Layout, Rect
 from ..rows import CLEAR, MosRow, mos_netlist
-from .diff_pair import finger_order
+from .diff_pair import DiffPair
 
 LINK_ROOM = 0.8
 
 
-class LatchPair:
+class LatchPair(DiffPair):
     """Cross-coupled nfet_g5v0d10v5 pair, ABBA..., end dummies, p-tap ring."""
 
     ports = ["D1", "D2", "S", "VSS"]
     reference = {"w": 2.0, "l": 0.5, "fingers": 4}
-    wiring = {
-        "A": {"source": "S", "drain": "D1", "gate": "G1"},
-        "B": {"source": "S", "drain": "D2", "gate": "G2"},
-    }
 
     def __init__(self, w, l, fingers, name="latch_pair", kit=None):
-        self.name = name
-        self.kit = kit or Kit()
-        w, l = self.kit.device(NFET, w, l)
-        self.finger = Finger(w, l)
-        self.order = finger_order(fingers)
+        super().__init__(w, l, fingers, name, kit)
 
     def layout(self):
         layout = Layout(self.name)
