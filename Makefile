@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
-PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring
+PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout netlist pictures test wirecheck layoutcheck signoff clean

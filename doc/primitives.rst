@@ -1,7 +1,7 @@
 Primitive library
 =================
 
-The library holds four matched cells and two guard rings. Every matched cell is one row of identical units
+The library holds five matched cells and two guard rings. Every matched cell is one row of identical units
 (nf=1 fingers of sky130_fd_pr__nfet_g5v0d10v5, or res_high_po units) with a dummy unit at each end, inside a
 closed p-tap ring that is tied to VSS. The units are drawn by the kit's own device generators through
 ``magic::gencell``. Wiring runs on met1 stubs up and down from each unit to met2 buses above and below the row.
@@ -45,6 +45,10 @@ Cells
      - ``w``, ``l``, ``fingers`` (a side, even)
      - D1 D2 S VSS
      - W 2 um, L 0.5 um, 4 fingers a side, order ABBAABBA
+   * - cascode_pair
+     - ``w``, ``l``, ``fingers`` (a side, even)
+     - D1 D2 G S1 S2 VSS
+     - W 2 um, L 0.5 um, 2 fingers a side, order ABBA
    * - resistor_array
      - ``w`` (0.35, 0.69, 1.41, 2.85 or 5.73 um), ``l``, ``units`` (a group), ``groups`` (1 or 2),
        ``connection`` (series or parallel)
@@ -65,6 +69,10 @@ and the A gate bus lie one bus pitch below D1 and the B gate bus, so both links 
 current_mirror, G is a port of its own, because the comparator switches the tail gate between the diode and
 VSS. You tie G to REF for a plain mirror.
 
+In cascode_pair, G drives every finger. The A fingers run from S1 to D1 and the B fingers from S2 to D2. The
+four buses below the row lie in the order D2, D1, S1, S2 from the ring inward, so the source and drain stubs of
+one finger add up to the same length on either side.
+
 The mirror spreads the reference fingers R mirror-symmetrically among the output fingers O. An odd number of
 reference fingers with an odd ratio has no such order and is refused. In a series resistor_array the units of a
 group are chained in row order by links that alternate between the tracks above and below the row, and A1 and B1
@@ -80,6 +88,8 @@ installed under PDK_ROOT raises ``KitError``.
    :alt: current_mirror layout
 .. image:: latch_pair.png
    :alt: latch_pair layout
+.. image:: cascode_pair.png
+   :alt: cascode_pair layout
 .. image:: resistor_array.png
    :alt: resistor_array layout
 .. image:: ptap_ring.png
@@ -118,6 +128,9 @@ Each matched cell has a bench at its reference size, an xschem testbench netlist
      - ratio_error_pct
      - The same voltage across the two groups. The figure is R_A / R_B - 1.
 
+The cascode pair has no bench, because the specification has no figure for it. It is signed off in DRC, LVS and
+extraction only.
+
 Each bench is tested on the schematic against a planted error of known size and sign (tests/test_*_bench.py).
 The tests alike for all four benches (cell ports, the cell inside each bench, broken decks and garbled logs)
 are in tests/test_benches.py.
@@ -125,7 +138,7 @@ are in tests/test_benches.py.
 Results
 -------
 
-These figures come from ``signoff run signoff/primitives.toml`` on 2026-12-23, on the extracted netlists with
+These figures come from ``signoff run signoff/primitives.toml`` on 2026-12-24, on the extracted netlists with
 Magic RC extraction. Each binding row is the worst of eleven corners: the nine of the specification and two
 crossings of transistors against passives that the configuration adds (ss_m40_rlow, slow transistors with low
 resistance and capacitance, and ff_125_rhigh, fast transistors with high resistance and capacitance). Every
@@ -186,6 +199,9 @@ corner is at 3.3 V, because the specification has no other supply.
    * - latch_pair
      - 229
      - 19.7
+   * - cascode_pair
+     - 138
+     - 9.2
    * - resistor_array
      - 516
      - 15.6
@@ -270,6 +286,7 @@ or unreadable GDS. This is its output on the cells as built:
    latch_pair: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
    resistor_array: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
    nwell_ring: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
+   cascode_pair: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
    diff_pair_min: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
    current_mirror_1to1: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
    latch_pair_min: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
@@ -277,7 +294,7 @@ or unreadable GDS. This is its output on the cells as built:
    resistor_array_string: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
    resistor_array_wide: rings 1 (0 open), devices 6 (0 outside a ring), rows DRRRRD: PASS
    ptap_ring_wide: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
-   LAYOUT CHECK PASS: 13 of 13 cells passed
+   LAYOUT CHECK PASS: 14 of 14 cells passed
 
 Two faults of the specification are planted by ``signoff run`` in a copy of the project, and each makes the
 check fail: tests/faults/ring_segment.patch erases the left side of the p-tap ring of diff_pair, and

@@ -58,6 +58,7 @@ netlist cell current_mirror cells/current_mirror.spice
 netlist cell latch_pair cells/latch_pair.spice
 netlist cell resistor_array cells/resistor_array.spice
 netlist cell nwell_ring cells/nwell_ring.spice
+netlist cell cascode_pair cells/cascode_pair.spice
 netlist bench pair_tb benches/pair.spice "Pair offset bench"
 netlist bench mirror_tb benches/mirror.spice "Mirror ratio bench"
 netlist bench latch_tb benches/latch.spice "Latch offset bench"

@@ -25,6 +25,7 @@ PORTS = [
     ("resistor_array", "A1 A2 B1 B2 VSS"),
     ("ptap_ring", "VSS"),
     ("nwell_ring", "VNW"),
+    ("cascode_pair", "D1 D2 G S1 S2 VSS"),
 ]
 
 GARBLED = [

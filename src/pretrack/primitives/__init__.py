@@ -1,5 +1,6 @@
 """Matched layout primitives"""
 
+from .cascode_pair import CascodePair
 from .current_mirror import CurrentMirror
 from .diff_pair import DiffPair
 from .latch_pair import LatchPair
@@ -14,6 +15,7 @@ CELLS = {
     "latch_pair": LatchPair,
     "resistor_array": ResistorArray,
     "nwell_ring": NwellRing,
+    "cascode_pair": CascodePair,
 }
 
 # Other sizes drawn and signed off beside the reference instances
