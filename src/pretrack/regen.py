@@ -1,0 +1,234 @@
+"""Regeneration bench figures"""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Figure names such as tail_error_pct must not count, and ngspice can glue an
+# Error to the end of a number, so a lookbehind stands in for \b.
+ERROR = re.compile(r"(?<![a-z_])error", re.I)
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+# A missed or wrong decision prints this tau, far above the 300 ps row, so the
+# row fails on its figure and the run itself still completes.
+FAILED_TAU_PS = 9999.0
+RESOLUTION = 1e-7
+LEAST_POINTS = 3
+SINGLES = {"trip": 1, "resolution": 1, "gain": 1, "load": 2, "reference": 1}
+
+
+class RegenError(ValueError):
+    pass
+
+
+@dataclass
+class Point:
+    dvin: float
+    time: float | None
+    decision: int
+
+
+@dataclass
+class Records:
+    singles: dict = field(default_factory=dict)
+    residues: dict = field(default_factory=dict)
+    points: list = field(default_factory=list)
+
+
+# Log records
+
+def number(word, line):
+    try:
+        value = float(word)
+    except ValueError:
+        value = None
+    if value is not None and not math.isfinite(value):
+        raise RegenError(f"{word!r} is not finite in {line!r}")
+    if value is None or not NUMBER.match(word):
+        raise RegenError(f"{word!r} is not a number in {line!r}")
+    return value
+
+
+def values(words, count, line):
+    if len(words) != count:
+        raise RegenError(f"expected {count} values, found {len(words)} in {line!r}")
+    return [number(word, line) for word in words]
+
+
+def point(words, line):
+    if len(words) != 3:
+        raise RegenError(f"expected dVin, time and decision, found {len(words)} values in {line!r}")
+    dvin = number(words[0], line)
+    time = None if words[1] == "miss" else number(words[1], line)
+    decision = number(words[2], line)
+    if decision not in (-1, 0, 1):
+        raise RegenError(f"decision is not +1, -1 or 0 in {line!r}")
+    if decision == 0:
+        raise RegenError(f"OUTP equals OUTN after the slave latch in {line!r}")
+    if dvin == 0:
+        raise RegenError(f"a point at the trip point has no side in {line!r}")
+    return Point(dvin, time, int(decision))
+
+
+def parse(text):
+    """Records of a regen bench log; RegenError when the log is not whole and clean."""
+    if not text.strip():
+        raise RegenError("the log is empty")
+    lines = text.splitlines()
+
+    # Refuse any ngspice error
+    for index, line in enumerate(lines, 1):
+        if ERROR.search(line):
+            raise RegenError(f"ngspice error on line {index}: {line.strip()!r}")
+
+    found = Records()
+    for line in lines:
+        words = line.split()
+        if words[:1] != ["regen"]:
+            continue
+        kind, rest = (words[1], words[2:]) if len(words) > 1 else ("", [])
+
+        if kind in SINGLES:
+            if kind in found.singles:
+                raise RegenError(f"a second {kind} record: {line!r}")
+            found.singles[kind] = values(rest, SINGLES[kind], line)
+        elif kind == "residue":
+            if len(rest) != 2 or rest[0] not in ("+", "-"):
+                raise RegenError(f"residue is not 'residue + V' or 'residue - V': {line!r}")
+            if rest[0] in found.residues:
+                raise RegenError(f"a second residue record of sign {rest[0]}: {line!r}")
+            found.residues[rest[0]] = number(rest[1], line)
+        elif kind == "point":
+            found.points.append(point(rest, line))
+        elif kind == "void":
+            raise RegenError(f"a decision had OUTP equal to OUTN: {line!r}")
+        else:
+            raise RegenError(f"not a regen record: {line!r}")
+
+    # Check that every record is there
+    missing = [kind for kind in SINGLES if kind not in found.singles]
+    missing += [f"residue {sign}" for sign in "+-" if sign not in found.residues]
+    if missing:
+        raise RegenError("no " + ", no ".join(missing) + " record")
+    for name, side in sides(found.points).items():
+        distinct = len({abs(each.dvin) for each in side})
+        if distinct < LEAST_POINTS:
+            raise RegenError(f"{distinct} distinct points on the {name} side, at least {LEAST_POINTS} needed")
+    return found
+
+
+def sides(points):
+    return {
+        "positive": [each for each in points if each.dvin > 0],
+        "negative": [each for each in points if each.dvin < 0],
+    }
+
+
+# Figures
+
+def slope(pairs):
+    """Least-squares slope of t against ln(1/|dVin|), in seconds, from (dVin, t) pairs."""
+    x = [-math.log(abs(dvin)) for dvin, _ in pairs]
+    t = [time for _, time in pairs]
+    x_mean = math.fsum(x) / len(x)
+    t_mean = math.fsum(t) / len(t)
+    spread = math.fsum((each - x_mean) ** 2 for each in x)
+    if spread == 0:
+        raise RegenError("every point has the same |dVin|")
+    return math.fsum((a - x_mean) * (b - t_mean) for a, b in zip(x, t)) / spread
+
+
+def failed(points):
+    """Points that missed the window or decided against the sign of dVin."""
+    return [each for each in points if each.time is None or each.decision != (1 if each.dvin > 0 else -1)]
+
+
+def tau_figures(points):
+    if failed(points):
+        return {"tau_ps": FAILED_TAU_PS, "tau_pos_ps": FAILED_TAU_PS, "tau_neg_ps": FAILED_TAU_PS}
+    taus = []
+    for side in sides(points).values():
+        tau = slope([(each.dvin, each.time) for each in side]) * 1e12
+        taus.append(tau if tau > 0 else FAILED_TAU_PS)
+    return {"tau_ps": max(taus), "tau_pos_ps": taus[0], "tau_neg_ps": taus[1]}
+
+
+def figures(found):
+    (trip,), (resolution,), (gain,) = (found.singles[kind] for kind in ("trip", "resolution", "gain"))
+    (reference,), (strobe, final) = found.singles["reference"], found.singles["load"]
+
+    if not 0 <= resolution <= RESOLUTION:
+        raise RegenError(f"bisection resolution {resolution:g} V, it must be within 0 and {RESOLUTION:g} V")
+    if final <= 0:
+        raise RegenError(f"final load current {final:g} is not positive")
+    if gain <= 0:
+        raise RegenError(f"preamplifier gain {gain:g} is not positive")
+
+    result = tau_figures(found.points)
+    result["tail_error_pct"] = 100 * abs(1 - strobe / final)
+    result["residue_uv"] = max(abs(found.residues[sign] - reference) for sign in "+-") / gain * 1e6
+    result["gain"] = gain
+    result["trip_uv"] = trip * 1e6
+    return result
+
+
+def measure(text):
+    """Figures of a regen bench log as a dict; RegenError (a ValueError) with the reason."""
+    return figures(parse(text))
+
+
+# Command line
+
+def read(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise RegenError(f"no log at {path}") from None
+    except OSError as error:
+        raise RegenError(f"cannot read {path}: {error.strerror}") from None
+    if not text.strip():
+        raise RegenError(f"{path} is empty")
+    return text
+
+
+def log_path(argv):
+    if len(argv) > 1:
+        raise RegenError("usage: python3 -m pretrack.regen [run.log]")
+    if argv:
+        return Path(argv[0])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RegenError("SIGNOFF_DIR is not set and no log was given")
+    return Path(folder) / "run.log"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        path = log_path(argv)
+        print(f"regen: reading {path}", file=sys.stderr)
+        found = parse(read(path))
+
+        # Report the points before the fit
+        above, below = sides(found.points).values()
+        print(f"regen: {len(above)} points above and {len(below)} below a trip point of "
+              f"{found.singles['trip'][0] * 1e6:g} uV", file=sys.stderr)
+        for each in failed(found.points):
+            what = "missed the window" if each.time is None else f"decided {each.decision:+d}"
+            print(f"regen: the point at dVin {each.dvin:g} V {what}, tau is {FAILED_TAU_PS:g}", file=sys.stderr)
+
+        result = figures(found)
+    except RegenError as error:
+        print(f"regen: FAIL {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
