@@ -52,15 +52,41 @@ netlist() {
     } > "$repo/$output"
 }
 
-netlist cell diff_pair cells/diff_pair.spice
-netlist cell ptap_ring cells/ptap_ring.spice
-netlist cell current_mirror cells/current_mirror.spice
-netlist cell latch_pair cells/latch_pair.spice
-netlist cell resistor_array cells/resistor_array.spice
-netlist cell nwell_ring cells/nwell_ring.spice
-netlist cell cascode_pair cells/cascode_pair.spice
-netlist bench pair_tb benches/pair.spice "Pair offset bench"
-netlist bench mirror_tb benches/mirror.spice "Mirror ratio bench"
-netlist bench latch_tb benches/latch.spice "Latch offset bench"
-netlist bench resistors_tb benches/resistors.spice "Resistor ratio bench"
+# Netlist every schematic, or only those named on the command line
+wanted=" $* "
+netlist_if() {
+    [ $# -gt 0 ] || return 0
+    if [ "$wanted" = "  " ] || [[ "$wanted" == *" $2 "* ]]; then
+        netlist "$@"
+    fi
+}
+
+netlist_if cell diff_pair cells/diff_pair.spice
+netlist_if cell ptap_ring cells/ptap_ring.spice
+netlist_if cell current_mirror cells/current_mirror.spice
+netlist_if cell latch_pair cells/latch_pair.spice
+netlist_if cell resistor_array cells/resistor_array.spice
+netlist_if cell nwell_ring cells/nwell_ring.spice
+netlist_if cell cascode_pair cells/cascode_pair.spice
+
+# Primitive sizes of the comparator
+netlist_if cell diff_pair_input cells/diff_pair_input.spice
+netlist_if cell diff_pair_steer cells/diff_pair_steer.spice
+netlist_if cell current_mirror_tail cells/current_mirror_tail.spice
+netlist_if cell resistor_array_load cells/resistor_array_load.spice
+netlist_if cell resistor_array_bias cells/resistor_array_bias.spice
+
+# Own cells and the comparator
+netlist_if cell enable cells/enable.spice
+netlist_if cell equalisers cells/equalisers.spice
+netlist_if cell strobe_buffer cells/strobe_buffer.spice
+netlist_if cell slave_latch cells/slave_latch.spice
+netlist_if cell sr_latch cells/sr_latch.spice
+netlist_if cell comparator cells/comparator.spice
+
+netlist_if bench pair_tb benches/pair.spice "Pair offset bench"
+netlist_if bench mirror_tb benches/mirror.spice "Mirror ratio bench"
+netlist_if bench latch_tb benches/latch.spice "Latch offset bench"
+netlist_if bench resistors_tb benches/resistors.spice "Resistor ratio bench"
+netlist_if bench regen_tb benches/regen.spice "Comparator regeneration bench"
 echo "netlist: done"

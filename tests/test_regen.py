@@ -22,11 +22,12 @@ MAGNITUDES = [10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 3e-3, 10e-3]
 RECORDS = {
     "trip": "regen trip 1.234560e-04",
     "resolution": "regen resolution 6.103516e-08",
-    "gain": "regen gain 4.000000e+00",
     "load": "regen load 9.900000e+01 1.000000e+02",
     "reference": "regen reference 1.000000e-03",
     "residue +": "regen residue + 1.004000e-03",
     "residue -": "regen residue - 9.980000e-04",
+    "end -": "regen end -0.02 -3.29996",
+    "end +": "regen end 0.02 3.3",
 }
 
 
@@ -49,12 +50,18 @@ def point_line(dvin, time, decision):
     return f"regen point {dvin:.6e} {shown} {decision:+d}"
 
 
-def regen_log(rows=None, extra=(), **changes):
+def sampled_lines(gain=GAIN, error=0.1e-6):
+    return [f"regen sampled {sign * magnitude:.6e} {gain * (sign * magnitude + error):.6e}"
+            for magnitude in MAGNITUDES for sign in (1, -1)]
+
+
+def regen_log(rows=None, extra=(), sampled=None, **changes):
     """A log around the given points; a change of None drops that record."""
     records = {**RECORDS, **changes}
     lines = ["Circuit: * regen bench", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     lines += [line for line in records.values() if line is not None]
     lines += [point_line(*row) for row in (points() if rows is None else rows)]
+    lines += sampled_lines() if sampled is None else sampled
     lines += list(extra)
     return "\n".join(lines) + "\n"
 
@@ -167,9 +174,11 @@ GARBLED = [
     ("number", "trip", "regen trip 1.2.3e-4"),
     ("number", "trip", "regen trip 1.2e-4V"),
     ("expected 1 values", "trip", "regen trip"),
-    ("expected 1 values", "gain", "regen gain 4 4"),
+    ("expected 2 values", None, "regen sampled 1e-3"),
+    ("expected 2 values", "end +", "regen end 0.02"),
     ("finite", "trip", "regen trip nan"),
-    ("finite", "gain", "regen gain inf"),
+    ("finite", None, "regen sampled 1e-3 inf"),
+    ("number", "end -", "regen end -0.02 low"),
     ("finite", "reference", "regen reference -nan"),
     ("expected 2 values", "load", "regen load 99"),
     ("number", "load", "regen load 99 1,00"),
@@ -195,13 +204,16 @@ def test_garbled_record_fails(reason, record, line):
     print(f"{line!r}: {caught.value}")
 
 
-@pytest.mark.parametrize("record", list(RECORDS))
+SINGLE_RECORDS = [record for record in RECORDS if not record.startswith("end")]
+
+
+@pytest.mark.parametrize("record", SINGLE_RECORDS)
 def test_duplicate_record_fails(record):
     with pytest.raises(RegenError, match="a second"):
         measure(regen_log(extra=[RECORDS[record]]))
 
 
-@pytest.mark.parametrize("record", list(RECORDS))
+@pytest.mark.parametrize("record", SINGLE_RECORDS)
 def test_missing_record_fails(record):
     with pytest.raises(RegenError, match=re.escape(f"no {record} record")):
         measure(regen_log(**{record: None}))
@@ -250,7 +262,39 @@ def test_final_load_not_positive_fails(final):
 
 def test_gain_not_positive_fails():
     with pytest.raises(RegenError, match="gain"):
-        measure(regen_log(gain="regen gain -4"))
+        measure(regen_log(sampled=sampled_lines(gain=-4)))
+
+
+def test_gain_from_the_linear_points():
+    # Points beyond 1 mV are left out of the fit, so a compressed 10 mV point does not count
+    lines = sampled_lines() + ["regen sampled 2e-2 1e-3"]
+    assert measure(regen_log(sampled=lines))["gain"] == pytest.approx(GAIN, rel=1e-6)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["regen sampled 1e-3 4e-3", "regen sampled 3e-4 1.2e-3"],
+    ["regen sampled -1e-3 -4e-3", "regen sampled 1e-2 4e-2"],
+])
+def test_gain_needs_both_sides(lines):
+    with pytest.raises(RegenError, match="sampled|gain"):
+        measure(regen_log(sampled=lines))
+
+
+@pytest.mark.parametrize("low, high", [("-3.3", "-3.3"), ("3.3", "3.3"), ("3.3", "-3.3")])
+def test_comparator_that_never_flips_fails(low, high):
+    with pytest.raises(RegenError, match="does not flip"):
+        measure(regen_log(**{"end -": f"regen end -0.02 {low}", "end +": f"regen end 0.02 {high}"}))
+
+
+def test_third_end_fails():
+    with pytest.raises(RegenError, match="3 end records"):
+        measure(regen_log(extra=["regen end 0.01 3.3"]))
+
+
+def test_one_end_only_fails():
+    with pytest.raises(RegenError, match="1 end records"):
+        measure(regen_log(**{"end +": None}))
 
 
 @pytest.mark.parametrize("text", ["", " \n\n"])

@@ -17,7 +17,10 @@ NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 FAILED_TAU_PS = 9999.0
 RESOLUTION = 1e-7
 LEAST_POINTS = 3
-SINGLES = {"trip": 1, "resolution": 1, "gain": 1, "load": 2, "reference": 1}
+SINGLES = {"trip": 1, "resolution": 1, "load": 2, "reference": 1}
+
+# The gain is fitted to the master difference at the strobe over the linear points
+LINEAR = 1e-3
 
 
 class RegenError(ValueError):
@@ -36,6 +39,8 @@ class Records:
     singles: dict = field(default_factory=dict)
     residues: dict = field(default_factory=dict)
     points: list = field(default_factory=list)
+    sampled: list = field(default_factory=list)
+    ends: list = field(default_factory=list)
 
 
 # Log records
@@ -103,6 +108,10 @@ def parse(text):
             found.residues[rest[0]] = number(rest[1], line)
         elif kind == "point":
             found.points.append(point(rest, line))
+        elif kind == "sampled":
+            found.sampled.append(tuple(values(rest, 2, line)))
+        elif kind == "end":
+            found.ends.append(tuple(values(rest, 2, line)))
         elif kind == "void":
             raise RegenError(f"a decision had OUTP equal to OUTN: {line!r}")
         else:
@@ -111,8 +120,10 @@ def parse(text):
     # Check that every record is there
     missing = [kind for kind in SINGLES if kind not in found.singles]
     missing += [f"residue {sign}" for sign in "+-" if sign not in found.residues]
+    missing += ["sampled"] * (not found.sampled) + ["end"] * (not found.ends)
     if missing:
         raise RegenError("no " + ", no ".join(missing) + " record")
+    flips(found.ends)
     for name, side in sides(found.points).items():
         distinct = len({abs(each.dvin) for each in side})
         if distinct < LEAST_POINTS:
@@ -127,7 +138,31 @@ def sides(points):
     }
 
 
+def flips(ends):
+    """The decisions at the two ends of the search range must differ in the sense of the input."""
+    if len(ends) != 2:
+        raise RegenError(f"{len(ends)} end records, the search range has two ends")
+    (low, low_decision), (high, high_decision) = sorted(ends)
+    if not low < 0 < high:
+        raise RegenError(f"the search range {low:g} to {high:g} V does not hold zero")
+    if not low_decision < 0 < high_decision:
+        raise RegenError(f"the comparator does not flip across the search range: {low_decision:+g} at {low:g} V "
+                         f"and {high_decision:+g} at {high:g} V")
+
+
 # Figures
+
+def fitted_gain(sampled):
+    """Slope of the master difference at the strobe against dVin over the linear points."""
+    linear = [(dvin, master) for dvin, master in sampled if abs(dvin) <= LINEAR * (1 + 1e-9)]
+    if len({dvin for dvin, _ in linear}) < 2 or min(dvin for dvin, _ in linear) >= 0 or \
+            max(dvin for dvin, _ in linear) <= 0:
+        raise RegenError(f"the gain needs sampled points on both sides within {LINEAR:g} V")
+    x_mean = math.fsum(dvin for dvin, _ in linear) / len(linear)
+    y_mean = math.fsum(master for _, master in linear) / len(linear)
+    spread = math.fsum((dvin - x_mean) ** 2 for dvin, _ in linear)
+    return math.fsum((dvin - x_mean) * (master - y_mean) for dvin, master in linear) / spread
+
 
 def slope(pairs):
     """Least-squares slope of t against ln(1/|dVin|), in seconds, from (dVin, t) pairs."""
@@ -157,7 +192,8 @@ def tau_figures(points):
 
 
 def figures(found):
-    (trip,), (resolution,), (gain,) = (found.singles[kind] for kind in ("trip", "resolution", "gain"))
+    (trip,), (resolution,) = (found.singles[kind] for kind in ("trip", "resolution"))
+    gain = fitted_gain(found.sampled)
     (reference,), (strobe, final) = found.singles["reference"], found.singles["load"]
 
     if not 0 <= resolution <= RESOLUTION:

@@ -1,0 +1,243 @@
+"""Regeneration testbench writer"""
+
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "src"))
+
+from pretrack.sizes import TIMING  # noqa: E402
+
+OUTPUT = HERE / "regen_tb.sch"
+
+# Keep EN high after the strobe until a 600 ps latch has taken 10 uV at a gain of 4 to 0.4 V
+WINDOW = 8e-9
+EDGE = 0.1e-9
+START = 2e-9
+AFTER = 1e-9
+IDLE = 6e-9
+LONG_LEAD = 4
+BISECTION_STEPS = 19
+RANGE = 0.02
+POINTS = [10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 3e-3, 10e-3]
+STEP = 0.01
+
+
+def cycles(lead):
+    """(EN rise, strobe, EN fall, strobe fall) of the six decisions and the long-lead cycle."""
+    period = lead + WINDOW + AFTER + IDLE
+    times = []
+    for index in range(7):
+        rise = START + index * period
+        strobe = rise + (lead * LONG_LEAD if index == 6 else lead)
+        times.append((rise, strobe, strobe + WINDOW, strobe + WINDOW + AFTER))
+    return times
+
+
+def ns(value):
+    return f"{value * 1e9:.3f}n"
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{ns(time)} {value}" for time, value in points) + ")"
+
+
+def sources(times):
+    enable, strobe = [(0, 0)], [(0, 0)]
+    for rise, sample, fall, release in times:
+        enable += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
+        strobe += [(sample, 0), (sample + EDGE, "{vdd}"), (release, "{vdd}"), (release + EDGE, 0)]
+
+    # Zero, zero, +STEP, zero, -STEP, zero, zero: each change falls in the idle time before a cycle
+    levels = [0, 0, STEP, 0, -STEP, 0, 0]
+    pattern = [(0, 0)]
+    for index in range(1, 7):
+        change = times[index - 1][3] + 3e-9
+        pattern += [(change, f"{{pattern*{levels[index - 1] / 2:g}}}"),
+                    (change + EDGE, f"{{pattern*{levels[index] / 2:g}}}")]
+    return pwl(enable), pwl(strobe), pwl(pattern)
+
+
+def control(times):
+    first = times[0]
+    decide = first[2]
+    stop = first[3]
+    end = times[-1][3] + 1e-9
+    strobe50 = [sample + EDGE / 2 for _, sample, _, _ in times]
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "option reltol=1e-5 vntol=1e-9",
+        "save v(strobe) v(vdd) v(outp) v(outn) v(x1.mp) v(x1.mn)",
+        "",
+        "* Residue after a decision of each sign, and the load current at the strobe against a long lead",
+        f"tran 10p {ns(end)}",
+        "meas tran supply find v(vdd) at=1n",
+        "let half_supply = supply / 2",
+        "set half_supply = \"$&half_supply\"",
+        "let master = v(x1.mp) - v(x1.mn)",
+        "let load = 2 * v(vdd) - v(x1.mp) - v(x1.mn)",
+        f"meas tran reference find master at={ns(times[1][1])}",
+        f"meas tran after_positive find master at={ns(times[3][1])}",
+        f"meas tran after_negative find master at={ns(times[5][1])}",
+        f"meas tran load_strobe find load at={ns(times[1][1])}",
+        f"meas tran load_final find load at={ns(times[6][1])}",
+        "echo \"regen reference $&reference\"",
+        "echo \"regen residue + $&after_positive\"",
+        "echo \"regen residue - $&after_negative\"",
+        "echo \"regen load $&load_strobe $&load_final\"",
+        "",
+        "* Static inputs from here on",
+        "alterparam pattern=0",
+        "reset",
+        "destroy all",
+        "",
+        "* Decision at the two ends of the search range",
+        f"set low = -{RANGE}",
+        f"set high = {RANGE}",
+        "foreach end $low $high",
+        "  let half = $end / 2",
+        "  let minus = -half",
+        "  alter vdp dc = $&half",
+        "  alter vdn dc = $&minus",
+        f"  tran 10p {ns(stop)}",
+        f"  meas tran high_p find v(outp) at={ns(decide)}",
+        f"  meas tran high_n find v(outn) at={ns(decide)}",
+        "  let decision = high_p - high_n",
+        "  if abs(decision) < $half_supply",
+        "    echo \"regen void outputs equal at $end V\"",
+        "  end",
+        "  echo \"regen end $end $&decision\"",
+        "  destroy all",
+        "end",
+        "",
+        "* Trip point by bisection",
+        f"repeat {BISECTION_STEPS}",
+        "  let middle = ($low + $high) / 2",
+        "  let half = middle / 2",
+        "  let minus = -half",
+        "  alter vdp dc = $&half",
+        "  alter vdn dc = $&minus",
+        "  set now = \"$&middle\"",
+        f"  tran 10p {ns(stop)}",
+        f"  meas tran high_p find v(outp) at={ns(decide)}",
+        f"  meas tran high_n find v(outn) at={ns(decide)}",
+        "  let decision = high_p - high_n",
+        "  if abs(decision) < $half_supply",
+        "    echo \"regen void outputs equal at $now V\"",
+        "  end",
+        "  if decision > 0",
+        "    set high = \"$now\"",
+        "  else",
+        "    set low = \"$now\"",
+        "  end",
+        "  destroy all",
+        "end",
+        "let trip = ($low + $high) / 2",
+        "let resolution = $high - $low",
+        "set trip = \"$&trip\"",
+        "echo \"regen trip $&trip\"",
+        "echo \"regen resolution $&resolution\"",
+        "",
+        "* Decision times on both sides of the trip point",
+        "foreach input " + " ".join(f"{sign}{value:g}" for value in POINTS for sign in ("", "-")),
+        "  let half = ($trip + $input) / 2",
+        "  let minus = -half",
+        "  alter vdp dc = $&half",
+        "  alter vdn dc = $&minus",
+        f"  tran 10p {ns(stop)}",
+        "  let master = v(x1.mp) - v(x1.mn)",
+        f"  meas tran sampled find master at={ns(first[1])}",
+        f"  meas tran last find master at={ns(decide)}",
+        "  meas tran strobe_time when v(strobe)=$half_supply rise=1",
+        f"  meas tran high_p find v(outp) at={ns(decide)}",
+        f"  meas tran high_n find v(outn) at={ns(decide)}",
+        "  let decision = high_p - high_n",
+        "  let sign = decision / abs(decision)",
+        "  if abs(decision) < $half_supply",
+        "    echo \"regen void outputs equal at $input V from the trip point\"",
+        "  end",
+        "  if last * $input > 0 and abs(last) >= 0.4",
+        "    if $input > 0",
+        f"      meas tran crossing when master=0.4 rise=1 from={ns(first[1])}",
+        "    else",
+        f"      meas tran crossing when master=-0.4 fall=1 from={ns(first[1])}",
+        "    end",
+        "    let delay = crossing - strobe_time",
+        "    echo \"regen point $input $&delay $&sign\"",
+        "  else",
+        "    echo \"regen point $input miss $&sign\"",
+        "  end",
+        "  echo \"regen sampled $input $&sampled\"",
+        "  destroy all",
+        "end",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def symbol_pins(path):
+    pins = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
+        if match:
+            x0, y0, x1, y1 = map(float, match.groups()[:4])
+            pins[match.group(5)] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    return pins
+
+
+def schematic():
+    lead = TIMING["lead"]
+    times = cycles(lead)
+    enable, strobe, pattern = sources(times)
+    pins = symbol_pins(HERE / "comparator.sym")
+    origin = (600, 0)
+    lines = [
+        "v {xschem version=3.4.7 file_version=1.2}",
+        "G {}", "K {}", "V {}", "S {}", "E {}",
+        "T {Written by xschem/regen_tb.py from the timing in src/pretrack/sizes.py. Do not edit.} -40 -420 0 0 0.3 0.3 {}",
+        f"C {{comparator.sym}} {origin[0]} {origin[1]} 0 0 {{name=x1}}",
+    ]
+    label = 0
+    for pin, (x, y) in pins.items():
+        label += 1
+        flip = 1 if x > 0 else 0
+        net = pin
+        lines.append(f"C {{devices/lab_pin.sym}} {origin[0] + x:g} {origin[1] + y:g} 0 {flip} "
+                     f"{{name=l{label} sig_type=std_logic lab={net}}}")
+
+    # Supplies, inputs, EN and STROBE
+    parts = [
+        ("Vdd", "VDD", "GND", "{vdd}"),
+        ("Vss", "VSS", "GND", "0"),
+        ("Vcm", "CM", "GND", "1.65"),
+        ("Vdp", "INP_DC", "CM", "0"),
+        ("Vdn", "INN_DC", "CM", "0"),
+        ("Vpp", "INP", "INP_DC", pattern),
+        ("Vpn", "INN", "INN_DC", pattern.replace("pattern*", "-pattern*")),
+        ("Ven", "EN", "GND", enable),
+        ("Vst", "STROBE", "GND", strobe),
+    ]
+    for index, (name, plus, minus, value) in enumerate(parts):
+        x = -40 + 120 * index
+        lines.append(f"C {{devices/vsource.sym}} {x} -200 0 0 {{name={name} value=\"{value}\" savecurrent=false}}")
+        label += 1
+        lines.append(f"C {{devices/lab_pin.sym}} {x} -230 0 0 {{name=l{label} sig_type=std_logic lab={plus}}}")
+        label += 1
+        if minus == "GND":
+            lines.append(f"C {{devices/gnd.sym}} {x} -170 0 0 {{name=l{label} lab=GND}}")
+        else:
+            lines.append(f"C {{devices/lab_pin.sym}} {x} -170 0 0 {{name=l{label} sig_type=std_logic lab={minus}}}")
+
+    lines.append('C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true\n'
+                 'value=".param vdd=3.3 pattern=1\n'
+                 '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"}')
+    lines.append('C {devices/code_shown.sym} -40 320 0 0 {name=control only_toplevel=true\n'
+                 f'value="{control(times)}"}}')
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    OUTPUT.write_text(schematic())
+    print(f"regen_tb: wrote {OUTPUT.relative_to(HERE.parent)} with a lead of {TIMING['lead'] * 1e9:g} ns")
