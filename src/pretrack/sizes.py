@@ -124,5 +124,6 @@ COMPARATOR = {
     "devices": [mos(f"MC{index}", PFET, "VDD", "CS", "VDD", "VDD", 10.0, 5.0) for index in range(1, 5)],
 }
 
-# Decision cycle: EN rises a lead before the strobe and falls a hold after it
-TIMING = {"lead": 10e-9, "hold": 4e-9}
+# Decision cycle: EN rises a lead before the strobe, falls a hold after it, and STROBE falls a release
+# after EN. The idle time lets STB rise before EN rises again.
+TIMING = {"lead": 11e-9, "hold": 4e-9, "release": 1e-9, "idle": 5e-9}

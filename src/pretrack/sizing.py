@@ -1,0 +1,428 @@
+"""Comparator sizing"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import sizes
+from .corners import corner as find_corner
+from .corners import corners, header
+
+SOURCE_RESISTANCE = 500.0
+HANDOVER = 0.3e-9
+GATE_CONSTANTS = 5
+PREAMP_CONSTANTS = 4
+LEAD_STEP = 0.5e-9
+COMMON_MODE = 1.65
+TAIL_DRAIN = 0.5
+INPUT_DRAIN = 2.0
+DECISION = 0.4
+SMALLEST_INPUT = 10e-6
+
+# Mismatch of the library's own cells, 40 samples at tt_27 in signoff run signoff/primitives.toml of
+# 2026-12-23: (sigma, area of one side in um2)
+PAIR_SIGMA_MV = (1.25, 64.0)
+LATCH_SIGMA_MV = (7.68, 4.0)
+RESISTOR_SIGMA_PCT = (0.65, 4 * 1.41 * 7.0)
+
+# Limits of the comparator specification
+LIMITS = {"tau_ps": 300.0, "offset_sigma_mv": 3.0, "energy_pj": 5.0, "kick_mv": 10.0}
+
+NFET = sizes.NFET
+PFET = sizes.PFET
+PROBE = re.compile(r"^probe (\w+) = (\S+)$", re.M)
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# Device figures from ngspice
+
+def primitive(name):
+    from .kit import Kit
+    from .primitives import CELLS
+
+    base, parameters = sizes.PRIMITIVES[name]
+    return CELLS[base](**parameters, name=name, kit=Kit()), parameters
+
+
+def own_device(cell, name):
+    for device in sizes.OWN_CELLS[cell]["devices"]:
+        if device["name"] == name:
+            return device
+    raise SizingError(f"no device {name} in {cell}")
+
+
+def finger(model, w, l):
+    return f"{model} W={w:g} L={l:g} nf=1"
+
+
+def run_ngspice(deck, folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SizingError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "deck.spice").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env, capture_output=True,
+                            text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice exited {result.returncode} in {folder}")
+    return log
+
+
+def probes(log, names):
+    """The named probe values of a log; every one must be there exactly once and finite."""
+    found = {}
+    for name, text in PROBE.findall(log):
+        if name in found:
+            raise SizingError(f"probe {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SizingError(f"probe {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise SizingError(f"probe {name} is not finite: {text!r}")
+        found[name] = value
+    if re.search(r"(?<![a-z_])error", log, re.I):
+        line = next(line for line in log.splitlines() if re.search(r"(?<![a-z_])error", line, re.I))
+        raise SizingError(f"ngspice reported an error: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizingError("no probe " + ", ".join(missing))
+    return found
+
+
+def echo(name, expression):
+    return [f"let {name} = {expression}", f'echo "probe {name} = $&{name}"']
+
+
+def bias_deck(corner):
+    """Reference current, mirror gate and tail current, and the load resistance."""
+    bias, _ = primitive("resistor_array_bias")
+    mirror, _ = primitive("current_mirror_tail")
+    load, _ = primitive("resistor_array_load")
+    switch = own_device("enable", "MP3")
+    lines = [
+        "* bias branch and loads",
+        header(corner),
+        bias.netlist(), mirror.netlist(), load.netlist(),
+        "Vdd VDD 0 {vdd}",
+        f"Xswitch RTOP 0 VDD VDD {finger(PFET, switch['w'], switch['l'])}",
+        "Xbias RTOP BG 0 resistor_array_bias",
+        f"Vtail TAIL 0 {TAIL_DRAIN}",
+        "Xmirror BG TAIL BG 0 0 current_mirror_tail",
+        "Vload TOP 0 {vdd}",
+        "Vmaster MASTER 0 {vdd-1}",
+        "Xload TOP MASTER TOP MASTER 0 resistor_array_load",
+        ".control",
+        "op",
+        *echo("reference", "-i(vdd)"),
+        *echo("gate", "v(bg)"),
+        *echo("tail", "-i(vtail)"),
+        *echo("load", "2 / -i(vload)"),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def device_deck(corner, bias):
+    """Small-signal figures of every device at its operating point, with AC probes for capacitance."""
+    vdd = corner.vdd
+    tail = bias["tail"]
+    master = vdd - tail / 2 * bias["load"]
+    _, input_size = primitive("diff_pair_input")
+    _, latch_size = primitive("latch_pair")
+    _, cascode_size = primitive("cascode_pair")
+    _, mirror_size = primitive("current_mirror_tail")
+    _, steer_size = primitive("diff_pair_steer")
+    slave = own_device("slave_latch", "MN2")
+    equaliser = own_device("equalisers", "MP2")
+    capacitor = sizes.COMPARATOR["devices"][0]
+    weak = own_device("enable", "MP2")
+    strobe_weak = own_device("strobe_buffer", "MP3")
+    load, _ = primitive("resistor_array_load")
+    per_input = tail / 2 / input_size["fingers"]
+    per_latch = tail / 2 / latch_size["fingers"]
+    per_cascode = tail / 2 / cascode_size["fingers"]
+    per_reference = bias["reference"] / mirror_size["fingers"]
+
+    lines = [
+        "* device probes",
+        header(corner),
+        load.netlist(),
+        # Input finger at its share of the tail, source held by a current sink and a large capacitor
+        f"Xin IND ING INS 0 {finger(NFET, input_size['w'], input_size['l'])}",
+        f"Vind IND 0 {INPUT_DRAIN}", f"Ving ING 0 {COMMON_MODE}",
+        f"Iins INS 0 {per_input:.6e}", "Cins INS 0 1",
+        # Latch finger with gate and drain at the master common mode
+        f"Xlatch LAD LAG LAS 0 {finger(NFET, latch_size['w'], latch_size['l'])}",
+        f"Vlad LAD 0 {master:.6f}", f"Vlag LAG 0 {master:.6f}",
+        f"Ilas LAS 0 {per_latch:.6e}", "Clas LAS 0 1",
+        # Cascode finger in tracking
+        f"Xcas CAD CAG CAS 0 {finger(NFET, cascode_size['w'], cascode_size['l'])}",
+        f"Vcad CAD 0 {master:.6f}", f"Vcag CAG 0 {vdd}",
+        f"Icas CAS 0 {per_cascode:.6e}", "Ccas CAS 0 1",
+        # Mirror finger as a diode at the gate voltage
+        f"Xmir MID MIG 0 0 {finger(NFET, mirror_size['w'], mirror_size['l'])}",
+        f"Vmid MID 0 {bias['gate']:.6f}", f"Vmig MIG 0 {bias['gate']:.6f}",
+        # Steering finger, on
+        f"Xst STD STG STS 0 {finger(NFET, steer_size['w'], steer_size['l'])}",
+        f"Vstd STD 0 {TAIL_DRAIN + 0.05}", f"Vstg STG 0 {vdd}", f"Vsts STS 0 {TAIL_DRAIN}",
+        # Slave input, precharged
+        f"Xsl SLD SLG SLS 0 {finger(NFET, slave['w'], slave['l'])}",
+        f"Vsld SLD 0 {vdd}", f"Vslg SLG 0 {master:.6f}", f"Vsls SLS 0 {vdd - 1:.3f}",
+        # Master equaliser, off
+        f"Xeq EQD EQG EQS VDD {finger(PFET, equaliser['w'], equaliser['l'])}",
+        f"Veqd EQD 0 {master:.6f}", f"Veqg EQG 0 {vdd}", f"Veqs EQS 0 {master:.6f}",
+        # Common-source capacitor finger
+        f"Xcap VDD CAPG VDD VDD {finger(PFET, capacitor['w'], capacitor['l'])}",
+        f"Vcapg CAPG 0 {COMMON_MODE - 1:.3f}",
+        # Weak pull-ups of the cascode gates and of STB, at half supply
+        f"Xweak WKD 0 VDD VDD {finger(PFET, weak['w'], weak['l'])}",
+        f"Vwkd WKD 0 {vdd / 2:.3f}",
+        f"Xsweak SWD 0 VDD VDD {finger(PFET, strobe_weak['w'], strobe_weak['l'])}",
+        f"Vswd SWD 0 {vdd / 2:.3f}",
+        # Load chain driven at its master end
+        f"Vres RTOP 0 {vdd}", f"Vresm RMASTER 0 {master:.6f}",
+        "Xres RTOP RMASTER RTOP RMASTER 0 resistor_array_load",
+        "Vdd VDD 0 {vdd}",
+    ]
+    gm = "@m.x{0}.m" + NFET + "[{1}]"
+    control = [
+        ".control",
+        "op",
+        *echo("input_gm", gm.format("in", "gm")),
+        *echo("input_vov", gm.format("in", "vgs") + " - " + gm.format("in", "vth")),
+        *echo("input_source", "v(ins)"),
+        *echo("latch_gm", gm.format("latch", "gm")),
+        *echo("cascode_source", "v(cas)"),
+        *echo("reference_gm", gm.format("mir", "gm")),
+        *echo("weak_current", "i(vwkd)"),
+        *echo("strobe_weak_current", "i(vswd)"),
+        *echo("latch_vth", gm.format("latch", "vth")),
+        "alter vdd acmag = 0",
+    ]
+    # Gate probes: drive every gate source, read gate current and the drain's transcapacitance
+    gates = ["ving", "vlag", "vcag", "vmig", "vstg", "vslg", "veqg", "vcapg"]
+    drains = ["vind", "vlad", "vcad", "vmid", "vstd", "veqd", "vresm"]
+    control += [f"alter {source} acmag = 1" for source in gates]
+    control += ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
+    for name, source in (("input_cgg", "ving"), ("latch_cgg", "vlag"), ("cascode_cgg", "vcag"),
+                         ("mirror_cgg", "vmig"), ("slave_cgg", "vslg"), ("capacitor_cgg", "vcapg")):
+        control += echo(name, f"abs(imag(i({source})) / omega)")
+    for name, source in (("input_cdg", "vind"), ("latch_cdg", "vlad")):
+        control += echo(name, f"abs(imag(i({source})) / omega)")
+    control += [f"alter {source} acmag = 0" for source in gates]
+    control += [f"alter {source} acmag = 1" for source in drains]
+    control += ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
+    for name, source in (("input_cdd", "vind"), ("latch_cdd", "vlad"), ("cascode_cdd", "vcad"),
+                         ("mirror_cdd", "vmid"), ("steer_cdd", "vstd"), ("equaliser_cdd", "veqd"),
+                         ("load_c", "vresm"), ("input_cgd", "ving"), ("latch_cgd", "vlag")):
+        control += echo(name, f"abs(imag(i({source})) / omega)")
+    control += [".endc", ".end"]
+    figures = {"master": master, "per_input": per_input, "per_reference": per_reference}
+    return "\n".join(lines + control) + "\n", figures
+
+
+BIAS_NAMES = ["reference", "gate", "tail", "load"]
+DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source", "reference_gm",
+                "weak_current", "strobe_weak_current", "latch_vth", "input_cgg", "latch_cgg", "cascode_cgg",
+                "mirror_cgg", "slave_cgg", "capacitor_cgg", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
+                "cascode_cdd", "mirror_cdd", "steer_cdd", "equaliser_cdd", "load_c"]
+
+
+def device_figures(corner, folder):
+    """Operating-point figures of the comparator's devices at one corner."""
+    folder = Path(folder)
+    bias = probes(run_ngspice(bias_deck(corner), folder / "bias"), BIAS_NAMES)
+    deck, extra = device_deck(corner, bias)
+    devices = probes(run_ngspice(deck, folder / "devices"), DEVICE_NAMES)
+    return {**bias, **devices, **extra, "vdd": corner.vdd}
+
+
+# Hand equations
+
+def hand(figures):
+    """Hand figures of the comparator from its device figures at one corner."""
+    f = figures
+    vdd = f["vdd"]
+    inputs = sizes.PRIMITIVES["diff_pair_input"][1]["fingers"]
+    latches = sizes.PRIMITIVES["latch_pair"][1]["fingers"]
+    cascodes = sizes.PRIMITIVES["cascode_pair"][1]["fingers"]
+    mirror = sizes.PRIMITIVES["current_mirror_tail"][1]
+    steers = sizes.PRIMITIVES["diff_pair_steer"][1]["fingers"]
+    capacitors = len(sizes.COMPARATOR["devices"])
+    tail, reference, load = f["tail"], f["reference"], f["load"]
+    result = {}
+
+    # Preamplifier
+    gm_input = inputs * f["input_gm"]
+    result["gain"] = gm_input * load
+
+    # Master node: the cross-coupled gate-drain capacitances count once more in differential mode
+    node = (latches * (f["latch_cgg"] + f["latch_cdd"] + f["latch_cgd"] + f["latch_cdg"]) + cascodes * f["cascode_cdd"]
+            + f["slave_cgg"] + f["equaliser_cdd"] + f["load_c"])
+    result["node_ff"] = node * 1e15
+    gm_latch = latches * f["latch_gm"]
+    result["gm_r"] = gm_latch * load
+    if gm_latch * load <= 1:
+        result["tau_ps"] = math.inf
+    else:
+        result["tau_ps"] = node / (gm_latch - 1 / load) * 1e12
+    settle = load * node
+    result["preamp_ns"] = settle * 1e9
+
+    # Lead: mirror gate slew and settling, cascode gate rise, common-source slew, preamplifier settling
+    gate = (mirror["fingers"] * (1 + mirror["ratio"])) * f["mirror_cgg"]
+    gate_slew = gate * f["gate"] / reference
+    gate_settle = GATE_CONSTANTS * gate / (mirror["fingers"] * f["reference_gm"])
+    cascode_gates = 2 * cascodes * f["cascode_cgg"] + 2 * f["slave_cgg"]
+    cascode_rise = cascode_gates * vdd / f["weak_current"]
+    drains = 2 * (inputs * f["input_cdd"] + cascodes * f["cascode_cdd"])
+    source = capacitors * f["capacitor_cgg"] + 2 * inputs * f["input_cgg"] + steers * f["steer_cdd"]
+    step = f["input_vov"] + drains / (drains + source) * (f["cascode_source"] - f["input_source"])
+    source_slew = source * step / tail
+    # The cascode gates rise while the mirror gate and the common source move, so the longer path counts
+    lead = max(gate_slew + gate_settle + source_slew, cascode_rise) + PREAMP_CONSTANTS * settle
+    result.update(gate_ns=gate_slew * 1e9, gate_settle_ns=gate_settle * 1e9, cascode_ns=cascode_rise * 1e9,
+                  step_v=step, source_ns=source_slew * 1e9, lead_ns=lead * 1e9, source_ff=source * 1e15)
+
+    # Decision of the smallest input before EN falls
+    hold = sizes.TIMING["hold"]
+    resolve = result["tau_ps"] * 1e-12 * math.log(DECISION / (result["gain"] * SMALLEST_INPUT))
+    result["resolve_ns"] = resolve * 1e9
+    result["cycle_ns"] = sum(sizes.TIMING.values()) * 1e9
+
+    # Energy of one decision with the product lead
+    window = sizes.TIMING["lead"] + hold
+    static = vdd * (tail + reference) * window
+    switched = vdd * (source * step + gate * f["gate"])
+    cox = f["capacitor_cgg"] / (sizes.COMPARATOR["devices"][0]["w"] * sizes.COMPARATOR["devices"][0]["l"])
+    area = sum(device["w"] * device["l"] for cell in sizes.OWN_CELLS.values() for device in cell["devices"])
+    logic = vdd ** 2 * cox * area
+    result.update(energy_pj=(static + switched + logic) * 1e12, static_pj=static * 1e12,
+                  switched_pj=(switched + logic) * 1e12)
+
+    # Kick into each input through the source resistance, at the four edges
+    cgs = inputs * f["input_cgg"]
+    cgd = inputs * f["input_cgd"]
+    result["kick_strobe_rise_mv"] = SOURCE_RESISTANCE * cgs * min(tail / source, f["input_vov"] / HANDOVER) * 1e3
+    rise = cascode_rise
+    swing = f["cascode_source"] - f["input_source"]
+    result["kick_en_rise_mv"] = SOURCE_RESISTANCE * (cgs * tail / source + cgd * swing / rise) * 1e3
+    tail_node = mirror["fingers"] * mirror["ratio"] * f["mirror_cdd"] + steers * 2 * f["steer_cdd"]
+    idle_tail = vdd - f["latch_vth"]
+    share = tail_node * (idle_tail - f["input_source"]) / (tail_node + source)
+    strobe_b = sizes.PRIMITIVES["diff_pair_steer"][1]["fingers"] * f["steer_cdd"] + f["steer_cdd"]
+    strobe_rise = max(strobe_b * vdd / f["strobe_weak_current"], 2e-9)
+    result["stb_rise_ns"] = strobe_rise * 1e9
+    result["kick_strobe_fall_mv"] = SOURCE_RESISTANCE * cgs * share / strobe_rise * 1e3
+    drop = vdd * cascodes * f["cascode_cgg"] / (drains / 2 + cascodes * f["cascode_cgg"])
+    fall = HANDOVER
+    result["kick_en_fall_mv"] = SOURCE_RESISTANCE * cgd * drop / max(fall, rise / 10) * 1e3
+    result["kick_mv"] = max(result[name] for name in ("kick_strobe_rise_mv", "kick_en_rise_mv",
+                                                      "kick_strobe_fall_mv", "kick_en_fall_mv"))
+
+    # Offset: load and latch add linearly before the quadrature sum with the pair
+    area_input = sizes.PRIMITIVES["diff_pair_input"][1]
+    area_input = area_input["w"] * area_input["l"] * inputs
+    area_latch = sizes.PRIMITIVES["latch_pair"][1]
+    area_latch = area_latch["w"] * area_latch["l"] * latches
+    load_size = sizes.PRIMITIVES["resistor_array_load"][1]
+    area_load = load_size["w"] * load_size["l"] * load_size["units"]
+    pair = PAIR_SIGMA_MV[0] * math.sqrt(PAIR_SIGMA_MV[1] / area_input)
+    resistor = RESISTOR_SIGMA_PCT[0] / 100 * math.sqrt(RESISTOR_SIGMA_PCT[1] / area_load)
+    load_term = resistor * (tail / 2) / gm_input * 1e3
+    latch_term = LATCH_SIGMA_MV[0] * math.sqrt(LATCH_SIGMA_MV[1] / area_latch) / result["gain"]
+    result.update(offset_pair_mv=pair, offset_load_mv=load_term, offset_latch_mv=latch_term,
+                  offset_sigma_mv=math.hypot(pair, load_term + latch_term))
+    result.update(tail_ua=tail * 1e6, reference_ua=reference * 1e6, load_kohm=load / 1e3)
+    return result
+
+
+def lead_time(results):
+    """Product lead: the longest hand lead over the corners, rounded up to the lead step."""
+    longest = max(result["lead_ns"] for result in results.values()) * 1e-9
+    return math.ceil(longest / LEAD_STEP - 1e-6) * LEAD_STEP
+
+
+# Table
+
+ROWS = [
+    ("tail_ua", "tail current", "uA", None),
+    ("load_kohm", "load resistance", "kohm", None),
+    ("gain", "preamplifier gain", "", None),
+    ("gm_r", "latch gm R", "", None),
+    ("node_ff", "master node", "fF", None),
+    ("tau_ps", "tau", "ps", "tau_ps"),
+    ("gate_ns", "mirror gate slew", "ns", None),
+    ("cascode_ns", "cascode gate rise", "ns", None),
+    ("source_ns", "common-source slew", "ns", None),
+    ("preamp_ns", "preamplifier constant", "ns", None),
+    ("lead_ns", "lead", "ns", None),
+    ("resolve_ns", "10 uV to 0.4 V", "ns", None),
+    ("offset_sigma_mv", "offset sigma", "mV", "offset_sigma_mv"),
+    ("energy_pj", "energy", "pJ", "energy_pj"),
+    ("kick_strobe_rise_mv", "kick, STROBE rising", "mV", "kick_mv"),
+    ("kick_strobe_fall_mv", "kick, STROBE falling", "mV", "kick_mv"),
+    ("kick_en_rise_mv", "kick, EN rising", "mV", "kick_mv"),
+    ("kick_en_fall_mv", "kick, EN falling", "mV", "kick_mv"),
+    ("cycle_ns", "decision cycle", "ns", None),
+]
+
+
+def table(results):
+    names = list(results)
+    width = max(len(label) for _, label, _, _ in ROWS) + 6
+    lines = [f"{'figure':{width}s}" + "".join(f"{name:>9s}" for name in names) + "    limit"]
+    for key, label, unit, limit in ROWS:
+        text = f"{label} ({unit})" if unit else label
+        cells = "".join(f"{results[name][key]:9.3g}" for name in names)
+        bound = f"    max {LIMITS[limit]:g}" if limit else ""
+        lines.append(f"{text:{width}s}{cells}{bound}")
+    return "\n".join(lines)
+
+
+def evaluate(names=None, folder=None):
+    """Hand figures at the named corners (default every corner of the specification)."""
+    chosen = [find_corner(name) for name in names] if names else corners()
+    work = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="sizing-"))
+    results = {}
+    for each in chosen:
+        print(f"sizing: operating points at {each.name}", file=sys.stderr, flush=True)
+        results[each.name] = hand(device_figures(each, work / each.name))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pretrack.sizing")
+    parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
+    parser.add_argument("--work", help="folder for the ngspice runs")
+    args = parser.parse_args(argv)
+    try:
+        results = evaluate(args.corner, args.work)
+    except (SizingError, ValueError) as error:
+        print(f"sizing: FAIL {error}", file=sys.stderr)
+        return 1
+    print(table(results))
+    worst = max(results, key=lambda name: results[name]["lead_ns"])
+    print(f"longest hand lead at {worst}: {lead_time(results) * 1e9:g} ns after rounding, "
+          f"product lead {sizes.TIMING['lead'] * 1e9:g} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

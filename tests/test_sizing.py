@@ -1,0 +1,191 @@
+"""Comparator sizing equations"""
+
+import math
+
+import pytest
+
+from pretrack import sizes, sizing
+from pretrack.corners import Corner, CornerError, corner, corners, models
+from pretrack.sizing import SizingError, hand, lead_time, probes
+
+# Round device figures, chosen so that every hand figure can be checked by hand
+FIGURES = {
+    "vdd": 3.3, "tail": 40e-6, "reference": 10e-6, "load": 20e3, "gate": 1.0, "master": 2.9,
+    "per_input": 5e-6, "per_reference": 5e-6,
+    "input_gm": 100e-6, "input_vov": 0.05, "input_source": 0.6, "latch_gm": 75e-6, "cascode_source": 2.0,
+    "reference_gm": 50e-6, "weak_current": 10e-6, "strobe_weak_current": 10e-6, "latch_vth": 1.0,
+    "input_cgg": 40e-15, "latch_cgg": 3e-15, "cascode_cgg": 3e-15, "mirror_cgg": 1.5e-15,
+    "slave_cgg": 1e-15, "capacitor_cgg": 150e-15, "input_cgd": 5e-15, "latch_cgd": 0.5e-15,
+    "input_cdg": 15e-15, "latch_cdg": 1e-15, "input_cdd": 5e-15, "latch_cdd": 0.5e-15,
+    "cascode_cdd": 0.5e-15, "mirror_cdd": 0.3e-15, "steer_cdd": 2e-15, "equaliser_cdd": 0.5e-15,
+    "load_c": 8e-15,
+}
+
+
+def figures(**changes):
+    return {**FIGURES, **changes}
+
+
+# Hand figures
+
+def test_tau_by_hand():
+    result = hand(figures())
+    node = 4 * (3 + 0.5 + 0.5 + 1) + 2 * 0.5 + 1 + 0.5 + 8
+    print(f"node {result['node_ff']:.3f} fF, tau {result['tau_ps']:.2f} ps")
+    assert result["node_ff"] == pytest.approx(node)
+    assert result["tau_ps"] == pytest.approx(node * 1e-15 / (4 * 75e-6 - 1 / 20e3) * 1e12)
+
+
+def test_latch_without_loop_gain_has_no_tau():
+    result = hand(figures(latch_gm=1 / 20e3 / 4))
+    assert result["gm_r"] == pytest.approx(1.0)
+    assert result["tau_ps"] == math.inf
+
+
+def test_gain_by_hand():
+    assert hand(figures())["gain"] == pytest.approx(4 * 100e-6 * 20e3)
+
+
+@pytest.mark.parametrize("weak, longer", [(5e-6, "cascode"), (100e-6, "source")])
+def test_lead_takes_the_longer_path(weak, longer):
+    result = hand(figures(weak_current=weak))
+    source_path = result["gate_ns"] + result["gate_settle_ns"] + result["source_ns"]
+    print(f"cascode {result['cascode_ns']:.3f} ns, source path {source_path:.3f} ns, lead {result['lead_ns']:.3f} ns")
+    assert (result["cascode_ns"] > source_path) == (longer == "cascode")
+    expected = max(source_path, result["cascode_ns"]) + sizing.PREAMP_CONSTANTS * result["preamp_ns"]
+    assert result["lead_ns"] == pytest.approx(expected)
+
+
+def test_mirror_gate_slew_by_hand():
+    result = hand(figures())
+    gate = 10 * 1.5e-15
+    assert result["gate_ns"] == pytest.approx(gate * 1.0 / 10e-6 * 1e9)
+    assert result["gate_settle_ns"] == pytest.approx(5 * gate / (2 * 50e-6) * 1e9)
+
+
+@pytest.mark.parametrize("vov, limited", [(0.05, "slew"), (0.001, "overdrive")])
+def test_strobe_kick_takes_the_slower_edge(vov, limited):
+    result = hand(figures(input_vov=vov))
+    source = result["source_ff"] * 1e-15
+    by_slew = 500 * 4 * 40e-15 * 40e-6 / source * 1e3
+    by_overdrive = 500 * 4 * 40e-15 * vov / sizing.HANDOVER * 1e3
+    print(f"slew {by_slew:.3f} mV, overdrive {by_overdrive:.3f} mV")
+    assert (by_slew < by_overdrive) == (limited == "slew")
+    assert result["kick_strobe_rise_mv"] == pytest.approx(min(by_slew, by_overdrive))
+
+
+@pytest.mark.parametrize("edge", ["kick_strobe_fall_mv", "kick_en_rise_mv", "kick_en_fall_mv"])
+def test_worst_kick_is_the_largest_edge(edge):
+    # Raise one edge at a time far above the others. STROBE rising never leads, because EN rising carries
+    # the same common-source term and the drain term besides.
+    changes = {"kick_strobe_fall_mv": {"mirror_cdd": 200e-15, "weak_current": 1e-6},
+               "kick_en_rise_mv": {"weak_current": 1e-3},
+               "kick_en_fall_mv": {"cascode_cgg": 30e-15}}[edge]
+    result = hand(figures(**changes))
+    edges = {name: result[name] for name in result if name.startswith("kick_") and name != "kick_mv"}
+    print(edges)
+    assert max(edges, key=edges.get) == edge
+    assert result["kick_mv"] == result[edge]
+
+
+def test_offset_adds_load_and_latch_before_the_pair():
+    result = hand(figures())
+    pair, load, latch = result["offset_pair_mv"], result["offset_load_mv"], result["offset_latch_mv"]
+    assert result["offset_sigma_mv"] == pytest.approx(math.sqrt(pair ** 2 + (load + latch) ** 2))
+    assert result["offset_latch_mv"] == pytest.approx(7.68 / result["gain"])
+
+
+def test_energy_grows_with_the_currents():
+    low, high = hand(figures()), hand(figures(tail=80e-6))
+    static = 3.3 * 50e-6 * (sizes.TIMING["lead"] + sizes.TIMING["hold"]) * 1e12
+    assert low["static_pj"] == pytest.approx(static)
+    assert high["energy_pj"] > low["energy_pj"]
+
+
+# Lead rounding and the product lead
+
+@pytest.mark.parametrize("leads, expected", [
+    ([8.0, 10.5], 10.5e-9), ([10.5, 8.0], 10.5e-9), ([10.51, 3.0], 11e-9), ([3.0, 10.51], 11e-9),
+])
+def test_product_lead_is_the_longest_rounded_up(leads, expected):
+    results = {f"corner{index}": {"lead_ns": lead} for index, lead in enumerate(leads)}
+    assert lead_time(results) == pytest.approx(expected)
+
+
+# Probe logs
+
+LOG = "probe tail = 3.6E-05\nprobe load = 18250\n"
+
+
+def test_probes_read():
+    assert probes(LOG, ["tail", "load"]) == {"tail": 3.6e-05, "load": 18250.0}
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("probe tail = 3.6E-05\n", "no probe load"),
+    (LOG + "probe tail = 3.7E-05\n", "twice"),
+    ("probe tail = 3.6E-05x\nprobe load = 1\n", "not a number"),
+    ("probe tail = nan\nprobe load = 1\n", "not finite"),
+    (LOG + "Error: no such vector vtail#branch\n", "error"),
+    ("", "no probe"),
+])
+def test_garbled_probes_fail(log, reason):
+    with pytest.raises(SizingError, match=reason):
+        probes(log, ["tail", "load"])
+
+
+# Corners
+
+def test_corners_of_the_specification():
+    names = [each.name for each in corners()]
+    assert names == ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40", "ff_27", "ff_125"]
+    assert corner("ss_m40") == Corner("ss_m40", "ss", 3.3, -40.0, "high", "high")
+
+
+def test_passive_corner_is_swapped_in():
+    cards = models(corner("ss_125"))
+    assert "parameters_fet_ss" in cards
+    assert "parameters_res_high" in cards and "res_high__cap_high" in cards
+    assert "res_nom" not in cards and "res_typical" not in cards
+
+
+@pytest.mark.parametrize("bad, reason", [
+    (Corner("x", "nokit", 3.3, 27), "no section"),
+    (Corner("x", "tt", 3.3, 27, "huge", "nom"), "must be nom, high or low"),
+])
+def test_bad_corner_fails(bad, reason):
+    with pytest.raises(CornerError, match=reason):
+        models(bad)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(CornerError, match="no model library"):
+        models(corner("tt_27"), pdk_root=tmp_path / "nokit")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(CornerError, match="no corner"):
+        corner("tt_300")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("kind = 'analog'\n", "names no corner"),
+    ("[[corner]]\nname = 'tt_27'\nprocess = 'tt'\n", "incomplete"),
+    ("[[corner]\n", "comparator"),
+])
+def test_garbled_limits_fail(tmp_path, text, reason):
+    path = tmp_path / "comparator.limits.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=reason):
+        corners(path)
+
+
+# Sizes
+
+def test_product_lead_covers_the_hand_lead():
+    # The hand lead at every corner, recorded by python3 -m pretrack.sizing, must fit the product lead
+    results = sizing.evaluate()
+    for name, result in results.items():
+        print(f"{name}: hand lead {result['lead_ns']:.2f} ns")
+    assert sizes.TIMING["lead"] >= lead_time(results) - 1e-15
+    assert sizes.TIMING["lead"] - lead_time(results) < 1.5e-9
