@@ -256,12 +256,66 @@ that the class writes the same devices as the xschem netlist in cells/. No bench
      - 30 um x 4 um inside
      - 191
 
-Sizes other than these are drawn by the same code but have not been through sign-off.
+Sizes other than these and the comparator sizes below are drawn by the same code but have not been through
+sign-off.
 
 LVS of ptap_ring and nwell_ring stays open, because ``signoff`` fails a cell whose schematic holds no device.
 ``make wirecheck`` stands in. It extracts each ring with Magic and checks that the layout holds no device and
 exactly the ports of the schematic, for ptap_ring, ptap_ring_wide and nwell_ring. The p-tap ring is also matched
 as the VSS net inside every matched cell.
+
+Comparator sizes
+----------------
+
+The strobed comparator uses five primitives at sizes of their own, and cascode_pair and latch_pair at their
+reference sizes. The sizes are set in ``PRIMITIVES`` of ``pretrack.sizes``, and every entry that is not a
+reference cell is drawn as a variant of its base class. Each of the five also has an xschem schematic and symbol
+in xschem/, so the comparator schematic can place it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Base
+     - Parameters
+     - Area (um2)
+   * - diff_pair_input
+     - diff_pair
+     - W 16 um, L 1 um, 4 fingers a side (ABBAABBA)
+     - 608
+   * - diff_pair_steer
+     - diff_pair
+     - W 2 um, L 0.5 um, 2 fingers a side (ABBA)
+     - 138
+   * - current_mirror_tail
+     - current_mirror
+     - W 1 um, L 0.5 um, 2 reference fingers at 1:4 (OOROOOOROO)
+     - 203
+   * - resistor_array_load
+     - resistor_array
+     - res_high_po_1p41, L 12 um, two series groups of 6 units
+     - 883
+   * - resistor_array_bias
+     - resistor_array
+     - res_high_po_0p35, L 20 um, one series group of 10 units
+     - 569
+
+The areas are the CELL.area_um2 figures of ``signoff run signoff/primitives.toml``, where the five cells are
+clean in DRC, LVS and extraction.
+
+The schematics and symbols of these cells are generated, so you must not edit them by hand. After a change to
+the sizes, you write them again and netlist them into cells/:
+
+.. code-block:: sh
+
+   PYTHONPATH=src python3 xschem/variants.py
+   bash scripts/netlist.sh diff_pair_input
+
+The script places one device instance for each finger or unit, in the row order of the layout with the dummies
+left out, and takes the symbol from the base cell, so the pins keep their names, order and places. The symbol of
+resistor_array_bias, which has one group, is that of resistor_array without B1 and B2. LVS matches each layout
+against its xschem netlist in cells/. tests/test_variants.py checks that each netlist holds exactly the devices
+that the class writes and that the schematics and symbols are as the script writes them now.
 
 Layout check
 ------------
@@ -294,7 +348,12 @@ or unreadable GDS. This is its output on the cells as built:
    resistor_array_string: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
    resistor_array_wide: rings 1 (0 open), devices 6 (0 outside a ring), rows DRRRRD: PASS
    ptap_ring_wide: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
-   LAYOUT CHECK PASS: 14 of 14 cells passed
+   diff_pair_input: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
+   diff_pair_steer: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
+   current_mirror_tail: rings 1 (0 open), devices 12 (0 outside a ring), rows DMMMMMMMMMMD: PASS
+   resistor_array_load: rings 1 (0 open), devices 14 (0 outside a ring), rows DRRRRRRRRRRRRD: PASS
+   resistor_array_bias: rings 1 (0 open), devices 12 (0 outside a ring), rows DRRRRRRRRRRD: PASS
+   LAYOUT CHECK PASS: 19 of 19 cells passed
 
 Two faults of the specification are planted by ``signoff run`` in a copy of the project, and each makes the
 check fail: tests/faults/ring_segment.patch erases the left side of the p-tap ring of diff_pair, and

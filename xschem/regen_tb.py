@@ -177,6 +177,13 @@ def control(times):
     return "\n".join(lines)
 
 
+def quoted(text):
+    """A property value as xschem reads it inside double quotes."""
+    for plain, escaped in (('"', '\\\\"'), ("{", "\\{"), ("}", "\\}")):
+        text = text.replace(plain, escaped)
+    return '"' + text + '"'
+
+
 def symbol_pins(path):
     pins = {}
     for line in path.read_text().splitlines():
@@ -221,7 +228,7 @@ def schematic():
     ]
     for index, (name, plus, minus, value) in enumerate(parts):
         x = -40 + 120 * index
-        lines.append(f"C {{devices/vsource.sym}} {x} -200 0 0 {{name={name} value=\"{value}\" savecurrent=false}}")
+        lines.append(f"C {{devices/vsource.sym}} {x} -200 0 0 {{name={name} value={quoted(value)} savecurrent=false}}")
         label += 1
         lines.append(f"C {{devices/lab_pin.sym}} {x} -230 0 0 {{name=l{label} sig_type=std_logic lab={plus}}}")
         label += 1
@@ -230,11 +237,10 @@ def schematic():
         else:
             lines.append(f"C {{devices/lab_pin.sym}} {x} -170 0 0 {{name=l{label} sig_type=std_logic lab={minus}}}")
 
-    lines.append('C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true\n'
-                 'value=".param vdd=3.3 pattern=1\n'
-                 '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"}')
-    lines.append('C {devices/code_shown.sym} -40 320 0 0 {name=control only_toplevel=true\n'
-                 f'value="{control(times)}"}}')
+    models = ".param vdd=3.3 pattern=1\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    lines.append(f"C {{devices/code_shown.sym}} -40 200 0 0 {{name=models only_toplevel=true\nvalue={quoted(models)}}}")
+    lines.append(f"C {{devices/code_shown.sym}} -40 320 0 0 {{name=control only_toplevel=true\n"
+                 f"value={quoted(control(times))}}}")
     return "\n".join(lines) + "\n"
 
 

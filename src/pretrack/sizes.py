@@ -126,4 +126,4 @@ COMPARATOR = {
 
 # Decision cycle: EN rises a lead before the strobe, falls a hold after it, and STROBE falls a release
 # after EN. The idle time lets STB rise before EN rises again.
-TIMING = {"lead": 11e-9, "hold": 4e-9, "release": 1e-9, "idle": 5e-9}
+TIMING = {"lead": 14e-9, "hold": 4e-9, "release": 1e-9, "idle": 5e-9}

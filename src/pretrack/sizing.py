@@ -213,6 +213,14 @@ def device_deck(corner, bias):
         *echo("weak_current", "i(vwkd)"),
         *echo("strobe_weak_current", "i(vswd)"),
         *echo("latch_vth", gm.format("latch", "vth")),
+        *echo("cascode_on", "v(cas) + " + gm.format("cas", "vth")),
+        'set cascode_on = "$&cascode_on"',
+        # Time per farad for the weak pull-up to take the cascode gates from VSS to where they conduct
+        f"dc vwkd 0 {vdd - 0.05:g} 0.01",
+        "let inverse = 1 / abs(i(vwkd))",
+        "let integral = integ(inverse)",
+        "meas dc pull_up find integral at=$cascode_on",
+        'echo "probe weak_seconds_per_farad = $&pull_up"',
         "alter vdd acmag = 0",
     ]
     # Gate probes: drive every gate source, read gate current and the drain's transcapacitance
@@ -239,7 +247,7 @@ def device_deck(corner, bias):
 
 BIAS_NAMES = ["reference", "gate", "tail", "load"]
 DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source", "reference_gm",
-                "weak_current", "strobe_weak_current", "latch_vth", "input_cgg", "latch_cgg", "cascode_cgg",
+                "weak_current", "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad", "input_cgg", "latch_cgg", "cascode_cgg",
                 "mirror_cgg", "slave_cgg", "capacitor_cgg", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
                 "cascode_cdd", "mirror_cdd", "steer_cdd", "equaliser_cdd", "load_c"]
 
@@ -290,12 +298,13 @@ def hand(figures):
     gate_slew = gate * f["gate"] / reference
     gate_settle = GATE_CONSTANTS * gate / (mirror["fingers"] * f["reference_gm"])
     cascode_gates = 2 * cascodes * f["cascode_cgg"] + 2 * f["slave_cgg"]
-    cascode_rise = cascode_gates * vdd / f["weak_current"]
+    cascode_rise = cascode_gates * f["weak_seconds_per_farad"]
     drains = 2 * (inputs * f["input_cdd"] + cascodes * f["cascode_cdd"])
     source = capacitors * f["capacitor_cgg"] + 2 * inputs * f["input_cgg"] + steers * f["steer_cdd"]
     step = f["input_vov"] + drains / (drains + source) * (f["cascode_source"] - f["input_source"])
     source_slew = source * step / tail
-    # The cascode gates rise while the mirror gate and the common source move, so the longer path counts
+    # The cascode gates rise while the mirror gate and the common source move, so the longer path counts.
+    # Nothing reaches the loads before the cascodes conduct, so the preamplifier settles after that.
     lead = max(gate_slew + gate_settle + source_slew, cascode_rise) + PREAMP_CONSTANTS * settle
     result.update(gate_ns=gate_slew * 1e9, gate_settle_ns=gate_settle * 1e9, cascode_ns=cascode_rise * 1e9,
                   step_v=step, source_ns=source_slew * 1e9, lead_ns=lead * 1e9, source_ff=source * 1e15)

@@ -1,5 +1,6 @@
 """Matched layout primitives"""
 
+from ..sizes import PRIMITIVES
 from .cascode_pair import CascodePair
 from .current_mirror import CurrentMirror
 from .diff_pair import DiffPair
@@ -29,6 +30,10 @@ VARIANTS = {
     "resistor_array_wide": (ResistorArray, {"w": 5.73, "l": 4.0, "units": 2, "groups": 2}),
     "ptap_ring_wide": (PtapRing, {"width": 30.0, "height": 4.0}),
 }
+
+# Comparator sizes, each drawn from the class of its base cell
+VARIANTS.update({name: (CELLS[base], parameters) for name, (base, parameters) in PRIMITIVES.items()
+                 if name not in CELLS})
 
 
 def make(name, kit=None):

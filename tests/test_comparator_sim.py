@@ -1,0 +1,216 @@
+"""Hand figures of the sizing module against simulation"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from benchtools import BENCHES, CELLS, BenchError, subckt_block
+from pretrack import regen, sizes, sizing
+from pretrack.corners import corner, header
+
+TIMING = sizes.TIMING
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sizing")
+    return sizing.evaluate(["tt_27", "ss_m40"], folder)
+
+
+def simulate(folder, body, corner_name="tt_27", cell=None):
+    """Run a deck of the comparator at a corner and return its log."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "comparator.spice").write_text(cell or (CELLS / "comparator.spice").read_text())
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = f"* comparator check\n{header(corner(corner_name))}\n.include comparator.spice\n{body}\n.end\n"
+    (folder / "deck.spice").write_text(deck)
+    print(f"ngspice at {corner_name} in {folder}", flush=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env, capture_output=True, text=True,
+                            timeout=900)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?<![a-z_])error", log, re.I):
+        raise BenchError(f"ngspice failed in {folder}:\n{log[-3000:]}")
+    return log
+
+
+def values(log, *names):
+    found = {}
+    for name in names:
+        match = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if len(match) != 1:
+            raise BenchError(f"expected one {name} line, found {len(match)}")
+        found[name] = float(match[0])
+    return found
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time * 1e9:.3f}n {value:g}" for time, value in points) + ")"
+
+
+def edges(rise, high, fall):
+    return [(0, 0), (rise, 0), (rise + 0.1e-9, 3.3), (fall, 3.3), (fall + 0.1e-9, 0)] if high else []
+
+
+# Regeneration time constant
+
+def test_hand_tau_against_the_regen_bench(tmp_path, hand):
+    bench = (BENCHES / "regen.spice").read_text()
+    folder = tmp_path / "regen"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "regen.spice").write_text(bench)
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    print("regen bench at tt_27", flush=True)
+    result = subprocess.run([shutil.which("ngspice"), "-b", "regen.spice"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=900)
+    figures = regen.measure(result.stdout + result.stderr)
+    ratio = figures["tau_ps"] / hand["tt_27"]["tau_ps"]
+    print(f"tau: bench {figures['tau_ps']:.1f} ps, hand {hand['tt_27']['tau_ps']:.1f} ps, ratio {ratio:.3f}")
+
+    # The hand tau takes the latch current at its balanced value, while the latch draws a burst from the
+    # tail node in the first few hundred ps after the strobe, so the bench reads about a third lower
+    assert 0.5 <= ratio <= 0.95
+    assert figures["gain"] == pytest.approx(hand["tt_27"]["gain"], rel=0.25)
+
+
+# Preamplifier gain
+
+def test_hand_gain_against_a_dc_sweep(tmp_path, hand):
+    body = "\n".join([
+        "x1 VDD 0 INP INN EN 0 OUTP OUTN comparator",
+        "Vdd VDD 0 3.3", "Ven EN 0 3.3", "Vcm CM 0 1.65",
+        "Einp INP CM DIFF 0 0.5", "Einn INN CM DIFF 0 -0.5", "Vdiff DIFF 0 0",
+        ".control",
+        "dc vdiff -1m 1m 0.1m",
+        "let master = v(x1.mp) - v(x1.mn)",
+        "let slope = deriv(master)",
+        "meas dc gain find slope at=0",
+        "print gain",
+        ".endc",
+    ])
+    gain = values(simulate(tmp_path / "gain", body), "gain")["gain"]
+    print(f"gain: sweep {gain:.3f}, hand {hand['tt_27']['gain']:.3f}")
+    assert gain == pytest.approx(hand["tt_27"]["gain"], rel=0.25)
+    assert gain > 0
+
+
+# Lead after a high input
+
+def lead_deck(lead, memory):
+    """Warm-up decision, then INP at 2.5 V while EN is low (memory case), then a decision of +1 mV."""
+    first = 2e-9
+    cycle = TIMING["lead"] + TIMING["hold"] + TIMING["release"] + TIMING["idle"]
+    enable = [(0, 0)]
+    strobe = [(0, 0)]
+    rises = [first, first + cycle + 10e-9]
+    leads = [TIMING["lead"], lead]
+    for rise, this_lead in zip(rises, leads):
+        sample = rise + this_lead
+        fall = sample + TIMING["hold"]
+        enable += [(rise, 0), (rise + 0.1e-9, 3.3), (fall, 3.3), (fall + 0.1e-9, 0)]
+        strobe += [(sample, 0), (sample + 0.1e-9, 3.3), (fall + TIMING["release"], 3.3),
+                   (fall + TIMING["release"] + 0.1e-9, 0)]
+    quiet = first + TIMING["lead"] + TIMING["hold"] + TIMING["release"] + 2e-9
+    back = rises[1] - 1e-9
+    high = 2.5 if memory else 1.6505
+    inp = [(0, 1.6505), (quiet, 1.6505), (quiet + 0.5e-9, high), (back, high), (back + 0.1e-9, 1.6505)]
+    sample = rises[1] + lead
+    body = "\n".join([
+        "x1 VDD 0 INP INN EN STROBE OUTP OUTN comparator",
+        "Vdd VDD 0 3.3", f"Vinp INP 0 {pwl(inp)}", "Vinn INN 0 1.65",
+        f"Ven EN 0 {pwl(enable)}", f"Vst STROBE 0 {pwl(strobe)}",
+        ".control",
+        "option reltol=1e-5 vntol=1e-9",
+        f"tran 10p {(sample + TIMING['hold'] + 1e-9) * 1e9:.3f}n",
+        "let load = 2 * v(vdd) - v(x1.mp) - v(x1.mn)",
+        "let master = v(x1.mp) - v(x1.mn)",
+        f"meas tran load_strobe find load at={sample * 1e9:.3f}n",
+        f"meas tran master_strobe find master at={sample * 1e9:.3f}n",
+        f"meas tran outp find v(outp) at={(sample + TIMING['hold']) * 1e9:.3f}n",
+        f"meas tran outn find v(outn) at={(sample + TIMING['hold']) * 1e9:.3f}n",
+        "print load_strobe master_strobe outp outn",
+        ".endc",
+    ])
+    return body
+
+
+def test_hand_lead_against_an_en_transient(tmp_path, hand):
+    lead = TIMING["lead"]
+    print(f"hand lead at ss_m40 {hand['ss_m40']['lead_ns']:.2f} ns, product lead {lead * 1e9:g} ns")
+    names = ("load_strobe", "master_strobe", "outp", "outn")
+    memory = values(simulate(tmp_path / "memory", lead_deck(lead, True), "ss_m40"), *names)
+    settled = values(simulate(tmp_path / "settled", lead_deck(4 * lead, False), "ss_m40"), *names)
+    error = abs(1 - memory["load_strobe"] / settled["load_strobe"]) * 100
+    ratio = memory["master_strobe"] / settled["master_strobe"]
+    print(f"load at the strobe {memory['load_strobe']:.4f} V against {settled['load_strobe']:.4f} V "
+          f"({error:.2f} %), master {memory['master_strobe'] * 1e3:.3f} mV against "
+          f"{settled['master_strobe'] * 1e3:.3f} mV ({ratio:.3f})")
+
+    # The tail is on and the pair steers the master nodes the right way by the strobe
+    assert error <= 5
+    assert ratio >= 0.8
+    assert memory["outp"] - memory["outn"] > 1.65
+
+
+def test_half_the_lead_is_not_enough(tmp_path, hand):
+    # Half the product lead leaves the memory case unsettled, so the hand lead is known to matter
+    lead = TIMING["lead"] / 2
+    names = ("load_strobe", "master_strobe", "outp", "outn")
+    short = values(simulate(tmp_path / "short", lead_deck(lead, True), "ss_m40"), *names)
+    settled = values(simulate(tmp_path / "settled", lead_deck(4 * TIMING["lead"], False), "ss_m40"), *names)
+    ratio = short["master_strobe"] / settled["master_strobe"]
+    print(f"half lead: master {short['master_strobe'] * 1e3:.3f} mV, {ratio:.3f} of settled")
+    assert ratio < 0.95
+
+
+# Master node recovery without the equalisers
+
+def without_equalisers():
+    text = (CELLS / "comparator.spice").read_text()
+    block = subckt_block(text, "equalisers")
+    empty, removed = re.subn(r"^[Xx].*\n(?:\+.*\n)*", "", block, flags=re.M)
+    if removed == 0:
+        raise BenchError("the equalisers hold no device to remove")
+    return text.replace(block, empty)
+
+
+def test_master_decay_follows_the_load(tmp_path, hand):
+    # With the equalisers removed, the master difference after EN falls decays with R_load C_node
+    rise = 2e-9
+    sample = rise + TIMING["lead"]
+    fall = sample + TIMING["hold"]
+    enable = [(0, 0), (rise, 0), (rise + 0.1e-9, 3.3), (fall, 3.3), (fall + 0.1e-9, 0)]
+    strobe = [(0, 0), (sample, 0), (sample + 0.1e-9, 3.3)]
+    body = "\n".join([
+        "x1 VDD 0 INP INN EN STROBE OUTP OUTN comparator",
+        "Vdd VDD 0 3.3", "Vinp INP 0 1.655", "Vinn INN 0 1.645",
+        f"Ven EN 0 {pwl(enable)}", f"Vst STROBE 0 {pwl(strobe)}",
+        ".control",
+        f"tran 5p {(fall + 6e-9) * 1e9:.3f}n",
+        "let master = v(x1.mp) - v(x1.mn)",
+        f"wrdata decay.txt master",
+        ".endc",
+    ])
+    folder = tmp_path / "decay"
+    simulate(folder, body, cell=without_equalisers())
+    data = np.loadtxt(folder / "decay.txt")
+    time, master = data[:, 0], data[:, 1]
+    start = fall + 1.5e-9
+    window = (time > start) & (time < start + 2e-9) & (master > 1e-6)
+    if window.sum() < 10:
+        raise BenchError("too few points of the decay")
+    slope, _ = np.polyfit(time[window], np.log(master[window]), 1)
+    measured = -1 / slope
+    expected = hand["tt_27"]["preamp_ns"] * 1e-9
+    print(f"decay constant {measured * 1e9:.3f} ns, R_load C_node {expected * 1e9:.3f} ns")
+    assert measured == pytest.approx(expected, rel=0.35)

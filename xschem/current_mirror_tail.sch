@@ -1,0 +1,214 @@
+v {xschem version=3.4.7 file_version=1.2}
+# Written by xschem/variants.py from the Python primitive. Do not edit by hand.
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by xschem/variants.py from the Python primitive. Do not edit by hand.} -320 -280 0 0 0.3 0.3 {}
+T {Finger order DOOROOOOROOD with the dummies D left out, W 1 um, L 0.5 um.} -320 -240 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -320 -100 0 0 {name=p1 lab=REF}
+C {devices/iopin.sym} -320 -60 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} -320 -20 0 0 {name=p3 lab=G}
+C {devices/iopin.sym} -320 20 0 0 {name=p4 lab=S}
+C {devices/iopin.sym} -320 60 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
+N 20 -30 20 -80 {lab=OUT}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l3 sig_type=std_logic lab=OUT}
+N 20 30 20 80 {lab=S}
+C {devices/lab_pin.sym} 20 80 0 0 {name=l4 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=M2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l5 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 180 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
+N 180 -30 180 -80 {lab=OUT}
+C {devices/lab_pin.sym} 180 -80 0 0 {name=l7 sig_type=std_logic lab=OUT}
+N 180 30 180 80 {lab=S}
+C {devices/lab_pin.sym} 180 80 0 0 {name=l8 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l9 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
+N 340 -30 340 -80 {lab=REF}
+C {devices/lab_pin.sym} 340 -80 0 0 {name=l11 sig_type=std_logic lab=REF}
+N 340 30 340 80 {lab=S}
+C {devices/lab_pin.sym} 340 80 0 0 {name=l12 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=M4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l13 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 500 -30 500 -80 {lab=OUT}
+C {devices/lab_pin.sym} 500 -80 0 0 {name=l15 sig_type=std_logic lab=OUT}
+N 500 30 500 80 {lab=S}
+C {devices/lab_pin.sym} 500 80 0 0 {name=l16 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=M5
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l17 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
+N 660 -30 660 -80 {lab=OUT}
+C {devices/lab_pin.sym} 660 -80 0 0 {name=l19 sig_type=std_logic lab=OUT}
+N 660 30 660 80 {lab=S}
+C {devices/lab_pin.sym} 660 80 0 0 {name=l20 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=M6
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
+N 820 -30 820 -80 {lab=OUT}
+C {devices/lab_pin.sym} 820 -80 0 0 {name=l23 sig_type=std_logic lab=OUT}
+N 820 30 820 80 {lab=S}
+C {devices/lab_pin.sym} 820 80 0 0 {name=l24 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=M7
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l25 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
+N 980 -30 980 -80 {lab=OUT}
+C {devices/lab_pin.sym} 980 -80 0 0 {name=l27 sig_type=std_logic lab=OUT}
+N 980 30 980 80 {lab=S}
+C {devices/lab_pin.sym} 980 80 0 0 {name=l28 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 0 0 0 {name=M8
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l29 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1140 0 0 1 {name=l30 sig_type=std_logic lab=VSS}
+N 1140 -30 1140 -80 {lab=REF}
+C {devices/lab_pin.sym} 1140 -80 0 0 {name=l31 sig_type=std_logic lab=REF}
+N 1140 30 1140 80 {lab=S}
+C {devices/lab_pin.sym} 1140 80 0 0 {name=l32 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=M9
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l33 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1300 0 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 1300 -30 1300 -80 {lab=OUT}
+C {devices/lab_pin.sym} 1300 -80 0 0 {name=l35 sig_type=std_logic lab=OUT}
+N 1300 30 1300 80 {lab=S}
+C {devices/lab_pin.sym} 1300 80 0 0 {name=l36 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 0 0 0 {name=M10
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l37 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N 1460 -30 1460 -80 {lab=OUT}
+C {devices/lab_pin.sym} 1460 -80 0 0 {name=l39 sig_type=std_logic lab=OUT}
+N 1460 30 1460 80 {lab=S}
+C {devices/lab_pin.sym} 1460 80 0 0 {name=l40 sig_type=std_logic lab=S}
