@@ -148,6 +148,7 @@ def test_tail_error(strobe, final, percent):
     figures = measure(regen_log(load=f"regen load {strobe} {final}"))
     print(f"load {strobe} of {final}: tail_error_pct = {figures['tail_error_pct']:.4f}")
     assert figures["tail_error_pct"] == pytest.approx(percent)
+    assert figures["tail_pct"] == pytest.approx(100 * float(strobe) / float(final))
 
 
 def test_residue_hand_point():
@@ -316,7 +317,8 @@ def test_module_reads_signoff_dir(tmp_path):
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["tau_ps", "tau_pos_ps", "tau_neg_ps", "tail_error_pct", "residue_uv", "gain", "trip_uv"]
+    assert names == ["tau_ps", "tau_pos_ps", "tau_neg_ps", "tail_pct", "tail_error_pct", "residue_uv", "gain",
+                     "trip_uv"]
     values = dict((name, float(line.split(" = ")[1])) for name, line in zip(names, lines))
     assert values["tau_ps"] == pytest.approx(200, rel=0.02)
     assert values["tail_error_pct"] == pytest.approx(100 * 2.1 / 100.2, rel=1e-4)

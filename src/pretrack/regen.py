@@ -204,6 +204,7 @@ def figures(found):
         raise RegenError(f"preamplifier gain {gain:g} is not positive")
 
     result = tau_figures(found.points)
+    result["tail_pct"] = 100 * strobe / final
     result["tail_error_pct"] = 100 * abs(1 - strobe / final)
     result["residue_uv"] = max(abs(found.residues[sign] - reference) for sign in "+-") / gain * 1e6
     result["gain"] = gain
