@@ -7,9 +7,10 @@ the requirements and the locked specification with the aim of breaking it, one k
 the corner where it is worst, and the plan was changed as the fix says. No requirement or limit was eased to
 close a finding.
 
-Apart from the CI step times of finding 9, none of the tests and runs in the last column exists yet. Each is
-built in the step of the order of work (the architecture, section Order of work) that you find in parentheses,
-and it stands on the pending list until then.
+The last column names the test or run that covers each finding. Where it names a step of the order of work
+(the architecture, section Order of work) in parentheses, that check is not built yet and stands on the pending
+list until then. The tests named by file run in ``make test``, and the regen bench runs in ``signoff run
+signoff/comparator.toml`` at the nine corners.
 
 Findings
 --------
@@ -30,8 +31,11 @@ Findings
      - high
      - The slave is an NMOS-input StrongARM latch with its outputs precharged high, and its input is counted in
        C_node.
-     - A check in each comparator bench that fails a run in which OUTP equals OUTN (step 3 on the schematic,
-       step 5 extracted). The crossing run at ss_m40 (crossing study, step 7).
+     - The slave is the NMOS-input StrongARM cell slave_latch, precharged high into the NAND latch sr_latch.
+       The regen bench prints a void record when OUTP equals OUTN, and pretrack.regen then fails the run
+       (tests/test_regen.py, test_garbled_record_fails). tests/test_comparator_netlist.py holds the idle
+       operating point with both latch states. Extracted benches (step 5) and the crossing run at ss_m40
+       (step 7) are still to come.
    * - 2
      - An input pair sized for offset (about 28 um2, Cgs about 44 fF) kicks about 500 ohm x I_tail x 0.45 into
        each input when the track switch opens. With a 25 % bias spread, the kickback ceiling of about 36 uA and
@@ -51,8 +55,10 @@ Findings
      - high
      - t_lead is the sum of the gate slew, five gate-node constants, the common-source slew and five
        preamplifier constants, all at ss_m40 with high capacitance.
-     - The regen bench holds the tail current at the strobe within 5 % of its final value at ss_m40 (step 3 on
-       the schematic, step 5 extracted). A sizing test of t_lead against an EN transient (step 3).
+     - The project row tail_settling of the regen bench holds the load current at the strobe within 5 % of its
+       value after a long lead at the nine corners (met on the schematic, worst 1.60 % at ss_125).
+       tests/test_comparator_sim.py, test_hand_lead_against_an_en_transient, runs the product lead at ss_m40
+       after INP at 2.5 V. Extracted benches follow in step 5.
    * - 4
      - A trip point known only to 0.05 mV swamps dVin of 1 to 25 uV. The tau slope then reads 0.5 to 0.76 of the
        true value and a 450 ps latch passes. A latch pair cut to W 0.42 um has gm R near 1 and does not reach
@@ -62,8 +68,9 @@ Findings
        on both sides. The fault's W gives a hand tau of twice the limit with gm R of at least 1.3. The plan also
        bounded tau by the EN window where a point does not cross, and case 2 of the second reading below
        replaces that bound.
-     - A unit test of the tau fit on synthetic decision times with a known tau and a trip-point error (step 3).
-       The shrunk-latch fault (mismatch rows and comparator faults, step 6).
+     - tests/test_regen.py fits synthetic decision times with a known tau and a trip-point error
+       (test_known_tau, test_coarse_trip_point_reads_low). tests/test_regen_bench.py checks that 19 bisection
+       steps reach 0.1 uV. The shrunk-latch fault follows in step 6.
    * - 5
      - trnoise sources sized only at the tracking point give the latch pair no noise, which reads the noise
        figure 11 to 15 % low.
@@ -144,10 +151,8 @@ rise enters t_lead and the energy.
 Cases from the second reading of the plan
 -----------------------------------------
 
-The plan with the fixes above was read a second time, and two more cases were found. Both follow from the plan's
-own numbers, so they are held for the plan as they stand. Nothing was simulated, because the comparator is not
-built yet, and both cases stand on the pending list until the checks named here run. The decision times of
-case 2 follow t = tau ln(0.4 V / (gain x dVin)).
+The plan with the fixes above was read a second time, and two more cases were found. They are numbered on from
+the findings above. The decision times of finding 12 follow t = tau ln(0.4 V / (gain x dVin)).
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +163,7 @@ case 2 follow t = tau ln(0.4 V / (gain x dVin)).
      - Severity
      - Rule adopted
      - Checked in
-   * - 1
+   * - 11
      - While EN is low the input pair can charge C_source and nothing discharges it, so the node keeps the
        input's earlier peak. With INP held at 2.5 V and returned to 1.65 V just before EN rises (INN at 1.65 V),
        the common source starts about 0.85 V high. At the 0.17 V/ns that the kick budget allows, the tail needs
@@ -167,9 +172,11 @@ case 2 follow t = tau ln(0.4 V / (gain x dVin)).
      - high
      - t_lead takes dVs from the highest input allowed while EN is low, and the energy is checked again with
        that lead.
-     - A comparator bench that holds INP at 2.5 V until just before EN rises (step 3 on the schematic, step 5
-       extracted).
-   * - 2
+     - The sizing module takes dVs as the charge that the pair can move from its drains once the cascodes are
+       off, which does not grow with the input. tests/test_comparator_sim.py runs the product lead at ss_m40
+       with INP at 2.5 V until 1 ns before EN rises (test_hand_lead_against_an_en_transient), and half that
+       lead must leave the master unsettled (test_half_the_lead_is_not_enough). The memory bench follows.
+   * - 12
      - With a preamplifier gain of 4, a true tau of 400 ps and EN falling 2.5 ns after the strobe, the times to
        0.4 V for dVin of 10 mV, 1 mV, 0.1 mV and 10 uV are 0.92, 1.84, 2.76 and 3.68 ns. The last two are
        entered as 2.5 ns, which fits a slope of 234 ps, and the bound 2.5 ns / ln(0.4 V / 40 uV) gives 271 ps.
@@ -177,4 +184,64 @@ case 2 follow t = tau ln(0.4 V / (gain x dVin)).
      - medium
      - The regen bench keeps EN high until every point reaches 0.4 V even at twice the tau limit. Where a point
        still misses, the bench prints a fixed figure far above the limit.
-     - The regen bench (step 3). The shrunk-latch fault (step 6).
+     - The regen bench keeps EN high for 8 ns after the strobe, and tests/test_regen_bench.py checks that this
+       covers a 600 ps latch at the lowest hand gain (test_window_covers_twice_the_tau_limit). A miss prints
+       tau_ps = 9999 (tests/test_regen.py, test_miss_fails_tau). The shrunk-latch fault follows in step 6.
+
+Review of the comparator step
+-----------------------------
+
+Before the comparator was drawn, the revised plan was read once more with the primitives as built, on a small
+ngspice model of the plan. Four more cases were found, and the plan now carries the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 42 8 27 20
+
+   * - No.
+     - Case
+     - Severity
+     - Fix adopted
+     - Checked in
+   * - 13
+     - With INP at 2.5 V until 5 ns before EN rises, the common source starts 0.80 V high at ss_m40, and the
+       preamplifier needs 22.6 ns after EN to settle within 5 % (9.3 ns with a static input). That lead costs
+       3.3 V x 72.9 uA x 24.6 ns = 5.9 pJ at ff_m40 before any CMOS switching, and it does not fit a 20 ns
+       decision cycle.
+     - high
+     - The cascode gates go to VSS while EN is low, switches gated by EN equalise the pair's drains and the
+       master nodes, and t_lead takes the remaining step. Decision cycles last t_lead, t_hold and the STROBE
+       high time.
+     - The cells enable and equalisers. tests/test_comparator_netlist.py holds the idle supply current under
+       10 nA with INP at 0, 1.65 and 3.3 V. tests/test_comparator_sim.py, test_hand_lead_against_an_en_transient,
+       at ss_m40. The memory bench and the energy row follow.
+   * - 14
+     - A nominal memory run has almost no latch offset (0.005 mV in the extracted latch pair), so it decides
+       correctly even when the preamplifier has reached only 9 % of its settled output at the strobe. With
+       mismatch, a latch sigma of 7.68 mV then refers to about 22 mV at the input.
+     - high
+     - The memory bench also prints the master difference at the strobe over its value with a long lead and a
+       static input, held at 0.95 or more at the nine corners.
+     - The memory bench's settled row (next step). test_hand_lead_against_an_en_transient prints the same ratio
+       at ss_m40 and holds it at 0.8 or more.
+   * - 15
+     - While EN is low and STROBE is high, the tail node follows the latch common source up to about 2.4 V. When
+       STROBE falls, the track device shares that charge with the common source, which jumps 34 to 39 mV, and
+       the kick through 500 ohm is 10.0 to 12.7 mV at five corners. The kick equation covered only STROBE rising
+       and EN rising.
+     - high
+     - STROBE_B rises over at least 2 ns, the tail node is kept small, and the kick equation and the kickback
+       bench cover both STROBE edges and both EN edges.
+     - The last stage of strobe_buffer pulls STB up through a weak PMOS (W 0.42 um, L 4 um). The sizing module
+       prints the kick at all four edges at the nine corners. The kickback bench follows.
+   * - 16
+     - At ss_m40 in a 20 ns cycle, a decision of 10 mV leaves 105 uV on the master nodes at the next strobe
+       (28 uV at the input), because it decays only with R_load C_node of about 1.5 ns. A +10 uV point then
+       decides the wrong way after a negative decision, and reads as 38 uV after a positive one, which makes a
+       370 ps latch fit as 300 ps.
+     - medium
+     - The master nodes are equalised while EN is low, and the regen bench prints the residue after a decision
+       of each sign.
+     - The project row residue of the regen bench, under 0.1 uV at the nine corners (met on the schematic,
+       worst 0.0017 uV at ss_125). tests/test_comparator_sim.py, test_master_decay_follows_the_load, removes
+       the equalisers in a copy and fits the decay after EN falls against R_load C_node.

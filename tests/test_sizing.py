@@ -14,6 +14,7 @@ FIGURES = {
     "per_input": 5e-6, "per_reference": 5e-6,
     "input_gm": 100e-6, "input_vov": 0.05, "input_source": 0.6, "latch_gm": 75e-6, "cascode_source": 2.0,
     "reference_gm": 50e-6, "weak_current": 10e-6, "strobe_weak_current": 10e-6, "latch_vth": 1.0,
+    "cascode_on": 3.0, "weak_seconds_per_farad": 3e5,
     "input_cgg": 40e-15, "latch_cgg": 3e-15, "cascode_cgg": 3e-15, "mirror_cgg": 1.5e-15,
     "slave_cgg": 1e-15, "capacitor_cgg": 150e-15, "input_cgd": 5e-15, "latch_cgd": 0.5e-15,
     "input_cdg": 15e-15, "latch_cdg": 1e-15, "input_cdd": 5e-15, "latch_cdd": 0.5e-15,
@@ -46,14 +47,19 @@ def test_gain_by_hand():
     assert hand(figures())["gain"] == pytest.approx(4 * 100e-6 * 20e3)
 
 
-@pytest.mark.parametrize("weak, longer", [(5e-6, "cascode"), (100e-6, "source")])
+@pytest.mark.parametrize("weak, longer", [(1e6, "cascode"), (1e4, "source")])
 def test_lead_takes_the_longer_path(weak, longer):
-    result = hand(figures(weak_current=weak))
+    result = hand(figures(weak_seconds_per_farad=weak))
     source_path = result["gate_ns"] + result["gate_settle_ns"] + result["source_ns"]
     print(f"cascode {result['cascode_ns']:.3f} ns, source path {source_path:.3f} ns, lead {result['lead_ns']:.3f} ns")
     assert (result["cascode_ns"] > source_path) == (longer == "cascode")
     expected = max(source_path, result["cascode_ns"]) + sizing.PREAMP_CONSTANTS * result["preamp_ns"]
     assert result["lead_ns"] == pytest.approx(expected)
+
+
+def test_cascode_rise_by_hand():
+    result = hand(figures())
+    assert result["cascode_ns"] == pytest.approx((2 * 2 * 3e-15 + 2 * 1e-15) * 3e5 * 1e9)
 
 
 def test_mirror_gate_slew_by_hand():
@@ -78,8 +84,8 @@ def test_strobe_kick_takes_the_slower_edge(vov, limited):
 def test_worst_kick_is_the_largest_edge(edge):
     # Raise one edge at a time far above the others. STROBE rising never leads, because EN rising carries
     # the same common-source term and the drain term besides.
-    changes = {"kick_strobe_fall_mv": {"mirror_cdd": 200e-15, "weak_current": 1e-6},
-               "kick_en_rise_mv": {"weak_current": 1e-3},
+    changes = {"kick_strobe_fall_mv": {"mirror_cdd": 200e-15, "weak_seconds_per_farad": 1e8},
+               "kick_en_rise_mv": {"weak_seconds_per_farad": 1e3},
                "kick_en_fall_mv": {"cascode_cgg": 30e-15}}[edge]
     result = hand(figures(**changes))
     edges = {name: result[name] for name in result if name.startswith("kick_") and name != "kick_mv"}

@@ -1,0 +1,194 @@
+Strobed comparator
+==================
+
+The comparator follows Fig. 2 of A Custom Integrated Circuit Comparator for High-Performance Sampling
+Applications. A low-gain preamplifier feeds a master latch on the same load nodes, and one tail current is
+steered from the preamplifier to the latch by the strobe. EN switches the bias and the tail on a lead time before
+the strobe and off again once the slave latch holds the decision, which is the enabling technique of section
+II.A of that paper. A StrongARM slave latch and a NAND latch hold OUTP and OUTN until the next strobe, so the
+analog stages draw no current between decisions.
+
+Every device is a sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 or res_high_po unit. The
+schematic is xschem/comparator.sch, netlisted into cells/comparator.spice. Only the schematic exists so far.
+The layout is the next step.
+
+Ports
+-----
+
+========  =========  ==============================================================
+Port      Direction  Description
+========  =========  ==============================================================
+VDD       supply     3.3 V
+VSS       supply     ground and substrate
+INP       input      signal input
+INN       input      reference input, driven by the DAC
+EN        input      3.3 V CMOS, high powers the bias, the tail and the cascodes
+STROBE    input      3.3 V CMOS, the rising edge samples the input
+OUTP      output     high when INP is above INN, held until the next strobe
+OUTN      output     complement of OUTP
+========  =========  ==============================================================
+
+Circuit
+-------
+
+Every matched part is an instance of a primitive from the library, at the size that ``src/pretrack/sizes.py``
+gives. The CMOS cells are the comparator's own, each with its own schematic.
+
+==============  =========================  ======================================================================
+Instance        Cell                       Job
+==============  =========================  ======================================================================
+xbias           resistor_array_bias        10 res_high_po_0p35 units of L 20 um in series, reference current into
+                                           the mirror diode while EN is high
+xmirror         current_mirror_tail        W 1 um, L 0.5 um, 2 reference and 8 output fingers (1:4), tail current
+xsteer          diff_pair_steer            W 2 um, L 0.5 um, 2 fingers a side, STB to the common source (CS) and
+                                           STP to the latch source (LS)
+xinput          diff_pair_input            W 16 um, L 1 um, 4 fingers a side (64 um2 a side), INP and INN
+xcascode        cascode_pair               W 2 um, L 0.5 um, 2 fingers a side, gates on ENI
+xload           resistor_array_load        6 res_high_po_1p41 units of L 12 um a side
+xlatch          latch_pair                 W 2 um, L 0.5 um, 4 fingers a side, on the master nodes MP and MN
+MC1 to MC4      pfet_g5v0d10v5             W 10 um, L 5 um, gate on CS, capacitor to VDD (about 0.57 pF)
+xenable         enable                     EN buffer, the weak ENI driver of the cascode gates, bias switch and
+                                           mirror gate pull-down
+xequalisers     equalisers                 transmission gate across the pair's drains X1 and X2, PMOS across the
+                                           master nodes, both on while EN is low
+xstrobe         strobe_buffer              STP and STB for the steering pair (STB rises through a weak PMOS over
+                                           more than 2 ns), and the slave clock CLKS after three slow inverters
+xslave          slave_latch                NMOS-input StrongARM latch on MP and MN, precharged high
+xsr             sr_latch                   NAND latch that holds OUTP and OUTN
+==============  =========================  ======================================================================
+
+While EN is low, the mirror gate is held at VSS, the bias resistor is cut from VDD, and the cascode gates sit at
+VSS, so the input pair can only charge its own drains. The idle supply current is 0.17 nA at tt_27 with INP at
+0, 1.65 or 3.3 V (tests/test_comparator_netlist.py). The capacitor on CS is a PMOS with its gate on CS and
+its source, drain and body on VDD, so it stays strongly inverted at every common-source level.
+
+Timing
+------
+
+A decision cycle runs as follows, with the times of ``TIMING`` in ``src/pretrack/sizes.py``.
+
+============  ================================  =========================================================
+Event         Time                              Note
+============  ================================  =========================================================
+EN rises      strobe minus 14 ns                the lead, the longest hand lead of the nine corners
+STROBE rises  0                                 tail handed to the latch, CLKS follows 1.4 to 2.8 ns later
+EN falls      strobe plus 4 ns                  after the slave has resolved
+STROBE falls  1 ns after EN                     STB rises over 2.5 to 4.7 ns (10 to 90 %)
+next EN       5 ns after STROBE falls           idle time for STB and the equalisers
+============  ================================  =========================================================
+
+One decision cycle therefore lasts 24 ns. At 10 MHz, STROBE stays high for half the period, and EN still falls
+4 ns after the strobe. The ranges above come from a transient of cells/comparator.spice at ff_m40 and ss_125
+with a 1 mV input, where OUTP rose 1.6 and 3.1 ns after the strobe. At ss_125 that leaves 0.9 ns before EN
+falls, which is the least margin of the cycle.
+
+Sizing
+------
+
+``python3 -m pretrack.sizing`` runs ngspice operating points and small-signal probes of every kind of device
+at the nine corners of the specification and prints the hand figures next to the specification's limits.
+The corners and their model cards come from ``signoff/comparator.limits.toml`` and the combined sky130 model
+library, with the passive corner swapped in. The equations are:
+
+- Preamplifier gain gm_in R_load, with gm_in of the four input fingers at half the tail current.
+- tau = C_node / (gm_latch - 1/R_load), with C_node from the latch pair (its gate-drain capacitances counted
+  twice in differential mode), the cascode drains, the slave input, the master equaliser and the load string.
+- The lead is the longer of two paths, plus four preamplifier constants R_load C_node. One path is the mirror
+  gate slew C_gate V_gate / I_ref, five gate constants C_gate / gm_diode, and the common-source slew
+  C_source dVs / I_tail. The other is the weak ENI driver taking the cascode gates to the level where the
+  cascodes conduct, integrated over its own current curve. dVs is the pair's overdrive plus the charge that the
+  pair can move from its drains onto C_source while the cascodes are off, so it is the same for INP at 2.5 V
+  or 3.3 V as for any input that turns the pair on.
+- The kick into 500 ohm at each of the four edges. STROBE rising is R_source Cgs min(I_tail / C_source,
+  Vov / T_handover). EN rising adds the drain swing through Cgd over the ENI rise time. STROBE falling is the
+  charge of the tail node shared with C_source over the STB rise. EN falling is the drain drop that the
+  cascode gates couple in as ENI falls.
+- The offset sigma: the input pair, plus the load and the latch terms added linearly, scaled by area from the
+  40-sample figures of the primitive library (signoff run signoff/primitives.toml of 2026-12-23: pair
+  1.25 mV at 64 um2, latch 7.68 mV, resistor ratio 0.65 %).
+- The energy: the bias and tail currents over the EN window, the common-source step and the mirror gate
+  charge from VDD, and the gate area of the CMOS cells switched once at VDD squared.
+
+The table below is the output of ``python3 -m pretrack.sizing`` on 2026-12-24 with the sizes above.
+
+==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
+Figure                      tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
+==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
+tail current (uA)           36.0   35.1    36.6    30.6    31.5   32.0    41.4    42.4   42.9
+load resistance (kohm)      18.2   17.8    19.3    20.1    20.6   21.8    15.3    15.7   16.6
+preamplifier gain           6.14   7.38    5.04    7.36    6.13   5.04    7.35    6.10   5.00
+latch gm R                  4.80   5.80    3.92    5.82    4.83   3.96    5.71    4.71   3.84
+master node (fF)            32.3   32.4    32.3    33.5    33.4   33.3    31.4    31.4   31.3
+tau (ps)                    156    120     213     139     180    245     102     133    183     max 300
+cascode gate rise (ns)      8.26   7.04    9.63    7.83    9.17   10.7    6.39    7.50   8.74
+lead (ns)                   10.6   9.35    12.1    10.5    11.9   13.6    8.31    9.48   10.8
+offset sigma (mV)           1.93   1.74    2.20    1.74    1.93   2.20    1.75    1.94   2.21    max 3
+energy (pJ)                 3.84   3.80    3.85    3.43    3.47   3.47    4.31    4.36   4.36    max 5
+kick, STROBE rising (mV)    2.87   2.62    2.88    1.34    1.29   0.94    3.70    3.77   3.77    max 10
+kick, STROBE falling (mV)   0.58   0.65    0.46    0.61    0.49   0.39    0.68    0.67   0.54    max 10
+kick, EN rising (mV)        4.82   5.07    4.56    4.34    4.14   3.93    6.00    5.69   5.38    max 10
+kick, EN falling (mV)       8.07   9.51    6.88    8.29    7.05   6.01    10.8    9.18   7.84    max 10
+==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
+
+The hand lead is longest at ss_125, because the weak PMOS that drives the cascode gates is slowest when hot, so
+the product lead is 14 ns. The hand kick at EN falling exceeds the 10 mV limit at ff_m40, and the hand energy
+is above the 2 pJ that the plan aims for. Both are open, and the energy and kickback benches measure them.
+
+How the hand figures compare with simulation at one point each (``make test``, 2026-12-24):
+
+=============================  ======================  =========================  ==========================
+Figure                         Hand                    Simulation                 Test
+=============================  ======================  =========================  ==========================
+tau at tt_27                   156 ps                  122 ps (regen bench)       test_comparator_sim.py
+preamplifier gain at tt_27     6.14                    6.34 (DC sweep)            test_comparator_sim.py
+R_load C_node at tt_27         0.590 ns                0.604 ns (decay without    test_comparator_sim.py
+                                                       the equalisers)
+=============================  ======================  =========================  ==========================
+
+The hand tau reads about a quarter high, because it takes the latch current at its balanced value. After the
+strobe the latch common source is pulled down from its idle level, and the latch draws a burst of current while
+the small signal regenerates.
+
+Regeneration bench
+------------------
+
+The regen bench is written by ``xschem/regen_tb.py`` into xschem/regen_tb.sch, with the lead of ``TIMING``,
+and netlisted into benches/regen.spice. It runs in one ngspice deck with reltol 1e-5 and vntol 1e-9:
+
+1. Seven cycles with a zero differential input, +5 mV each side (a +10 mV decision), zero, -10 mV, zero and a
+   cycle with four times the lead. The master difference at the strobe of each zero cycle after a decision,
+   less that of the zero cycle before, is the residue. The load current 2 VDD - V(MP) - V(MN) at the strobe,
+   against its value after the long lead, is the tail settling.
+2. The trip point, bisected in 19 steps from +-20 mV to 76 nV. Both ends of the range must decide opposite
+   ways.
+3. Decisions at 10 uV, 30 uV, 100 uV, 300 uV, 1 mV, 3 mV and 10 mV on both sides of the trip point. EN stays
+   high for 8 ns after the strobe, which is enough for a 600 ps latch at the lowest hand gain. Each decision
+   time runs from STROBE at 50 % to a 0.4 V difference on MP and MN.
+
+The deck prints raw records, and ``python3 -m pretrack.regen`` (the bench's post script) fits tau as the slope
+of decision time against ln(1/dVin) on each side and prints the larger. A point that misses the window or
+decides the wrong way makes tau_ps 9999, and a run in which OUTP equals OUTN prints no figure.
+
+=================  =========================================================
+Figure             Meaning
+=================  =========================================================
+tau_ps             the larger of tau_pos_ps and tau_neg_ps
+tail_pct           load current at the strobe, % of its value after a long lead
+tail_error_pct     abs(100 - tail_pct), the project row tail_settling, at most 5
+residue_uv         the larger residue of the two signs over the gain, the project row residue, at most 0.1
+gain               master difference at the strobe over dVin, fitted within 1 mV
+trip_uv            trip point
+=================  =========================================================
+
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+
+==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
+Figure          tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
+==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
+tau (ps)        122.0  91.6    171.9   105.3   139.5  194.9   79.1    105.7  150.4   max 300
+tail (%)        0.067  0.002   0.171   0.064   0.083  1.60    0.002   0.008  0.016   max 5
+residue (uV)    6e-7   2e-7    5e-4    4e-7    2e-5   0.0017  2e-7    1e-8   7e-5    max 0.1
+==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
+
+Only the schematic is judged, so the three rows stand in signoff/pending until the layout exists. The other
+rows of the specification (offset, noise, energy and kickback) have no bench yet and stand there too.

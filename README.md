@@ -18,6 +18,10 @@ Each primitive is a Python class that writes Magic Tcl. The Tcl calls the kit's 
 
 The user guide of the library, with the parameters, the benches, the layout check and the sign-off figures, is doc/primitives.rst. The design review table is doc/design_review.rst.
 
+## Comparator
+
+The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and five CMOS cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration bench (benches/regen.spice) runs in `signoff run signoff/comparator.toml`. Only the schematic exists so far. The user guide, with the timing, the sizing equations and the results, is doc/comparator.rst.
+
 ![diff_pair](doc/diff_pair.png)
 
 ## Building and sign-off
@@ -44,8 +48,8 @@ make test
 
 | Folder | Contents |
 |---|---|
-| src/pretrack/ | kit rules, the Magic writer, the primitives and the build |
-| xschem/ | schematics, symbols and testbenches |
+| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the comparator sizes and sizing, and the regen bench figures |
+| xschem/ | schematics, symbols and testbenches, with the scripts that write the regular ones (variants.py, regen_tb.py) |
 | cells/ | netlists of every cell, written by xschem |
 | benches/ | netlisted bench decks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
