@@ -190,5 +190,17 @@ tail (%)        0.067  0.002   0.171   0.064   0.083  1.60    0.002   0.008  0.0
 residue (uV)    6e-7   2e-7    5e-4    4e-7    2e-5   0.0017  2e-7    1e-8   7e-5    max 0.1
 ==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 
+The regen bench also ran once outside CI at two crossings of the transistor and passive corners, with the
+deck's model line replaced by the cards of ``pretrack.corners`` (2026-12-24):
+
+====================================  ========  =======  =========  =====
+Crossing                              tau       tail     residue    gain
+====================================  ========  =======  =========  =====
+ss, -40 C, low resistance and cap     87.4 ps   0.007 %  2e-7 uV    7.02
+ff, 125 C, high resistance and cap    179.4 ps  0.004 %  2.4e-4 uV  5.80
+====================================  ========  =======  =========  =====
+
+The specification has one supply, 3.3 V, so no low-supply crossing was run.
+
 Only the schematic is judged, so the three rows stand in signoff/pending until the layout exists. The other
 rows of the specification (offset, noise, energy and kickback) have no bench yet and stand there too.
