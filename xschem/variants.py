@@ -132,19 +132,8 @@ def resistor_schematic(cell, primitive):
     """One unit a column in the row order, numbered and chained as the layout netlist."""
     model = primitive.model.removeprefix("sky130_fd_pr__")
 
-    # Number and chain the units group by group
-    ends = {}
-    number = 0
-    for group in primitive.groups:
-        units = primitive.order.count(group)
-        for index in range(units):
-            number += 1
-            if primitive.connection == "parallel":
-                nets = (f"{group}1", f"{group}2")
-            else:
-                nets = (f"{group}1" if index == 0 else f"{group}_{index}",
-                        f"{group}2" if index == units - 1 else f"{group}_{index + 1}")
-            ends[(group, index)] = (number, nets)
+    # Number and chain the units group by group, as the layout netlist does
+    ends = {(group, index): (number, nets) for number, group, index, nets in primitive.units()}
 
     # Place them in row order
     sheet = Sheet()

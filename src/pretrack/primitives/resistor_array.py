@@ -120,19 +120,24 @@ class ResistorArray:
         layout.port("VSS", "metal1", Rect(middle - 0.2, ring.y0 + 0.2, middle + 0.2, ring.y0 + 0.6))
         return layout
 
-    def netlist(self):
-        """SPICE subcircuit of the array, dummies left out."""
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+    def units(self):
+        """(number, group, index in the group, end nets) of every active unit, group by group."""
         number = 0
         for group in self.groups:
-            units = self.order.count(group)
-            for index in range(units):
+            count = self.order.count(group)
+            for index in range(count):
                 number += 1
                 if self.connection == "parallel":
                     ends = (f"{group}1", f"{group}2")
                 else:
                     ends = (f"{group}1" if index == 0 else f"{group}_{index}",
-                            f"{group}2" if index == units - 1 else f"{group}_{index + 1}")
-                lines.append(f"XR{number} {ends[0]} {ends[1]} VSS {self.model} L={self.l:g} mult=1")
+                            f"{group}2" if index == count - 1 else f"{group}_{index + 1}")
+                yield number, group, index, ends
+
+    def netlist(self):
+        """SPICE subcircuit of the array, dummies left out."""
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        for number, _, _, ends in self.units():
+            lines.append(f"XR{number} {ends[0]} {ends[1]} VSS {self.model} L={self.l:g} mult=1")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
