@@ -18,6 +18,7 @@ MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 KIT_SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
 SUBCKT_BLOCK = r"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n"
+RESISTOR_WIDTH = re.compile(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)$")
 NFET = re.compile(r"^(XM\d+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_g5v0d10v5 (.*)$")
 
 # Figure names such as ratio_error_pct must not count, and ngspice can glue an
@@ -69,6 +70,38 @@ def nfets(block):
         *nodes, values = match.groups()
         found.append((*nodes, parameters(values)))
     return found
+
+
+def devices(text, empty=False):
+    """Device lines as sorted (nodes, model, W, L), with W of a resistor taken from its model.
+
+    A netlist with no device fails unless empty is set, for a ring cell.
+    """
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = []
+    for line in joined:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise ValueError(f"no single model on the device line {line!r}")
+        model = models[0]
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        for key in ("mult", "m"):
+            if values.get(key, "1") != "1":
+                raise ValueError(f"{key}={values[key]} on {words[0]}, repeat the instance instead")
+        width = RESISTOR_WIDTH.match(model)
+        w = float(f"{width[1]}.{width[2]}") if width else float(values["W"])
+        found.append((tuple(words[1:words.index(model)]), model, w, float(values["L"])))
+    if not found and not empty:
+        raise ValueError("no device lines")
+    return sorted(found)
 
 
 def renamed_cell(name, new_name):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import devices
 from pretrack.kit import Kit, KitError, ParameterError
 from pretrack.primitives import CELLS, VARIANTS, CurrentMirror, LatchPair, NwellRing, ResistorArray, make
 from pretrack.primitives.current_mirror import finger_order as mirror_order
@@ -160,40 +161,20 @@ def test_nwell_ring_layout():
     assert tcl.count("paint mvnsd") == 4 and tcl.count("paint mvnsc") == 4
 
 
-def devices(text):
-    """Device lines of a netlist as (nodes, model, W, L) with continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    found = []
-    for line in joined:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-        nodes = tuple(words[1:words.index(model)])
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        found.append((nodes, model, values.get("W"), values.get("L")))
-    return sorted(found)
-
-
 @pytest.mark.parametrize("name", list(CELLS))
 def test_generated_netlist_matches_the_schematic(name):
     generated = CELLS[name](**CELLS[name].reference).netlist()
     schematic = (ROOT / "cells" / f"{name}.spice").read_text()
-    print(f"{name}: {len(devices(generated))} devices")
+    print(f"{name}: {len(devices(generated, empty=True))} devices")
     assert generated.splitlines()[0] == next(line for line in schematic.splitlines() if line.startswith(".subckt"))
-    assert devices(generated) == devices(schematic)
+    assert devices(generated, empty=True) == devices(schematic, empty=True)
 
 
 def test_netlist_comparison_sees_a_swapped_drain():
     generated = CurrentMirror(**CurrentMirror.reference).netlist()
     schematic = (ROOT / "cells" / "current_mirror.spice").read_text()
     swapped = generated.replace("XM3 REF G", "XM3 OUT G")
-    assert devices(swapped) != devices(schematic)
+    assert devices(swapped, empty=True) != devices(schematic, empty=True)
 
 
 @pytest.mark.parametrize("name", list(VARIANTS))

@@ -8,42 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import devices
 from pretrack.primitives import CELLS, VARIANTS, make
 from pretrack.sizes import PRIMITIVES
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SIZES = [name for name in PRIMITIVES if name not in CELLS]
-RESISTOR_WIDTH = re.compile(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)$")
-
-
-def devices(text):
-    """Device lines as sorted (nodes, model, W, L), with W of a resistor taken from its model."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    found = []
-    for line in joined:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if len(models) != 1:
-            raise ValueError(f"no single model on the device line {line!r}")
-        model = models[0]
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        for key in ("mult", "m"):
-            if values.get(key, "1") != "1":
-                raise ValueError(f"{key}={values[key]} on {words[0]}, repeat the instance instead")
-        width = RESISTOR_WIDTH.match(model)
-        w = float(f"{width[1]}.{width[2]}") if width else float(values["W"])
-        found.append((tuple(words[1:words.index(model)]), model, w, float(values["L"])))
-    if not found:
-        raise ValueError("no device lines")
-    return sorted(found)
 
 
 def schematic_netlist(name):
