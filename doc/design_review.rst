@@ -86,8 +86,10 @@ Findings
      - medium
      - The hand sigma is held to 2.45 mV and the systematic offset to 1.2 mV, taken from one extracted nominal
        run. The load term uses Id/gm with the head mismatch, and the load and latch terms add linearly.
-     - A sizing test against a 40-sample schematic Monte Carlo at tt_27 (step 3). The offset rows at the nine
-       corners (mismatch rows, step 6).
+     - tests/test_offset_bench.py, test_hand_sigma_against_a_monte_carlo, runs 40 seeds of the offset bench at
+       tt_27 on the schematic against the hand sigma (2.13 mV against 1.93 mV on 2026-12-24), and
+       test_systematic_offset_against_the_nominal_run holds the nominal offset within the 0.05 mV resolution.
+       The offset rows run at the nine corners on the schematic. The extracted rows follow in step 6.
    * - 7
      - The string DAC drives INN from about 17 kohm at mid-scale, so the kick at INN recovers over nanoseconds
        while INP recovers at once. The difference is an offset that no comparator bench measures.
@@ -175,7 +177,10 @@ the findings above. The decision times of finding 12 follow t = tau ln(0.4 V / (
      - The sizing module takes dVs as the charge that the pair can move from its drains once the cascodes are
        off, which does not grow with the input. tests/test_comparator_sim.py runs the product lead at ss_m40
        with INP at 2.5 V until 1 ns before EN rises (test_hand_lead_against_an_en_transient), and half that
-       lead must leave the master unsettled (test_half_the_lead_is_not_enough). The memory bench follows.
+       lead must leave the master unsettled (test_half_the_lead_is_not_enough). The memory bench holds the
+       offset after INP at 2.5 V within 2 mV at the nine corners (project row memory_offset), and
+       tests/test_offset_bench.py, test_memory_case_at_the_lead, runs it at ss_m40 at the lead and at half of
+       it.
    * - 12
      - With a preamplifier gain of 4, a true tau of 400 ps and EN falling 2.5 ns after the strobe, the times to
        0.4 V for dVin of 10 mV, 1 mV, 0.1 mV and 10 uV are 0.92, 1.84, 2.76 and 3.68 ns. The last two are
@@ -214,7 +219,8 @@ ngspice model of the plan. Four more cases were found, and the plan now carries 
        high time.
      - The cells enable and equalisers. tests/test_comparator_netlist.py holds the idle supply current under
        10 nA with INP at 0, 1.65 and 3.3 V. tests/test_comparator_sim.py, test_hand_lead_against_an_en_transient,
-       at ss_m40. The memory bench and the energy row follow.
+       at ss_m40. The memory bench (project rows memory_offset and settled) at the nine corners. The energy row
+       follows.
    * - 14
      - A nominal memory run has almost no latch offset (0.005 mV in the extracted latch pair), so it decides
        correctly even when the preamplifier has reached only 9 % of its settled output at the strobe. With
@@ -222,8 +228,9 @@ ngspice model of the plan. Four more cases were found, and the plan now carries 
      - high
      - The memory bench also prints the master difference at the strobe over its value with a long lead and a
        static input, held at 0.95 or more at the nine corners.
-     - The memory bench's settled row (next step). test_hand_lead_against_an_en_transient prints the same ratio
-       at ss_m40 and holds it at 0.8 or more.
+     - The memory bench's project row settled, 0.95 or more at the nine corners. tests/test_offset_bench.py,
+       test_memory_case_at_the_lead, shows the ratio falling to 0.08 at ss_m40 with half the lead while the
+       nominal offset stays within the resolution, which is this case.
    * - 15
      - While EN is low and STROBE is high, the tail node follows the latch common source up to about 2.4 V. When
        STROBE falls, the track device shares that charge with the common source, which jumps 34 to 39 mV, and

@@ -1,19 +1,13 @@
 """Regeneration testbench writer"""
 
-import re
-import sys
-from pathlib import Path
-
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "src"))
-
-from pretrack.sizes import TIMING  # noqa: E402
+import benchwriter
+from benchwriter import EDGE, HERE, ns, pwl
+from pretrack.sizes import TIMING
 
 OUTPUT = HERE / "regen_tb.sch"
 
 # Keep EN high after the strobe until a 600 ps latch has taken 10 uV at a gain of 4 to 0.4 V
 WINDOW = 8e-9
-EDGE = 0.1e-9
 START = 2e-9
 AFTER = 1e-9
 IDLE = 6e-9
@@ -33,14 +27,6 @@ def cycles(lead):
         strobe = rise + (lead * LONG_LEAD if index == 6 else lead)
         times.append((rise, strobe, strobe + WINDOW, strobe + WINDOW + AFTER))
     return times
-
-
-def ns(value):
-    return f"{value * 1e9:.3f}n"
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{ns(time)} {value}" for time, value in points) + ")"
 
 
 def sources(times):
@@ -177,45 +163,10 @@ def control(times):
     return "\n".join(lines)
 
 
-def quoted(text):
-    """A property value as xschem reads it inside double quotes."""
-    for plain, escaped in (('"', '\\\\"'), ("{", "\\{"), ("}", "\\}")):
-        text = text.replace(plain, escaped)
-    return '"' + text + '"'
-
-
-def symbol_pins(path):
-    pins = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
-        if match:
-            x0, y0, x1, y1 = map(float, match.groups()[:4])
-            pins[match.group(5)] = ((x0 + x1) / 2, (y0 + y1) / 2)
-    return pins
-
-
-def schematic():
-    lead = TIMING["lead"]
-    times = cycles(lead)
+def parts():
+    times = cycles(TIMING["lead"])
     enable, strobe, pattern = sources(times)
-    pins = symbol_pins(HERE / "comparator.sym")
-    origin = (600, 0)
-    lines = [
-        "v {xschem version=3.4.7 file_version=1.2}",
-        "G {}", "K {}", "V {}", "S {}", "E {}",
-        "T {Written by xschem/regen_tb.py from the timing in src/pretrack/sizes.py. Do not edit.} -40 -420 0 0 0.3 0.3 {}",
-        f"C {{comparator.sym}} {origin[0]} {origin[1]} 0 0 {{name=x1}}",
-    ]
-    label = 0
-    for pin, (x, y) in pins.items():
-        label += 1
-        flip = 1 if x > 0 else 0
-        net = pin
-        lines.append(f"C {{devices/lab_pin.sym}} {origin[0] + x:g} {origin[1] + y:g} 0 {flip} "
-                     f"{{name=l{label} sig_type=std_logic lab={net}}}")
-
-    # Supplies, inputs, EN and STROBE
-    parts = [
+    return [
         ("Vdd", "VDD", "GND", "{vdd}"),
         ("Vss", "VSS", "GND", "0"),
         ("Vcm", "CM", "GND", "1.65"),
@@ -225,23 +176,12 @@ def schematic():
         ("Vpn", "INN", "INN_DC", pattern.replace("pattern*", "-pattern*")),
         ("Ven", "EN", "GND", enable),
         ("Vst", "STROBE", "GND", strobe),
-    ]
-    for index, (name, plus, minus, value) in enumerate(parts):
-        x = -40 + 120 * index
-        lines.append(f"C {{devices/vsource.sym}} {x} -200 0 0 {{name={name} value={quoted(value)} savecurrent=false}}")
-        label += 1
-        lines.append(f"C {{devices/lab_pin.sym}} {x} -230 0 0 {{name=l{label} sig_type=std_logic lab={plus}}}")
-        label += 1
-        if minus == "GND":
-            lines.append(f"C {{devices/gnd.sym}} {x} -170 0 0 {{name=l{label} lab=GND}}")
-        else:
-            lines.append(f"C {{devices/lab_pin.sym}} {x} -170 0 0 {{name=l{label} sig_type=std_logic lab={minus}}}")
+    ], control(times)
 
-    models = ".param vdd=3.3 pattern=1\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    lines.append(f"C {{devices/code_shown.sym}} -40 200 0 0 {{name=models only_toplevel=true\nvalue={quoted(models)}}}")
-    lines.append(f"C {{devices/code_shown.sym}} -40 320 0 0 {{name=control only_toplevel=true\n"
-                 f"value={quoted(control(times))}}}")
-    return "\n".join(lines) + "\n"
+
+def schematic():
+    sources_, control_ = parts()
+    return benchwriter.schematic("regen_tb.py", sources_, control_, "vdd=3.3 pattern=1")
 
 
 if __name__ == "__main__":

@@ -51,16 +51,18 @@ def corner(name, path=LIMITS):
     raise CornerError(f"no corner {name!r} in {path}")
 
 
-def models(corner, pdk_root=None):
-    """Model cards of the combined sky130 library for a corner, with its passive corner swapped in."""
+def models(corner, pdk_root=None, mismatch=False):
+    """Model cards of the combined sky130 library for a corner, with its passive corner swapped in, and
+    with the mismatch models of the same section where asked."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise CornerError(f"no model library at {library}")
     text = library.read_text()
-    match = re.search(rf"^\.lib {re.escape(corner.process)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    section = corner.process + ("_mm" if mismatch else "")
+    match = re.search(rf"^\.lib {re.escape(section)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
     if not match:
-        raise CornerError(f"the model library has no section {corner.process!r}")
+        raise CornerError(f"the model library has no section {section!r}")
     lines = []
     for line in match.group(1).splitlines():
         words = [word.strip("\"'") for word in line.split()]
@@ -82,5 +84,10 @@ def models(corner, pdk_root=None):
     return cards
 
 
-def header(corner, pdk_root=None):
-    return f"{models(corner, pdk_root)}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
+def header(corner, pdk_root=None, seed=None):
+    """Models, temperature and supply of a corner. A seed draws one mismatch sample."""
+    lines = [models(corner, pdk_root, mismatch=seed is not None)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"

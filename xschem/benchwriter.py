@@ -1,0 +1,146 @@
+"""Comparator testbench sheets"""
+
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "src"))
+
+EDGE = 0.1e-9
+MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+
+
+def ns(value):
+    return f"{value * 1e9:.3f}n"
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{ns(time)} {value}" for time, value in points) + ")"
+
+
+def pulse(points, start, end, high="{vdd}"):
+    """Append one high pulse from start to end, with EDGE ramps."""
+    points += [(start, 0), (start + EDGE, high), (end, high), (end + EDGE, 0)]
+
+
+def quoted(text):
+    """A property value as xschem reads it inside double quotes."""
+    for plain, escaped in (('"', '\\\\"'), ("{", "\\{"), ("}", "\\}")):
+        text = text.replace(plain, escaped)
+    return '"' + text + '"'
+
+
+def symbol_pins(path):
+    pins = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
+        if match:
+            x0, y0, x1, y1 = map(float, match.groups()[:4])
+            pins[match.group(5)] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    return pins
+
+
+def schematic(writer, sources, control, params="vdd=3.3"):
+    """An xschem sheet of the comparator symbol as x1, with a voltage source for each
+    (name, plus net, minus net, value) and the control block."""
+    pins = symbol_pins(HERE / "comparator.sym")
+    origin = (600, 0)
+    lines = [
+        "v {xschem version=3.4.7 file_version=1.2}",
+        "G {}", "K {}", "V {}", "S {}", "E {}",
+        f"T {{Written by xschem/{writer} from the timing in src/pretrack/sizes.py. Do not edit.}} "
+        "-40 -420 0 0 0.3 0.3 {}",
+        f"C {{comparator.sym}} {origin[0]} {origin[1]} 0 0 {{name=x1}}",
+    ]
+    label = 0
+    for pin, (x, y) in pins.items():
+        label += 1
+        flip = 1 if x > 0 else 0
+        lines.append(f"C {{devices/lab_pin.sym}} {origin[0] + x:g} {origin[1] + y:g} 0 {flip} "
+                     f"{{name=l{label} sig_type=std_logic lab={pin}}}")
+
+    for index, (name, plus, minus, value) in enumerate(sources):
+        x = -40 + 120 * index
+        lines.append(f"C {{devices/vsource.sym}} {x} -200 0 0 {{name={name} value={quoted(value)} savecurrent=false}}")
+        label += 1
+        lines.append(f"C {{devices/lab_pin.sym}} {x} -230 0 0 {{name=l{label} sig_type=std_logic lab={plus}}}")
+        label += 1
+        if minus == "GND":
+            lines.append(f"C {{devices/gnd.sym}} {x} -170 0 0 {{name=l{label} lab=GND}}")
+        else:
+            lines.append(f"C {{devices/lab_pin.sym}} {x} -170 0 0 {{name=l{label} sig_type=std_logic lab={minus}}}")
+
+    models = f".param {params}\n{MODELS}"
+    lines.append(f"C {{devices/code_shown.sym}} -40 200 0 0 {{name=models only_toplevel=true\nvalue={quoted(models)}}}")
+    lines.append(f"C {{devices/code_shown.sym}} -40 320 0 0 {{name=control only_toplevel=true\n"
+                 f"value={quoted(control)}}}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(sources, control, params=""):
+    """The same bench as plain SPICE, without models or vdd, for a test that adds its own corner and cell."""
+    lines = [f".param {params}"] if params else []
+    lines.append("x1 VDD VSS INP INN EN STROBE OUTP OUTN comparator")
+    lines += [f"{name} {plus} {'0' if minus == 'GND' else minus} {value}" for name, plus, minus, value in sources]
+    return "\n".join(lines + [control]) + "\n"
+
+
+def decision_lines(stop, decide, where):
+    """One transient and the decision after the slave latch, as +-1, with a void record when OUTP equals OUTN."""
+    return [
+        f"  tran 100p {ns(stop)}",
+        f"  meas tran high_p find v(outp) at={ns(decide)}",
+        f"  meas tran high_n find v(outn) at={ns(decide)}",
+        f"  meas tran supply find v(vdd) at={ns(decide)}",
+        "  let decision = high_p - high_n",
+        "  if abs(decision) < supply / 2",
+        f'    echo "{where} void outputs equal"',
+        "    set voids = 1",
+        "  end",
+    ]
+
+
+def search(name, figure, stop, decide, steps, span):
+    """Successive approximation of INN against INP: INN - INP is bisected in steps halvings of +-span, and the
+    offset INP - INN at the trip point is printed in mV. Nothing is printed when the decision does not flip
+    across the span or when a decision voids."""
+    lines = [
+        f"* {name}: decisions at the two ends, then {steps} halvings",
+        "set voids = 0",
+        "set flips = 1",
+        f"set low = -{span:g}",
+        f"set high = {span:g}",
+        "foreach end $low $high",
+        "  alter vdn dc = $end",
+        *decision_lines(stop, decide, f"{name} at $end V"),
+        "  if $end * decision > 0",
+        "    set flips = 0",
+        "  end",
+        "  destroy all",
+        "end",
+        f"repeat {steps}",
+        "  let middle = ($low + $high) / 2",
+        "  set now = \"$&middle\"",
+        "  alter vdn dc = $now",
+        *decision_lines(stop, decide, f"{name} at $now V"),
+        "  if decision > 0",
+        "    set low = \"$now\"",
+        "  else",
+        "    set high = \"$now\"",
+        "  end",
+        "  destroy all",
+        "end",
+        "let result = -($low + $high) / 2 * 1000",
+        "if $flips = 0",
+        f'  echo "{name}: the decision does not flip between -{span:g} and {span:g} V, no {figure}"',
+        "else",
+        "  if $voids = 1",
+        f'    echo "{name}: a decision voided, no {figure}"',
+        "  else",
+        f'    echo "{figure} = $&result"',
+        "  end",
+        "end",
+        "destroy all",
+    ]
+    return lines

@@ -1,0 +1,65 @@
+"""Offset testbench writer"""
+
+import benchwriter
+from benchwriter import EDGE, HERE, pulse, pwl
+from pretrack.sizes import TIMING
+
+OUTPUT = HERE / "offset_tb.sch"
+START = 2e-9
+STEPS = 9
+SPAN = 0.0128
+
+
+def cycles(lead=TIMING["lead"], idle=TIMING["idle"]):
+    """(EN rise, strobe, EN fall, strobe fall) of a warm-up decision and the decision that counts."""
+    times = []
+    rise = START
+    for _ in range(2):
+        strobe = rise + lead
+        fall = strobe + TIMING["hold"]
+        release = fall + TIMING["release"]
+        times.append((rise, strobe, fall, release))
+        rise = release + EDGE + idle
+    return times
+
+
+def timing_sources(times):
+    enable, strobe = [(0, 0)], [(0, 0)]
+    for rise, sample, fall, release in times:
+        pulse(enable, rise, fall)
+        pulse(strobe, sample, release)
+    return [("Ven", "EN", "GND", pwl(enable)), ("Vst", "STROBE", "GND", pwl(strobe))]
+
+
+def parts():
+    times = cycles()
+    sources = [
+        ("Vdd", "VDD", "GND", "{vdd}"),
+        ("Vss", "VSS", "GND", "0"),
+        ("Vinp", "INP", "GND", "1.65"),
+        ("Vcm", "CM", "GND", "1.65"),
+        ("Vdn", "INN", "CM", "0"),
+        *timing_sources(times),
+    ]
+    decide = times[1][2]
+    stop = times[1][3] + EDGE
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        "option reltol=1e-4",
+        "save v(vdd) v(outp) v(outn)",
+        "",
+        *benchwriter.search("offset", "offset_mv", stop, decide, STEPS, SPAN),
+        ".endc",
+    ])
+    return sources, control
+
+
+def schematic():
+    sources, control = parts()
+    return benchwriter.schematic("offset_tb.py", sources, control)
+
+
+if __name__ == "__main__":
+    OUTPUT.write_text(schematic())
+    print(f"offset_tb: wrote {OUTPUT.relative_to(HERE.parent)} with a lead of {TIMING['lead'] * 1e9:g} ns")
