@@ -202,5 +202,50 @@ ff, 125 C, high resistance and cap    179.4 ps  0.004 %  2.4e-4 uV  5.80
 
 The specification has one supply, 3.3 V, so no low-supply crossing was run.
 
-Only the schematic is judged, so the three rows stand in signoff/pending until the layout exists. The other
-rows of the specification (offset, noise, energy and kickback) have no bench yet and stand there too.
+Offset and memory benches
+-------------------------
+
+Both benches are written by ``xschem/offset_tb.py`` and ``xschem/memory_tb.py`` (with the sheet code they share
+in ``xschem/benchwriter.py``) and netlisted into benches/offset.spice and benches/memory.spice. INP sits at
+1.65 V, and INN is searched by successive approximation inside one ngspice run. Both ends of the +-12.8 mV span
+are decided first and must come out opposite ways, and nine halvings then bring the trip point to 0.05 mV. Each
+decision is one transient of two decision cycles in the product timing, a warm-up cycle and the one that counts,
+read from OUTP and OUTN when EN falls. The benches run with reltol 1e-4 and a 100 ps step, which gave the same
+offsets as reltol 1e-5 and 20 ps on two mismatch samples. A decision with OUTP equal to OUTN, or a span that
+does not flip, leaves the figure unprinted, so the run fails.
+
+The offset bench prints offset_mv, the value of INP - INN at which the decision flips. The specification rows
+offset_sigma and offset_mean take the sigma and the mean of 40 fixed-seed mismatch samples at each corner.
+
+In the memory bench, INP sits at the history level while EN is low for 20 ns between the two cycles, and it
+returns to 1.65 V 1 ns before EN rises. The bench prints offset_mv with a history of 2.5 V, offset_33_mv with
+3.3 V (a printed case with no row), and settled. Settled is the master difference at the strobe for a 1 mV input
+after the 2.5 V history, over the same difference with a static input and four times the lead. It tells a
+preamplifier that has not settled from a nominal run that decides correctly on its own, because a nominal latch
+has almost no offset. The project rows memory_offset (within 2 mV) and settled (0.95 or more) hold these at the
+nine corners without mismatch.
+
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+
+==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
+Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27  ff_125  Limit
+==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
+offset sigma (mV)   2.13    2.02    2.29    2.03    2.13    2.29    2.02    2.13   2.30    max 3
+offset mean (mV)    0.19    0.17    0.21    0.17    0.18    0.21    0.17    0.19   0.21    -2 to 2
+memory, 2.5 V (mV)  -0.025  -0.025  0.025   0.025   -0.025  0.025   0.025   0.025  0.025   -2 to 2
+memory, 3.3 V (mV)  -0.025  -0.025  0.025   0.025   -0.025  0.025   0.025   0.025  0.025   printed
+settled             0.999   1.000   0.998   0.996   0.994   0.989   1.000   1.000  1.000   min 0.95
+==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
+
+The memory offsets are +-0.025 mV, the middle of the last 0.05 mV step on either side of zero. The sigma sits
+near the hand figure of the sizing module (2.13 mV against 1.93 mV at tt_27, tests/test_offset_bench.py). It
+leaves 0.7 mV to the 3 mV limit for the layout, and the plan's aim of 2 mV on the schematic is missed by 0.3 mV at
+the hot corners.
+
+One offset sample (11 decisions of two cycles each) took 5.5 s of one core at tt_27, which is 0.25 s a decision
+cycle on the schematic. The 360 samples of the two offset rows are therefore about 7,900 decision cycles and
+33 minutes of one core, twice the 3,960 of the plan's budget because of the warm-up cycle. On the eight cores of
+this machine the whole comparator sign-off took 334 s.
+
+Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists. The noise,
+energy and kickback rows have no bench yet and stand there too.
