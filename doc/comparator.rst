@@ -99,10 +99,11 @@ library, with the passive corner swapped in. The equations are:
   cascodes conduct, integrated over its own current curve. dVs is the pair's overdrive plus the charge that the
   pair can move from its drains onto C_source while the cascodes are off, so it is the same for INP at 2.5 V
   or 3.3 V as for any input that turns the pair on.
-- The kick into 500 ohm at each of the four edges. STROBE rising is R_source Cgs min(I_tail / C_source,
-  Vov / T_handover). EN rising adds the drain swing through Cgd over the ENI rise time. STROBE falling is the
-  charge of the tail node shared with C_source over the STB rise. EN falling is the drain drop that the
-  cascode gates couple in as ENI falls.
+- The kick into 500 ohm at each of the four edges, with Cgs read as the gate current of an input finger whose
+  source is driven. STROBE rising is R_source Cgs min(I_tail / C_source, Vov / T_handover). EN rising adds the
+  drain swing through Cgd over the ENI rise time. STROBE falling is the charge of the tail node shared with
+  C_source while STB climbs 0.3 V past the point where the track device turns on, through Cgs of the pair at
+  the edge of conduction. EN falling is the drain drop that the cascode gates couple in as ENI falls.
 - The offset sigma: the input pair, plus the load and the latch terms added linearly, scaled by area from the
   40-sample figures of the primitive library (signoff run signoff/primitives.toml of 2026-12-23: pair
   1.25 mV at 64 um2, latch 7.68 mV, resistor ratio 0.65 %).
@@ -124,15 +125,16 @@ cascode gate rise (ns)      8.26   7.04    9.63    7.83    9.17   10.7    6.39  
 lead (ns)                   10.6   9.35    12.1    10.5    11.9   13.6    8.31    9.48   10.8
 offset sigma (mV)           1.93   1.74    2.20    1.74    1.93   2.20    1.75    1.94   2.21    max 3
 energy (pJ)                 3.84   3.80    3.85    3.43    3.47   3.47    4.31    4.36   4.36    max 5
-kick, STROBE rising (mV)    2.87   2.62    2.88    1.34    1.29   0.94    3.70    3.77   3.77    max 10
-kick, STROBE falling (mV)   0.58   0.65    0.46    0.61    0.49   0.39    0.68    0.67   0.54    max 10
-kick, EN rising (mV)        4.82   5.07    4.56    4.34    4.14   3.93    6.00    5.69   5.38    max 10
+kick, STROBE rising (mV)    2.10   1.93    2.10    0.99    0.95   0.68    2.72    2.76   2.74    max 10
+kick, STROBE falling (mV)   2.89   3.54    2.32    3.06    2.49   2.00    4.08    3.32   2.66    max 10
+kick, EN rising (mV)        3.97   4.24    3.69    3.63    3.41   3.18    5.01    4.68   4.35    max 10
 kick, EN falling (mV)       8.07   9.51    6.88    8.29    7.05   6.01    10.8    9.18   7.84    max 10
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
 
 The hand lead is longest at ss_125, because the weak PMOS that drives the cascode gates is slowest when hot, so
-the product lead is 14 ns. The hand kick at EN falling exceeds the 10 mV limit at ff_m40, and the hand energy
-is above the 2 pJ that the plan aims for. Both are open, and the energy and kickback benches measure them.
+the product lead is 14 ns. The hand kick at EN falling reads 10.8 mV at ff_m40, above the limit, where the
+kickback bench measures 6.8 mV. The hand kick is meant as a bound. The hand energy is above the 2 pJ that the
+plan aims for, and so is the energy bench.
 
 How the hand figures compare with simulation at one point each (``make test``, 2026-12-24):
 
@@ -143,6 +145,11 @@ tau at tt_27                   156 ps                  122 ps (regen bench)     
 preamplifier gain at tt_27     6.14                    6.34 (DC sweep)            test_comparator_sim.py
 R_load C_node at tt_27         0.590 ns                0.604 ns (decay without    test_comparator_sim.py
                                                        the equalisers)
+kick, STROBE rising, tt_27     2.10 mV                 2.20 mV (kickback bench)   test_comparator_sim.py
+kick, STROBE falling, tt_27    2.89 mV                 1.73 mV (kickback bench)   test_comparator_sim.py
+kick, EN rising, tt_27         3.97 mV                 3.95 mV (kickback bench)   test_comparator_sim.py
+kick, EN falling, tt_27        8.07 mV                 5.14 mV (kickback bench)   test_comparator_sim.py
+energy at tt_27                3.84 pJ                 4.09 pJ (energy bench)     test_comparator_sim.py
 =============================  ======================  =========================  ==========================
 
 The hand tau reads about a quarter high, because it takes the latch current at its balanced value. After the
@@ -247,5 +254,46 @@ cycle on the schematic. The 360 samples of the two offset rows are therefore abo
 33 minutes of one core, twice the 3,960 of the plan's budget because of the warm-up cycle. On the eight cores of
 this machine the whole comparator sign-off took 334 s.
 
-Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists. The noise,
-energy and kickback rows have no bench yet and stand there too.
+Kickback, energy and common-mode benches
+----------------------------------------
+
+The kickback and energy benches run at a 10 MHz strobe: a warm-up period of 100 ns and the period that counts,
+EN high for the lead and the hold, and STROBE high for 50 ns. Their writers are ``xschem/kickback_tb.py`` and
+``xschem/energy_tb.py``.
+
+In the kickback bench, each input is driven through 500 ohm from 1.65 V +- 0.5 mV. The deck records the largest
+deviation of each input from its source in four windows (EN rising, STROBE rising, EN falling and STROBE
+falling), and ``python3 -m pretrack.kickback`` prints kick_mv, the largest of them, with one figure per edge and
+the edge and input that set kick_mv in its log.
+
+The energy bench integrates the VDD current over the 100 ns period and prints energy_pj. Only VDD is counted.
+The EN and STROBE sources drive gates, and their energy belongs to whatever drives them (about 6 fJ each at
+tt_27).
+
+The common-mode bench uses the decision cycle of the offset bench and calls a common mode good when +10 mV and
+-10 mV inputs are both decided the right way. It checks 1.65 V, then each rail, and bisects each edge in seven
+halvings to 12.9 mV. It prints vcm_low_v and vcm_high_v, the outermost good levels.
+
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+
+================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
+Figure            tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
+================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
+kick (mV)         5.14   5.54    4.77    5.39    4.95   4.58    6.84    6.37   6.48    max 10
+energy (pJ)       4.09   4.01    4.17    3.58    3.66   3.73    4.59    4.69   4.76    max 5
+vcm_low_v (V)     0.54   0.68    0.31    0.72    0.58   0.36    0.63    0.49   0.24    max 0.5
+vcm_high_v (V)    3.3    3.3     3.3     3.3     3.3    3.3     3.3     3.3    3.3     min 2.5
+================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
+
+The largest kick at every corner comes at EN falling. Both rows hold on the schematic, but not with the margin
+that the plan aims for (3 mV and 2 pJ): the energy leaves 0.24 pJ at ff_125 for the layout. Most of the energy is
+the bias and tail current over the 18 ns EN window, and the lead is long because the weak driver of the cascode
+gates is slow when hot. That is the next thing to change.
+
+The common-mode range is wider than the 1.2 V that the plan expected at the low end, because without noise or
+mismatch the latch still resolves master differences far below 1 mV. At 0.55 V and tt_27 a 10 mV input leaves
+only 0.07 mV between MP and MN at the strobe, a preamplifier gain under 0.01. The gain is 1.5 at 0.8 V and 4 at
+1.0 V (tt_27), so below about 0.8 V the offset, and not the decision, sets the range. The stretch row icmr_low stays unmet at 0.72 V (ss_m40).
+
+Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists. The noise row
+has no bench yet and stands there too.

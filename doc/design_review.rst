@@ -46,8 +46,10 @@ Findings
      - The last strobe buffer stage stretches the hand-over to 0.3 to 0.5 ns, and a capacitor is placed on the
        common source. The sizing module evaluates the kick equation at every corner with the bias spread and
        holds it to half the specification's limit.
-     - The kickback row at the nine corners (extracted benches, step 5). A sizing test that compares the kick
-       equation with the schematic kickback bench at tt_27 (step 3).
+     - The kickback row at the nine corners on the schematic (worst 6.84 mV at ff_m40, at EN falling), and
+       tests/test_comparator_sim.py, test_hand_kick_against_the_kickback_bench, which holds the bench at
+       0.55 to 1.15 times the kick equation for each of the four edges at tt_27. The extracted row follows in
+       step 5.
    * - 3
      - After EN rises the mirror gate charges from VSS on the reference current. With a 1:4 mirror it reaches
        threshold only after 0.6 ns at ss_m40, so a t_lead of five preamplifier constants leaves the tail off or
@@ -104,7 +106,11 @@ Findings
      - The claim is corrected, and the row stays printed as unmet with this analysis until a complementary PMOS
        pair is added. Each edge is bisected with a 10 mV decision criterion, and the expected misses are listed
        in may_fail.
-     - The icmr bench at the nine corners (extracted benches, step 5).
+     - The icmr bench at the nine corners on the schematic. Its criterion is a 10 mV input decided the right
+       way, and without noise or mismatch the latch still resolves a master difference of well under 1 mV, so
+       the low edge reads 0.24 to 0.72 V, lower than this finding's 1.2 V. At that edge the preamplifier gain is
+       below 0.01, so the offset, not the pair's headroom, sets the useful range there. The row stays unmet at
+       0.72 V (ss_m40).
    * - 9
      - About 20,000 decision cycles at 1 s each on the extracted netlist take 2.8 h on two cores, against the CI
        limit of 60 minutes.
@@ -240,7 +246,8 @@ ngspice model of the plan. Four more cases were found, and the plan now carries 
      - STROBE_B rises over at least 2 ns, the tail node is kept small, and the kick equation and the kickback
        bench cover both STROBE edges and both EN edges.
      - The last stage of strobe_buffer pulls STB up through a weak PMOS (W 0.42 um, L 4 um). The sizing module
-       prints the kick at all four edges at the nine corners. The kickback bench follows.
+       prints the kick at all four edges at the nine corners, and the kickback bench measures each edge (STROBE
+       falling at most 2.37 mV, at ff_m40), with the comparison at tt_27 in tests/test_comparator_sim.py.
    * - 16
      - At ss_m40 in a 20 ns cycle, a decision of 10 mV leaves 105 uV on the master nodes at the next strobe
        (28 uV at the input), because it decays only with R_load C_node of about 1.5 ns. A +10 uV point then

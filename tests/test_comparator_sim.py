@@ -5,12 +5,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from benchtools import BENCHES, CELLS, BenchError, subckt_block
-from pretrack import regen, sizes, sizing
+from benchtools import BENCHES, CELLS, ROOT, BenchError, subckt_block
+from pretrack import kickback, regen, sizes, sizing
 from pretrack.corners import corner, header
 
 TIMING = sizes.TIMING
@@ -214,3 +215,31 @@ def test_master_decay_follows_the_load(tmp_path, hand):
     expected = hand["tt_27"]["preamp_ns"] * 1e-9
     print(f"decay constant {measured * 1e9:.3f} ns, R_load C_node {expected * 1e9:.3f} ns")
     assert measured == pytest.approx(expected, rel=0.35)
+
+
+# Kick at the four edges and energy
+
+def bench_body(name):
+    sys.path.insert(0, str(ROOT / "xschem"))
+    import benchwriter
+    import energy_tb
+    import kickback_tb
+
+    return {"kickback": kickback_tb.deck, "energy": lambda: benchwriter.deck(*energy_tb.parts())}[name]()
+
+
+@pytest.mark.parametrize("edge", ["strobe_rise", "strobe_fall", "en_rise", "en_fall"])
+def test_hand_kick_against_the_kickback_bench(tmp_path, hand, edge):
+    figures = kickback.measure(simulate(tmp_path / "kick", bench_body("kickback")))
+    bench, by_hand = figures[f"kick_{edge}_mv"], hand["tt_27"][f"kick_{edge}_mv"]
+    print(f"{edge}: bench {bench:.3f} mV, hand {by_hand:.3f} mV, ratio {bench / by_hand:.3f}")
+
+    # The hand kick is meant as a bound, and it runs up to 1.7 times high at EN falling and STROBE falling
+    assert 0.55 <= bench / by_hand <= 1.15
+
+
+def test_hand_energy_against_the_energy_bench(tmp_path, hand):
+    bench = values(simulate(tmp_path / "energy", bench_body("energy")), "energy_pj")["energy_pj"]
+    by_hand = hand["tt_27"]["energy_pj"]
+    print(f"energy: bench {bench:.3f} pJ, hand {by_hand:.3f} pJ, ratio {bench / by_hand:.3f}")
+    assert 0.75 <= bench / by_hand <= 1.5

@@ -15,6 +15,7 @@ FIGURES = {
     "input_gm": 100e-6, "input_vov": 0.05, "input_source": 0.6, "latch_gm": 75e-6, "cascode_source": 2.0,
     "reference_gm": 50e-6, "weak_current": 10e-6, "strobe_weak_current": 10e-6, "latch_vth": 1.0,
     "cascode_on": 3.0, "weak_seconds_per_farad": 3e5,
+    "input_cgs": 30e-15, "input_cgs_idle": 25e-15, "steer_cgg": 3e-15,
     "input_cgg": 40e-15, "latch_cgg": 3e-15, "cascode_cgg": 3e-15, "mirror_cgg": 1.5e-15,
     "slave_cgg": 1e-15, "capacitor_cgg": 150e-15, "input_cgd": 5e-15, "latch_cgd": 0.5e-15,
     "input_cdg": 15e-15, "latch_cdg": 1e-15, "input_cdd": 5e-15, "latch_cdd": 0.5e-15,
@@ -62,6 +63,17 @@ def test_cascode_rise_by_hand():
     assert result["cascode_ns"] == pytest.approx((2 * 2 * 3e-15 + 2 * 1e-15) * 3e5 * 1e9)
 
 
+def test_strobe_falling_kick_by_hand():
+    result = hand(figures())
+    source = result["source_ff"] * 1e-15
+    tail_node = 2 * 4 * 0.3e-15 + 2 * 2 * 2e-15
+    share = tail_node * (3.3 - 1.0 - 0.6) / (tail_node + source)
+    slope = 10e-6 / (2 * 3e-15 + 2e-15)
+    expected = 500 * 4 * 25e-15 * share * slope / sizing.SHARE_SWING * 1e3
+    print(f"share {share * 1e3:.3f} mV, kick {result['kick_strobe_fall_mv']:.3f} mV")
+    assert result["kick_strobe_fall_mv"] == pytest.approx(expected)
+
+
 def test_mirror_gate_slew_by_hand():
     result = hand(figures())
     gate = 10 * 1.5e-15
@@ -73,8 +85,8 @@ def test_mirror_gate_slew_by_hand():
 def test_strobe_kick_takes_the_slower_edge(vov, limited):
     result = hand(figures(input_vov=vov))
     source = result["source_ff"] * 1e-15
-    by_slew = 500 * 4 * 40e-15 * 40e-6 / source * 1e3
-    by_overdrive = 500 * 4 * 40e-15 * vov / sizing.HANDOVER * 1e3
+    by_slew = 500 * 4 * 30e-15 * 40e-6 / source * 1e3
+    by_overdrive = 500 * 4 * 30e-15 * vov / sizing.HANDOVER * 1e3
     print(f"slew {by_slew:.3f} mV, overdrive {by_overdrive:.3f} mV")
     assert (by_slew < by_overdrive) == (limited == "slew")
     assert result["kick_strobe_rise_mv"] == pytest.approx(min(by_slew, by_overdrive))

@@ -71,6 +71,7 @@ def control(lead=TIMING["lead"]):
         "alterparam history=1.65",
         f"alterparam lead={LONG_LEAD * lead:g}",
         "reset",
+        "option reltol=1e-4",
         f"alter vdn dc = -{SMALL:g}",
         f"tran 100p {ns(long_second[3] + EDGE)}",
         "let master = v(x1.mp) - v(x1.mn)",
@@ -85,6 +86,7 @@ def control(lead=TIMING["lead"]):
             f"alterparam history={level:g}",
             f"alterparam lead={lead:g}",
             "reset",
+            "option reltol=1e-4",
             *benchwriter.search(f"memory at {level:g} V", figure, second[3] + EDGE, second[2], STEPS, SPAN),
         ]
     return "\n".join(lines + [".endc"])

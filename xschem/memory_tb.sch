@@ -54,6 +54,7 @@ destroy all
 alterparam history=1.65
 alterparam lead=5.6e-08
 reset
+option reltol=1e-4
 alter vdn dc = -0.001
 tran 100p 144.200n
 let master = v(x1.mp) - v(x1.mn)
@@ -65,6 +66,7 @@ destroy all
 alterparam history=2.5
 alterparam lead=1.4e-08
 reset
+option reltol=1e-4
 * memory at 2.5 V: decisions at the two ends, then 9 halvings
 set voids = 0
 set flips = 1
@@ -121,6 +123,7 @@ destroy all
 alterparam history=3.3
 alterparam lead=1.4e-08
 reset
+option reltol=1e-4
 * memory at 3.3 V: decisions at the two ends, then 9 halvings
 set voids = 0
 set flips = 1

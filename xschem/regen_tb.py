@@ -77,6 +77,8 @@ def control(times):
         "* Static inputs from here on",
         "alterparam pattern=0",
         "reset",
+        "* reset brings the default tolerances back",
+        "option reltol=1e-5 vntol=1e-9",
         "destroy all",
         "",
         "* Decision at the two ends of the search range",

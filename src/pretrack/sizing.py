@@ -16,6 +16,7 @@ from .corners import corners, header
 
 SOURCE_RESISTANCE = 500.0
 HANDOVER = 0.3e-9
+SHARE_SWING = 0.3
 GATE_CONSTANTS = 5
 PREAMP_CONSTANTS = 4
 LEAD_STEP = 0.5e-9
@@ -167,6 +168,12 @@ def device_deck(corner, bias):
         f"Xin IND ING INS 0 {finger(NFET, input_size['w'], input_size['l'])}",
         f"Vind IND 0 {INPUT_DRAIN}", f"Ving ING 0 {COMMON_MODE}",
         f"Iins INS 0 {per_input:.6e}", "Cins INS 0 1",
+        # Input finger at the edge of conduction, as the pair sits while EN is low
+        f"Xidle IDD IDG IDS 0 {finger(NFET, input_size['w'], input_size['l'])}",
+        f"Vidd IDD 0 {INPUT_DRAIN}", f"Vidg IDG 0 {COMMON_MODE}", f"Vids IDS 0 {COMMON_MODE - 1:.3f}",
+        # Input finger with its source on a source of its own at the tracking level, to drive it
+        f"Xtrack TRD TRG TRS 0 {finger(NFET, input_size['w'], input_size['l'])}",
+        f"Vtrd TRD 0 {INPUT_DRAIN}", f"Vtrg TRG 0 {COMMON_MODE}", f"Vtrs TRS 0 {COMMON_MODE - 1:.3f}",
         # Latch finger with gate and drain at the master common mode
         f"Xlatch LAD LAG LAS 0 {finger(NFET, latch_size['w'], latch_size['l'])}",
         f"Vlad LAD 0 {master:.6f}", f"Vlag LAG 0 {master:.6f}",
@@ -214,6 +221,10 @@ def device_deck(corner, bias):
         *echo("strobe_weak_current", "i(vswd)"),
         *echo("latch_vth", gm.format("latch", "vth")),
         *echo("cascode_on", "v(cas) + " + gm.format("cas", "vth")),
+        f"let idle_source = {COMMON_MODE} - " + gm.format("in", "vth"),
+        "alter vids dc = $&idle_source",
+        "let track_source = v(ins)",
+        "alter vtrs dc = $&track_source",
         'set cascode_on = "$&cascode_on"',
         # Time per farad for the weak pull-up to take the cascode gates from VSS to where they conduct
         f"dc vwkd 0 {vdd - 0.05:g} 0.01",
@@ -225,11 +236,12 @@ def device_deck(corner, bias):
     ]
     # Gate probes: drive every gate source, read gate current and the drain's transcapacitance
     gates = ["ving", "vlag", "vcag", "vmig", "vstg", "vslg", "veqg", "vcapg"]
-    drains = ["vind", "vlad", "vcad", "vmid", "vstd", "veqd", "vresm"]
+    drains = ["vind", "vlad", "vcad", "vmid", "vstd", "veqd", "vresm", "vids", "vtrs"]
     control += [f"alter {source} acmag = 1" for source in gates]
     control += ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
     for name, source in (("input_cgg", "ving"), ("latch_cgg", "vlag"), ("cascode_cgg", "vcag"),
-                         ("mirror_cgg", "vmig"), ("slave_cgg", "vslg"), ("capacitor_cgg", "vcapg")):
+                         ("mirror_cgg", "vmig"), ("slave_cgg", "vslg"), ("capacitor_cgg", "vcapg"),
+                         ("steer_cgg", "vstg")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
     for name, source in (("input_cdg", "vind"), ("latch_cdg", "vlad")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
@@ -238,7 +250,8 @@ def device_deck(corner, bias):
     control += ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
     for name, source in (("input_cdd", "vind"), ("latch_cdd", "vlad"), ("cascode_cdd", "vcad"),
                          ("mirror_cdd", "vmid"), ("steer_cdd", "vstd"), ("equaliser_cdd", "veqd"),
-                         ("load_c", "vresm"), ("input_cgd", "ving"), ("latch_cgd", "vlag")):
+                         ("load_c", "vresm"), ("input_cgd", "ving"), ("latch_cgd", "vlag"),
+                         ("input_cgs", "vtrg"), ("input_cgs_idle", "vidg")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
     control += [".endc", ".end"]
     figures = {"master": master, "per_input": per_input, "per_reference": per_reference}
@@ -248,7 +261,7 @@ def device_deck(corner, bias):
 BIAS_NAMES = ["reference", "gate", "tail", "load"]
 DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source", "reference_gm",
                 "weak_current", "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad", "input_cgg", "latch_cgg", "cascode_cgg",
-                "mirror_cgg", "slave_cgg", "capacitor_cgg", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
+                "mirror_cgg", "slave_cgg", "capacitor_cgg", "steer_cgg", "input_cgs", "input_cgs_idle", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
                 "cascode_cdd", "mirror_cdd", "steer_cdd", "equaliser_cdd", "load_c"]
 
 
@@ -326,7 +339,7 @@ def hand(figures):
                   switched_pj=(switched + logic) * 1e12)
 
     # Kick into each input through the source resistance, at the four edges
-    cgs = inputs * f["input_cgg"]
+    cgs = inputs * f["input_cgs"]
     cgd = inputs * f["input_cgd"]
     result["kick_strobe_rise_mv"] = SOURCE_RESISTANCE * cgs * min(tail / source, f["input_vov"] / HANDOVER) * 1e3
     rise = cascode_rise
@@ -335,10 +348,13 @@ def hand(figures):
     tail_node = mirror["fingers"] * mirror["ratio"] * f["mirror_cdd"] + steers * 2 * f["steer_cdd"]
     idle_tail = vdd - f["latch_vth"]
     share = tail_node * (idle_tail - f["input_source"]) / (tail_node + source)
-    strobe_b = sizes.PRIMITIVES["diff_pair_steer"][1]["fingers"] * f["steer_cdd"] + f["steer_cdd"]
-    strobe_rise = max(strobe_b * vdd / f["strobe_weak_current"], 2e-9)
-    result["stb_rise_ns"] = strobe_rise * 1e9
-    result["kick_strobe_fall_mv"] = SOURCE_RESISTANCE * cgs * share / strobe_rise * 1e3
+    # STB turns the track device on once it passes the common source by a threshold, and the charge moves
+    # while STB climbs about one overdrive further, through the gate capacitance of the pair at idle
+    stb_load = steers * f["steer_cgg"] + f["steer_cdd"]
+    stb_slope = f["strobe_weak_current"] / stb_load
+    result["stb_rise_ns"] = vdd / stb_slope * 1e9
+    share_time = SHARE_SWING / stb_slope
+    result["kick_strobe_fall_mv"] = SOURCE_RESISTANCE * inputs * f["input_cgs_idle"] * share / share_time * 1e3
     drop = vdd * cascodes * f["cascode_cgg"] / (drains / 2 + cascodes * f["cascode_cgg"])
     fall = HANDOVER
     result["kick_en_fall_mv"] = SOURCE_RESISTANCE * cgd * drop / max(fall, rise / 10) * 1e3
