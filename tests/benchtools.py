@@ -139,6 +139,34 @@ def figure_from(log, name):
     return value
 
 
+def run_deck(folder, deck, includes=(), name="deck"):
+    """Run one deck with ngspice in batch, on one thread, and return its log; BenchError when ngspice fails
+    or reports an error."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    for file, text in includes:
+        (folder / file).write_text(text)
+    spinit = KIT_SPINIT.read_text() if KIT_SPINIT.is_file() else ""
+    (folder / ".spiceinit").write_text(spinit + "set num_threads=1\n")
+    (folder / f"{name}.spice").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    print(f"{name}: ngspice in {folder}", flush=True)
+    result = subprocess.run([ngspice, "-b", f"{name}.spice"], cwd=folder, env=env, capture_output=True,
+                            text=True, timeout=900)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR.search(log):
+        raise BenchError(f"ngspice failed in {folder}:\n{log[-3000:]}")
+    return log
+
+
+def comparator_deck(body, header_text):
+    """A deck of a bench body on the comparator in comparator.spice, with the given model cards."""
+    return f"* comparator bench\n{header_text}\n.include comparator.spice\n{body}\n.end\n"
+
+
 def run_bench(folder, bench, figure, deck, includes=()):
     """Run one deck with ngspice in batch, on one thread, and return its figure."""
     ngspice = shutil.which("ngspice")

@@ -1,6 +1,5 @@
 """Hand figures of the sizing module against simulation"""
 
-import math
 import os
 import re
 import shutil
@@ -10,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from benchtools import BENCHES, CELLS, ROOT, BenchError, subckt_block
+from benchtools import BENCHES, CELLS, ROOT, BenchError, comparator_deck, run_deck, subckt_block
 from pretrack import kickback, regen, sizes, sizing
 from pretrack.corners import corner, header
 
@@ -25,23 +24,8 @@ def hand(tmp_path_factory):
 
 def simulate(folder, body, corner_name="tt_27", cell=None):
     """Run a deck of the comparator at a corner and return its log."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "comparator.spice").write_text(cell or (CELLS / "comparator.spice").read_text())
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = f"* comparator check\n{header(corner(corner_name))}\n.include comparator.spice\n{body}\n.end\n"
-    (folder / "deck.spice").write_text(deck)
-    print(f"ngspice at {corner_name} in {folder}", flush=True)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=900)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?<![a-z_])error", log, re.I):
-        raise BenchError(f"ngspice failed in {folder}:\n{log[-3000:]}")
-    return log
+    deck = comparator_deck(body, header(corner(corner_name)))
+    return run_deck(folder, deck, [("comparator.spice", cell or (CELLS / "comparator.spice").read_text())])
 
 
 def values(log, *names):

@@ -1,15 +1,12 @@
 """Input common-mode bench"""
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 
 import pytest
 
-from benchtools import (BENCHES, CASES, CELLS, KIT_SPINIT, PDK_ROOT, ROOT, BenchError, bench_deck, circuit_lines,
-                        figure_from, subckt_block)
+from benchtools import (BENCHES, CASES, CELLS, ROOT, BenchError, bench_deck, circuit_lines, figure_from,
+                        run_deck, subckt_block)
 from pretrack.corners import corner, header
 
 sys.path.insert(0, str(ROOT / "xschem"))
@@ -50,24 +47,7 @@ def stand_in(low, high, outside="high"):
 
 def run(folder, deck, includes=()):
     """One ngspice run in batch on one thread; returns the log."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in includes:
-        (folder / name).write_text(text)
-    spinit = KIT_SPINIT.read_text() if KIT_SPINIT.is_file() else ""
-    (folder / ".spiceinit").write_text(spinit + "set num_threads=1\n")
-    (folder / "deck.spice").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    print(f"icmr: ngspice in {folder}", flush=True)
-    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=900)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?<![a-z_])error", log, re.I):
-        raise BenchError(f"ngspice failed in {folder}:\n{log[-3000:]}")
-    return log
+    return run_deck(folder, deck, includes)
 
 
 def on_stand_in(folder, low, high, outside="high"):
@@ -120,7 +100,7 @@ def test_bench_carries_the_comparator_schematic():
 def test_decisions_use_the_offset_bench_timing():
     times = offset_tb.cycles()
     sources, control = icmr_tb.parts()
-    assert [source for source in sources if source[0] in ("Ven", "Vst")] == offset_tb.timing_sources(times)
+    assert [source for source in sources if source[0] in ("Ven", "Vst")] == benchwriter.timing_sources(times)
     reads = set(re.findall(r"find v\(\w+\) at=(\S+)", control))
     print(f"icmr: outputs read at {reads}, EN falls at {benchwriter.ns(times[1][2])}")
     assert reads == {benchwriter.ns(times[1][2])}
@@ -244,7 +224,7 @@ def direct_deck(cases):
         "Vcm CM 0 {vcm}",
         "Vdp INP CM " + half.format(sign="", at=benchwriter.ns(change), later=benchwriter.ns(change + 1e-10)),
         "Vdn INN CM " + half.format(sign="-", at=benchwriter.ns(change), later=benchwriter.ns(change + 1e-10)),
-        *[f"{name} {plus} 0 {value}" for name, plus, _, value in offset_tb.timing_sources(times)],
+        *[f"{name} {plus} 0 {value}" for name, plus, _, value in benchwriter.timing_sources(times)],
         ".control",
         "set num_threads=1",
         "save v(vdd) v(outp) v(outn)",

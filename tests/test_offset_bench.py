@@ -1,17 +1,16 @@
 """Offset and memory benches"""
 
-import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from benchtools import BENCHES, CASES, CELLS, ROOT, BenchError, circuit_lines, subckt_block
+from benchtools import (
+    BENCHES, CASES, CELLS, ROOT, BenchError, circuit_lines, comparator_deck, run_deck, subckt_block,
+)
 from pretrack import sizes, sizing
 from pretrack.corners import corner, header
 
@@ -27,22 +26,8 @@ STAND_IN = CASES / "comparator_stand_in.spice"
 
 def simulate(folder, cell, body, corner_name="tt_27", seed=None):
     """One ngspice run of a bench body on the given comparator text; returns the log."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "comparator.spice").write_text(cell)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = f"* bench\n{header(corner(corner_name), seed=seed)}\n.include comparator.spice\n{body}\n.end\n"
-    (folder / "deck.spice").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=900)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?<![a-z_])error", log, re.I):
-        raise BenchError(f"ngspice failed in {folder}:\n{log[-3000:]}")
-    return log
+    deck = comparator_deck(body, header(corner(corner_name), seed=seed))
+    return run_deck(folder, deck, [("comparator.spice", cell)])
 
 
 def figure(log, name):

@@ -144,3 +144,28 @@ def search(name, figure, stop, decide, steps, span):
         "destroy all",
     ]
     return lines
+
+
+# Two strobe periods of 10 MHz: a warm-up period and the period that counts
+PERIOD = 100e-9
+START = 5e-9
+STROBE_HIGH = 50e-9
+
+
+def strobe_periods(timing):
+    """(EN rise, strobe, EN fall, strobe fall) of both periods, with the lead and hold of timing."""
+    times = []
+    for period in range(2):
+        rise = START + period * PERIOD
+        strobe = rise + timing["lead"]
+        times.append((rise, strobe, strobe + timing["hold"], strobe + STROBE_HIGH))
+    return times
+
+
+def timing_sources(times):
+    """EN and STROBE sources for the given (EN rise, strobe, EN fall, strobe fall) cycles."""
+    enable, strobe = [(0, 0)], [(0, 0)]
+    for rise, sample, fall, release in times:
+        pulse(enable, rise, fall)
+        pulse(strobe, sample, release)
+    return [("Ven", "EN", "GND", pwl(enable)), ("Vst", "STROBE", "GND", pwl(strobe))]

@@ -1,26 +1,18 @@
 """Energy testbench writer"""
 
 import benchwriter
-from benchwriter import HERE, ns, pulse, pwl
+from benchwriter import HERE, ns
 from pretrack.sizes import TIMING
 
 OUTPUT = HERE / "energy_tb.sch"
-PERIOD = 100e-9
-START = 5e-9
-STROBE_HIGH = 50e-9
+PERIOD = benchwriter.PERIOD
 AHEAD = 1e-9
 COMMON = 1.65
 HALF_INPUT = 0.5e-3
 
 
 def cycles():
-    """(EN rise, strobe, EN fall, strobe fall) of the warm-up period and the period that counts."""
-    times = []
-    for period in range(2):
-        rise = START + period * PERIOD
-        strobe = rise + TIMING["lead"]
-        times.append((rise, strobe, strobe + TIMING["hold"], strobe + STROBE_HIGH))
-    return times
+    return benchwriter.strobe_periods(TIMING)
 
 
 def window():
@@ -30,17 +22,12 @@ def window():
 
 
 def sources():
-    enable, strobe = [(0, 0)], [(0, 0)]
-    for rise, sample, fall, release in cycles():
-        pulse(enable, rise, fall)
-        pulse(strobe, sample, release)
     return [
         ("Vdd", "VDD", "GND", "{vdd}"),
         ("Vss", "VSS", "GND", "0"),
         ("Vinp", "INP", "GND", f"{COMMON + HALF_INPUT:g}"),
         ("Vinn", "INN", "GND", f"{COMMON - HALF_INPUT:g}"),
-        ("Ven", "EN", "GND", pwl(enable)),
-        ("Vst", "STROBE", "GND", pwl(strobe)),
+        *benchwriter.timing_sources(cycles()),
     ]
 
 

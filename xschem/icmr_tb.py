@@ -77,7 +77,7 @@ def parts():
         ("Vcm", "CM", "GND", f"{MIDDLE:g}"),
         ("Vdp", "INP", "CM", f"{INPUT / 2:g}"),
         ("Vdn", "INN", "CM", f"{-INPUT / 2:g}"),
-        *offset_tb.timing_sources(times),
+        *benchwriter.timing_sources(times),
     ]
 
     # Read the decision that counts when EN falls

@@ -1,7 +1,7 @@
 """Offset testbench writer"""
 
 import benchwriter
-from benchwriter import EDGE, HERE, pulse, pwl
+from benchwriter import EDGE, HERE
 from pretrack.sizes import TIMING
 
 OUTPUT = HERE / "offset_tb.sch"
@@ -23,14 +23,6 @@ def cycles(lead=TIMING["lead"], idle=TIMING["idle"]):
     return times
 
 
-def timing_sources(times):
-    enable, strobe = [(0, 0)], [(0, 0)]
-    for rise, sample, fall, release in times:
-        pulse(enable, rise, fall)
-        pulse(strobe, sample, release)
-    return [("Ven", "EN", "GND", pwl(enable)), ("Vst", "STROBE", "GND", pwl(strobe))]
-
-
 def parts():
     times = cycles()
     sources = [
@@ -39,7 +31,7 @@ def parts():
         ("Vinp", "INP", "GND", "1.65"),
         ("Vcm", "CM", "GND", "1.65"),
         ("Vdn", "INN", "CM", "0"),
-        *timing_sources(times),
+        *benchwriter.timing_sources(times),
     ]
     decide = times[1][2]
     stop = times[1][3] + EDGE

@@ -1,15 +1,9 @@
 """Kickback bench figures"""
 
-import math
-import os
-import re
 import sys
-from pathlib import Path
 
-# Figure names such as tail_error_pct must not count, and ngspice can glue an
-# Error to the end of a number, so a lookbehind stands in for \b.
-ERROR = re.compile(r"(?<![a-z_])error", re.I)
-NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+from . import benchlog
+from .benchlog import ERROR
 
 EDGES = ["en_rise", "strobe_rise", "en_fall", "strobe_fall"]
 INPUTS = ["inp", "inn"]
@@ -22,15 +16,7 @@ class KickbackError(ValueError):
 # Log records
 
 def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        value = None
-    if value is not None and not math.isfinite(value):
-        raise KickbackError(f"{word!r} is not finite in {line!r}")
-    if value is None or not NUMBER.match(word):
-        raise KickbackError(f"{word!r} is not a number in {line!r}")
-    return value
+    return benchlog.number(word, line, KickbackError)
 
 
 def parse(text):
@@ -100,26 +86,11 @@ def measure(text):
 # Command line
 
 def read(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise KickbackError(f"no log at {path}") from None
-    except OSError as error:
-        raise KickbackError(f"cannot read {path}: {error.strerror}") from None
-    if not text.strip():
-        raise KickbackError(f"{path} is empty")
-    return text
+    return benchlog.read(path, KickbackError)
 
 
 def log_path(argv):
-    if len(argv) > 1:
-        raise KickbackError("usage: python3 -m pretrack.kickback [run.log]")
-    if argv:
-        return Path(argv[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise KickbackError("SIGNOFF_DIR is not set and no log was given")
-    return Path(folder) / "run.log"
+    return benchlog.log_path(argv, "kickback", KickbackError)
 
 
 def main(argv=None):

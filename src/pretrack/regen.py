@@ -1,16 +1,11 @@
 """Regeneration bench figures"""
 
 import math
-import os
-import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
-# Figure names such as tail_error_pct must not count, and ngspice can glue an
-# Error to the end of a number, so a lookbehind stands in for \b.
-ERROR = re.compile(r"(?<![a-z_])error", re.I)
-NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+from . import benchlog
+from .benchlog import ERROR
 
 # A missed or wrong decision prints this tau, far above the 300 ps row, so the
 # row fails on its figure and the run itself still completes.
@@ -46,15 +41,7 @@ class Records:
 # Log records
 
 def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        value = None
-    if value is not None and not math.isfinite(value):
-        raise RegenError(f"{word!r} is not finite in {line!r}")
-    if value is None or not NUMBER.match(word):
-        raise RegenError(f"{word!r} is not a number in {line!r}")
-    return value
+    return benchlog.number(word, line, RegenError)
 
 
 def values(words, count, line):
@@ -220,26 +207,11 @@ def measure(text):
 # Command line
 
 def read(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise RegenError(f"no log at {path}") from None
-    except OSError as error:
-        raise RegenError(f"cannot read {path}: {error.strerror}") from None
-    if not text.strip():
-        raise RegenError(f"{path} is empty")
-    return text
+    return benchlog.read(path, RegenError)
 
 
 def log_path(argv):
-    if len(argv) > 1:
-        raise RegenError("usage: python3 -m pretrack.regen [run.log]")
-    if argv:
-        return Path(argv[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RegenError("SIGNOFF_DIR is not set and no log was given")
-    return Path(folder) / "run.log"
+    return benchlog.log_path(argv, "regen", RegenError)
 
 
 def main(argv=None):
