@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -157,8 +158,10 @@ def run_deck(folder, deck, includes=(), name="deck"):
                             text=True, timeout=900)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or ERROR.search(log):
-        raise BenchError(f"ngspice failed in {folder}:\n{log[-3000:]}")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} in {folder}:\n{log[-3000:]}")
+    if ERROR.search(log):
+        raise BenchError(f"ngspice reported an error in {folder}:\n{log[-3000:]}")
     return log
 
 
@@ -169,32 +172,23 @@ def comparator_deck(body, header_text):
 
 def run_bench(folder, bench, figure, deck, includes=()):
     """Run one deck with ngspice in batch, on one thread, and return its figure."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
     if not MODELS.is_file():
         pytest.fail(f"no models at {MODELS}")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in includes:
-        (folder / name).write_text(text)
-    spinit = KIT_SPINIT.read_text() if KIT_SPINIT.is_file() else ""
-    (folder / ".spiceinit").write_text(spinit + "set num_threads=1\n")
-    (folder / f"{bench}.spice").write_text(deck)
-
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    print(f"{bench} bench: ngspice in {folder}", flush=True)
-    result = subprocess.run(
-        [ngspice, "-b", f"{bench}.spice"], cwd=folder, env=env,
-        capture_output=True, text=True, timeout=600,
-    )
-    log = result.stdout + result.stderr
-    (folder / f"{bench}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}:\n" + log)
-    value = figure_from(log, figure)
+    value = figure_from(run_deck(folder, deck, includes, name=bench), figure)
     print(f"{bench} bench: {figure} = {value:+.6g}", flush=True)
     return value
+
+
+def run_post(module, *arguments, folder=None):
+    """A bench post script as a module, on a log named by argument or by SIGNOFF_DIR."""
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", f"pretrack.{module}", *arguments], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr, end="")
+    return result
 
 
 def run_schematic(folder, bench, cell, figure, text=None):

@@ -1,12 +1,10 @@
 """Kickback bench and its figures"""
 
-import os
-import subprocess
 import sys
 
 import pytest
 
-from benchtools import BENCHES, CASES, CELLS, ROOT, circuit_lines, subckt_block
+from benchtools import BENCHES, CASES, CELLS, ROOT, circuit_lines, run_post, subckt_block
 from pretrack import sizes
 from pretrack.kickback import EDGES, INPUTS, KickbackError, measure, parse, worst
 from test_offset_bench import simulate
@@ -39,14 +37,7 @@ def kick_log(changes=None, extra=(), drop=()):
 
 
 def run_module(*arguments, folder=None):
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, "-m", "pretrack.kickback", *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stderr, end="")
-    return result
+    return run_post("kickback", *arguments, folder=folder)
 
 
 # Figures of synthetic logs

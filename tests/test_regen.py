@@ -1,14 +1,12 @@
 """Regeneration bench figures"""
 
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from benchtools import run_post
 from pretrack.regen import FAILED_TAU_PS, RegenError, measure, slope
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,14 +65,7 @@ def regen_log(rows=None, extra=(), sampled=None, **changes):
 
 
 def run_module(*arguments, folder=None):
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, "-m", "pretrack.regen", *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stderr, end="")
-    return result
+    return run_post("regen", *arguments, folder=folder)
 
 
 # Tau fit
