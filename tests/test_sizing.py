@@ -11,9 +11,8 @@ from pretrack.sizing import SizingError, hand, lead_time, probes
 # Round device figures, chosen so that every hand figure can be checked by hand
 FIGURES = {
     "vdd": 3.3, "tail": 40e-6, "reference": 10e-6, "load": 20e3, "gate": 1.0, "master": 2.9,
-    "per_input": 5e-6, "per_reference": 5e-6,
     "input_gm": 100e-6, "input_vov": 0.05, "input_source": 0.6, "latch_gm": 75e-6, "cascode_source": 2.0,
-    "reference_gm": 50e-6, "weak_current": 10e-6, "strobe_weak_current": 10e-6, "latch_vth": 1.0,
+    "reference_gm": 50e-6, "strobe_weak_current": 10e-6, "latch_vth": 1.0,
     "cascode_on": 3.0, "weak_seconds_per_farad": 3e5,
     "input_cgs": 30e-15, "input_cgs_idle": 25e-15, "steer_cgg": 3e-15,
     "input_cgg": 40e-15, "latch_cgg": 3e-15, "cascode_cgg": 3e-15, "mirror_cgg": 1.5e-15,

@@ -158,7 +158,6 @@ def device_deck(corner, bias):
     per_input = tail / 2 / input_size["fingers"]
     per_latch = tail / 2 / latch_size["fingers"]
     per_cascode = tail / 2 / cascode_size["fingers"]
-    per_reference = bias["reference"] / mirror_size["fingers"]
 
     lines = [
         "* device probes",
@@ -217,7 +216,6 @@ def device_deck(corner, bias):
         *echo("latch_gm", gm.format("latch", "gm")),
         *echo("cascode_source", "v(cas)"),
         *echo("reference_gm", gm.format("mir", "gm")),
-        *echo("weak_current", "i(vwkd)"),
         *echo("strobe_weak_current", "i(vswd)"),
         *echo("latch_vth", gm.format("latch", "vth")),
         *echo("cascode_on", "v(cas) + " + gm.format("cas", "vth")),
@@ -254,13 +252,13 @@ def device_deck(corner, bias):
                          ("input_cgs", "vtrg"), ("input_cgs_idle", "vidg")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
     control += [".endc", ".end"]
-    figures = {"master": master, "per_input": per_input, "per_reference": per_reference}
+    figures = {"master": master}
     return "\n".join(lines + control) + "\n", figures
 
 
 BIAS_NAMES = ["reference", "gate", "tail", "load"]
 DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source", "reference_gm",
-                "weak_current", "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad", "input_cgg", "latch_cgg", "cascode_cgg",
+                "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad", "input_cgg", "latch_cgg", "cascode_cgg",
                 "mirror_cgg", "slave_cgg", "capacitor_cgg", "steer_cgg", "input_cgs", "input_cgs_idle", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
                 "cascode_cdd", "mirror_cdd", "steer_cdd", "equaliser_cdd", "load_c"]
 
