@@ -2,15 +2,12 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from . import sizes
+from . import ngspice, sizes
 from .corners import corner as find_corner
 from .corners import corners, header
 
@@ -66,21 +63,7 @@ def finger(model, w, l):
 
 
 def run_ngspice(deck, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SizingError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.spice").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env, capture_output=True,
-                            text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise SizingError(f"ngspice exited {result.returncode} in {folder}")
-    return log
+    return ngspice.run(folder, deck, "deck", SizingError)
 
 
 def probes(log, names):
