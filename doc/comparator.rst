@@ -295,5 +295,96 @@ mismatch the latch still resolves master differences far below 1 mV. At 0.55 V a
 only 0.07 mV between MP and MN at the strobe, a preamplifier gain under 0.01. The gain is 1.5 at 0.8 V and 4 at
 1.0 V (tt_27), so below about 0.8 V the offset, and not the decision, sets the range. The stretch row icmr_low stays unmet at 0.72 V (ss_m40).
 
-Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists. The noise row
-has no bench yet and stands there too.
+Noise bench
+-----------
+
+ngspice has no device noise in a transient, so the noise bench adds noise sources of its own, sized at each
+corner from a .noise analysis of the same cell. ``python3 -m pretrack.noise`` does the sizing and runs the bench.
+Under ``signoff run`` it is the command of the bench noise, and with ``--corner tt_27`` it runs on its own into
+build/noise/.
+
+The preamplifier source is sized at the tracking point (EN high, STROBE low, both inputs at 1.65 V). The .noise
+output is the master difference MP - MN from 415 kHz (one 100-strobe record) to 5 GHz, and the ac gain from INP
+to the same output is taken over the same band. The source is a voltage in series with INP, with Gaussian
+samples of amplitude A every T = 100 ps, linearly interpolated. Its output power is matched to the summed
+.noise power P of the counted elements through the shape of the sample train:
+
+.. math::
+
+   2 A^2 T \int \mathrm{sinc}^4(f T) \, |H(f)|^2 \, df = P
+
+The latch source is sized at the held latching point. STROBE is high, and MP and MN are tied through two 0 V
+sources to one floating node, so that the hold sources carry the differential current alone. The mean density
+of that current from 415 kHz to 5 GHz sets a current source across the master nodes with T = 20 ps, at the same
+density at low frequency (2 A^2 T). In the bench it drives the nodes only while STP, the strobe of the latch side
+of the steering pair, is high.
+
+The kit gives a fully-on nfet_g5v0d10v5 a negative or nan thermal noise, so the steering pair, the enable cell
+and the strobe buffer, which hold such switches, are left out of the sum. So is the slave latch, whose input
+devices are fully on at the held point, and the SR latch. Their noise reaches the master nodes only as common
+mode. At tt_27 the counted power splits as follows.
+
+=================  ================  ====================
+Group              Tracking point    Held latching point
+=================  ================  ====================
+input pair         74.0 %            0.0 %
+cascodes           12.7 %            0.02 %
+loads              13.2 %            17.5 %
+latch pair         0.01 %            82.5 %
+=================  ================  ====================
+
+The sources are PWL waveforms of the kind that trnoise draws, written from a fixed seed by the command. trnoise
+itself is not used, because in ngspice 45 it gave different samples in two runs of one deck with ``.option
+seed=7``, and again with ``setseed 7``. trrandom does repeat, but it runs through the whole transient, and a
+trial with it took 3.9 s a decision. The preamplifier source runs from 5 ns before each strobe to 1 ns after
+it, and the latch source from the strobe to 2 ns after it. Both are zero in between. The sample grid is moved
+3.7 ps off the 0.1 ns grid of the EN and STROBE edges, because breakpoints that fell together stopped that
+trial with a timestep too small.
+
+The decision variable is the master difference at a fixed delay after the strobe. Two noiseless runs at +50 uV
+and -50 uV give the first delay at which the difference is 50 times the input, and the gain there. At tt_27 that
+is 449 ps after the strobe. There the latch is still linear: in a probe of the same runs at 50 uV and 1 mV, the
+1 mV input gave 0.994 of the small-signal gain at 450 ps.
+The bench (``xschem/noise_tb.py``, netlisted into benches/noise.spice) then runs 101 decisions at zero input in
+the product timing, and noise_uv is the sigma of the 100 counted samples over the gain. The command also prints
+the source densities and amplitudes, the delay, the gain, the noiseless offset, the largest sample and the
+share of decisions that agree in sign with their sample.
+
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+
+==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
+Figure                      tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
+==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
+preamplifier (nV/rtHz)      11.2   8.87    14.7    9.44    11.9   15.7    8.29    10.4   13.7
+latch (pA/rtHz)             1.82   1.74    1.91    1.65    1.73   1.82    1.86    1.94   2.02
+sample delay (ps)           449    345     634     378     494    705     318     409    572
+noise (uV)                  229.0  176.0   290.6   177.6   231.3  282.8   185.2   229.4   298.9  max 500
+==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
+
+The row holds with 200 uV to spare at ff_125, but the 150 uV that the plan aims for is missed at every corner.
+The preamplifier sets most of the figure. Its output noise at the master nodes is 1.4 to 1.65 mV rms at every
+corner, close to the thermal floor of the 32 fF nodes, and the gain of 5 to 7.4 refers it to the input. A lower
+figure needs more node capacitance or more gm R. The first stretches tau (195 ps of 300 ps at ss_125) and the
+lead, and the second costs tail current, where the energy row has 0.24 pJ left.
+
+Each corner costs about 60 s of one core: 2 s of sizing, two noiseless runs of two decisions, and 101 decisions
+with the sources at about 0.55 s each.
+
+The sampled figure was compared with the sigma of the S-curve of the decisions against a DC input at tt_27,
+the second simulation of this figure (tests/test_noise_bench.py, ``make test`` of 2026-12-24). Eight levels of
+60 decisions each gave 255.1 uV against 229.2 uV from 200 sampled strobes. The test allows 30 %, since the two
+estimates carry about 9 % and 5 % of sampling error. A planted input of 443 uV rms, held through each decision
+with the device sources off, read back as 441.9 uV in the sampled method, and a planted 500 uV as 464.2 uV from
+an S-curve of nine levels.
+
+The static cases of tests/test_noise_sizing.py run a transient with the sized sources on the held points and
+compare it with the .noise output over the same band. At tt_27 the master difference at the tracking point read
+1579 uV against 1535 uV over 1 us, and the hold current at the latching point read 241.7 nA against 234.4 nA
+over 200 ns (the .noise density over the noise bandwidth 1/(3T) of the sample train). A 10 kohm resistor into
+100 fF, sized the same way, comes back 2.6 % above 4kTR, which is the correction for the sample shape.
+
+The latch source is what finding 5 of the design review asks for. In a study run of 2026-12-24, three paired
+runs of 100 strobes at tt_27 with and without it, on the same preamplifier samples, gave 224.8 uV and 211.8 uV
+over the 300 strobes, so leaving the latch out reads the figure 5.8 % low. The review expected 11 to 15 %.
+
+Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists.

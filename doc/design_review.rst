@@ -79,7 +79,10 @@ Findings
      - medium
      - The latch pair sources are sized at a held latching point and are active only while the latch
        regenerates.
-     - The static-case noise sizing test at both points (noise sizing study, step 7).
+     - tests/test_noise_sizing.py holds a transient with the sized sources against .noise at the tracking point
+       and at the held latching point (test_static_tracking_point_matches_noise,
+       test_static_latching_point_matches_noise). The noise bench runs the latch source only while STP is
+       high, and a paired run without it is in the comparator guide.
    * - 6
      - The sigma of 40 samples has a relative error of about 11 %, so a hand sigma of 3.0 mV fails on about half
        of all seed sets. The load term was also taken as Vov/2 (82 mV) where Id/gm is 130 mV, the res_high_po

@@ -20,7 +20,7 @@ The user guide of the library, with the parameters, the benches, the layout chec
 
 ## Comparator
 
-The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and five CMOS cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. Only the schematic exists so far. The user guide, with the timing, the sizing equations and the results, is doc/comparator.rst.
+The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and five CMOS cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. Only the schematic exists so far. The user guide, with the timing, the sizing equations and the results, is doc/comparator.rst.
 
 ![diff_pair](doc/diff_pair.png)
 
@@ -48,7 +48,7 @@ make test
 
 | Folder | Contents |
 |---|---|
-| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the comparator sizes and sizing, and the regen bench figures |
+| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the comparator sizes and sizing, the regen and kickback bench figures, and the noise sizing and bench |
 | xschem/ | schematics, symbols and testbenches, with the scripts that write the regular ones (variants.py and the bench writers, one for each bench, with benchwriter.py) |
 | cells/ | netlists of every cell, written by xschem |
 | benches/ | netlisted bench decks |
