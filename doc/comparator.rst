@@ -350,15 +350,16 @@ the product timing, and noise_uv is the sigma of the 100 counted samples over th
 the source densities and amplitudes, the delay, the gain, the noiseless offset, the largest sample and the
 share of decisions that agree in sign with their sample.
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+Results of ``signoff run signoff/comparator.toml`` on the schematic, in the clean-clone CI run of 2026-12-24
+at commit e3f9626:
 
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 Figure                      tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
-preamplifier (nV/rtHz)      11.2   8.87    14.7    9.44    11.9   15.7    8.29    10.4   13.7
-latch (pA/rtHz)             1.82   1.74    1.91    1.65    1.73   1.82    1.86    1.94   2.02
+preamplifier (nV/rtHz)      11.2   8.87    14.7    9.44    11.9   15.7    8.28    10.4   13.7
+latch (pA/rtHz)             1.82   1.74    1.90    1.64    1.73   1.82    1.86    1.93   2.02
 sample delay (ps)           449    345     634     378     494    705     318     409    572
-noise (uV)                  229.0  176.0   290.6   177.6   231.3  282.8   185.2   229.4   298.9  max 500
+noise (uV)                  228.9  176.0   290.5   177.6   231.2  282.6   185.2   229.3   298.7  max 500
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 
 The row holds with 200 uV to spare at ff_125, but the 150 uV that the plan aims for is missed at every corner.
