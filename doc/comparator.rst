@@ -109,6 +109,9 @@ library, with the passive corner swapped in. The equations are:
   1.25 mV at 64 um2, latch 7.68 mV, resistor ratio 0.65 %).
 - The energy: the bias and tail currents over the EN window, the common-source step and the mirror gate
   charge from VDD, and the gate area of the CMOS cells switched once at VDD squared.
+- The input-referred noise: the input pair (gamma 2/3) and the loads over the noise bandwidth
+  1/(4 R_load C_node) of the master nodes, and the latch pair and loads gathered by the regeneration,
+  S_i / (4 C_node (gm_latch - 1/R_load)), over the squared gain. The cascodes are left out.
 
 The table below is the output of ``python3 -m pretrack.sizing`` on 2026-12-24 with the sizes above.
 
@@ -129,6 +132,7 @@ kick, STROBE rising (mV)    2.10   1.93    2.10    0.99    0.95   0.68    2.72  
 kick, STROBE falling (mV)   2.89   3.54    2.32    3.06    2.49   2.00    4.08    3.32   2.66    max 10
 kick, EN rising (mV)        3.97   4.24    3.69    3.63    3.41   3.18    5.01    4.68   4.35    max 10
 kick, EN falling (mV)       8.07   9.51    6.88    8.29    7.05   6.01    10.8    9.18   7.84    max 10
+noise (uV)                  205    159     274     157     202    270     162     210    280     max 500
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
 
 The hand lead is longest at ss_125, because the weak PMOS that drives the cascode gates is slowest when hot, so
@@ -150,11 +154,15 @@ kick, STROBE falling, tt_27    2.89 mV                 1.73 mV (kickback bench) 
 kick, EN rising, tt_27         3.97 mV                 3.95 mV (kickback bench)   test_comparator_sim.py
 kick, EN falling, tt_27        8.07 mV                 5.14 mV (kickback bench)   test_comparator_sim.py
 energy at tt_27                3.84 pJ                 4.09 pJ (energy bench)     test_comparator_sim.py
+noise at tt_27                 205 uV                  229.2 uV (noise bench,     test_noise_bench.py
+                                                       200 strobes)
 =============================  ======================  =========================  ==========================
 
 The hand tau reads about a quarter high, because it takes the latch current at its balanced value. After the
 strobe the latch common source is pulled down from its idle level, and the latch draws a burst of current while
-the small signal regenerates.
+the small signal regenerates. The hand noise reads about a tenth low at every corner (205 against 228.9 uV at tt_27 and 280 against
+298.7 uV at ff_125), mostly because it leaves out the cascodes, which carry 13 % of the preamplifier's output
+noise power in .noise.
 
 Regeneration bench
 ------------------

@@ -9,7 +9,7 @@ import pytest
 from scipy import stats
 
 from benchtools import BENCHES, CELLS, MODELS, ROOT, circuit_lines, subckt_block
-from pretrack import noise
+from pretrack import noise, sizing
 from pretrack.corners import corner, header
 
 sys.path.insert(0, str(ROOT / "xschem"))
@@ -187,24 +187,40 @@ def test_planted_noise_reads_back_from_the_s_curve(tt_27, tt_gain, tmp_path):
     assert sigma == pytest.approx(PLANTED * 1e6, rel=0.2)
 
 
-# Device noise, two methods at tt_27
+# Device noise at tt_27: sampled, S-curve and hand figures
 
-def test_sampled_and_s_curve_methods_agree(tt_27, tt_gain, tmp_path):
+@pytest.fixture(scope="module")
+def tt_sampled(tt_27, tt_gain, tmp_path_factory):
     header_text, netlist_text = tt_27
-    sizing = noise.size(tmp_path / "sizing", header_text, netlist_text)
+    folder = tmp_path_factory.mktemp("sampled")
+    sources = noise.size(folder / "sizing", header_text, netlist_text)
     with ThreadPoolExecutor(METHOD_RUNS) as pool:
-        runs = list(pool.map(lambda index: noise.sampled_noise(tmp_path / f"sampled_{index}", header_text,
-                                                               netlist_text, sizing, tt_gain,
+        runs = list(pool.map(lambda index: noise.sampled_noise(folder / f"sampled_{index}", header_text,
+                                                               netlist_text, sources, tt_gain,
                                                                seed=noise.SEED + 100 * index),
                              range(METHOD_RUNS)))
     samples = np.concatenate([run.samples for run in runs])
     sampled = float(np.std(samples, ddof=1)) / tt_gain.gain * 1e6
     print(f"noise: sampled method {sampled:.1f} uV over {len(samples)} strobes")
+    return sources, sampled
 
+
+def test_sampled_and_s_curve_methods_agree(tt_27, tt_gain, tt_sampled, tmp_path):
+    header_text, netlist_text = tt_27
+    sources, sampled = tt_sampled
     levels = [tt_gain.offset + sampled * 1e-6 * (index - 3.5) / 2 for index in range(8)]
-    sigma, mean, highs = noise.scurve_noise(tmp_path / "scurve", header_text, netlist_text, sizing, levels,
+    sigma, mean, highs = noise.scurve_noise(tmp_path / "scurve", header_text, netlist_text, sources, levels,
                                             LEVEL_STROBES, seed=noise.SEED + 500)
     print(f"noise: S-curve of {len(levels)} levels by {LEVEL_STROBES}, high counts {highs}, "
           f"sigma {sigma:.1f} uV, mean {mean * 1e6:+.1f} uV")
     assert sigma == pytest.approx(sampled, rel=0.3)
     assert math.isfinite(mean)
+
+
+def test_sampled_noise_against_the_hand_figure(tt_sampled, tmp_path):
+    """The hand figure leaves the cascodes out, about 13 % of the preamplifier's output power."""
+    hand = sizing.hand(sizing.device_figures(corner("tt_27"), tmp_path))
+    _, sampled = tt_sampled
+    print(f"noise: hand {hand['noise_uv']:.1f} uV (preamplifier {hand['noise_preamp_uv']:.1f}, latch "
+          f"{hand['noise_latch_uv']:.1f}), sampled {sampled:.1f} uV")
+    assert 0.9 <= sampled / hand["noise_uv"] <= 1.4

@@ -19,7 +19,7 @@ FIGURES = {
     "slave_cgg": 1e-15, "capacitor_cgg": 150e-15, "input_cgd": 5e-15, "latch_cgd": 0.5e-15,
     "input_cdg": 15e-15, "latch_cdg": 1e-15, "input_cdd": 5e-15, "latch_cdd": 0.5e-15,
     "cascode_cdd": 0.5e-15, "mirror_cdd": 0.3e-15, "steer_cdd": 2e-15, "equaliser_cdd": 0.5e-15,
-    "load_c": 8e-15,
+    "load_c": 8e-15, "kelvin": 300.0,
 }
 
 
@@ -37,10 +37,30 @@ def test_tau_by_hand():
     assert result["tau_ps"] == pytest.approx(node * 1e-15 / (4 * 75e-6 - 1 / 20e3) * 1e12)
 
 
+def test_noise_by_hand():
+    """gm 400 uS into 20 kohm and 30.5 fF; latch gm 300 uS; 300 K; gamma 2/3."""
+    result = hand(figures())
+    four_kt = 4 * 1.380649e-23 * 300
+    node = 30.5e-15
+    preamp = 2 * four_kt * ((2 / 3) / 400e-6 + 1 / (400e-6 ** 2 * 20e3)) / (4 * 20e3 * node)
+    latch = 2 * four_kt * ((2 / 3) * 300e-6 + 1 / 20e3) / (4 * node * (300e-6 - 1 / 20e3)) / 8 ** 2
+    print(f"noise {result['noise_uv']:.2f} uV: preamplifier {math.sqrt(preamp) * 1e6:.2f}, "
+          f"latch {math.sqrt(latch) * 1e6:.2f}")
+    assert result["noise_preamp_uv"] == pytest.approx(math.sqrt(preamp) * 1e6)
+    assert result["noise_latch_uv"] == pytest.approx(math.sqrt(latch) * 1e6)
+    assert result["noise_uv"] == pytest.approx(math.sqrt(preamp + latch) * 1e6)
+
+
+def test_noise_grows_with_temperature():
+    cold, hot = hand(figures(kelvin=233.15)), hand(figures(kelvin=398.15))
+    assert hot["noise_uv"] / cold["noise_uv"] == pytest.approx(math.sqrt(398.15 / 233.15))
+
+
 def test_latch_without_loop_gain_has_no_tau():
     result = hand(figures(latch_gm=1 / 20e3 / 4))
     assert result["gm_r"] == pytest.approx(1.0)
     assert result["tau_ps"] == math.inf
+    assert result["noise_uv"] == math.inf
 
 
 def test_gain_by_hand():

@@ -22,6 +22,8 @@ TAIL_DRAIN = 0.5
 INPUT_DRAIN = 2.0
 DECISION = 0.4
 SMALLEST_INPUT = 10e-6
+BOLTZMANN = 1.380649e-23
+CHANNEL_GAMMA = 2 / 3
 
 # Mismatch of the library's own cells, 40 samples at tt_27 in signoff run signoff/primitives.toml of
 # 2026-12-23: (sigma, area of one side in um2)
@@ -30,7 +32,7 @@ LATCH_SIGMA_MV = (7.68, 4.0)
 RESISTOR_SIGMA_PCT = (0.65, 4 * 1.41 * 7.0)
 
 # Limits of the comparator specification
-LIMITS = {"tau_ps": 300.0, "offset_sigma_mv": 3.0, "energy_pj": 5.0, "kick_mv": 10.0}
+LIMITS = {"tau_ps": 300.0, "offset_sigma_mv": 3.0, "energy_pj": 5.0, "kick_mv": 10.0, "noise_uv": 500.0}
 
 NFET = sizes.NFET
 PFET = sizes.PFET
@@ -252,7 +254,7 @@ def device_figures(corner, folder):
     bias = probes(run_ngspice(bias_deck(corner), folder / "bias"), BIAS_NAMES)
     deck, extra = device_deck(corner, bias)
     devices = probes(run_ngspice(deck, folder / "devices"), DEVICE_NAMES)
-    return {**bias, **devices, **extra, "vdd": corner.vdd}
+    return {**bias, **devices, **extra, "vdd": corner.vdd, "kelvin": corner.temp + 273.15}
 
 
 # Hand equations
@@ -355,6 +357,18 @@ def hand(figures):
     latch_term = LATCH_SIGMA_MV[0] * math.sqrt(LATCH_SIGMA_MV[1] / area_latch) / result["gain"]
     result.update(offset_pair_mv=pair, offset_load_mv=load_term, offset_latch_mv=latch_term,
                   offset_sigma_mv=math.hypot(pair, load_term + latch_term))
+    # Noise: the preamplifier output over the noise bandwidth 1/(4 R C) of the master node, and the latch
+    # and load current noise gathered by the regeneration, 1/(4 C (gm - 1/R)), both referred to the input.
+    # The cascodes are left out.
+    four_kt = 4 * BOLTZMANN * f["kelvin"]
+    preamp = 2 * four_kt * (CHANNEL_GAMMA / gm_input + 1 / (gm_input ** 2 * load)) / (4 * load * node)
+    if gm_latch * load <= 1:
+        latch = math.inf
+    else:
+        latch = 2 * four_kt * (CHANNEL_GAMMA * gm_latch + 1 / load) / (4 * node * (gm_latch - 1 / load))
+        latch /= result["gain"] ** 2
+    result.update(noise_preamp_uv=math.sqrt(preamp) * 1e6, noise_latch_uv=math.sqrt(latch) * 1e6,
+                  noise_uv=math.sqrt(preamp + latch) * 1e6)
     result.update(tail_ua=tail * 1e6, reference_ua=reference * 1e6, load_kohm=load / 1e3)
     return result
 
@@ -386,6 +400,7 @@ ROWS = [
     ("kick_strobe_fall_mv", "kick, STROBE falling", "mV", "kick_mv"),
     ("kick_en_rise_mv", "kick, EN rising", "mV", "kick_mv"),
     ("kick_en_fall_mv", "kick, EN falling", "mV", "kick_mv"),
+    ("noise_uv", "noise", "uV", "noise_uv"),
     ("cycle_ns", "decision cycle", "ns", None),
 ]
 
