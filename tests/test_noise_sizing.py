@@ -223,3 +223,9 @@ def test_static_latching_point_matches_noise(tt_sizing):
     print(f"noise: transient {value * 1e9:.1f} nA rms, .noise {expected * 1e9:.1f} nA rms in the hold")
     assert band == pytest.approx(1 / (3 * source.step), rel=0.01)
     assert value == pytest.approx(expected, rel=0.2)
+
+
+def test_ngspice_error_in_the_log_fails(tmp_path):
+    deck = "* bad deck\nV1 a 0 1\nR1 a 0 1k\n.control\nmeas tran nothing find v(a) at=1n\n.endc\n.end\n"
+    with pytest.raises(noise.NoiseError, match="ngspice bad"):
+        noise.run_ngspice(tmp_path, deck, "bad")

@@ -13,6 +13,7 @@ import numpy as np
 from scipy import optimize, stats
 
 from . import ngspice, sizes
+from .benchlog import ERROR
 from .corners import corner as find_corner
 from .corners import header
 
@@ -92,9 +93,9 @@ def run_ngspice(folder, deck, name):
     """Run a deck and return its log; NoiseError when ngspice fails or its log reports trouble."""
     print(f"noise: ngspice {name} in {folder}", file=sys.stderr, flush=True)
     log = ngspice.run(folder, deck, name, NoiseError, timeout=1800)
-    trouble = re.search(r"^.*((?<![a-z_])error|timestep too small|aborted).*$", log, re.I | re.M)
-    if trouble:
-        raise NoiseError(f"ngspice {name}: {trouble.group(0).strip()}")
+    for line in log.splitlines():
+        if ERROR.search(line) or re.search(r"timestep too small|aborted", line, re.I):
+            raise NoiseError(f"ngspice {name}: {line.strip()}")
     return log
 
 
