@@ -1,6 +1,8 @@
 # Pretrack build
 
 PYTHON ?= python3
+# Test workers, one for each core that this process may use
+JOBS ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +23,7 @@ pictures: layout
 	done
 
 test:
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n $(JOBS) --durations=25
 
 layoutcheck:
 	$${PYTHON_EXE:-python3} -m pretrack.layoutcheck --build build

@@ -223,17 +223,22 @@ Offset and memory benches
 Both benches are written by ``xschem/offset_tb.py`` and ``xschem/memory_tb.py`` (with the sheet code they share
 in ``xschem/benchwriter.py``) and netlisted into benches/offset.spice and benches/memory.spice. INP sits at
 1.65 V, and INN is searched by successive approximation inside one ngspice run. Both ends of the +-12.8 mV span
-are decided first and must come out opposite ways, and nine halvings then bring the trip point to 0.05 mV. Each
-decision is one transient of two decision cycles in the product timing, a warm-up cycle and the one that counts,
-read from OUTP and OUTN when EN falls. The benches run with reltol 1e-4 and a 100 ps step, which gave the same
-offsets as reltol 1e-5 and 20 ps on two mismatch samples. A decision with OUTP equal to OUTN, or a span that
-does not flip, leaves the figure unprinted, so the run fails.
+are decided first and must come out opposite ways, and nine halvings then bring the trip point to 0.05 mV. The
+whole search is one transient of twelve decision cycles in the product timing: a warm-up cycle at the low end of
+the span, then one cycle for each of the eleven decisions. The control script stops the transient (``stop when
+time > ...``) once STROBE is low after each cycle, reads the decision from OUTP and OUTN at the time EN fell,
+alters INN for the next decision while EN is low, and resumes. One decision can follow another in the same run
+because the master nodes and the pair's drains are equalised while EN is low and the residue of a decision is
+under 0.1 uV at the next strobe (project row residue). The benches run with reltol 1e-4 and a 100 ps step, which
+gave the same offsets as reltol 1e-5 and 20 ps on two mismatch samples. A decision with OUTP equal to OUTN, or a
+span that does not flip, leaves the figure unprinted, so the run fails.
 
 The offset bench prints offset_mv, the value of INP - INN at which the decision flips. The specification rows
 offset_sigma and offset_mean take the sigma and the mean of 40 fixed-seed mismatch samples at each corner.
 
-In the memory bench, INP sits at the history level while EN is low for 20 ns between the two cycles, and it
-returns to 1.65 V 1 ns before EN rises. The bench prints offset_mv with a history of 2.5 V, offset_33_mv with
+In the memory bench, INP sits at the history level while EN is low for 20 ns before each decision, and it
+returns to 1.65 V 1 ns before EN rises. Each search is again one transient of a warm-up cycle and eleven
+decisions. The bench prints offset_mv with a history of 2.5 V, offset_33_mv with
 3.3 V (a printed case with no row), and settled. Settled is the master difference at the strobe for a 1 mV input
 after the 2.5 V history, over the same difference with a static input and four times the lead. It tells a
 preamplifier that has not settled from a nominal run that decides correctly on its own, because a nominal latch
@@ -280,7 +285,11 @@ tt_27).
 
 The common-mode bench uses the decision cycle of the offset bench and calls a common mode good when +10 mV and
 -10 mV inputs are both decided the right way. It checks 1.65 V, then each rail, and bisects each edge in seven
-halvings to 12.9 mV. It prints vcm_low_v and vcm_high_v, the outermost good levels.
+halvings to 12.9 mV. It prints vcm_low_v and vcm_high_v, the outermost good levels. The whole bench is one
+transient, in which each common-mode level takes a warm-up cycle at that level and then a decision of each sign.
+The warm-up at each level stays because the common mode steps by up to 1.65 V while EN is low: with a single
+warm-up for the whole bench, the bench read 0.528 V at tt_27, where plain transients that start at that level
+decide both signs the wrong way (tests/test_icmr_bench.py, test_schematic_edges_against_direct_transients).
 
 Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
 

@@ -1,7 +1,9 @@
 """Bench runs with ngspice"""
 
+import fcntl
 import math
 import os
+import pickle
 import re
 import shutil
 import subprocess
@@ -9,6 +11,8 @@ import sys
 from pathlib import Path
 
 import pytest
+
+from pretrack.corners import Corner, models
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -140,12 +144,28 @@ def figure_from(log, name):
     return value
 
 
+# The kit's library called as .lib, by $PDK_ROOT or by its full path
+KIT_LIB = re.compile(r"^\.lib (?:\$PDK_ROOT|" + re.escape(str(PDK_ROOT)) + r")/sky130A/libs\.tech/combined/"
+                     r"sky130\.lib\.spice (\w+)[ \t]*$", re.M)
+
+
+def explicit_models(deck):
+    """The deck with each .lib line of the kit's library replaced by the include lines of its section, as
+    signoff writes them. ngspice reads every section of a library named by .lib, which takes about 7 s; the
+    section's own files take about 0.3 s."""
+    def section(match):
+        process = match.group(1)
+        return models(Corner(process, process, 3.3, 27), PDK_ROOT)
+    return KIT_LIB.sub(section, deck)
+
+
 def run_deck(folder, deck, includes=(), name="deck"):
     """Run one deck with ngspice in batch, on one thread, and return its log; BenchError when ngspice fails
-    or reports an error."""
+    or reports an error. The kit's .lib line is replaced by its section's files (explicit_models)."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
+    deck = explicit_models(deck)
     folder.mkdir(parents=True, exist_ok=True)
     for file, text in includes:
         (folder / file).write_text(text)
@@ -211,3 +231,21 @@ def run_planted(folder, bench, cell, figure, case, plants, unplanted=None):
     ]
     print(f"{bench} bench: planted {case.name} with " + ", ".join(f"{n}={v}" for n, v in plants.items()))
     return run_bench(folder, bench, figure, deck, includes)
+
+
+# Runs shared by the session
+
+def once(root, name, compute):
+    """compute(folder) run once for the whole session: the first worker to ask runs it under a lock, and the
+    others wait for it and read its result. A failure is not kept, so each asker sees it."""
+    result = root / f"{name}.pickle"
+    with open(root / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            print(f"{name}: taken from the session's run in {root / name}")
+            return pickle.loads(result.read_bytes())
+        print(f"{name}: run once for the session in {root / name}")
+        (root / name).mkdir(parents=True, exist_ok=True)
+        value = compute(root / name)
+        result.write_bytes(pickle.dumps(value))
+        return value

@@ -1,12 +1,14 @@
 """Checks alike for the four primitive benches"""
 
+import os
 import re
+import subprocess
 
 import pytest
 
 from benchtools import (
-    BENCHES, CELLS, BenchError, bench_deck, circuit_lines, figure_from, run_schematic,
-    subckt_block, without_subckt,
+    BENCHES, CELLS, KIT_SPINIT, PDK_ROOT, BenchError, bench_deck, circuit_lines, explicit_models,
+    figure_from, run_deck, run_schematic, subckt_block, without_subckt,
 )
 
 # bench, cell, figure, pins of the cell in the bench, a source line whose value is cut
@@ -105,3 +107,52 @@ def test_garbled_log_fails(figure, log):
 
 def test_figure_name_is_not_an_error():
     assert figure_from("ratio_error_pct = 1.5e-03\n", "ratio_error_pct") == 1.5e-03
+
+
+# The kit's section as include lines in place of its .lib line
+
+def test_explicit_models_replace_the_kit_lib_line():
+    deck = "* deck\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.end\n"
+    text = explicit_models(deck)
+    print(text)
+    assert ".lib " not in text
+    assert "/corners/tt.spice" in text and "parameters_fet_tt.spice" in text
+
+
+def test_explicit_models_leave_other_lines():
+    deck = "* deck\n.lib other.lib tt\n.include cells.spice\n.end\n"
+    assert explicit_models(deck) == deck
+
+
+def test_explicit_models_refuse_an_unknown_section():
+    with pytest.raises(ValueError, match="no section 'nokit'"):
+        explicit_models(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice nokit\n")
+
+
+def test_device_current_is_the_same_with_the_lib_line(tmp_path):
+    # The one run that still reads the whole library: the same current, to every printed digit
+    deck = "\n".join([
+        "* one thick-oxide nfet",
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        "XM1 D G 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1",
+        "Vd D 0 3.3",
+        "Vg G 0 1.5",
+        ".control",
+        "op",
+        "let drain_ua = -i(vd) * 1e6",
+        "print drain_ua",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    fast = run_deck(tmp_path / "explicit", deck)
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    (folder / "deck.spice").write_text(deck)
+    (folder / ".spiceinit").write_text(KIT_SPINIT.read_text() + "set num_threads=1\n")
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    slow = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, capture_output=True, text=True,
+                          timeout=300)
+    figures = [re.findall(r"^drain_ua\s+=\s+(\S+)$", log, re.M) for log in (fast, slow.stdout + slow.stderr)]
+    print(f"drain current: {figures[0]} uA with the section's files, {figures[1]} uA with .lib")
+    assert len(figures[0]) == 1 and figures[0] == figures[1]
+    assert float(figures[0][0]) > 10

@@ -9,17 +9,12 @@ import sys
 import numpy as np
 import pytest
 
-from benchtools import BENCHES, CELLS, ROOT, BenchError, comparator_deck, run_deck, subckt_block
-from pretrack import kickback, regen, sizes, sizing
+from benchtools import (BENCHES, CELLS, ROOT, BenchError, comparator_deck, explicit_models, run_deck,
+                        subckt_block)
+from pretrack import kickback, regen, sizes
 from pretrack.corners import corner, header
 
 TIMING = sizes.TIMING
-
-
-@pytest.fixture(scope="module")
-def hand(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("sizing")
-    return sizing.evaluate(["tt_27", "ss_m40"], folder)
 
 
 def simulate(folder, body, corner_name="tt_27", cell=None):
@@ -53,7 +48,7 @@ def test_hand_tau_against_the_regen_bench(tmp_path, hand):
     folder = tmp_path / "regen"
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "regen.spice").write_text(bench)
+    (folder / "regen.spice").write_text(explicit_models(bench))
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     print("regen bench at tt_27", flush=True)
     result = subprocess.run([shutil.which("ngspice"), "-b", "regen.spice"], cwd=folder, env=env,
@@ -213,8 +208,8 @@ def bench_body(name):
 
 
 @pytest.mark.parametrize("edge", ["strobe_rise", "strobe_fall", "en_rise", "en_fall"])
-def test_hand_kick_against_the_kickback_bench(tmp_path, hand, edge):
-    figures = kickback.measure(simulate(tmp_path / "kick", bench_body("kickback")))
+def test_hand_kick_against_the_kickback_bench(tt_kickback_log, hand, edge):
+    figures = kickback.measure(tt_kickback_log)
     bench, by_hand = figures[f"kick_{edge}_mv"], hand["tt_27"][f"kick_{edge}_mv"]
     print(f"{edge}: bench {bench:.3f} mV, hand {by_hand:.3f} mV, ratio {bench / by_hand:.3f}")
 

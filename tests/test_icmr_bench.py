@@ -98,12 +98,15 @@ def test_bench_carries_the_comparator_schematic():
 
 
 def test_decisions_use_the_offset_bench_timing():
-    times = offset_tb.cycles()
+    times = offset_tb.cycles(icmr_tb.CYCLES)
     sources, control = icmr_tb.parts()
     assert [source for source in sources if source[0] in ("Ven", "Vst")] == benchwriter.timing_sources(times)
+    period = benchwriter.ns(times[1][0] - times[0][0])
     reads = set(re.findall(r"find v\(\w+\) at=(\S+)", control))
-    print(f"icmr: outputs read at {reads}, EN falls at {benchwriter.ns(times[1][2])}")
-    assert reads == {benchwriter.ns(times[1][2])}
+    decide = set(re.findall(r"let decide_at = (\S+) \+ cycle \* (\S+)$", control, re.M))
+    print(f"icmr: outputs read at {reads}, decide_at {decide}, EN falls at {benchwriter.ns(times[0][2])}")
+    assert reads == {"$&decide_at"}
+    assert decide == {(benchwriter.ns(times[0][2]), period)}
 
 
 def test_common_mode_has_a_source_of_its_own():
@@ -121,12 +124,17 @@ def test_resolution_is_the_fewest_halvings_within_25_mv():
 
 
 def test_no_measure_can_miss():
-    # Every measure reads a point inside the transient, so the bench needs no may_fail list
+    # The transient has a cycle for the warm-up and three for each level of the longest search, a warm-up and a
+    # decision of each sign, so every measure reads a point inside it and the bench needs no may_fail list. The
+    # planted window from 0.3 to 1.9 V runs that longest search.
+    times = offset_tb.cycles(icmr_tb.CYCLES)
     control = icmr_tb.parts()[1]
-    stop = max(float(value[:-1]) for value in re.findall(r"^\s*tran \S+ (\S+)$", control, re.M))
-    reads = [float(value[:-1]) for value in re.findall(r" at=(\S+)$", control, re.M)]
-    assert reads and all(read < stop for read in reads)
-    assert not re.search(r"\b(when|trig|targ)\b", control)
+    stop = [value for value in re.findall(r"^\s*tran \S+ (\S+)$", control, re.M)]
+    levels = 1 + 2 * (1 + icmr_tb.HALVINGS)
+    print(f"icmr: {levels} levels at most, {icmr_tb.CYCLES} cycles, transient to {stop}")
+    assert icmr_tb.CYCLES == 1 + 3 * levels
+    assert stop == [benchwriter.ns(benchwriter.pause(times, icmr_tb.CYCLES - 1))]
+    assert not re.search(r"^\s*meas .*\b(when|trig|targ)\b", control, re.M)
 
 
 # Planted windows on the stand-in
@@ -210,7 +218,7 @@ def test_bench_without_a_comparator_fails(tmp_path):
 def direct_deck(cases):
     """Plain transients of two decisions for each (common mode, warm-up input, input), with OUTP - OUTN and the
     supply printed when EN falls in the decision that counts."""
-    times = offset_tb.cycles()
+    times = offset_tb.cycles(2)
     change = (times[0][3] + benchwriter.EDGE + times[1][0]) / 2
     half = "PWL(0 {{{sign}warm/2}} {at} {{{sign}warm/2}} {later} {{{sign}count/2}})"
     lines = [

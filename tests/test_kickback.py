@@ -295,12 +295,12 @@ def test_pulse_in_the_warm_up_is_not_counted(tmp_path):
 
 # Schematic run against a finer time step
 
-def test_time_step_on_the_schematic(tmp_path):
+def test_time_step_on_the_schematic(tmp_path, tt_kickback_log):
     cell = (CELLS / "comparator.spice").read_text()
     deck = kickback_tb.deck()
     fine_deck = deck.replace("tran 10p ", "tran 2p ")
     assert fine_deck != deck
-    coarse = measure(simulate(tmp_path / "coarse", cell, deck))
+    coarse = measure(tt_kickback_log)
     fine = measure(simulate(tmp_path / "fine", cell, fine_deck))
     for name, value in coarse.items():
         print(f"{name}: {value:.4f} mV at 10 ps, {fine[name]:.4f} mV at 2 ps")

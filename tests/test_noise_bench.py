@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from benchtools import BENCHES, CELLS, MODELS, ROOT, circuit_lines, subckt_block
-from pretrack import noise, sizing
-from pretrack.corners import corner, header
+from benchtools import BENCHES, CELLS, ROOT, circuit_lines, once, subckt_block
+from pretrack import noise
 
 sys.path.insert(0, str(ROOT / "xschem"))
 import noise_tb  # noqa: E402
@@ -19,22 +18,6 @@ PLANTED = 500e-6
 PLANT_SEED = 5
 LEVEL_STROBES = 60
 METHOD_RUNS = 2
-
-
-@pytest.fixture(scope="module")
-def tt_27():
-    if not MODELS.is_file():
-        pytest.fail(f"no models at {MODELS}")
-    return header(corner("tt_27")), noise.CELL.read_text()
-
-
-@pytest.fixture(scope="module")
-def tt_gain(tt_27, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gain")
-    gain = noise.decision_gain(folder, *tt_27)
-    print(f"noise: gain {gain.gain:.1f} at {gain.delay * 1e12:.0f} ps after the strobe, "
-          f"offset {gain.offset * 1e6:+.2f} uV")
-    return gain
 
 
 def planted_levels(centre, spread, count=9):
@@ -190,19 +173,21 @@ def test_planted_noise_reads_back_from_the_s_curve(tt_27, tt_gain, tmp_path):
 # Device noise at tt_27: sampled, S-curve and hand figures
 
 @pytest.fixture(scope="module")
-def tt_sampled(tt_27, tt_gain, tmp_path_factory):
+def tt_sampled(tt_27, tt_gain, tt_noise_sources, session_folder):
     header_text, netlist_text = tt_27
-    folder = tmp_path_factory.mktemp("sampled")
-    sources = noise.size(folder / "sizing", header_text, netlist_text)
-    with ThreadPoolExecutor(METHOD_RUNS) as pool:
-        runs = list(pool.map(lambda index: noise.sampled_noise(folder / f"sampled_{index}", header_text,
-                                                               netlist_text, sources, tt_gain,
-                                                               seed=noise.SEED + 100 * index),
-                             range(METHOD_RUNS)))
-    samples = np.concatenate([run.samples for run in runs])
-    sampled = float(np.std(samples, ddof=1)) / tt_gain.gain * 1e6
-    print(f"noise: sampled method {sampled:.1f} uV over {len(samples)} strobes")
-    return sources, sampled
+    _, sources = tt_noise_sources
+
+    def run(folder):
+        with ThreadPoolExecutor(METHOD_RUNS) as pool:
+            runs = list(pool.map(lambda index: noise.sampled_noise(folder / f"sampled_{index}", header_text,
+                                                                   netlist_text, sources, tt_gain,
+                                                                   seed=noise.SEED + 100 * index),
+                                 range(METHOD_RUNS)))
+        samples = np.concatenate([run.samples for run in runs])
+        sampled = float(np.std(samples, ddof=1)) / tt_gain.gain * 1e6
+        print(f"noise: sampled method {sampled:.1f} uV over {len(samples)} strobes")
+        return sampled
+    return sources, once(session_folder, "noise_sampled", run)
 
 
 def test_sampled_and_s_curve_methods_agree(tt_27, tt_gain, tt_sampled, tmp_path):
@@ -217,9 +202,9 @@ def test_sampled_and_s_curve_methods_agree(tt_27, tt_gain, tt_sampled, tmp_path)
     assert math.isfinite(mean)
 
 
-def test_sampled_noise_against_the_hand_figure(tt_sampled, tmp_path):
+def test_sampled_noise_against_the_hand_figure(tt_sampled, hand):
     """The hand figure leaves the cascodes out, about 13 % of the preamplifier's output power."""
-    hand = sizing.hand(sizing.device_figures(corner("tt_27"), tmp_path))
+    hand = hand["tt_27"]
     _, sampled = tt_sampled
     print(f"noise: hand {hand['noise_uv']:.1f} uV (preamplifier {hand['noise_preamp_uv']:.1f}, latch "
           f"{hand['noise_latch_uv']:.1f}), sampled {sampled:.1f} uV")

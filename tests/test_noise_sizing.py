@@ -5,9 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benchtools import MODELS
 from pretrack import noise
-from pretrack.corners import corner, header
 
 KELVIN = 300.15
 RESISTANCE = 10e3
@@ -45,13 +43,9 @@ def resistor_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def tt_sizing(tmp_path_factory):
-    if not MODELS.is_file():
-        pytest.fail(f"no models at {MODELS}")
-    folder = tmp_path_factory.mktemp("sizing")
-    header_text = header(corner("tt_27"))
-    netlist_text = noise.CELL.read_text()
-    return folder, header_text, netlist_text, noise.size(folder, header_text, netlist_text)
+def tt_sizing(tt_27, tt_noise_sources):
+    folder, sources = tt_noise_sources
+    return folder, *tt_27, sources
 
 
 # Reading .noise

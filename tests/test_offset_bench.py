@@ -11,7 +11,7 @@ import pytest
 from benchtools import (
     BENCHES, CASES, CELLS, ROOT, BenchError, circuit_lines, comparator_deck, run_deck, subckt_block,
 )
-from pretrack import sizes, sizing
+from pretrack import sizes
 from pretrack.corners import corner, header
 
 sys.path.insert(0, str(ROOT / "xschem"))
@@ -87,7 +87,10 @@ def test_resolution():
 
 
 def test_decision_cycle_is_the_product_timing():
-    (rise, strobe, fall, release), (next_rise, _, _, _) = offset_tb.cycles()
+    times = offset_tb.cycles()
+    assert len(times) == 1 + 2 + offset_tb.STEPS
+    (rise, strobe, fall, release), (next_rise, _, _, _) = times[:2]
+    assert all(later[0] - earlier[0] == pytest.approx(next_rise - rise) for earlier, later in zip(times, times[1:]))
     assert strobe - rise == pytest.approx(sizes.TIMING["lead"])
     assert fall - strobe == pytest.approx(sizes.TIMING["hold"])
     assert release - fall == pytest.approx(sizes.TIMING["release"])
@@ -132,17 +135,43 @@ def test_comparator_that_never_flips_fails(tmp_path, outputs):
     assert not re.search(r"^offset_mv = ", log, re.M)
 
 
+def memory_body():
+    sources, control = memory_tb.parts()
+    return benchwriter.deck(sources, control, f"lead={sizes.TIMING['lead']:g} history=2.5")
+
+
+def memory_stand_in(offset_mv, outputs="decide"):
+    """The stand-in with master nodes of its own, held 1 mV apart, for the settled figure."""
+    master = "Vmp MP VSS 1.651\nVmn MN VSS 1.65\n.ends"
+    return re.sub(r"^\.ends\b.*$", lambda _: master, stand_in(offset_mv, outputs), count=1, flags=re.M)
+
+
+@pytest.mark.parametrize("plant", [7.3, -7.3])
+def test_memory_search_on_a_stand_in(tmp_path, plant):
+    log = simulate(tmp_path / "memory", memory_stand_in(plant), memory_body())
+    found = [figure(log, name) for name in ("offset_mv", "offset_33_mv")]
+    print(f"memory stand-in {plant:+g} mV, read {found[0]:+.4f} and {found[1]:+.4f} mV")
+    assert all(abs(value - plant) <= RESOLUTION_MV / 2 + 1e-9 for value in found)
+
+
+@pytest.mark.parametrize("plant, outputs", [(15.0, "decide"), (-15.0, "decide"), (0.0, "equal")])
+def test_memory_search_that_cannot_decide_prints_nothing(tmp_path, plant, outputs):
+    log = simulate(tmp_path / "memory", memory_stand_in(plant, outputs), memory_body())
+    print([line for line in log.splitlines() if line.startswith("memory at")][-2:])
+    assert not re.search(r"^offset(_33)?_mv = ", log, re.M)
+
+
 # Sizing against the Monte Carlo and the nominal run
 
-def test_hand_sigma_against_a_monte_carlo(tmp_path):
-    hand = sizing.evaluate(["tt_27"], tmp_path / "sizing")["tt_27"]
+def test_hand_sigma_against_a_monte_carlo(tmp_path, hand):
+    hand = hand["tt_27"]
     cell = (CELLS / "comparator.spice").read_text()
     body = offset_body()
 
     def sample(seed):
         return figure(simulate(tmp_path / f"seed{seed}", cell, body, seed=seed), "offset_mv")
 
-    with ThreadPoolExecutor(max(1, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         offsets = list(pool.map(sample, range(1, SAMPLES + 1)))
     sigma = statistics.stdev(offsets)
     mean = statistics.mean(offsets)

@@ -43,9 +43,9 @@ def test_long_lead_cycle(lead, longest):
     assert all(later[0] > earlier[3] for earlier, later in zip(cycles, cycles[1:]))
 
 
-def test_window_covers_twice_the_tau_limit():
+def test_window_covers_twice_the_tau_limit(hand):
     # Every point must reach 0.4 V before EN falls even for a 600 ps latch at the lowest hand gain
-    results = sizing.evaluate()
+    results = hand
     gain = min(result["gain"] for result in results.values())
     needed = 2 * sizing.LIMITS["tau_ps"] * 1e-12 * math.log(0.4 / (gain * min(regen_tb.POINTS)))
     print(f"lowest hand gain {gain:.2f}: {needed * 1e9:.2f} ns needed, window {regen_tb.WINDOW * 1e9:g} ns")

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from benchtools import (
-    BENCHES, CASES, CELLS, BenchError, instance_lines, parameters, run_planted, run_schematic, subckt_block,
+    BENCHES, CASES, CELLS, BenchError, instance_lines, once, parameters, run_planted, run_schematic, subckt_block,
 )
 
 BENCH = BENCHES / "resistors.spice"
@@ -31,12 +31,12 @@ def units():
 
 
 @pytest.fixture(scope="module")
-def group_ohms(tmp_path_factory):
+def group_ohms(session_folder):
     """R_B of the schematic, as the bench itself computes it."""
     bench, printed = re.subn(r"^print ratio_error_pct$", "print r_b", BENCH.read_text(), flags=re.M)
     assert printed == 1
-    folder = tmp_path_factory.mktemp("group_ohms")
-    return run_schematic(folder, "resistors", "resistor_array", "r_b", bench)
+    return once(session_folder, "group_ohms",
+                lambda folder: run_schematic(folder, "resistors", "resistor_array", "r_b", bench))
 
 
 # Netlists

@@ -219,9 +219,9 @@ def test_garbled_limits_fail(tmp_path, text, reason):
 
 # Sizes
 
-def test_product_lead_covers_the_hand_lead():
+def test_product_lead_covers_the_hand_lead(hand):
     # The hand lead at every corner, recorded by python3 -m pretrack.sizing, must fit the product lead
-    results = sizing.evaluate()
+    results = hand
     for name, result in results.items():
         print(f"{name}: hand lead {result['lead_ns']:.2f} ns")
     assert sizes.TIMING["lead"] >= lead_time(results) - 1e-15

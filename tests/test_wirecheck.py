@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import once
 from pretrack.build import main as build
 from pretrack.wirecheck import WireCheckError, check
 
@@ -12,11 +13,12 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    print(f"drawing cells in {folder}")
-    assert build(["--build", str(folder)]) == 0
-    return folder / "gds"
+def built(session_folder):
+    def draw(folder):
+        print(f"drawing cells in {folder}")
+        assert build(["--build", str(folder)]) == 0
+        return folder / "gds"
+    return once(session_folder, "wirecheck_build", draw)
 
 
 def test_ring_as_built_passes(built):

@@ -86,50 +86,81 @@ def deck(sources, control, params=""):
     return "\n".join(lines + [control]) + "\n"
 
 
-def decision_lines(stop, decide, where):
-    """One transient and the decision after the slave latch, as +-1, with a void record when OUTP equals OUTN."""
+def pause(times, index):
+    """Time at which the transient waits after cycle index, once STROBE is low again."""
+    return times[index][3] + EDGE
+
+
+def begin(times):
+    """Start one transient over every cycle, paused after the warm-up cycle."""
     return [
-        f"  tran 100p {ns(stop)}",
-        f"  meas tran high_p find v(outp) at={ns(decide)}",
-        f"  meas tran high_n find v(outn) at={ns(decide)}",
-        f"  meas tran supply find v(vdd) at={ns(decide)}",
-        "  let decision = high_p - high_n",
-        "  if abs(decision) < supply / 2",
-        f'    echo "{where} void outputs equal"',
-        "    set voids = 1",
-        "  end",
+        "let cycle = 0",
+        "delete all",
+        f"stop when time > {ns(pause(times, 0))}",
+        f"tran 100p {ns(pause(times, len(times) - 1))}",
     ]
 
 
-def search(name, figure, stop, decide, steps, span):
-    """Successive approximation of INN against INP: INN - INP is bisected in steps halvings of +-span, and the
-    offset INP - INN at the trip point is printed in mV. Nothing is printed when the decision does not flip
-    across the span or when a decision voids."""
+def next_cycle(times):
+    """Resume the transient to the end of the next cycle."""
+    period = times[1][0] - times[0][0]
+    return [
+        "let cycle = cycle + 1",
+        f"let decide_at = {ns(times[0][2])} + cycle * {ns(period)}",
+        f"let pause_at = {ns(pause(times, 0))} + cycle * {ns(period)}",
+        "delete all",
+        "stop when time > $&pause_at",
+        "resume",
+    ]
+
+
+def decision_lines(times, where):
+    """Resume the transient to the end of the next cycle and read its decision after the slave latch as +-1,
+    with a void record when OUTP equals OUTN."""
+    return [
+        *next_cycle(times),
+        "meas tran high_p find v(outp) at=$&decide_at",
+        "meas tran high_n find v(outn) at=$&decide_at",
+        "meas tran supply find v(vdd) at=$&decide_at",
+        "let decision = high_p - high_n",
+        "if abs(decision) < supply / 2",
+        f'  echo "{where} void outputs equal"',
+        "  set voids = 1",
+        "end",
+    ]
+
+
+def search(name, figure, times, steps, span):
+    """Successive approximation of INN against INP in one transient: a warm-up cycle at the low end, then a
+    decision in each cycle, at the two ends of +-span and then in steps halvings. The offset INP - INN at the
+    trip point is printed in mV. Nothing is printed when the decision does not flip across the span or when a
+    decision voids."""
+    assert len(times) == steps + 3, "a warm-up cycle and a cycle for each decision"
     lines = [
-        f"* {name}: decisions at the two ends, then {steps} halvings",
+        f"* {name}: a warm-up cycle, decisions at the two ends, then {steps} halvings, in one transient",
         "set voids = 0",
         "set flips = 1",
         f"set low = -{span:g}",
         f"set high = {span:g}",
+        "alter vdn dc = $low",
+        *begin(times),
         "foreach end $low $high",
         "  alter vdn dc = $end",
-        *decision_lines(stop, decide, f"{name} at $end V"),
+        *indented(decision_lines(times, f"{name} at $end V"), 1),
         "  if $end * decision > 0",
         "    set flips = 0",
         "  end",
-        "  destroy all",
         "end",
         f"repeat {steps}",
         "  let middle = ($low + $high) / 2",
         "  set now = \"$&middle\"",
         "  alter vdn dc = $now",
-        *decision_lines(stop, decide, f"{name} at $now V"),
+        *indented(decision_lines(times, f"{name} at $now V"), 1),
         "  if decision > 0",
         "    set low = \"$now\"",
         "  else",
         "    set high = \"$now\"",
         "  end",
-        "  destroy all",
         "end",
         "let result = -($low + $high) / 2 * 1000",
         "if $flips = 0",
@@ -144,6 +175,10 @@ def search(name, figure, stop, decide, steps, span):
         "destroy all",
     ]
     return lines
+
+
+def indented(lines, depth):
+    return ["  " * depth + line for line in lines]
 
 
 # Two strobe periods of 10 MHz: a warm-up period and the period that counts

@@ -2,7 +2,7 @@
 
 import benchwriter
 import offset_tb
-from benchwriter import EDGE, HERE
+from benchwriter import HERE
 
 OUTPUT = HERE / "icmr_tb.sch"
 MIDDLE = 1.65
@@ -11,24 +11,30 @@ INPUT = 0.01
 HALVINGS = 7
 
 
-def indented(lines, depth):
-    return ["  " * depth + line for line in lines]
+# Common-mode levels at most: the middle, then each rail and each halving towards it. Each level takes a
+# warm-up cycle and a decision of each sign.
+LEVELS = 1 + 2 * (1 + HALVINGS)
+CYCLES = 1 + 3 * LEVELS
+indented = benchwriter.indented
 
 
-def verdict(stop, decide):
-    """Both signs of the input at the common mode $now. The variable correct stays 1 only if both decide the right
-    way with OUTP and OUTN at least half the supply apart."""
+def verdict(times):
+    """Both signs of the input at the common mode $now, after a warm-up cycle at that level, each in the next
+    cycle of the transient. The variable correct stays 1 only if both decide the right way with OUTP and OUTN
+    at least half the supply apart."""
     return [
         "alter vcm dc = $now",
+        f"alter vdp dc = {INPUT / 2:g}",
+        f"alter vdn dc = -{INPUT / 2:g}",
+        *benchwriter.next_cycle(times),
         "set correct = 1",
         "foreach sign 1 -1",
         f"  alter vdp dc = {INPUT / 2:g} * $sign",
         f"  alter vdn dc = -{INPUT / 2:g} * $sign",
-        *benchwriter.decision_lines(stop, decide, "icmr at $now V, sign $sign,"),
+        *indented(benchwriter.decision_lines(times, "icmr at $now V, sign $sign,"), 1),
         "  if $sign * decision < supply / 2",
         "    set correct = 0",
         "  end",
-        "  destroy all",
         "  if $correct = 0",
         "    break",
         "  end",
@@ -41,20 +47,20 @@ def verdict(stop, decide):
     ]
 
 
-def edge(figure, rail, stop, decide):
+def edge(figure, rail, times):
     """The rail when it decides correctly, else the correct end of a bracket halved from [rail, MIDDLE]."""
     return [
         f"set good = {MIDDLE:g}",
         f"set bad = {rail:g}",
         f"set now = {rail:g}",
-        *verdict(stop, decide),
+        *verdict(times),
         "if $correct = 1",
         f"  set good = {rail:g}",
         "else",
         f"  repeat {HALVINGS}",
         "    let middle = ($good + $bad) / 2",
         '    set now = "$&middle"',
-        *indented(verdict(stop, decide), 2),
+        *indented(verdict(times), 2),
         "    if $correct = 1",
         '      set good = "$now"',
         "    else",
@@ -68,7 +74,7 @@ def edge(figure, rail, stop, decide):
 
 
 def parts():
-    times = offset_tb.cycles()
+    times = offset_tb.cycles(CYCLES)
 
     # Common mode on a source of its own, so that the halves of the input keep their digits
     sources = [
@@ -80,12 +86,10 @@ def parts():
         *benchwriter.timing_sources(times),
     ]
 
-    # Read the decision that counts when EN falls
-    decide = times[1][2]
-    stop = times[1][3] + EDGE
     low, high = RAILS
     # Alter only, never reset, because reset brings back the default reltol of 1e-3, at which decisions near the
-    # low edge come out wrong
+    # low edge come out wrong. One transient, left where the last decision ends: a common-mode step just before
+    # EN rises, with no warm-up cycle at the new level, read 0.53 V at tt_27 where direct transients decide wrong.
     control = "\n".join([
         ".control",
         "set num_threads=1",
@@ -94,12 +98,15 @@ def parts():
         "",
         f"* Middle of the supply first, then {HALVINGS} halvings towards each rail that fails",
         f"set now = {MIDDLE:g}",
-        *verdict(stop, decide),
+        f"alter vdp dc = {INPUT / 2:g}",
+        f"alter vdn dc = -{INPUT / 2:g}",
+        *benchwriter.begin(times),
+        *verdict(times),
         "if $correct = 0",
         f'  echo "icmr: {MIDDLE:g} V is not decided correctly, no vcm_low_v or vcm_high_v"',
         "else",
-        *indented(edge("vcm_low_v", low, stop, decide), 1),
-        *indented(edge("vcm_high_v", high, stop, decide), 1),
+        *indented(edge("vcm_low_v", low, times), 1),
+        *indented(edge("vcm_high_v", high, times), 1),
         "end",
         "destroy all",
         ".endc",

@@ -15,12 +15,18 @@ STEPS = 9
 SPAN = 0.0128
 
 
-def times(lead):
-    """Warm-up decision at the test level, INP at the history level while EN is low, then the decision."""
-    first = (START, START + lead, START + lead + TIMING["hold"], START + lead + TIMING["hold"] + TIMING["release"])
-    rise = first[3] + EDGE + IDLE
-    second = (rise, rise + lead, rise + lead + TIMING["hold"], rise + lead + TIMING["hold"] + TIMING["release"])
-    return first, second
+def times(lead, count=STEPS + 3):
+    """A warm-up decision at the test level, then decisions, each after INP sat at the history level while EN
+    was low."""
+    cycles = []
+    rise = START
+    for _ in range(count):
+        strobe = rise + lead
+        fall = strobe + TIMING["hold"]
+        release = fall + TIMING["release"]
+        cycles.append((rise, strobe, fall, release))
+        rise = release + EDGE + IDLE
+    return cycles
 
 
 def at(index, place, shift=0.0):
@@ -33,13 +39,16 @@ def at(index, place, shift=0.0):
 
 def sources():
     enable, strobe = ["0 0"], ["0 0"]
-    for index in range(2):
+    count = len(times(TIMING["lead"]))
+    for index in range(count):
         enable += [f"{at(index, 0)} 0", f"{at(index, 0, EDGE)} {{vdd}}",
                    f"{at(index, 2)} {{vdd}}", f"{at(index, 2, EDGE)} 0"]
         strobe += [f"{at(index, 1)} 0", f"{at(index, 1, EDGE)} {{vdd}}",
                    f"{at(index, 3)} {{vdd}}", f"{at(index, 3, EDGE)} 0"]
-    history = ["0 1.65", f"{at(0, 2, AHEAD)} 1.65", f"{at(0, 2, AHEAD + EDGE)} {{history}}",
-               f"{at(1, 0, -AHEAD - EDGE)} {{history}}", f"{at(1, 0, -AHEAD)} 1.65"]
+    history = ["0 1.65"]
+    for index in range(count - 1):
+        history += [f"{at(index, 2, AHEAD)} 1.65", f"{at(index, 2, AHEAD + EDGE)} {{history}}",
+                    f"{at(index + 1, 0, -AHEAD - EDGE)} {{history}}", f"{at(index + 1, 0, -AHEAD)} 1.65"]
     return [
         ("Vdd", "VDD", "GND", "{vdd}"),
         ("Vss", "VSS", "GND", "0"),
@@ -52,8 +61,9 @@ def sources():
 
 
 def control(lead=TIMING["lead"]):
-    first, second = times(lead)
-    _, long_second = times(LONG_LEAD * lead)
+    cycles = times(lead)
+    second = cycles[1]
+    long_second = times(LONG_LEAD * lead)[1]
     lines = [
         ".control",
         "set num_threads=1",
@@ -87,7 +97,7 @@ def control(lead=TIMING["lead"]):
             f"alterparam lead={lead:g}",
             "reset",
             "option reltol=1e-4",
-            *benchwriter.search(f"memory at {level:g} V", figure, second[3] + EDGE, second[2], STEPS, SPAN),
+            *benchwriter.search(f"memory at {level:g} V", figure, cycles, STEPS, SPAN),
         ]
     return "\n".join(lines + [".endc"])
 

@@ -20,7 +20,7 @@ C {devices/gnd.sym} -40 -170 0 0 {name=l10 lab=GND}
 C {devices/vsource.sym} 80 -200 0 0 {name=Vss value="0" savecurrent=false}
 C {devices/lab_pin.sym} 80 -230 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/gnd.sym} 80 -170 0 0 {name=l12 lab=GND}
-C {devices/vsource.sym} 200 -200 0 0 {name=Vinp value="PWL(0 1.65 \{7.000n+1*lead\} 1.65 \{7.100n+1*lead\} \{history\} \{26.000n+1*lead\} \{history\} \{26.100n+1*lead\} 1.65)" savecurrent=false}
+C {devices/vsource.sym} 200 -200 0 0 {name=Vinp value="PWL(0 1.65 \{7.000n+1*lead\} 1.65 \{7.100n+1*lead\} \{history\} \{26.000n+1*lead\} \{history\} \{26.100n+1*lead\} 1.65 \{32.100n+2*lead\} 1.65 \{32.200n+2*lead\} \{history\} \{51.100n+2*lead\} \{history\} \{51.200n+2*lead\} 1.65 \{57.200n+3*lead\} 1.65 \{57.300n+3*lead\} \{history\} \{76.200n+3*lead\} \{history\} \{76.300n+3*lead\} 1.65 \{82.300n+4*lead\} 1.65 \{82.400n+4*lead\} \{history\} \{101.300n+4*lead\} \{history\} \{101.400n+4*lead\} 1.65 \{107.400n+5*lead\} 1.65 \{107.500n+5*lead\} \{history\} \{126.400n+5*lead\} \{history\} \{126.500n+5*lead\} 1.65 \{132.500n+6*lead\} 1.65 \{132.600n+6*lead\} \{history\} \{151.500n+6*lead\} \{history\} \{151.600n+6*lead\} 1.65 \{157.600n+7*lead\} 1.65 \{157.700n+7*lead\} \{history\} \{176.600n+7*lead\} \{history\} \{176.700n+7*lead\} 1.65 \{182.700n+8*lead\} 1.65 \{182.800n+8*lead\} \{history\} \{201.700n+8*lead\} \{history\} \{201.800n+8*lead\} 1.65 \{207.800n+9*lead\} 1.65 \{207.900n+9*lead\} \{history\} \{226.800n+9*lead\} \{history\} \{226.900n+9*lead\} 1.65 \{232.900n+10*lead\} 1.65 \{233.000n+10*lead\} \{history\} \{251.900n+10*lead\} \{history\} \{252.000n+10*lead\} 1.65 \{258.000n+11*lead\} 1.65 \{258.100n+11*lead\} \{history\} \{277.000n+11*lead\} \{history\} \{277.100n+11*lead\} 1.65)" savecurrent=false}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l13 sig_type=std_logic lab=INP}
 C {devices/gnd.sym} 200 -170 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} 320 -200 0 0 {name=Vcm value="1.65" savecurrent=false}
@@ -29,10 +29,10 @@ C {devices/gnd.sym} 320 -170 0 0 {name=l16 lab=GND}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0 0 2.000n 0 2.100n \{vdd\} \{6.000n+1*lead\} \{vdd\} \{6.100n+1*lead\} 0 \{27.100n+1*lead\} 0 \{27.200n+1*lead\} \{vdd\} \{31.100n+2*lead\} \{vdd\} \{31.200n+2*lead\} 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0 0 2.000n 0 2.100n \{vdd\} \{6.000n+1*lead\} \{vdd\} \{6.100n+1*lead\} 0 \{27.100n+1*lead\} 0 \{27.200n+1*lead\} \{vdd\} \{31.100n+2*lead\} \{vdd\} \{31.200n+2*lead\} 0 \{52.200n+2*lead\} 0 \{52.300n+2*lead\} \{vdd\} \{56.200n+3*lead\} \{vdd\} \{56.300n+3*lead\} 0 \{77.300n+3*lead\} 0 \{77.400n+3*lead\} \{vdd\} \{81.300n+4*lead\} \{vdd\} \{81.400n+4*lead\} 0 \{102.400n+4*lead\} 0 \{102.500n+4*lead\} \{vdd\} \{106.400n+5*lead\} \{vdd\} \{106.500n+5*lead\} 0 \{127.500n+5*lead\} 0 \{127.600n+5*lead\} \{vdd\} \{131.500n+6*lead\} \{vdd\} \{131.600n+6*lead\} 0 \{152.600n+6*lead\} 0 \{152.700n+6*lead\} \{vdd\} \{156.600n+7*lead\} \{vdd\} \{156.700n+7*lead\} 0 \{177.700n+7*lead\} 0 \{177.800n+7*lead\} \{vdd\} \{181.700n+8*lead\} \{vdd\} \{181.800n+8*lead\} 0 \{202.800n+8*lead\} 0 \{202.900n+8*lead\} \{vdd\} \{206.800n+9*lead\} \{vdd\} \{206.900n+9*lead\} 0 \{227.900n+9*lead\} 0 \{228.000n+9*lead\} \{vdd\} \{231.900n+10*lead\} \{vdd\} \{232.000n+10*lead\} 0 \{253.000n+10*lead\} 0 \{253.100n+10*lead\} \{vdd\} \{257.000n+11*lead\} \{vdd\} \{257.100n+11*lead\} 0 \{278.100n+11*lead\} 0 \{278.200n+11*lead\} \{vdd\} \{282.100n+12*lead\} \{vdd\} \{282.200n+12*lead\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0 0 \{2.000n+1*lead\} 0 \{2.100n+1*lead\} \{vdd\} \{7.000n+1*lead\} \{vdd\} \{7.100n+1*lead\} 0 \{27.100n+2*lead\} 0 \{27.200n+2*lead\} \{vdd\} \{32.100n+2*lead\} \{vdd\} \{32.200n+2*lead\} 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0 0 \{2.000n+1*lead\} 0 \{2.100n+1*lead\} \{vdd\} \{7.000n+1*lead\} \{vdd\} \{7.100n+1*lead\} 0 \{27.100n+2*lead\} 0 \{27.200n+2*lead\} \{vdd\} \{32.100n+2*lead\} \{vdd\} \{32.200n+2*lead\} 0 \{52.200n+3*lead\} 0 \{52.300n+3*lead\} \{vdd\} \{57.200n+3*lead\} \{vdd\} \{57.300n+3*lead\} 0 \{77.300n+4*lead\} 0 \{77.400n+4*lead\} \{vdd\} \{82.300n+4*lead\} \{vdd\} \{82.400n+4*lead\} 0 \{102.400n+5*lead\} 0 \{102.500n+5*lead\} \{vdd\} \{107.400n+5*lead\} \{vdd\} \{107.500n+5*lead\} 0 \{127.500n+6*lead\} 0 \{127.600n+6*lead\} \{vdd\} \{132.500n+6*lead\} \{vdd\} \{132.600n+6*lead\} 0 \{152.600n+7*lead\} 0 \{152.700n+7*lead\} \{vdd\} \{157.600n+7*lead\} \{vdd\} \{157.700n+7*lead\} 0 \{177.700n+8*lead\} 0 \{177.800n+8*lead\} \{vdd\} \{182.700n+8*lead\} \{vdd\} \{182.800n+8*lead\} 0 \{202.800n+9*lead\} 0 \{202.900n+9*lead\} \{vdd\} \{207.800n+9*lead\} \{vdd\} \{207.900n+9*lead\} 0 \{227.900n+10*lead\} 0 \{228.000n+10*lead\} \{vdd\} \{232.900n+10*lead\} \{vdd\} \{233.000n+10*lead\} 0 \{253.000n+11*lead\} 0 \{253.100n+11*lead\} \{vdd\} \{258.000n+11*lead\} \{vdd\} \{258.100n+11*lead\} 0 \{278.100n+12*lead\} 0 \{278.200n+12*lead\} \{vdd\} \{283.100n+12*lead\} \{vdd\} \{283.200n+12*lead\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -67,17 +67,27 @@ alterparam history=2.5
 alterparam lead=1.4e-08
 reset
 option reltol=1e-4
-* memory at 2.5 V: decisions at the two ends, then 9 halvings
+* memory at 2.5 V: a warm-up cycle, decisions at the two ends, then 9 halvings, in one transient
 set voids = 0
 set flips = 1
 set low = -0.0128
 set high = 0.0128
+alter vdn dc = $low
+let cycle = 0
+delete all
+stop when time > 21.100n
+tran 100p 451.200n
 foreach end $low $high
   alter vdn dc = $end
-  tran 100p 60.200n
-  meas tran high_p find v(outp) at=59.100n
-  meas tran high_n find v(outn) at=59.100n
-  meas tran supply find v(vdd) at=59.100n
+  let cycle = cycle + 1
+  let decide_at = 20.000n + cycle * 39.100n
+  let pause_at = 21.100n + cycle * 39.100n
+  delete all
+  stop when time > $&pause_at
+  resume
+  meas tran high_p find v(outp) at=$&decide_at
+  meas tran high_n find v(outn) at=$&decide_at
+  meas tran supply find v(vdd) at=$&decide_at
   let decision = high_p - high_n
   if abs(decision) < supply / 2
     echo \\"memory at 2.5 V at $end V void outputs equal\\"
@@ -86,16 +96,20 @@ foreach end $low $high
   if $end * decision > 0
     set flips = 0
   end
-  destroy all
 end
 repeat 9
   let middle = ($low + $high) / 2
   set now = \\"$&middle\\"
   alter vdn dc = $now
-  tran 100p 60.200n
-  meas tran high_p find v(outp) at=59.100n
-  meas tran high_n find v(outn) at=59.100n
-  meas tran supply find v(vdd) at=59.100n
+  let cycle = cycle + 1
+  let decide_at = 20.000n + cycle * 39.100n
+  let pause_at = 21.100n + cycle * 39.100n
+  delete all
+  stop when time > $&pause_at
+  resume
+  meas tran high_p find v(outp) at=$&decide_at
+  meas tran high_n find v(outn) at=$&decide_at
+  meas tran supply find v(vdd) at=$&decide_at
   let decision = high_p - high_n
   if abs(decision) < supply / 2
     echo \\"memory at 2.5 V at $now V void outputs equal\\"
@@ -106,7 +120,6 @@ repeat 9
   else
     set high = \\"$now\\"
   end
-  destroy all
 end
 let result = -($low + $high) / 2 * 1000
 if $flips = 0
@@ -124,17 +137,27 @@ alterparam history=3.3
 alterparam lead=1.4e-08
 reset
 option reltol=1e-4
-* memory at 3.3 V: decisions at the two ends, then 9 halvings
+* memory at 3.3 V: a warm-up cycle, decisions at the two ends, then 9 halvings, in one transient
 set voids = 0
 set flips = 1
 set low = -0.0128
 set high = 0.0128
+alter vdn dc = $low
+let cycle = 0
+delete all
+stop when time > 21.100n
+tran 100p 451.200n
 foreach end $low $high
   alter vdn dc = $end
-  tran 100p 60.200n
-  meas tran high_p find v(outp) at=59.100n
-  meas tran high_n find v(outn) at=59.100n
-  meas tran supply find v(vdd) at=59.100n
+  let cycle = cycle + 1
+  let decide_at = 20.000n + cycle * 39.100n
+  let pause_at = 21.100n + cycle * 39.100n
+  delete all
+  stop when time > $&pause_at
+  resume
+  meas tran high_p find v(outp) at=$&decide_at
+  meas tran high_n find v(outn) at=$&decide_at
+  meas tran supply find v(vdd) at=$&decide_at
   let decision = high_p - high_n
   if abs(decision) < supply / 2
     echo \\"memory at 3.3 V at $end V void outputs equal\\"
@@ -143,16 +166,20 @@ foreach end $low $high
   if $end * decision > 0
     set flips = 0
   end
-  destroy all
 end
 repeat 9
   let middle = ($low + $high) / 2
   set now = \\"$&middle\\"
   alter vdn dc = $now
-  tran 100p 60.200n
-  meas tran high_p find v(outp) at=59.100n
-  meas tran high_n find v(outn) at=59.100n
-  meas tran supply find v(vdd) at=59.100n
+  let cycle = cycle + 1
+  let decide_at = 20.000n + cycle * 39.100n
+  let pause_at = 21.100n + cycle * 39.100n
+  delete all
+  stop when time > $&pause_at
+  resume
+  meas tran high_p find v(outp) at=$&decide_at
+  meas tran high_n find v(outn) at=$&decide_at
+  meas tran supply find v(vdd) at=$&decide_at
   let decision = high_p - high_n
   if abs(decision) < supply / 2
     echo \\"memory at 3.3 V at $now V void outputs equal\\"
@@ -163,7 +190,6 @@ repeat 9
   else
     set high = \\"$now\\"
   end
-  destroy all
 end
 let result = -($low + $high) / 2 * 1000
 if $flips = 0

@@ -10,11 +10,11 @@ STEPS = 9
 SPAN = 0.0128
 
 
-def cycles(lead=TIMING["lead"], idle=TIMING["idle"]):
-    """(EN rise, strobe, EN fall, strobe fall) of a warm-up decision and the decision that counts."""
+def cycles(count=STEPS + 3, lead=TIMING["lead"], idle=TIMING["idle"]):
+    """(EN rise, strobe, EN fall, strobe fall) of a warm-up cycle and of the decisions that follow it."""
     times = []
     rise = START
-    for _ in range(2):
+    for _ in range(count):
         strobe = rise + lead
         fall = strobe + TIMING["hold"]
         release = fall + TIMING["release"]
@@ -33,15 +33,13 @@ def parts():
         ("Vdn", "INN", "CM", "0"),
         *benchwriter.timing_sources(times),
     ]
-    decide = times[1][2]
-    stop = times[1][3] + EDGE
     control = "\n".join([
         ".control",
         "set num_threads=1",
         "option reltol=1e-4",
         "save v(vdd) v(outp) v(outn)",
         "",
-        *benchwriter.search("offset", "offset_mv", stop, decide, STEPS, SPAN),
+        *benchwriter.search("offset", "offset_mv", times, STEPS, SPAN),
         ".endc",
     ])
     return sources, control

@@ -543,7 +543,7 @@ def scurve_noise(folder, header_text, netlist_text, sizing, levels, strobes, see
                                     "level")
         return int(np.sum(decisions(time, output, count, supply)[1:] > 0))
 
-    with ThreadPoolExecutor(workers or min(len(levels), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(workers or min(len(levels), len(os.sched_getaffinity(0)))) as pool:
         highs = list(pool.map(level_run, range(len(levels)), levels))
     mean, sigma = probit_fit(levels, highs, [strobes] * len(levels))
     return sigma * 1e6, mean, highs
