@@ -262,10 +262,65 @@ near the hand figure of the sizing module (2.13 mV against 1.93 mV at tt_27, tes
 leaves 0.7 mV to the 3 mV limit for the layout, and the plan's aim of 2 mV on the schematic is missed by 0.3 mV at
 the hot corners.
 
-One offset sample (11 decisions of two cycles each) took 5.5 s of one core at tt_27, which is 0.25 s a decision
-cycle on the schematic. The 360 samples of the two offset rows are therefore about 7,900 decision cycles and
-33 minutes of one core, twice the 3,960 of the plan's budget because of the warm-up cycle. On the eight cores of
-this machine the whole comparator sign-off took 334 s.
+One search in one transient
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Before 2026-12-24 each decision of these searches was a transient of its own with a warm-up cycle, so an offset
+sample was 22 decision cycles. The one-transient searches were compared with the old decks (commit 7842949) on
+the schematic, in ngspice runs of the same model cards, corners and seeds:
+
+========================================  ==========================  ==========================
+Case                                      Old decks                   One transient
+========================================  ==========================  ==========================
+offset, nominal, nine corners             -0.025 or +0.025 mV         the same at every corner
+offset, seeds 1, 2, 3 at tt_27            +1.175, -0.275, +2.225 mV   the same
+offset, seeds 1, 2, 3 at ss_125           +1.075, -0.275, +2.775 mV   the same
+memory at ss_m40 (2.5 V, 3.3 V, settled)  +0.025, +0.025, 0.996246    -0.025, -0.025, 0.996246
+memory at ff_125 (2.5 V, 3.3 V, settled)  +0.025, +0.025, 0.999699    the same
+icmr at ss_m40 (low, high)                0.721875, 3.3 V             the same
+icmr at ff_125 (low, high)                0.244921, 3.3 V             the same
+========================================  ==========================  ==========================
+
+The memory offset at ss_m40 moves by one step of the 0.05 mV resolution, from one side of zero to the other. In
+the sign-off run on two cores of 2026-12-24 (commit 3f496ed's decks for offset and memory) the 40-sample sigma
+and mean moved by at most 0.01 mV at every corner against the table above (sigma 2.13, 2.02, 2.29, 2.02, 2.13,
+2.29, 2.03, 2.14 and 2.30 mV; mean 0.19, 0.17, 0.21, 0.17, 0.18, 0.21, 0.18, 0.19 and 0.21 mV), and the memory
+offsets at ss_m40, ff_m40 and ff_27 moved by one step.
+
+Decision cycles of a CI run
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The count below is taken from the benches as built. A decision cycle of the offset, memory and icmr benches is
+one EN window with its idle time (24.1 ns, 39.1 ns in the memory bench); the regen bench counts its transients
+of one cycle each, and the noise bench its strobes.
+
+====================================================  ======  ================  ==============
+Run                                                   Runs    Cycles each       Cycles
+====================================================  ======  ================  ==============
+offset, 40 samples at nine corners                    360     12                4,320
+regen, nine corners                                   9       42                378
+memory, nine corners                                  9       28                252
+icmr, nine corners                                    9       52 at most        468 at most
+noise, nine corners                                   9       about 105         about 945
+energy and kickback, nine corners                     18      2 periods         36
+half-width input fault, offset_mean on 360 samples    360     12                4,320
+shrunk-latch fault, tau on nine corners               9       42                378
+clean copy under ``--only faults``                    the spec benches but noise  about 5,450
+====================================================  ======  ================  ==============
+
+Without the faults a CI run simulates about 6,400 decision cycles, against about 10,300 before. A toy fault with
+fails = "spec:offset_mean" (one input device at half width in a scratch copy, ``signoff run --only faults`` of
+2026-12-24) simulated the offset bench at all nine corners with 40 samples each, 360 runs, and before it a
+clean copy of every spec bench but noise at the nine corners (the folder faults/clean-spec, 405 runs). Whether a
+whole ``signoff run`` takes the clean figures from its own spec run instead was not tried. With both faults and
+that clean copy the count is about 16,500 cycles; with the clean figures reused it is about 11,100.
+
+One offset sample of twelve cycles took 3.4 to 3.7 s at tt_27 with four runs side by side on this machine
+(2026-12-24), of which about 0.3 s is reading the model cards, so a schematic decision cycle costs about 0.27 s
+of one core. The tests read the kit's models from the section's files, as signoff does, instead of the .lib
+line of the bench decks, because ngspice reads every section of a library named by .lib, which took about 7.5 s
+a run against 0.34 s (tests/test_benches.py, test_device_current_is_the_same_with_the_lib_line, holds the two
+to every printed digit).
 
 Kickback, energy and common-mode benches
 ----------------------------------------

@@ -262,3 +262,29 @@ ngspice model of the plan. Four more cases were found, and the plan now carries 
      - The project row residue of the regen bench, under 0.1 uV at the nine corners (met on the schematic,
        worst 0.0017 uV at ss_125). tests/test_comparator_sim.py, test_master_decay_follows_the_load, removes
        the equalisers in a copy and fits the decay after EN falls against R_load C_node.
+
+Review of the layout step
+-------------------------
+
+The review of the plan with the primitives extracted added findings 17 to 21. Findings 17 to 20 (the
+primitives' own wiring and its offset) are entered with the pre-layout netlist; finding 21 is closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 42 8 27 20
+
+   * - No.
+     - Case
+     - Severity
+     - Fix adopted
+     - Checked in
+   * - 21
+     - The CI count is about half of what the benches run: each offset decision was two cycles, so the offset
+       rows were 7,920 cycles and the half-width fault another 7,920, about 18,700 in all, and CI on two cores
+       came to 61 to 71 minutes once the faults and the extraction are added.
+     - high
+     - Tests spread over the cores with pytest-xdist, runs that several tests compare made once for the
+       session, and one transient for each search of the offset, memory and icmr benches.
+     - The recount and the comparison of the old and new decks in the comparator guide (section Decision
+       cycles of a CI run, from the runs of 2026-12-24), and the clean-clone CI runs on eight cores and on
+       two (taskset) of the closing note of the CI budget issue.

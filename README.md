@@ -34,13 +34,15 @@ On a fresh machine, install the package and run the main job, which builds every
 python3 -m pip install -e ".[test]" && make signoff
 ```
 
-The Python packages are numpy, scipy and pytest from PyPI. Every package that the requirements name is served here, so none is replaced.
+The Python packages are numpy, scipy, pytest and pytest-xdist from PyPI. Every package that the requirements name is served here, so none is replaced.
 
 Run the tests with:
 
 ```sh
 make test
 ```
+
+The tests run on one worker for each core that the process may use (pytest-xdist; `make test JOBS=N` sets the count). A run that several tests compare, such as the hand figures of the sizing module or the kickback bench at tt_27, is made once for the session. Each search of the offset, memory and icmr benches runs in one ngspice transient.
 
 `make layout` draws the cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make layoutcheck` runs the guard-ring and dummy check on every built GDS, `make wirecheck` runs the rings' own connectivity match, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
 
