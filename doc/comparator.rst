@@ -153,13 +153,15 @@ kick, STROBE rising, tt_27     2.10 mV                 2.20 mV (kickback bench) 
 kick, STROBE falling, tt_27    2.89 mV                 1.73 mV (kickback bench)   test_comparator_sim.py
 kick, EN rising, tt_27         3.97 mV                 3.95 mV (kickback bench)   test_comparator_sim.py
 kick, EN falling, tt_27        8.07 mV                 5.14 mV (kickback bench)   test_comparator_sim.py
-energy at tt_27                3.84 pJ                 4.09 pJ (energy bench)     test_comparator_sim.py
+energy at tt_27                3.84 pJ                 4.18 pJ (energy bench)     test_comparator_sim.py
 noise at tt_27                 205 uV                  229.2 uV (noise bench,     test_noise_bench.py
                                                        200 strobes)
 =============================  ======================  =========================  ==========================
 
-The hand tau reads about a quarter high, because it takes the latch current at its balanced value. After the
-strobe the latch common source is pulled down from its idle level, and the latch draws a burst of current while
+The energy row is from ``python3 -m pytest tests/test_comparator_sim.py -k energy`` of 2026-12-24, on the bench
+whose counted decision flips. The hand tau reads about a quarter high, because it takes the latch current at its
+balanced value. After the strobe the latch common source is pulled down from its idle level, and the latch draws
+a burst of current while
 the small signal regenerates. The hand noise reads about a tenth low at every corner (205 against 228.9 uV at tt_27 and 280 against
 298.7 uV at ff_125), mostly because it leaves out the cascodes, which carry 13 % of the preamplifier's output
 noise power in .noise.
@@ -338,6 +340,22 @@ The energy bench integrates the VDD current over the 100 ns period and prints en
 The EN and STROBE sources drive gates, and their energy belongs to whatever drives them (about 6 fJ each at
 tt_27).
 
+The counted decision flips the outputs. INP sits 0.5 mV below INN for the warm-up decision and 0.5 mV above it
+for the counted one, at a common mode of 1.65 V, and the step comes 20 ns before the counted EN rise, while EN
+is low. The bench prints the difference of OUTP and OUTN at the start and at the end of the counted period as
+decision_before_v and decision_after_v, and tests/test_energy_bench.py holds them to opposite signs. A
+repeated decision costs less. The table below is from ``signoff sim signoff/comparator.toml energy --corner
+tt_27,ff_125 -j 2`` on 2026-12-24, once on the bench and once on a scratch copy of it with INP held 0.5 mV
+above INN throughout.
+
+========================  ======  ======
+Counted decision          tt_27   ff_125
+========================  ======  ======
+flips (pJ)                4.1833  4.8519
+repeats (pJ)              4.0918  4.7571
+difference (pJ)           0.0915  0.0948
+========================  ======  ======
+
 The common-mode bench uses the decision cycle of the offset bench and calls a common mode good when +10 mV and
 -10 mV inputs are both decided the right way. It checks 1.65 V, then each rail, and bisects each edge in seven
 halvings to 12.9 mV. It prints vcm_low_v and vcm_high_v, the outermost good levels. The whole bench is one
@@ -357,9 +375,11 @@ vcm_low_v (V)     0.54   0.68    0.31    0.72    0.58   0.36    0.63    0.49   0
 vcm_high_v (V)    3.3    3.3     3.3     3.3     3.3    3.3     3.3     3.3    3.3     min 2.5
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
 
-The largest kick at every corner comes at EN falling. Both rows hold on the schematic, but not with the margin
-that the plan aims for (3 mV and 2 pJ): the energy leaves 0.24 pJ at ff_125 for the layout. Most of the energy is
-the bias and tail current over the 18 ns EN window, and the lead is long because the weak driver of the cascode
+The energy row of this run predates the input step, so it counts a repeated decision. With the flip, ff_125
+reads 4.85 pJ in the signoff sim run of the energy bench above. The largest kick at every corner comes at EN
+falling. Both rows hold on the schematic, but not with the margin that the plan aims for (3 mV and 2 pJ): the
+energy leaves 0.15 pJ at ff_125 for the layout. Most of the energy is the bias and tail current over the 18 ns
+EN window, and the lead is long because the weak driver of the cascode
 gates is slow when hot. That is the next thing to change.
 
 The common-mode range is wider than the 1.2 V that the plan expected at the low end, because without noise or
@@ -438,7 +458,7 @@ The row holds with 200 uV to spare at ff_125, but the 150 uV that the plan aims 
 The preamplifier sets most of the figure. Its output noise at the master nodes is 1.4 to 1.65 mV rms at every
 corner, close to the thermal floor of the 32 fF nodes, and the gain of 5 to 7.4 refers it to the input. A lower
 figure needs more node capacitance or more gm R. The first stretches tau (195 ps of 300 ps at ss_125) and the
-lead, and the second costs tail current, where the energy row has 0.24 pJ left.
+lead, and the second costs tail current, where the energy row has 0.15 pJ left at ff_125.
 
 Each corner costs about 60 s of one core: 2 s of sizing, two noiseless runs of two decisions, and 101 decisions
 with the sources at about 0.55 s each.

@@ -3,13 +3,16 @@
 import re
 import sys
 
+import numpy as np
 import pytest
 
-from benchtools import (BENCHES, CASES, CELLS, ROOT, BenchError, bench_deck, circuit_lines, figure_from, run_bench,
-                        subckt_block)
+from benchtools import (BENCHES, CASES, CELLS, ROOT, BenchError, bench_deck, circuit_lines, comparator_deck,
+                        figure_from, once, run_bench, run_deck, subckt_block)
+from pretrack.corners import corner, header
 from pretrack.sizes import TIMING
 
 sys.path.insert(0, str(ROOT / "xschem"))
+import benchwriter  # noqa: E402
 import energy_tb  # noqa: E402
 
 DECK = BENCHES / "energy.spice"
@@ -26,6 +29,51 @@ def on_stand_in(folder, case, **values):
     deck = bench_deck(DECK.read_text(), "comparator", definitions)
     print(f"energy bench: {case} with " + ", ".join(f"{name}={value}" for name, value in values.items()))
     return run_bench(folder, "energy", "energy_pj", deck, [(path.name, path.read_text())])
+
+
+def on_schematic(session_folder, repeat=False):
+    """Log of the writer's bench on the schematic at tt_27, once for the session, with the counted decision
+    flipping or, with repeat, repeating the one before."""
+    name = "energy_repeat_tt_27" if repeat else "energy_flip_tt_27"
+
+    def run(folder):
+        print(f"energy bench: {'repeated' if repeat else 'flipping'} decision on the schematic at tt_27")
+        deck = comparator_deck(benchwriter.deck(*energy_tb.parts(repeat)), header(corner("tt_27")))
+        return run_deck(folder, deck, [("comparator.spice", (CELLS / "comparator.spice").read_text())])
+    return once(session_folder, name, run)
+
+
+def decisions(log):
+    """The decision before and after the counted strobe as +-1, from OUTP - OUTN; BenchError when the outputs
+    are not a full swing apart."""
+    found = []
+    for name in ("decision_before_v", "decision_after_v"):
+        difference = figure_from(log, name)
+        if abs(difference) < VDD / 2:
+            raise BenchError(f"{name} = {difference:g} V, no decision")
+        found.append(1 if difference > 0 else -1)
+    print(f"energy bench: decision {found[0]:+d} before the counted strobe, {found[1]:+d} after it")
+    return tuple(found)
+
+
+def check_flip(log):
+    before, after = decisions(log)
+    if before == after:
+        raise BenchError(f"the counted decision repeats the one before ({before:+d})")
+
+
+def source_waveform(deck, name):
+    """(times, values) of a DC or PWL source line of the deck."""
+    match = re.search(rf"^{name} \S+ \S+ (.*)$", deck, re.M)
+    if not match:
+        raise BenchError(f"no {name} line in the deck")
+    value = match.group(1).strip()
+    points = re.fullmatch(r"PWL\((.*)\)", value)
+    if not points:
+        return np.array([0.0]), np.array([float(value)])
+    words = points.group(1).split()
+    times = [float(word.removesuffix("n")) * 1e-9 for word in words[0::2]]
+    return np.array(times), np.array([float(word) for word in words[1::2]])
 
 
 # Decks
@@ -60,6 +108,52 @@ def test_counted_period_is_one_period_from_before_en():
     assert (rise, strobe, fall, release) == pytest.approx(expected, abs=1e-15)
     assert (start, end) == pytest.approx((104e-9, 204e-9), abs=1e-15)
     assert re.search(r"^meas tran charge integ i\(vdd\) from=104\.000n to=204\.000n$", DECK.read_text(), re.M)
+
+
+# Input step and the decision that it flips
+
+def test_input_steps_while_en_is_low():
+    deck = DECK.read_text()
+    (inp_times, inp), (inn_times, inn) = (source_waveform(deck, name) for name in ("Vinp", "Vinn"))
+    times = np.union1d(inp_times, inn_times)
+    inp, inn = np.interp(times, inp_times, inp), np.interp(times, inn_times, inn)
+    common, difference = (inp + inn) / 2, inp - inn
+    first, counted = energy_tb.cycles()
+    last_low = times[difference < 0].max()
+    first_high = times[difference > 0].min()
+    print(f"INP - INN {difference.min() * 1e3:+.3f} to {difference.max() * 1e3:+.3f} mV, common mode "
+          f"{common.min():.6f} to {common.max():.6f} V, step from {last_low * 1e9:g} to {first_high * 1e9:g} ns, "
+          f"EN low from {(first[2] + benchwriter.EDGE) * 1e9:g} to {counted[0] * 1e9:g} ns")
+    assert common == pytest.approx(1.65, abs=1e-9)
+    assert np.interp(first[1], times, difference) == pytest.approx(-1e-3, abs=1e-9)
+    assert np.interp(counted[1], times, difference) == pytest.approx(1e-3, abs=1e-9)
+
+    # At least 10 ns for the input stage to settle before EN rises
+    assert first[2] + benchwriter.EDGE < last_low < first_high <= counted[0] - 10e-9
+
+
+def test_repeated_variant_keeps_the_input():
+    sources = {name: value for name, _, _, value in energy_tb.sources(repeat=True)}
+    print(f"repeated decision: Vinp {sources['Vinp']}, Vinn {sources['Vinn']}")
+    assert (sources["Vinp"], sources["Vinn"]) == ("1.6505", "1.6495")
+
+
+def test_counted_decision_flips(session_folder):
+    check_flip(on_schematic(session_folder))
+
+
+def test_flip_check_fails_on_a_repeated_decision(session_folder):
+    log = on_schematic(session_folder, repeat=True)
+    assert decisions(log) == (1, 1)
+    with pytest.raises(BenchError, match="repeats"):
+        check_flip(log)
+
+
+def test_flip_spends_more_than_a_repeat(session_folder):
+    flip, repeat = (figure_from(on_schematic(session_folder, repeat), "energy_pj") for repeat in (False, True))
+    print(f"tt_27: flipping decision {flip:.4f} pJ, repeated decision {repeat:.4f} pJ, "
+          f"difference {flip - repeat:+.4f} pJ")
+    assert flip > repeat
 
 
 # Figures against a hand calculation

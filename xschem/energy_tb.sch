@@ -20,10 +20,10 @@ C {devices/gnd.sym} -40 -170 0 0 {name=l10 lab=GND}
 C {devices/vsource.sym} 80 -200 0 0 {name=Vss value="0" savecurrent=false}
 C {devices/lab_pin.sym} 80 -230 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/gnd.sym} 80 -170 0 0 {name=l12 lab=GND}
-C {devices/vsource.sym} 200 -200 0 0 {name=Vinp value="1.6505" savecurrent=false}
+C {devices/vsource.sym} 200 -200 0 0 {name=Vinp value="PWL(0.000n 1.6495 85.000n 1.6495 85.100n 1.6505)" savecurrent=false}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l13 sig_type=std_logic lab=INP}
 C {devices/gnd.sym} 200 -170 0 0 {name=l14 lab=GND}
-C {devices/vsource.sym} 320 -200 0 0 {name=Vinn value="1.6495" savecurrent=false}
+C {devices/vsource.sym} 320 -200 0 0 {name=Vinn value="PWL(0.000n 1.6505 85.000n 1.6505 85.100n 1.6495)" savecurrent=false}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l15 sig_type=std_logic lab=INN}
 C {devices/gnd.sym} 320 -170 0 0 {name=l16 lab=GND}
 C {devices/vsource.sym} 440 -200 0 0 {name=Ven value="PWL(0.000n 0 5.000n 0 5.100n \{vdd\} 23.000n \{vdd\} 23.100n 0 105.000n 0 105.100n \{vdd\} 123.000n \{vdd\} 123.100n 0)" savecurrent=false}
@@ -39,7 +39,7 @@ C {devices/code_shown.sym} -40 320 0 0 {name=control only_toplevel=true
 value=".control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) i(vdd)
+save v(vdd) i(vdd) v(outp) v(outn)
 
 * Supply charge over the counted period
 tran 100p 205.000n
@@ -53,5 +53,12 @@ if reached < 204.000n
   echo \\"energy: the run ended at $&reached s, before the counted period did, no energy_pj\\"
 else
   echo \\"energy_pj = $&energy\\"
+
+  * OUTP - OUTN before and after the counted decision
+  let difference = v(outp) - v(outn)
+  meas tran outputs_before find difference at=104.000n
+  meas tran outputs_after find difference at=204.000n
+  echo \\"decision_before_v = $&outputs_before\\"
+  echo \\"decision_after_v = $&outputs_after\\"
 end
 .endc"}
