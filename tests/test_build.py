@@ -104,3 +104,37 @@ def test_finger_geometry_matches_the_generator(tmp_path, w, l):
     assert round(channel[2] - channel[0], 3) == l
     assert round(channel[3] - channel[1], 3) == w
     assert channel[1] == diffusion[1] and channel[3] == diffusion[3]
+
+
+@pytest.mark.parametrize("w, l", [(2.0, 0.5), (0.42, 0.5), (16.0, 1.0)])
+def test_turned_finger_matches_the_generator(tmp_path, w, l):
+    print(f"turned finger W {w} L {l}")
+    finger = Finger(w, l)
+    layout = Layout("probe")
+    layout.device("sky130_fd_pr__nfet_g5v0d10v5", "M0", 0.0, 0.0, finger.turned_parameters)
+    magic.run(layout, KIT, tmp_path)
+    devices = [p for p in (tmp_path / "mag" / "probe").glob("sky130_fd_pr__*.mag")]
+    assert len(devices) == 1
+    rects, unit = read_mag(devices[0])
+    cx, cy = finger.centre(0.0, 0.0)
+
+    def turned(rect):
+        rect = finger.turn(rect, 0.0, 0.0)
+        return tuple(round(v, 3) for v in (rect.x0 - cx, rect.y0 - cy, rect.x1 - cx, rect.y1 - cy))
+
+    metal = {tuple(round(v * unit, 3) for v in r) for r in rects["metal1"]}
+
+    def bound(pieces):
+        return (min(p[0] for p in pieces), min(p[1] for p in pieces),
+                max(p[2] for p in pieces), max(p[3] for p in pieces))
+
+    # Gate contact below, source on the right
+    diffusion = turned(finger.diffusion(0, 0))
+    below = [m for m in metal if m[3] <= diffusion[1]]
+    left = [m for m in metal if m[1] >= diffusion[1] and m[2] < 0]
+    right = [m for m in metal if m[1] >= diffusion[1] and m[0] > 0]
+    assert bound(below) == turned(finger.gate(0, 0))
+    assert bound(left) == turned(finger.drain(0, 0))
+    assert bound(right) == turned(finger.source(0, 0))
+    channel = {tuple(round(v * unit, 3) for v in r) for r in rects["mvnmos"]}.pop()
+    assert channel[1] == diffusion[1] and channel[3] == diffusion[3]

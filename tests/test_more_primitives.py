@@ -9,6 +9,8 @@ from pretrack.kit import Kit, KitError, ParameterError
 from pretrack.primitives import CELLS, VARIANTS, CurrentMirror, LatchPair, NwellRing, ResistorArray, make
 from pretrack.primitives.current_mirror import finger_order as mirror_order
 from pretrack.primitives.resistor_array import chain, unit_order
+from drawtools import is_point_symmetric
+from pretrack.primitives import make
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -82,21 +84,21 @@ def test_mirror_layout():
     assert layout.ports == ["REF", "OUT", "G", "S", "VSS"]
 
 
-def test_latch_layout_has_cross_links_of_one_length():
+def test_latch_rails_on_opposite_sides():
     latch = LatchPair(**LatchPair.reference)
-    assert latch.order == "DABBAABBAD"
+    assert latch.order == "DABBABAABD"
     layout = latch.layout()
     assert layout.instances == 10
     assert layout.ports == ["D1", "D2", "S", "VSS"]
-    (left, left_start, left_end), (right, right_start, right_end) = latch.links
-    assert round(left.height, 3) == round(right.height, 3)
-    assert left.cx == left_start and right.cx == right_end
-    assert round(left_end - left_start, 3) == round(right_end - right_start, 3)
+    buses = latch.row.buses
+    print(f"latch buses {list(buses)}")
+    assert set(buses) == {("bottom", "D1"), ("bottom", "S"), ("top", "S"), ("top", "D2")}
+    assert is_point_symmetric(layout, latch.finger.width, latch.finger.height)
 
 
 @pytest.mark.parametrize("groups, units, expected", [
-    (2, 2, "DABBAD"),
-    (2, 4, "DABBAABBAD"),
+    (2, 2, "DABABD"),
+    (2, 4, "DABBABAABD"),
     (1, 3, "DAAAD"),
     (1, 64, "D" + "A" * 64 + "D"),
 ])
@@ -118,6 +120,47 @@ def test_series_chain_alternates_sides():
     links, ends = chain([1, 2, 5], "series")
     assert ends == [("bottom", 1), ("top", 5)]
     assert chain([4], "series") == ([], [("bottom", 4), ("top", 4)])
+
+
+def test_turned_chain_is_the_first_turned():
+    print("group B of ABBABAAB against group A turned half a turn")
+    links, ends = chain([1, 2, 4, 7], "series", turned=True)
+    assert links == [("bottom", 4, 7), ("top", 2, 4), ("bottom", 1, 2)]
+    assert ends == [("top", 7), ("top", 1)]
+    first_links, first_ends = chain([0, 3, 5, 6], "series")
+    flip = {"top": "bottom", "bottom": "top"}
+    assert sorted(links) == sorted((flip[side], 7 - second, 7 - first) for side, first, second in first_links)
+    assert ends == [(flip[side], 7 - place) for side, place in first_ends]
+
+
+@pytest.mark.parametrize("name", ["resistor_array_parallel", "resistor_array_load"])
+def test_turned_arrays_are_drawn_point_symmetric(name):
+    array = make(name)
+    layout = array.layout()
+    print(f"{name}: {array.order} turned half a turn")
+    assert array.turned
+    assert is_point_symmetric(layout, array.w, array.l + 4.16, contacts=False)
+
+
+@pytest.mark.parametrize("name", ["resistor_array", "resistor_array_wide"])
+def test_ratio_arrays_cross_the_row_alike(name):
+    array = make(name)
+    layout = array.layout()
+    print(f"{name}: {array.order}, both groups from their first place")
+    assert not array.turned
+    assert not is_point_symmetric(layout, array.w, array.l + 4.16, contacts=False)
+    sides = {}
+    for group in "AB":
+        places = [index for index, kind in enumerate(array.order) if kind == group]
+        links, _ = chain(places, array.connection)
+        sides[group] = sorted(side for side, _, _ in links)
+    assert sides["A"] == sides["B"]
+
+
+@pytest.mark.parametrize("value", ["yes", 1, None])
+def test_garbled_turn_fails(value):
+    with pytest.raises(ParameterError):
+        ResistorArray(**ResistorArray.reference, turned=value)
 
 
 def test_parallel_chain_joins_every_unit():

@@ -7,6 +7,7 @@ import pytest
 from pretrack.kit import Kit, KitError, ParameterError
 from pretrack.primitives import DiffPair, PtapRing
 from pretrack.primitives.diff_pair import finger_order
+from drawtools import is_point_symmetric
 
 
 def centroid(order, kind):
@@ -15,16 +16,30 @@ def centroid(order, kind):
 
 
 @pytest.mark.parametrize("per_side, expected", [
-    (2, "DABBAD"),
-    (4, "DABBAABBAD"),
-    (6, "DABBAABBAABBAD"),
-    (8, "DABBAABBAABBAABBAD"),
+    (2, "DABABD"),
+    (4, "DABBABAABD"),
+    (6, "DABABBBAAABABD"),
+    (8, "DAABBBBAABBAAAABBD"),
 ])
 def test_finger_order(per_side, expected):
     print(f"fingers per side {per_side}")
     order = finger_order(per_side)
     assert order == expected
     assert order.count("A") == order.count("B") == per_side
+    active = order[1:-1]
+    assert all(active[index] != active[-1 - index] for index in range(len(active)))
+    if per_side >= 4:
+        assert centroid(order, "A") == centroid(order, "B")
+
+
+def test_two_fingers_a_side_are_one_place_off_centre():
+    order = finger_order(2)
+    assert centroid(order, "B") - centroid(order, "A") == 1
+
+
+@pytest.mark.parametrize("per_side", [4, 6, 8, 10, 12, 20])
+def test_every_larger_order_has_a_common_centroid(per_side):
+    order = finger_order(per_side)
     assert centroid(order, "A") == centroid(order, "B")
 
 
@@ -100,3 +115,30 @@ def test_ring_is_four_overlapping_sides():
     assert tcl.count("paint mvpsc") == 4
     assert tcl.count("paint viali") == 4
     assert layout.ports == ["VSS"]
+
+
+# Both sides drawn alike
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_pair_is_drawn_point_symmetric(fingers):
+    pair = DiffPair(w=2.0, l=0.5, fingers=fingers)
+    layout = pair.layout()
+    print(f"diff pair of {fingers} fingers a side, turned half a turn")
+    assert is_point_symmetric(layout, pair.finger.width, pair.finger.height)
+
+
+def test_pair_with_one_side_moved_is_not_symmetric():
+    pair = DiffPair(w=2.0, l=0.5, fingers=4)
+    pair.order = "DAABBBAABD"
+    layout = pair.layout()
+    assert not is_point_symmetric(layout, pair.finger.width, pair.finger.height)
+
+
+def test_pair_buses_on_each_side():
+    pair = DiffPair(**DiffPair.reference)
+    pair.layout()
+    below = [name for side, name in pair.row.buses if side == "bottom"]
+    above = [name for side, name in pair.row.buses if side == "top"]
+    print(f"below {below}, above {above}")
+    assert below == ["G2", "D1", "S"] and above == ["S", "D2", "G1"]
+    assert pair.row.link is not None

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Written by xschem/variants.py from the Python primitive. Do not edit by hand.} -320 -280 0 0 0.3 0.3 {}
-T {Finger order DABBAABBAD with the dummies D left out, W 16 um, L 1 um.} -320 -240 0 0 0.3 0.3 {}
+T {Finger order DABBABAABD with the dummies D left out, W 16 um, L 1 um.} -320 -240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -320 -100 0 0 {name=p1 lab=D1}
 C {devices/iopin.sym} -320 -60 0 0 {name=p2 lab=D2}
 C {devices/ipin.sym} -320 -20 0 0 {name=p3 lab=G1}
@@ -107,10 +107,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 0 0 0 {name=l17 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l17 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
-N 660 -30 660 -80 {lab=D1}
-C {devices/lab_pin.sym} 660 -80 0 0 {name=l19 sig_type=std_logic lab=D1}
+N 660 -30 660 -80 {lab=D2}
+C {devices/lab_pin.sym} 660 -80 0 0 {name=l19 sig_type=std_logic lab=D2}
 N 660 30 660 80 {lab=S}
 C {devices/lab_pin.sym} 660 80 0 0 {name=l20 sig_type=std_logic lab=S}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=M6
@@ -127,10 +127,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-N 820 -30 820 -80 {lab=D2}
-C {devices/lab_pin.sym} 820 -80 0 0 {name=l23 sig_type=std_logic lab=D2}
+N 820 -30 820 -80 {lab=D1}
+C {devices/lab_pin.sym} 820 -80 0 0 {name=l23 sig_type=std_logic lab=D1}
 N 820 30 820 80 {lab=S}
 C {devices/lab_pin.sym} 820 80 0 0 {name=l24 sig_type=std_logic lab=S}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=M7
@@ -147,10 +147,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 940 0 0 0 {name=l25 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l25 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
-N 980 -30 980 -80 {lab=D2}
-C {devices/lab_pin.sym} 980 -80 0 0 {name=l27 sig_type=std_logic lab=D2}
+N 980 -30 980 -80 {lab=D1}
+C {devices/lab_pin.sym} 980 -80 0 0 {name=l27 sig_type=std_logic lab=D1}
 N 980 30 980 80 {lab=S}
 C {devices/lab_pin.sym} 980 80 0 0 {name=l28 sig_type=std_logic lab=S}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 0 0 0 {name=M8
@@ -167,9 +167,9 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l29 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l29 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1140 0 0 1 {name=l30 sig_type=std_logic lab=VSS}
-N 1140 -30 1140 -80 {lab=D1}
-C {devices/lab_pin.sym} 1140 -80 0 0 {name=l31 sig_type=std_logic lab=D1}
+N 1140 -30 1140 -80 {lab=D2}
+C {devices/lab_pin.sym} 1140 -80 0 0 {name=l31 sig_type=std_logic lab=D2}
 N 1140 30 1140 80 {lab=S}
 C {devices/lab_pin.sym} 1140 80 0 0 {name=l32 sig_type=std_logic lab=S}

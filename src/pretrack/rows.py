@@ -4,48 +4,72 @@ from .magic import Rect
 from .primitives.ptap_ring import RING_WIDTH, draw_ring
 
 GAP = 0.6
+# Turned and plain fingers narrower than 0.6 um leave notches in the thick-oxide
+# marker at GAP, which fail the hvi and hvntm spacing rules
+NARROW = 0.6
+NARROW_GAP = 1.1
 CLEAR = 0.6
 BUS = 0.5
 BUS_SPACE = 0.5
 STUB = 0.115
+LINK = 0.115
 
 
 class MosRow:
     """One row of nf=1 fingers inside a p-tap ring, wired to met2 buses.
 
     order holds one letter a finger, D for a dummy. wiring maps every other
-    letter to its source, drain and gate bus. bottom lists the buses below
+    letter to its source, drain and gate net. bottom lists the buses below
     the row from the ring inward, top the buses above it from the row outward.
+
+    A kind listed in turned is drawn turned half a turn: gate contact below,
+    drain on the left, source and drain wired to the buses above. The last
+    dummy is then turned too, so that a row whose order and buses map onto
+    themselves under the turn, with the two sides swapped, is drawn point-
+    symmetric. A net with a bus on both sides is joined through the middle gap.
     """
 
-    def __init__(self, finger, order, wiring, bottom, top, side=CLEAR):
+    def __init__(self, finger, order, wiring, bottom, top, side=CLEAR, turned=""):
         self.finger = finger
         self.order = order
         self.wiring = wiring
         self.bottom = bottom
         self.top = top
         self.side = side
+        self.turned = set(turned)
+        self.gap = NARROW_GAP if self.turned and finger.w < NARROW else GAP
         for kind in set(order) - {"D"}:
             if kind not in wiring:
                 raise ValueError(f"finger kind {kind} has no wiring")
+        self.joined = sorted(set(bottom) & set(top))
+        if len(self.joined) > 1:
+            raise ValueError(f"only one net may have buses on both sides, not {', '.join(self.joined)}")
+        for kind, nets in wiring.items():
+            down, up = (top, bottom) if kind in self.turned else (bottom, top)
+            for key, buses in (("source", down), ("drain", down), ("gate", up)):
+                if nets[key] not in buses:
+                    raise ValueError(f"the {key} of finger kind {kind} has no bus on its side")
 
     def draw(self, layout):
         finger = self.finger
-        pitch = finger.width + GAP
+        pitch = finger.width + self.gap
         inside = RING_WIDTH
 
         # Buses below, the row, buses above
-        self.bus = {}
+        self.buses = {}
         y = inside + CLEAR + BUS / 2
         for name in self.bottom:
-            self.bus[name] = y
+            self.buses[("bottom", name)] = y
             y += BUS + BUS_SPACE
         self.row_y = y - BUS_SPACE - BUS / 2 + CLEAR
         y = self.row_y + finger.height + CLEAR + BUS / 2
         for name in self.top:
-            self.bus[name] = y
+            self.buses[("top", name)] = y
             y += BUS + BUS_SPACE
         self.top_edge = y - BUS_SPACE - BUS / 2 + CLEAR
+        self.bus = {}
+        for (side, name), y in self.buses.items():
+            self.bus.setdefault(name, y)
         x0 = inside + self.side
         self.positions = [x0 + index * pitch for index in range(len(self.order))]
         right = self.positions[-1] + finger.width + self.side
@@ -56,39 +80,73 @@ class MosRow:
         self.first = finger.source(actives[0], self.row_y).x0 - 0.2
         self.last = finger.drain(actives[-1], self.row_y).x1 + 0.2
         self.middle = (self.first + self.last) / 2
-        for name, y in self.bus.items():
+        for y in self.buses.values():
             layout.paint("metal2", Rect(self.first, y - BUS / 2, self.last, y + BUS / 2))
 
+        # Link of the net on both sides, through the middle gap
+        self.link = None
+        if self.joined:
+            name = self.joined[0]
+            x = self.positions[len(self.order) // 2] - self.gap / 2
+            low, high = self.buses[("bottom", name)], self.buses[("top", name)]
+            self.link = Rect(x - LINK, low, x + LINK, high)
+            layout.paint("metal1", self.link)
+            layout.via1(x, low)
+            layout.via1(x, high)
+
+        last = len(self.order) - 1
         for index, (kind, x) in enumerate(zip(self.order, self.positions)):
-            layout.device(finger.model, f"M{index}", x, self.row_y,
-                          finger.parameters)
+            turned = kind in self.turned or (kind == "D" and index == last and self.turned)
+            parameters = finger.turned_parameters if turned else finger.parameters
+            layout.device(finger.model, f"M{index}", x, self.row_y, parameters)
             source = finger.source(x, self.row_y)
             drain = finger.drain(x, self.row_y)
             gate = finger.gate(x, self.row_y)
+            if turned:
+                source, drain, gate = (finger.turn(rect, x, self.row_y) for rect in (source, drain, gate))
+            down, up = ("top", "bottom") if turned else ("bottom", "top")
 
             # Tie every terminal of a dummy to the ring
             if kind == "D":
-                layout.paint("metal1", Rect(source.x0, inside - 0.1, source.x1, source.y1))
-                layout.paint("metal1", Rect(drain.x0, inside - 0.1, drain.x1, drain.y1))
-                layout.paint("metal1", Rect(gate.cx - STUB, gate.y0, gate.cx + STUB, self.top_edge + 0.1))
+                edge = {"bottom": inside - 0.1, "top": self.top_edge + 0.1}
+                for column in (source, drain):
+                    self.stub(layout, column, edge[down], down)
+                self.stub(layout, gate, edge[up], up, STUB)
                 continue
 
             wiring = self.wiring[kind]
             for column, name in ((source, wiring["source"]), (drain, wiring["drain"])):
-                y = self.bus[name]
-                layout.paint("metal1", Rect(column.x0, y, column.x1, column.y1))
-                layout.via1(column.cx, y)
-            y = self.bus[wiring["gate"]]
-            layout.paint("metal1", Rect(gate.cx - STUB, gate.y0, gate.cx + STUB, y))
-            layout.via1(gate.cx, y)
+                y = self.buses[(down, name)]
+                self.stub(layout, column, y, down)
+                self.via(layout, column.cx, y, name)
+            y = self.buses[(up, wiring["gate"])]
+            self.stub(layout, gate, y, up, STUB)
+            self.via(layout, gate.cx, y, wiring["gate"])
         return self
 
-    def extend(self, layout, name, x):
-        """Run bus name out to x."""
-        y = self.bus[name]
-        layout.paint("metal2", Rect(min(x, self.first), y - BUS / 2, max(x, self.last), y + BUS / 2))
+    @staticmethod
+    def stub(layout, terminal, y, side, half=None):
+        """Metal1 from a terminal to height y on its side, as wide as the terminal or 2 half."""
+        x0, x1 = (terminal.x0, terminal.x1) if half is None else (terminal.cx - half, terminal.cx + half)
+        if side == "bottom":
+            layout.paint("metal1", Rect(x0, y, x1, terminal.y1))
+        else:
+            layout.paint("metal1", Rect(x0, terminal.y0, x1, y))
+
+    def via(self, layout, x, y, name):
+        layout.via1(x, y)
+
+        # A via of the linked net beside the link's own is joined to it, to avoid a narrow gap between the two
+        link = self.link
+        if link is not None and name == self.joined[0] and y in (link.y0, link.y1) and abs(x - link.cx) < 0.5:
+            layout.paint("metal1", Rect(min(x, link.cx), y - 0.16, max(x, link.cx), y + 0.16))
 
     def label(self, layout, name):
+        # The linked net is labelled at the middle of its link, so that current enters both sides alike
+        if self.link is not None and name == self.joined[0]:
+            link = self.link
+            layout.port(name, "metal1", Rect(link.x0, link.cy - 0.2, link.x1, link.cy + 0.2))
+            return
         y = self.bus[name]
         layout.port(name, "metal2", Rect(self.middle - 0.2, y - 0.2, self.middle + 0.2, y + 0.2))
 

@@ -11,7 +11,7 @@ PRIMITIVES = {
     "cascode_pair": ("cascode_pair", {"w": 2.0, "l": 0.5, "fingers": 2}),
     "latch_pair": ("latch_pair", {"w": 2.0, "l": 0.5, "fingers": 4}),
     "resistor_array_load": ("resistor_array", {"w": 1.41, "l": 12.0, "units": 6, "groups": 2,
-                                               "connection": "series"}),
+                                               "connection": "series", "turned": True}),
     "resistor_array_bias": ("resistor_array", {"w": 0.35, "l": 20.0, "units": 10, "groups": 1,
                                                "connection": "series"}),
 }

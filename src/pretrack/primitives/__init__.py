@@ -25,7 +25,7 @@ VARIANTS = {
     "current_mirror_1to1": (CurrentMirror, {"w": 4.0, "l": 2.0, "fingers": 2, "ratio": 1}),
     "latch_pair_min": (LatchPair, {"w": 0.42, "l": 0.5, "fingers": 2}),
     "resistor_array_parallel": (ResistorArray, {"w": 1.41, "l": 7.0, "units": 4, "groups": 2,
-                                                "connection": "parallel"}),
+                                                "connection": "parallel", "turned": True}),
     "resistor_array_string": (ResistorArray, {"w": 0.69, "l": 3.0, "units": 8, "groups": 1}),
     "resistor_array_wide": (ResistorArray, {"w": 5.73, "l": 4.0, "units": 2, "groups": 2}),
     "ptap_ring_wide": (PtapRing, {"width": 30.0, "height": 4.0}),

@@ -24,27 +24,43 @@ def unit_order(groups, units):
     raise ParameterError(f"groups = {groups}: an array holds one or two groups")
 
 
-def chain(places, connection):
-    """Links and end ports of one group: (side, first, second) links, (side, place) ends."""
+def chain(places, connection, turned=False):
+    """Links and end ports of one group: (side, first, second) links, (side, place) ends.
+
+    A turned group runs from its last place, with the sides swapped, as the first
+    group does when the row is turned half a turn.
+    """
+    low, high = ("top", "bottom") if turned else ("bottom", "top")
+    places = sorted(places, reverse=turned)
     if connection == "parallel":
-        links = [("bottom", places[0], places[-1]), ("top", places[0], places[-1])]
-        return links, [("bottom", places[0]), ("top", places[0])]
-    side = "top"
+        links = [(low, min(places), max(places)), (high, min(places), max(places))]
+        return links, [(low, places[0]), (high, places[0])]
+    side = high
     links = []
     for first, second in zip(places, places[1:]):
-        links.append((side, first, second))
-        side = "bottom" if side == "top" else "top"
-    return links, [("bottom", places[0]), (side, places[-1])]
+        links.append((side, min(first, second), max(first, second)))
+        side = low if side == high else high
+    return links, [(low, places[0]), (side, places[-1])]
 
 
 class ResistorArray:
-    """res_high_po units in one row with a dummy at each end, p-tap ring."""
+    """res_high_po units in one row with a dummy at each end, p-tap ring.
+
+    A turned array draws group B as group A turned half a turn, so that the two
+    groups see the same capacitances. Magic's RC extraction gives a link between
+    the top heads about 10 ohm more than one between the bottom heads, and a
+    turned group has the other count of each, so an array that sets a ratio is
+    drawn with both groups crossing the row alike.
+    """
 
     reference = {"w": 1.41, "l": 7.0, "units": 4, "groups": 2, "connection": "series"}
 
-    def __init__(self, w, l, units, groups=2, connection="series", name="resistor_array", kit=None):
+    def __init__(self, w, l, units, groups=2, connection="series", turned=False, name="resistor_array", kit=None):
         self.name = name
         self.kit = kit or Kit()
+        if not isinstance(turned, bool):
+            raise ParameterError(f"turned = {turned!r} must be True or False")
+        self.turned = turned
         w = length("w", w)
         if w not in WIDTHS:
             raise ParameterError(f"w = {w} um is not a res_high_po width ({', '.join(map(str, WIDTHS))})")
@@ -68,7 +84,7 @@ class ResistorArray:
         pitch = self.w + GAP
         inside = RING_WIDTH
 
-        # Tracks from the row outward, one a group on each side
+        # Tracks from the row outward, one a group on each side, in turned order above
         track = {}
         y = inside + CLEAR + TRACK / 2
         for group in reversed(self.groups):
@@ -76,7 +92,7 @@ class ResistorArray:
             y += TRACK + TRACK_SPACE
         row_y = y - TRACK_SPACE - TRACK / 2 + CLEAR
         y = row_y + height + CLEAR + TRACK / 2
-        for group in self.groups:
+        for group in reversed(self.groups) if self.turned else self.groups:
             track[("top", group)] = y
             y += TRACK + TRACK_SPACE
         top = y - TRACK_SPACE - TRACK / 2 + CLEAR
@@ -98,7 +114,7 @@ class ResistorArray:
         # Links and ends of each group
         for group in self.groups:
             places = [index for index, kind in enumerate(self.order) if kind == group]
-            links, ends = chain(places, self.connection)
+            links, ends = chain(places, self.connection, turned=self.turned and group == "B")
             used = set()
             for side, first, second in links:
                 y = track[(side, group)]
