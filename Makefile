@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src
 PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout netlist pictures test wirecheck layoutcheck signoff clean
+.PHONY: all layout netlist pictures test wirecheck layoutcheck pairs signoff clean
 
 all: layout netlist
 
@@ -32,6 +32,10 @@ wirecheck:
 	$(PYTHON) -m pretrack.wirecheck ptap_ring
 	$(PYTHON) -m pretrack.wirecheck nwell_ring
 	$(PYTHON) -m pretrack.wirecheck ptap_ring_wide --schematic build/cells/ptap_ring_wide.spice
+
+pairs: layout
+	cells="$$($(PYTHON) -m pretrack.pairs --list)" && signoff extract signoff/primitives.toml -j 2 $$cells
+	$(PYTHON) -m pretrack.pairs --all
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
