@@ -117,7 +117,7 @@ def test_sides_are_drawn_alike():
     assert is_point_symmetric(layout, pair.finger.width, pair.finger.height)
     assert ("bottom", "D1") in row.buses and ("top", "D2") in row.buses
     assert ("top", "D1") not in row.buses and ("bottom", "D2") not in row.buses
-    assert row.link is not None and row.joined == ["G"]
+    assert row.joined == ["G"] and len(row.links["G"]) == 1
 
 
 # Netlists

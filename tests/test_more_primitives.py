@@ -225,3 +225,21 @@ def test_variants_are_valid(name):
     cell = make(name)
     assert cell.netlist().startswith(f".subckt {name} ")
     assert cell.layout().cell == name
+
+
+def test_one_to_one_mirror_is_drawn_as_a_pair():
+    mirror = make("current_mirror_1to1")
+    layout = mirror.layout()
+    print(f"current_mirror_1to1: {mirror.order}, joined {mirror.row.joined}")
+    assert mirror.order == "DROROD"
+    assert mirror.row.joined == ["S", "G"]
+    assert [len(mirror.row.links[name]) for name in ("S", "G")] == [1, 2]
+    assert is_point_symmetric(layout, mirror.finger.width, mirror.finger.height)
+
+
+def test_ratioed_mirror_keeps_its_interdigitated_row():
+    mirror = CurrentMirror(**CurrentMirror.reference)
+    layout = mirror.layout()
+    assert mirror.order == "D" + mirror_order(2, 4)[1:-1] + "D"
+    assert mirror.row.joined == []
+    assert not is_point_symmetric(layout, mirror.finger.width, mirror.finger.height)

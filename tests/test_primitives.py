@@ -141,4 +141,4 @@ def test_pair_buses_on_each_side():
     above = [name for side, name in pair.row.buses if side == "top"]
     print(f"below {below}, above {above}")
     assert below == ["G2", "D1", "S"] and above == ["S", "D2", "G1"]
-    assert pair.row.link is not None
+    assert list(pair.row.links) == ["S"] and len(pair.row.links["S"]) == 1

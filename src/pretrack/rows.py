@@ -26,7 +26,7 @@ class MosRow:
     drain on the left, source and drain wired to the buses above. The last
     dummy is then turned too, so that a row whose order and buses map onto
     themselves under the turn, with the two sides swapped, is drawn point-
-    symmetric. A net with a bus on both sides is joined through the middle gap.
+    symmetric. Nets with a bus on both sides are joined through the middle gaps.
     """
 
     def __init__(self, finger, order, wiring, bottom, top, side=CLEAR, turned=""):
@@ -41,9 +41,15 @@ class MosRow:
         for kind in set(order) - {"D"}:
             if kind not in wiring:
                 raise ValueError(f"finger kind {kind} has no wiring")
-        self.joined = sorted(set(bottom) & set(top))
-        if len(self.joined) > 1:
-            raise ValueError(f"only one net may have buses on both sides, not {', '.join(self.joined)}")
+        # Nets on both sides, nearest the row first: the first is joined through the middle
+        # gap, the next through the two gaps beside it, and so on
+        shared = set(bottom) & set(top)
+        self.joined = [name for name in top if name in shared]
+        for index, name in enumerate(self.joined):
+            if self.bottom[len(self.bottom) - 1 - index] != name:
+                raise ValueError(f"net {name} must lie as far from the row below as above")
+        if len(order) < 2 * len(self.joined) + 2:
+            raise ValueError(f"{len(order)} fingers leave too few gaps to join {', '.join(self.joined)}")
         for kind, nets in wiring.items():
             down, up = (top, bottom) if kind in self.turned else (bottom, top)
             for key, buses in (("source", down), ("drain", down), ("gate", up)):
@@ -83,16 +89,19 @@ class MosRow:
         for y in self.buses.values():
             layout.paint("metal2", Rect(self.first, y - BUS / 2, self.last, y + BUS / 2))
 
-        # Link of the net on both sides, through the middle gap
-        self.link = None
-        if self.joined:
-            name = self.joined[0]
-            x = self.positions[len(self.order) // 2] - self.gap / 2
+        # Links of the nets on both sides, through the middle gaps
+        self.links = {}
+        middle = len(self.order) // 2
+        for index, name in enumerate(self.joined):
+            gaps = [middle] if index == 0 else [middle - index, middle + index]
             low, high = self.buses[("bottom", name)], self.buses[("top", name)]
-            self.link = Rect(x - LINK, low, x + LINK, high)
-            layout.paint("metal1", self.link)
-            layout.via1(x, low)
-            layout.via1(x, high)
+            for gap in gaps:
+                x = self.positions[gap] - self.gap / 2
+                link = Rect(x - LINK, low, x + LINK, high)
+                self.links.setdefault(name, []).append(link)
+                layout.paint("metal1", link)
+                layout.via1(x, low)
+                layout.via1(x, high)
 
         last = len(self.order) - 1
         for index, (kind, x) in enumerate(zip(self.order, self.positions)):
@@ -136,15 +145,16 @@ class MosRow:
     def via(self, layout, x, y, name):
         layout.via1(x, y)
 
-        # A via of the linked net beside the link's own is joined to it, to avoid a narrow gap between the two
-        link = self.link
-        if link is not None and name == self.joined[0] and y in (link.y0, link.y1) and abs(x - link.cx) < 0.5:
-            layout.paint("metal1", Rect(min(x, link.cx), y - 0.16, max(x, link.cx), y + 0.16))
+        # A via of a linked net beside the link's own is joined to it, to avoid a narrow gap between the two
+        for link in self.links.get(name, []):
+            if y in (link.y0, link.y1) and abs(x - link.cx) < 0.5:
+                layout.paint("metal1", Rect(min(x, link.cx), y - 0.16, max(x, link.cx), y + 0.16))
 
     def label(self, layout, name):
-        # The linked net is labelled at the middle of its link, so that current enters both sides alike
-        if self.link is not None and name == self.joined[0]:
-            link = self.link
+        # A net linked in the middle gap is labelled at the middle of its link, so that current enters both
+        # sides alike
+        if self.joined and name == self.joined[0]:
+            link = self.links[name][0]
             layout.port(name, "metal1", Rect(link.x0, link.cy - 0.2, link.x1, link.cy + 0.2))
             return
         y = self.bus[name]

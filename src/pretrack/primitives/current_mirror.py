@@ -6,6 +6,7 @@ from ..devices import NFET, Finger
 from ..kit import Kit, ParameterError, count
 from ..magic import Layout
 from ..rows import MosRow, mos_netlist
+from .diff_pair import finger_order as pair_order
 
 
 def finger_order(reference, ratio):
@@ -26,7 +27,11 @@ def finger_order(reference, ratio):
 
 
 class CurrentMirror:
-    """nfet_g5v0d10v5 mirror, 1:ratio, interdigitated, end dummies, p-tap ring."""
+    """nfet_g5v0d10v5 mirror, 1:ratio, interdigitated, end dummies, p-tap ring.
+
+    A 1:1 mirror is drawn as a pair, its output fingers turned half a turn, so
+    that REF and OUT see the same wiring.
+    """
 
     ports = ["REF", "OUT", "G", "S", "VSS"]
     reference = {"w": 4.0, "l": 2.0, "fingers": 2, "ratio": 4}
@@ -42,10 +47,17 @@ class CurrentMirror:
         self.finger = Finger(w, l)
         self.order = finger_order(fingers, ratio)
         self.ratio = self.order.count("O") // self.order.count("R")
+        if self.ratio == 1:
+            self.order = pair_order(fingers).replace("A", "R").replace("B", "O")
 
     def layout(self):
         layout = Layout(self.name)
-        row = MosRow(self.finger, self.order, self.wiring, ["OUT", "REF", "S"], ["G"]).draw(layout)
+        if self.ratio == 1:
+            row = MosRow(self.finger, self.order, self.wiring, ["REF", "G", "S"], ["S", "G", "OUT"],
+                         turned="O").draw(layout)
+        else:
+            row = MosRow(self.finger, self.order, self.wiring, ["OUT", "REF", "S"], ["G"]).draw(layout)
+        self.row = row
         row.label_ports(layout, self.ports)
         return layout
 
