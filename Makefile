@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src
 PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout netlist pictures test wirecheck layoutcheck pairs signoff clean
+.PHONY: all layout netlist prelayout pictures test wirecheck layoutcheck pairs signoff clean
 
 all: layout netlist
 
@@ -16,6 +16,11 @@ layout:
 
 netlist:
 	bash scripts/netlist.sh
+
+# Comparator schematic with the extracted primitives and a routing allowance
+prelayout: layout
+	cells=$$($(PYTHON) -m pretrack.prelayout --cells) && signoff extract signoff/primitives.toml $$cells
+	$(PYTHON) -m pretrack.prelayout
 
 pictures: layout
 	for cell in $(PICTURES); do \
