@@ -73,9 +73,6 @@ class MosRow:
             self.buses[("top", name)] = y
             y += BUS + BUS_SPACE
         self.top_edge = y - BUS_SPACE - BUS / 2 + CLEAR
-        self.bus = {}
-        for (side, name), y in self.buses.items():
-            self.bus.setdefault(name, y)
         x0 = inside + self.side
         self.positions = [x0 + index * pitch for index in range(len(self.order))]
         right = self.positions[-1] + finger.width + self.side
@@ -86,8 +83,7 @@ class MosRow:
         self.first = finger.source(actives[0], self.row_y).x0 - 0.2
         self.last = finger.drain(actives[-1], self.row_y).x1 + 0.2
         self.middle = (self.first + self.last) / 2
-        for y in self.buses.values():
-            layout.paint("metal2", Rect(self.first, y - BUS / 2, self.last, y + BUS / 2))
+        self.reach = {key: [] for key in self.buses}
 
         # Links of the nets on both sides, through the middle gaps
         self.links = {}
@@ -102,6 +98,8 @@ class MosRow:
                 layout.paint("metal1", link)
                 layout.via1(x, low)
                 layout.via1(x, high)
+                self.reach[("bottom", name)].append(x)
+                self.reach[("top", name)].append(x)
 
         last = len(self.order) - 1
         for index, (kind, x) in enumerate(zip(self.order, self.positions)):
@@ -128,9 +126,23 @@ class MosRow:
                 y = self.buses[(down, name)]
                 self.stub(layout, column, y, down)
                 self.via(layout, column.cx, y, name)
+                self.reach[(down, name)].append(column.cx)
             y = self.buses[(up, wiring["gate"])]
             self.stub(layout, gate, y, up, STUB)
             self.via(layout, gate.cx, y, wiring["gate"])
+            self.reach[(up, wiring["gate"])].append(gate.cx)
+
+        # A plain row runs every bus over the active fingers alike, so the two sides see the same wire.
+        # A turned row ends each bus at its last via, which the turn keeps alike and which spares the
+        # buses' capacitance.
+        self.spans = {}
+        for key, y in self.buses.items():
+            if self.turned:
+                x0, x1 = min(self.reach[key]) - 0.25, max(self.reach[key]) + 0.25
+            else:
+                x0, x1 = self.first, self.last
+            self.spans[key] = (x0, x1)
+            layout.paint("metal2", Rect(x0, y - BUS / 2, x1, y + BUS / 2))
         return self
 
     @staticmethod
@@ -157,8 +169,10 @@ class MosRow:
             link = self.links[name][0]
             layout.port(name, "metal1", Rect(link.x0, link.cy - 0.2, link.x1, link.cy + 0.2))
             return
-        y = self.bus[name]
-        layout.port(name, "metal2", Rect(self.middle - 0.2, y - 0.2, self.middle + 0.2, y + 0.2))
+        side = next(side for side, bus in self.buses if bus == name)
+        y = self.buses[(side, name)]
+        x = sum(self.spans[(side, name)]) / 2
+        layout.port(name, "metal2", Rect(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
 
     def label_ring(self, layout, name="VSS"):
         ring = self.ring
