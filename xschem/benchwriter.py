@@ -86,39 +86,39 @@ def deck(sources, control, params=""):
     return "\n".join(lines + [control]) + "\n"
 
 
-def pause(times, index):
+def pause(times, index, late=0.0):
     """Time at which the transient waits after cycle index, once STROBE is low again."""
-    return times[index][3] + EDGE
+    return times[index][3] + EDGE + late
 
 
-def begin(times):
+def begin(times, late=0.0):
     """Start one transient over every cycle, paused after the warm-up cycle."""
     return [
         "let cycle = 0",
         "delete all",
-        f"stop when time > {ns(pause(times, 0))}",
-        f"tran 100p {ns(pause(times, len(times) - 1))}",
+        f"stop when time > {ns(pause(times, 0, late))}",
+        f"tran 100p {ns(pause(times, len(times) - 1, late))}",
     ]
 
 
-def next_cycle(times):
-    """Resume the transient to the end of the next cycle."""
+def next_cycle(times, late=0.0):
+    """Resume the transient to the end of the next cycle. The decision is read late after EN falls."""
     period = times[1][0] - times[0][0]
     return [
         "let cycle = cycle + 1",
-        f"let decide_at = {ns(times[0][2])} + cycle * {ns(period)}",
-        f"let pause_at = {ns(pause(times, 0))} + cycle * {ns(period)}",
+        f"let decide_at = {ns(times[0][2] + late)} + cycle * {ns(period)}",
+        f"let pause_at = {ns(pause(times, 0, late))} + cycle * {ns(period)}",
         "delete all",
         "stop when time > $&pause_at",
         "resume",
     ]
 
 
-def decision_lines(times, where):
+def decision_lines(times, where, late=0.0):
     """Resume the transient to the end of the next cycle and read its decision after the slave latch as +-1,
     with a void record when OUTP equals OUTN."""
     return [
-        *next_cycle(times),
+        *next_cycle(times, late),
         "meas tran high_p find v(outp) at=$&decide_at",
         "meas tran high_n find v(outn) at=$&decide_at",
         "meas tran supply find v(vdd) at=$&decide_at",
@@ -130,7 +130,7 @@ def decision_lines(times, where):
     ]
 
 
-def search(name, figure, times, steps, span):
+def search(name, figure, times, steps, span, late=0.0):
     """Successive approximation of INN against INP in one transient: a warm-up cycle at the low end, then a
     decision in each cycle, at the two ends of +-span and then in steps halvings. The offset INP - INN at the
     trip point is printed in mV. Nothing is printed when the decision does not flip across the span or when a
@@ -143,10 +143,10 @@ def search(name, figure, times, steps, span):
         f"set low = -{span:g}",
         f"set high = {span:g}",
         "alter vdn dc = $low",
-        *begin(times),
+        *begin(times, late),
         "foreach end $low $high",
         "  alter vdn dc = $end",
-        *indented(decision_lines(times, f"{name} at $end V"), 1),
+        *indented(decision_lines(times, f"{name} at $end V", late), 1),
         "  if $end * decision > 0",
         "    set flips = 0",
         "  end",
@@ -155,7 +155,7 @@ def search(name, figure, times, steps, span):
         "  let middle = ($low + $high) / 2",
         "  set now = \"$&middle\"",
         "  alter vdn dc = $now",
-        *indented(decision_lines(times, f"{name} at $now V"), 1),
+        *indented(decision_lines(times, f"{name} at $now V", late), 1),
         "  if decision > 0",
         "    set low = \"$now\"",
         "  else",
