@@ -34,8 +34,8 @@ Findings
      - The slave is the NMOS-input StrongARM cell slave_latch, precharged high into the NAND latch sr_latch.
        The regen bench prints a void record when OUTP equals OUTN, and pretrack.regen then fails the run
        (tests/test_regen.py, test_garbled_record_fails). tests/test_comparator_netlist.py holds the idle
-       operating point with both latch states. Extracted benches (step 5) and the crossing run at ss_m40
-       (step 7) are still to come.
+       operating point with both latch states. Every bench also ran on the pre-layout netlist (finding 17).
+       Extracted benches (step 8) and the crossing run at ss_m40 (step 11) are still to come.
    * - 2
      - An input pair sized for offset (about 28 um2, Cgs about 44 fF) kicks about 500 ohm x I_tail x 0.45 into
        each input when the track switch opens. With a 25 % bias spread, the kickback ceiling of about 36 uA and
@@ -49,7 +49,7 @@ Findings
      - The kickback row at the nine corners on the schematic (worst 6.84 mV at ff_m40, at EN falling), and
        tests/test_comparator_sim.py, test_hand_kick_against_the_kickback_bench, which holds the bench at
        0.55 to 1.15 times the kick equation for each of the four edges at tt_27. The extracted row follows in
-       step 5.
+       step 8.
    * - 3
      - After EN rises the mirror gate charges from VSS on the reference current. With a 1:4 mirror it reaches
        threshold only after 0.6 ns at ss_m40, so a t_lead of five preamplifier constants leaves the tail off or
@@ -60,7 +60,7 @@ Findings
      - The project row tail_settling of the regen bench holds the load current at the strobe within 5 % of its
        value after a long lead at the nine corners (met on the schematic, worst 1.60 % at ss_125).
        tests/test_comparator_sim.py, test_hand_lead_against_an_en_transient, runs the product lead at ss_m40
-       after INP at 2.5 V. Extracted benches follow in step 5.
+       after INP at 2.5 V. Extracted benches follow in step 8.
    * - 4
      - A trip point known only to 0.05 mV swamps dVin of 1 to 25 uV. The tau slope then reads 0.5 to 0.76 of the
        true value and a 450 ps latch passes. A latch pair cut to W 0.42 um has gm R near 1 and does not reach
@@ -72,7 +72,7 @@ Findings
        replaces that bound.
      - tests/test_regen.py fits synthetic decision times with a known tau and a trip-point error
        (test_known_tau, test_coarse_trip_point_reads_low). tests/test_regen_bench.py checks that 19 bisection
-       steps reach 0.1 uV. The shrunk-latch fault follows in step 6.
+       steps reach 0.1 uV. The shrunk-latch fault follows in step 10.
    * - 5
      - trnoise sources sized only at the tracking point give the latch pair no noise, which reads the noise
        figure 11 to 15 % low.
@@ -94,13 +94,13 @@ Findings
      - tests/test_offset_bench.py, test_hand_sigma_against_a_monte_carlo, runs 40 seeds of the offset bench at
        tt_27 on the schematic against the hand sigma (2.13 mV against 1.93 mV on 2026-12-24), and
        test_systematic_offset_against_the_nominal_run holds the nominal offset within the 0.05 mV resolution.
-       The offset rows run at the nine corners on the schematic. The extracted rows follow in step 6.
+       The offset rows run at the nine corners on the schematic. The extracted rows follow in step 10.
    * - 7
      - The string DAC drives INN from about 17 kohm at mid-scale, so the kick at INN recovers over nanoseconds
        while INP recovers at once. The difference is an offset that no comparator bench measures.
      - high for the system, outside the first release
      - The DAC step adds a system bench with the extracted DAC at code 32 on INN and sizes the remedy there.
-     - The system bench on INN, held to the offset_mean and kickback limits (string DAC, step 8).
+     - The system bench on INN, held to the offset_mean and kickback limits (string DAC, step 12).
    * - 8
      - An NMOS input pair needs a common mode of about 1.2 V (1.55 V at ss_m40), so the icmr_low stretch row
        cannot reach 0.5 V and the claim of an input range across the whole supply was wrong. A 50 mV sweep of
@@ -121,14 +121,14 @@ Findings
      - Each bench has a budget in decision cycles, decision cycles last 20 ns outside the energy bench, edges
        are bisected, and the time of one extracted cycle is measured with the first comparator layout.
      - .ci/run prints the time of each step, which step 1 delivers. These times are compared with the
-       decision-cycle budget once step 4 has measured one extracted cycle.
+       decision-cycle budget once step 8 has measured one extracted cycle, and step 9 sets each bench's cost.
    * - 10
      - A single issue for the comparator layout with the whole table leaves room for one full sign-off run and
        no rerun in three hours.
      - medium
      - The work is split into layout and extraction, then extracted benches without mismatch, then mismatch rows
        and faults.
-     - The order of work itself (steps 4, 5 and 6).
+     - The order of work itself (steps 8, 9 and 10).
 
 Checks after the review
 -----------------------
@@ -200,7 +200,7 @@ the findings above. The decision times of finding 12 follow t = tau ln(0.4 V / (
        still misses, the bench prints a fixed figure far above the limit.
      - The regen bench keeps EN high for 8 ns after the strobe, and tests/test_regen_bench.py checks that this
        covers a 600 ps latch at the lowest hand gain (test_window_covers_twice_the_tau_limit). A miss prints
-       tau_ps = 9999 (tests/test_regen.py, test_miss_fails_tau). The shrunk-latch fault follows in step 6.
+       tau_ps = 9999 (tests/test_regen.py, test_miss_fails_tau). The shrunk-latch fault follows in step 10.
 
 Review of the comparator step
 -----------------------------

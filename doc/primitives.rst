@@ -5,9 +5,17 @@ The library holds five matched cells and two guard rings. Every matched cell is 
 (nf=1 fingers of sky130_fd_pr__nfet_g5v0d10v5, or res_high_po units) with a dummy unit at each end, inside a
 closed p-tap ring that is tied to VSS. The units are drawn by the kit's own device generators through
 ``magic::gencell``. Wiring runs on met1 stubs up and down from each unit to met2 buses above and below the row.
-Every bus spans the same active units, and every port is labelled at the middle of the row, so the wiring of the
-two sides of a matched cell is mirror-symmetric about the row's centre. A dummy has its gate, source and drain
-(or both resistor ends) tied to the ring, so LVS drops it as a shorted device.
+A dummy has its gate, source and drain (or both resistor ends) tied to the ring, so LVS drops it as a shorted
+device.
+
+In the pairs (diff_pair, latch_pair, cascode_pair and a 1:1 current_mirror) the B fingers are drawn turned half
+a turn: the generator puts their gate contact below the row, their drain is the left diffusion, and their source
+and drain are wired to the buses above. The buses above are those below with the two sides swapped, at the same
+distances from the row, and each bus ends at its last via. The whole cell then maps onto itself turned about its
+centre with A and B exchanged, so each net of one side has the same extracted capacitance as its partner to
+every other net (section Paired differences). A net with a bus on both sides, such as S of diff_pair, is joined
+by a met1 link through the middle gap of the row and labelled at the middle of that link, so that its current
+reaches both sides through the same wire.
 
 You draw a cell by making an instance and passing its layout to ``pretrack.magic.run``:
 
@@ -36,7 +44,7 @@ Cells
    * - diff_pair
      - ``w``, ``l``, ``fingers`` (a side, even)
      - D1 D2 G1 G2 S VSS
-     - W 8 um, L 2 um, 4 fingers a side, order ABBAABBA, 64 um2 a side
+     - W 8 um, L 2 um, 4 fingers a side, order ABBABAAB, 64 um2 a side
    * - current_mirror
      - ``w``, ``l``, ``fingers`` (reference), ``ratio``
      - REF OUT G S VSS
@@ -44,16 +52,16 @@ Cells
    * - latch_pair
      - ``w``, ``l``, ``fingers`` (a side, even)
      - D1 D2 S VSS
-     - W 2 um, L 0.5 um, 4 fingers a side, order ABBAABBA
+     - W 2 um, L 0.5 um, 4 fingers a side, order ABBABAAB
    * - cascode_pair
      - ``w``, ``l``, ``fingers`` (a side, even)
      - D1 D2 G S1 S2 VSS
-     - W 2 um, L 0.5 um, 2 fingers a side, order ABBA
+     - W 2 um, L 0.5 um, 2 fingers a side, order ABAB
    * - resistor_array
      - ``w`` (0.35, 0.69, 1.41, 2.85 or 5.73 um), ``l``, ``units`` (a group), ``groups`` (1 or 2),
-       ``connection`` (series or parallel)
+       ``connection`` (series or parallel), ``turned``
      - A1 A2 B1 B2 VSS (A1 A2 VSS for one group)
-     - res_high_po_1p41, L 7 um, two series groups of 4 units, order ABBAABBA
+     - res_high_po_1p41, L 7 um, two series groups of 4 units, order ABBABAAB
    * - ptap_ring
      - ``width``, ``height`` of the box inside
      - VSS
@@ -63,20 +71,37 @@ Cells
      - VNW
      - 10 um x 10 um, n-well over the box and the ring
 
-In diff_pair, G1 drives the A fingers, whose drains are D1, and G2 drives the B fingers. In latch_pair, the A
-gates are joined to D2 by a link at the left end of the row and the B gates to D1 by a link at the right end. D2
-and the A gate bus lie one bus pitch below D1 and the B gate bus, so both links have the same length. In
-current_mirror, G is a port of its own, because the comparator switches the tail gate between the diode and
-VSS. You tie G to REF for a plain mirror.
+In a pair, place i and place N - 1 - i of the N active fingers always hold one finger of each side, which the
+half turn needs. From four fingers a side the places of A also have the centroid of the row (ABBABAAB for four).
+Two fingers a side have no order with both properties, so they are drawn ABAB, with the two centroids one finger
+pitch apart.
 
-In cascode_pair, G drives every finger. The A fingers run from S1 to D1 and the B fingers from S2 to D2. The
-four buses below the row lie in the order D2, D1, S1, S2 from the ring inward, so the source and drain stubs of
-one finger add up to the same length on either side.
+In diff_pair, G1 drives the A fingers, whose drains are D1, and G2 drives the B fingers. The buses below the row
+are S, D1 and G2 from the row outward, and those above S, D2 and G1. In latch_pair the drains of the A fingers and
+the gates of the B fingers share the bus D1 below the row, and the B drains and A gates share D2 above it, so no
+cross link is needed and the two rails never run side by side. S has a bus on each side next to the row. In
+cascode_pair, G drives every finger. The A fingers run from S1 to D1 below the row and the B fingers from S2 to
+D2 above it, and G has a bus on each side next to the row.
 
-The mirror spreads the reference fingers R mirror-symmetrically among the output fingers O. An odd number of
-reference fingers with an odd ratio has no such order and is refused. In a series resistor_array the units of a
-group are chained in row order by links that alternate between the tracks above and below the row, and A1 and B1
-are the bottom ends of the first unit of each group.
+In current_mirror, G is a port of its own, because the comparator switches the tail gate between the diode and
+VSS. You tie G to REF for a plain mirror. The mirror spreads the reference fingers R mirror-symmetrically among
+the output fingers O. An odd number of reference fingers with an odd ratio has no such order and is refused. A
+1:1 mirror is drawn as a pair (RORO with two fingers a side), with S joined through the middle gap and G through
+the two gaps beside it.
+
+In a series resistor_array the units of a group are chained by links that alternate between the tracks above and
+below the row. With ``turned = True``, group B is group A turned half a turn, from its last place, which matches
+the capacitances of the two groups. resistor_array_load and resistor_array_parallel are drawn turned. Magic's RC
+extraction, as ``signoff extract`` runs it, gives a link between two top heads of res_high_po about 10 ohm more
+than the same link between two bottom heads (32.3 to 33.7 ohm against 22.6 to 24.0 ohm in a turned
+resistor_array). A turned series group with an odd number of links has the other count of each, which moved the
+resistor_error row of the reference array to 0.154 % at ss_m40_rlow, over its 0.1 % limit. The arrays that set a
+ratio (resistor_array and resistor_array_wide) are therefore drawn with both groups chained from their first
+place, A1 and B1 at the bottom ends of the first unit of each group, and they miss the paired-difference limit
+(section Paired differences).
+
+Fingers narrower than 0.6 um in a turned row are spaced 1.1 um apart, not 0.6 um, because a turned finger next
+to a plain one leaves notches in the thick-oxide marker that fail the hvi and hvntm spacing rules.
 
 A width below 0.42 um, a length below 0.5 um, a value off the 0.005 um grid, an odd finger count for a common
 centroid or a value that is not a number raises ``ParameterError`` and names the limit. A kit that is not
@@ -138,11 +163,11 @@ are in tests/test_benches.py.
 Results
 -------
 
-These figures come from ``signoff run signoff/primitives.toml`` on 2026-12-24, on the extracted netlists with
-Magic RC extraction. Each binding row is the worst of eleven corners: the nine of the specification and two
-crossings of transistors against passives that the configuration adds (ss_m40_rlow, slow transistors with low
-resistance and capacitance, and ff_125_rhigh, fast transistors with high resistance and capacitance). Every
-corner is at 3.3 V, because the specification has no other supply.
+These figures come from ``signoff run signoff/primitives.toml`` of 2026-12-24 with the pairs drawn turned, on the
+extracted netlists with Magic RC extraction. Each binding row is the worst of eleven corners: the nine of the
+specification and two crossings of transistors against passives that the configuration adds (ss_m40_rlow, slow
+transistors with low resistance and capacitance, and ff_125_rhigh, fast transistors with high resistance and
+capacitance). Every corner is at 3.3 V, because the specification has no other supply.
 
 .. list-table::
    :header-rows: 1
@@ -152,23 +177,23 @@ corner is at 3.3 V, because the specification has no other supply.
      - Limit
      - Worst corner
    * - pair_offset
-     - -0.0053 mV
+     - 5.0e-7 mV
      - -0.2 to 0.2 mV
-     - ss_m40
+     - ff_27
    * - mirror_error
      - 0.0101 %
      - -0.3 to 0.3 %
      - ff_m40
    * - latch_offset
-     - 0.0050 mV
+     - 2.1e-7 mV
      - -0.5 to 0.5 mV
      - ff_125
    * - resistor_error
-     - -0.0301 %
+     - -0.0490 %
      - -0.1 to 0.1 %
      - ss_m40_rlow
    * - pair_sigma (stretch)
-     - 1.25 mV
+     - 1.68 mV
      - none
      - tt_27
    * - mirror_sigma (stretch)
@@ -176,13 +201,16 @@ corner is at 3.3 V, because the specification has no other supply.
      - none
      - tt_27
    * - latch_sigma (stretch)
-     - 7.68 mV
+     - 6.13 mV
      - none
      - tt_27
    * - resistor_sigma (stretch)
-     - 0.65 %
+     - 0.60 %
      - none
      - tt_27
+
+With the S port on one bus and the B sources reached through the middle link, the same run gave a pair_offset of
+-0.38 mV, which is why a linked net is labelled at the middle of its link.
 
 .. list-table::
    :header-rows: 1
@@ -191,20 +219,20 @@ corner is at 3.3 V, because the specification has no other supply.
      - Area (um2)
      - Wiring capacitance (fF)
    * - diff_pair
-     - 582
-     - 40.0
+     - 617
+     - 40.2
    * - current_mirror
      - 486
      - 34.3
    * - latch_pair
-     - 229
-     - 19.7
+     - 193
+     - 14.6
    * - cascode_pair
-     - 138
-     - 9.2
+     - 151
+     - 8.5
    * - resistor_array
      - 516
-     - 15.6
+     - 15.7
    * - ptap_ring
      - 143
      - 0
@@ -236,15 +264,15 @@ that the class writes the same devices as the xschem netlist in cells/. No bench
      - Area (um2)
    * - diff_pair_min
      - W 0.42 um, L 0.5 um, 2 fingers a side
-     - 118
+     - 157
    * - current_mirror_1to1
-     - W 4 um, L 2 um, 2 reference fingers at 1:1 (ROOR)
-     - 259
+     - W 4 um, L 2 um, 2 reference fingers at 1:1 (RORO)
+     - 302
    * - latch_pair_min
      - W 0.42 um, L 0.5 um, 2 fingers a side
-     - 133
+     - 127
    * - resistor_array_parallel
-     - res_high_po_1p41, L 7 um, two parallel groups of 4 units
+     - res_high_po_1p41, L 7 um, two parallel groups of 4 units, turned
      - 516
    * - resistor_array_string
      - res_high_po_0p69, L 3 um, one series group of 8 units
@@ -281,19 +309,19 @@ in xschem/, so the comparator schematic can place it.
      - Area (um2)
    * - diff_pair_input
      - diff_pair
-     - W 16 um, L 1 um, 4 fingers a side (ABBAABBA)
-     - 608
+     - W 16 um, L 1 um, 4 fingers a side (ABBABAAB)
+     - 632
    * - diff_pair_steer
      - diff_pair
-     - W 2 um, L 0.5 um, 2 fingers a side (ABBA)
-     - 138
+     - W 2 um, L 0.5 um, 2 fingers a side (ABAB)
+     - 151
    * - current_mirror_tail
      - current_mirror
      - W 1 um, L 0.5 um, 2 reference fingers at 1:4 (OOROOOOROO)
      - 203
    * - resistor_array_load
      - resistor_array
-     - res_high_po_1p41, L 12 um, two series groups of 6 units
+     - res_high_po_1p41, L 12 um, two series groups of 6 units, turned
      - 883
    * - resistor_array_bias
      - resistor_array
@@ -316,6 +344,51 @@ left out, and takes the symbol from the base cell, so the pins keep their names,
 resistor_array_bias, which has one group, is that of resistor_array without B1 and B2. LVS matches each layout
 against its xschem netlist in cells/. tests/test_variants.py checks that each netlist holds exactly the devices
 that the class writes and that the schematics and symbols are as the script writes them now.
+
+Paired differences
+------------------
+
+Each matched primitive prints the difference between the extracted capacitances of its paired nets, because an
+uneven capacitance on the comparator's master nodes is an offset of 1.68 mV for each fF. ``make pairs`` extracts
+the matched cells with ``signoff extract`` and runs ``python -m pretrack.pairs --all``. For each pair of nets
+(D1 and D2, G1 and G2, S1 and S2, A1 and B1, A2 and B2, REF and OUT of a 1:1 mirror, and the inner nodes of the
+two resistor groups at the same place along their chains) it sums every extracted capacitor between two nets
+and prints the coupling between the two, each one's capacitance to every other net with the partner's to the
+swapped net, and the totals. The figure of a cell is the largest difference, with its sign. The limit is 0.05 fF
+for the latch and input pairs and 0.1 fF for the other matched cells. A 1:4 mirror has no paired nets, because
+its sides have unequal finger counts by design. CI runs the target after the layout check. It fails on a cell
+over its limit unless signoff/pending holds the row ``pretrack:pairs:CELL``, and on a pending row whose cell
+passes.
+
+The table is the output of ``make pairs`` on 2026-12-24.
+
+================================  ==========  =======  ==============
+Cell                              Figure fF   Limit    Verdict
+================================  ==========  =======  ==============
+diff_pair                         0.0000      0.05     pass
+diff_pair_min                     0.0000      0.05     pass
+diff_pair_input                   0.0000      0.05     pass
+diff_pair_steer                   0.0000      0.1      pass
+latch_pair                        0.0000      0.05     pass
+latch_pair_min                    0.0000      0.05     pass
+cascode_pair                      0.0000      0.1      pass
+current_mirror_1to1               0.0000      0.1      pass
+resistor_array                    -1.0493     0.1      miss, pending
+resistor_array_parallel           0.0000      0.1      pass
+resistor_array_string             0.0000      0.1      pass
+resistor_array_wide               -0.5295     0.1      miss, pending
+resistor_array_load               0.0000      0.1      pass
+resistor_array_bias               0.0000      0.1      pass
+================================  ==========  =======  ==============
+
+Before the pairs were turned, the extracted latch_pair held 3.24 fF between D1 and D2, 3.13 fF from D1 to S
+against 2.71 fF from D2 to S, and the input pair 2.21 fF from G1 to VSS against 2.97 fF from G2. Turned, the
+latch pair holds 0.97 fF between D1 and D2 and 3.18 fF from each to S, and the total on each of D1 and D2 fell
+from 11.1 fF to 6.8 fF. The input pair holds 3.00 fF from each gate to VSS. The cascode's G, which is ENI in the
+comparator, grew from 2.4 fF to 3.5 fF with its second bus. The two ratio arrays miss, for the reason given under
+Cells. tests/test_pairs.py holds the figure against a hand sum of the capacitors of an extracted latch pair, and
+against hand-written netlists just past the limit, with the larger side first and second, and with a net
+missing, an unknown net or a garbled line, each of which must fail.
 
 Layout check
 ------------

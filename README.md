@@ -8,15 +8,15 @@ Each primitive is a Python class that writes Magic Tcl. The Tcl calls the kit's 
 
 | Cell | Layout | Ports | Reference size |
 |---|---|---|---|
-| diff_pair | nfet_g5v0d10v5 fingers in one row in common-centroid order (ABBA, ABBAABBA, ...), one dummy at each end with gate, source and drain on the ring, inside a p-tap ring | D1 D2 G1 G2 S VSS | W 8 um, L 2 um, 4 fingers a side (64 um2 a side) |
-| current_mirror | reference fingers R spread mirror-symmetrically among the output fingers O (1:4 gives OOROOOOROO), end dummies, p-tap ring | REF OUT G S VSS | W 4 um, L 2 um, 2 reference fingers, ratio 1:4 |
-| latch_pair | cross-coupled pair in ABBA order, end dummies, p-tap ring, cross links of equal length at the two row ends | D1 D2 S VSS | W 2 um, L 0.5 um, 4 fingers a side |
-| cascode_pair | common-gate pair on one gate with a source each, fingers in ABBA order, end dummies, p-tap ring | D1 D2 G S1 S2 VSS | W 2 um, L 0.5 um, 2 fingers a side |
-| resistor_array | res_high_po units in one row with a dummy unit at each end, one group or two interleaved groups (ABBA...), in series or in parallel, p-tap ring | A1 A2 B1 B2 VSS (A1 A2 VSS for one group) | res_high_po_1p41, L 7 um, two series groups of 4 units |
+| diff_pair | nfet_g5v0d10v5 fingers in one row in common-centroid order (ABBABAAB for four a side, ABAB for two), the B fingers turned half a turn so that both sides see the same wiring, one dummy at each end with gate, source and drain on the ring, inside a p-tap ring | D1 D2 G1 G2 S VSS | W 8 um, L 2 um, 4 fingers a side (64 um2 a side) |
+| current_mirror | reference fingers R spread mirror-symmetrically among the output fingers O (1:4 gives OOROOOOROO, 1:1 is drawn as a pair, RORO), end dummies, p-tap ring | REF OUT G S VSS | W 4 um, L 2 um, 2 reference fingers, ratio 1:4 |
+| latch_pair | cross-coupled pair in the order of diff_pair, D1 with the B gates below the row and D2 with the A gates above it, end dummies, p-tap ring | D1 D2 S VSS | W 2 um, L 0.5 um, 4 fingers a side |
+| cascode_pair | common-gate pair on one gate with a source each, in the order of diff_pair, end dummies, p-tap ring | D1 D2 G S1 S2 VSS | W 2 um, L 0.5 um, 2 fingers a side |
+| resistor_array | res_high_po units in one row with a dummy unit at each end, one group or two interleaved groups (ABBABAAB...), in series or in parallel, group B optionally turned half a turn, p-tap ring | A1 A2 B1 B2 VSS (A1 A2 VSS for one group) | res_high_po_1p41, L 7 um, two series groups of 4 units |
 | ptap_ring | closed p-tap ring (tap, licon, li, mcon, met1) around a given box | VSS | 10 um x 10 um inside |
 | nwell_ring | n-well over a given box with a closed n-tap ring (tap, licon, li, mcon, met1), biased from its own port | VNW | 10 um x 10 um inside |
 
-The user guide of the library, with the parameters, the benches, the layout check and the sign-off figures, is doc/primitives.rst. The design review table is doc/design_review.rst.
+The user guide of the library, with the parameters, the benches, the paired capacitance differences (`make pairs`), the layout check and the sign-off figures, is doc/primitives.rst. The design review table is doc/design_review.rst.
 
 ## Comparator
 
@@ -50,10 +50,10 @@ The tests run on one worker for each core that the process may use (pytest-xdist
 
 | Folder | Contents |
 |---|---|
-| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the comparator sizes and sizing, the regen and kickback bench figures, and the noise sizing and bench |
+| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, and the noise sizing and bench |
 | xschem/ | schematics, symbols and testbenches, with the scripts that write the regular ones (variants.py and the bench writers, one for each bench, with benchwriter.py) |
 | cells/ | netlists of every cell, written by xschem |
 | benches/ | netlisted bench decks |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list, and in signoff/study/ configurations for studies that CI does not run |
 | tests/ | pytest, with tests/cases/ for the project's own inputs |
 | doc/ | user guide, design review table and layout pictures |
