@@ -247,22 +247,23 @@ preamplifier that has not settled from a nominal run that decides correctly on i
 has almost no offset. The project rows memory_offset (within 2 mV) and settled (0.95 or more) hold these at the
 nine corners without mismatch.
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+Results of ``signoff run signoff/comparator.toml`` on the schematic, in the clean-clone CI run of commit 8b32b5b
+(2026-12-24). The 3.3 V memory row is from the run before it, of 2026-12-24:
 
 ==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
 Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27  ff_125  Limit
 ==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
-offset sigma (mV)   2.13    2.02    2.29    2.03    2.13    2.29    2.02    2.13   2.30    max 3
-offset mean (mV)    0.19    0.17    0.21    0.17    0.18    0.21    0.17    0.19   0.21    -2 to 2
-memory, 2.5 V (mV)  -0.025  -0.025  0.025   0.025   -0.025  0.025   0.025   0.025  0.025   -2 to 2
+offset sigma (mV)   1.58    1.50    1.73    1.50    1.58    1.72    1.50    1.59   1.74    max 3
+offset mean (mV)    -0.20   -0.20   -0.19   -0.20   -0.20   -0.19   -0.20   -0.20  -0.18   -2 to 2
+memory, 2.5 V (mV)  -0.025  -0.025  0.025   -0.025  -0.025  0.025   -0.025  -0.025 0.025   -2 to 2
 memory, 3.3 V (mV)  -0.025  -0.025  0.025   0.025   -0.025  0.025   0.025   0.025  0.025   printed
 settled             0.999   1.000   0.998   0.996   0.994   0.989   1.000   1.000  1.000   min 0.95
 ==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
 
 The memory offsets are +-0.025 mV, the middle of the last 0.05 mV step on either side of zero. The sigma sits
-near the hand figure of the sizing module (2.13 mV against 1.93 mV at tt_27, tests/test_offset_bench.py). It
-leaves 0.7 mV to the 3 mV limit for the layout, and the plan's aim of 2 mV on the schematic is missed by 0.3 mV at
-the hot corners.
+near the hand figure of the sizing module (1.93 mV at tt_27). It leaves 1.26 mV to the 3 mV limit for the
+layout. The draws follow the order of the devices in the netlist, so they changed when the pairs took their
+turned finger order: the run before gave 2.13 to 2.30 mV with the ABBAABBA order.
 
 One search in one transient
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -285,7 +286,7 @@ icmr at ff_125 (low, high)                0.244921, 3.3 V             the same
 
 The memory offset at ss_m40 moves by one step of the 0.05 mV resolution, from one side of zero to the other. In
 the sign-off run on two cores of 2026-12-24 (commit 3f496ed's decks for offset and memory) the 40-sample sigma
-and mean moved by at most 0.01 mV at every corner against the table above (sigma 2.13, 2.02, 2.29, 2.02, 2.13,
+and mean moved by at most 0.01 mV at every corner against the run before it with the old decks (sigma 2.13, 2.02, 2.29, 2.02, 2.13,
 2.29, 2.03, 2.14 and 2.30 mV; mean 0.19, 0.17, 0.21, 0.17, 0.18, 0.21, 0.18, 0.19 and 0.21 mV), and the memory
 offsets at ss_m40, ff_m40 and ff_27 moved by one step.
 
@@ -370,13 +371,12 @@ Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schemati
 Figure            tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
 kick (mV)         5.14   5.54    4.77    5.39    4.95   4.58    6.84    6.37   6.48    max 10
-energy (pJ)       4.09   4.01    4.17    3.58    3.66   3.73    4.59    4.69   4.76    max 5
+energy (pJ)       4.18   4.09    4.26    3.67    3.75   3.82    4.67    4.77   4.85    max 5
 vcm_low_v (V)     0.54   0.68    0.31    0.72    0.58   0.36    0.63    0.49   0.24    max 0.5
 vcm_high_v (V)    3.3    3.3     3.3     3.3     3.3    3.3     3.3     3.3    3.3     min 2.5
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
 
-The energy row of this run predates the input step, so it counts a repeated decision. With the flip, ff_125
-reads 4.85 pJ in the signoff sim run of the energy bench above. The largest kick at every corner comes at EN
+The energy row is from the clean-clone CI run of commit 8b32b5b, whose counted decision flips. The largest kick at every corner comes at EN
 falling. Both rows hold on the schematic, but not with the margin that the plan aims for (3 mV and 2 pJ): the
 energy leaves 0.15 pJ at ff_125 for the layout. Most of the energy is the bias and tail current over the 18 ns
 EN window, and the lead is long because the weak driver of the cascode
@@ -481,3 +481,116 @@ runs of 100 strobes at tt_27 with and without it, on the same preamplifier sampl
 over the 300 strobes, so leaving the latch out reads the figure 5.8 % low. The review expected 11 to 15 %.
 
 Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists.
+
+Pre-layout netlist
+------------------
+
+The comparator is sized against a netlist that stands for the layout before the layout exists. ``make
+prelayout`` extracts the seven primitives with ``signoff extract`` (Magic RC extraction, the parasitics of
+signoff/primitives.toml), and ``python3 -m pretrack.prelayout`` writes build/prelayout/comparator.spice: the
+schematic netlist cells/comparator.spice with each primitive's subcircuit replaced by its extracted one, and
+the routing allowance below as capacitors named Croute_*. The file is generated and never committed. You run a
+bench on it with
+
+.. code-block:: sh
+
+   make prelayout
+   signoff sim signoff/comparator.toml regen --corner ss_125 -D netlist=build/prelayout
+
+The variable ``netlist`` of signoff/comparator.toml names the folder of the comparator netlist, cells by
+default.
+
+============================================  ===========================  =================================
+Nets                                          Allowance                    Source of the figure
+============================================  ===========================  =================================
+CLKS, ENB, STB, STP, RTOP, SB, RB             10 fF each to VSS            wiring budget of a switching net
+ENI                                           1.5 fF to VSS                tail settling at ss_125
+SB1, D1, D2, D3 (strobe_buffer), T, P1, P2    2 fF each to VSS             wiring budget of an internal net
+(slave_latch), N1, N2 (sr_latch)
+OUTP, OUTN                                    5 fF each to VSS             wiring budget
+MP, MN                                        4 fF each to VSS and 1 fF    route from the load through the
+                                              from MP to MN                equalisers, cascode and latch
+                                                                           pair to the slave latch on the
+                                                                           core's axis
+============================================  ===========================  =================================
+
+The master nodes carry 5 fF each, of which 1 fF is coupling, which counts twice in tau. The extracted latch pair
+adds 6.8 fF on each master node and 0.97 fF between them, against 11.1 fF and 3.24 fF before the pairs were
+drawn turned.
+
+Results on the pre-layout netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is from ``signoff run signoff/comparator.toml -D netlist=build/study/prelayout --only spec`` of
+2026-12-24, a study run outside CI on the layouts of commit f83dd23 (a copy of build/prelayout). The energy
+bench counts a flipping decision. A dash means that the bench printed no figure at that corner, for the reason
+given below the table. The last column is the worst corner of the schematic in the clean-clone CI run of commit 8b32b5b.
+
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
+Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit     Schematic
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
+tau (ps)            198.1   149.0   279.0   168.6   223.3   310.4   130.7   174.1   247.6   max 300   194.9
+tail (%)            2.17    0.02    10.6    2.17    9.51    23.1    0.09    0.12    2.82    max 5     1.60  
+residue (uV)        0.0036  0.0001  0.018   0.0005  0.0092  0.023   0.0001  0.0003  0.0063  max 0.1   0.0017
+offset sigma (mV)   1.98    1.90    -       1.90    -       -       1.90    1.98    2.00    max 3     1.74 
+offset mean (mV)    -0.40   -0.36   -       -0.35   -       -       -0.36   -0.41   -0.54   -2 to 2   -0.20 
+memory (mV)         -0.075  -0.025  -       -0.025  -       -       -0.075  -0.075  -0.075  -2 to 2   +-0.025
+settled             0.963   0.974   0.932   0.852   0.826   0.794   0.994   0.992   0.980   min 0.95  0.989
+noise (uV)          176.4   137.4   231.8   145.2   -       232.6   147.6   180.9   233.6   max 500   298.7  
+energy (pJ)         5.07    4.98    5.15    4.55    4.63    4.71    5.57    5.66    5.75    max 5     4.85    
+kick (mV)           4.27    5.26    3.75    5.24    4.03    3.04    5.68    5.18    4.78    max 10    6.84  
+vcm_low_v (V)       0.63    0.84    -       0.84    -       -       0.71    0.57    0.37    max 0.5   0.72 
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
+
+Every bench ran at the nine corners, and the offset rows with 40 samples a corner. The rows that miss are tau,
+tail settling, settled and energy, and the offset, memory, noise and common-mode benches print no figure at the
+slow and hot corners. Kickback and residue hold.
+
+- The decision arrives after EN falls. The offset, memory, noise and common-mode benches read OUTP and OUTN as
+  EN falls, 4 ns after the strobe. With 10 fF on CLKS, STB, STP, SB and RB and 2 fF on the inner nets, the
+  strobe-to-OUTP delay is 4.66 ns at ss_125, 3.33 ns at tt_27 and 2.47 ns at ff_m40, against 3.14, 2.23 and
+  1.64 ns on the schematic (direct transients of the energy decks of both runs, 2026-12-24). At tt_125, ss_27
+  and ss_125 the bench therefore reads the decision of the cycle before, and the search does not flip across
+  its span, or a decision voids (121 of the 360 offset samples, among them 2 at ff_125). The hold, or the
+  delay of the strobe buffer and slave latch, is sized for this load in the next step.
+- The cascode gate ENI carries 3.5 fF of the cascode pair's own wiring, 1.1 fF more than before the pair was
+  drawn turned, and the 1.5 fF allowance. Tail settling is 23.1 % at ss_125 and settled 0.79, which is finding
+  19 of the design review: the weak PMOS pull-up of ENI sets the lead.
+- tau is 310 ps at ss_125 with 5 fF of route on each master node. Before the pairs were turned, with the same
+  allowance, it was 363 ps.
+- The energy rises by about 1 pJ at every corner, from the 10 fF on each switching net and from the flipping
+  decision, and ff_125 reads 5.75 pJ against the 5 pJ limit. The plan's schematic target of 3.8 pJ holds this
+  margin.
+- The noise command sizes its sources from .noise of the pre-layout netlist at each corner. Its figure reads 20
+  to 25 % below the schematic's, which was not studied further here. The bench also decides at EN fall, so at
+  ss_27 it stopped on a decision with OUTP equal to OUTN.
+
+Systematic offset
+~~~~~~~~~~~~~~~~~
+
+The systematic offset of the layout is the nominal offset of the pre-layout netlist, without mismatch. The
+offset bench resolves 0.05 mV, so a study bench, offset_fine, runs the same search in 16 halvings to 0.39 uV and
+reads each decision 1.1 ns after EN falls, once STROBE is low, so that a slow slave latch still counts. Its
+writer is ``xschem/offset_fine_tb.py``, and signoff/study/prelayout.toml adds it to the comparator's
+configuration for ``signoff sim`` only:
+
+.. code-block:: sh
+
+   signoff sim signoff/study/prelayout.toml offset_fine --corner tt_27,ss_125,ff_m40 --samples 0 \
+       -D netlist=build/prelayout
+
+Runs of 2026-12-24 on the layouts of commit f83dd23:
+
+=================================  ==========  ==========  ==========
+Netlist                            tt_27       ss_125      ff_m40
+=================================  ==========  ==========  ==========
+schematic (mV)                     -0.0002     0.0002      -0.0002
+pre-layout (mV)                    -0.0998     -0.0998     -0.0998
+=================================  ==========  ==========  ==========
+
+The pre-layout netlist is within the 0.3 mV that this step aims for, and within the 0.5 mV that the extracted
+layout is allowed. Its offset is the same at the three corners, as a capacitive imbalance is. The paired
+differences of the seven primitives are all zero (doc/primitives.rst, section Paired differences), and the
+allowance is symmetric, but the turned load array carries the 10 ohm difference of Magic's top and bottom head
+links between its two groups. With the load's two sides exchanged in a copy of the netlist, the offset at tt_27
+read +0.0002 mV, so the load and the rest of the netlist each give about half of the -0.1 mV.

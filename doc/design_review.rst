@@ -92,7 +92,8 @@ Findings
      - The hand sigma is held to 2.45 mV and the systematic offset to 1.2 mV, taken from one extracted nominal
        run. The load term uses Id/gm with the head mismatch, and the load and latch terms add linearly.
      - tests/test_offset_bench.py, test_hand_sigma_against_a_monte_carlo, runs 40 seeds of the offset bench at
-       tt_27 on the schematic against the hand sigma (2.13 mV against 1.93 mV on 2026-12-24), and
+       tt_27 on the schematic against the hand sigma (2.13 mV against 1.93 mV on 2026-12-24, with the finger
+       order of before the pairs were turned), and
        test_systematic_offset_against_the_nominal_run holds the nominal offset within the 0.05 mV resolution.
        The offset rows run at the nine corners on the schematic. The extracted rows follow in step 10.
    * - 7
@@ -266,8 +267,8 @@ ngspice model of the plan. Four more cases were found, and the plan now carries 
 Review of the layout step
 -------------------------
 
-The review of the plan with the primitives extracted added findings 17 to 21. Findings 17 to 20 (the
-primitives' own wiring and its offset) are entered with the pre-layout netlist; finding 21 is closed here.
+The review of the plan with the primitives extracted added findings 17 to 21. The figures of the pre-layout
+netlist below are from the study run of 2026-12-24 in the comparator guide (section Pre-layout netlist).
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +279,56 @@ primitives' own wiring and its offset) are entered with the pre-layout netlist; 
      - Severity
      - Fix adopted
      - Checked in
+   * - 17
+     - The primitives alone use the master nodes' wiring budget. With the seven primitives extracted, tau at
+       ss_125 is 367 ps (limit 300), tail settling 12.2 % (limit 5) and the residue 0.70 uV (limit 0.1).
+       Coupling between MP and MN counts twice: 5 fF of 10 fF moved into it takes tau from 261 to 301 ps.
+     - high
+     - The comparator is sized against a pre-layout netlist (extracted primitives and a routing allowance), with
+       the MP to MN coupling counted twice, and the latch pair is redrawn so its D1 and D2 rails do not run side
+       by side.
+     - ``make prelayout`` and tests/test_prelayout.py. The latch pair is drawn with D1 below the row and D2
+       above it (tests/test_more_primitives.py, test_latch_rails_on_opposite_sides), which takes D1 to D2 from
+       3.24 to 0.97 fF and each master node from 11.1 to 6.8 fF. Every bench ran at the nine corners on the
+       pre-layout netlist with 5 fF on each master node, 1 fF of it coupling: tau 310 ps, tail settling 23.1 %
+       and the residue 0.023 uV at ss_125. Tau and tail settling still miss, and the sizing against this
+       netlist (step 6) closes them.
+   * - 18
+     - The layout builds in an offset. One fF of difference between MP and MN is 1.68 mV at tt_27, ss_125 and
+       ff_m40 alike, 0.05 fF from STP to MP alone is 0.71 mV, and the extracted primitives already give -0.34,
+       -0.65 and -0.21 mV (tt_27, ss_125, ff_m40). A slave latch in a side column puts about 0.8 fF more on one
+       master net, 1.3 mV.
+     - high
+     - Symmetric primitive generators, each printing the difference of its paired nets; the slave latch on the
+       core's axis; differences within MP and MN, and in any switching net's coupling to them, under 0.15 fF in
+       the wiring table.
+     - The pairs are drawn turned half a turn, and ``make pairs`` in CI prints every paired difference
+       (tests/test_pairs.py, and the point-symmetry tests of tests/test_primitives.py). Every difference of the
+       primitives that the comparator uses is 0.000 fF. The ratio arrays resistor_array and resistor_array_wide
+       miss and stand as tool rows in signoff/pending. The nominal offset of the pre-layout netlist is -0.0998 mV
+       at tt_27, ss_125 and ff_m40 (fine offset bench, 0.39 uV). The slave latch on the axis and the wiring table
+       follow with the layout (steps 7 and 8).
+   * - 19
+     - ENI's capacitance sets the lead and its coupling sets the kick. At ss_125, 2 fF more on ENI takes tail
+       settling from 1.6 % to 5.6 % (27 % at 10 fF). One fF from ENI to INP lifts the kick at ff_m40 from 6.84
+       to 14.0 mV (ENB 11.3, STP 9.2). The plan budgeted ENI by its energy only and kept switching nets away from
+       the master nodes but not from the inputs.
+     - high
+     - The ENI driver and the lead are sized for the extracted load; INP and INN join the nets that no switching
+       net crosses, with at most 0.3 fF of coupling from any switching net.
+     - The regen bench's tail row and the kickback bench on the pre-layout netlist: with the cascode pair's 3.5
+       fF on ENI and the 1.5 fF allowance, tail settling is 23.1 % at ss_125 and the kick at most 5.68 mV
+       (ff_m40). The ENI driver and the lead are sized in step 6, and the coupling to INP and INN is judged in
+       the wiring table (step 8).
+   * - 20
+     - The energy budget does not close. Fifteen fF on each of the eight switching nets adds 1.15 pJ and the
+       CMOS cells' internal nets with OUTP and OUTN 0.18 pJ more, so a 3.8 pJ schematic ends at 5.13 pJ.
+     - medium
+     - Every net, internal ones included, is budgeted: 10 fF for a switching net (about 0.9 pJ in all) and 2 fF
+       for an internal one (0.2 pJ), so the schematic target is 3.8 pJ, with 3.5 pJ as the aim.
+     - The energy bench counts a flipping decision (tests/test_energy_bench.py). On the pre-layout netlist with
+       its allowance it reads 5.75 pJ at ff_125, against 4.85 pJ on the schematic. The schematic target of
+       3.8 pJ is step 6.
    * - 21
      - The CI count is about half of what the benches run: each offset decision was two cycles, so the offset
        rows were 7,920 cycles and the half-width fault another 7,920, about 18,700 in all, and CI on two cores
