@@ -570,9 +570,10 @@ Systematic offset
 
 The systematic offset of the layout is the nominal offset of the pre-layout netlist, without mismatch. The
 offset bench resolves 0.05 mV, so a study bench, offset_fine, runs the same search in 16 halvings to 0.39 uV and
-reads each decision 1.1 ns after EN falls, once STROBE is low, so that a slow slave latch still counts. Its
-writer is ``xschem/offset_fine_tb.py``, and signoff/study/prelayout.toml adds it to the comparator's
-configuration for ``signoff sim`` only:
+reads each decision 3.9 ns after EN falls, long after STROBE, so that a slow slave latch still counts (at
+ss_125 a read 1.1 ns after EN fell caught outputs still switching). The input then moves 1.1 ns before EN
+rises again. Its writer is ``xschem/offset_fine_tb.py``, and signoff/study/prelayout.toml adds it to the
+comparator's configuration for ``signoff sim`` only:
 
 .. code-block:: sh
 
@@ -581,16 +582,20 @@ configuration for ``signoff sim`` only:
 
 Runs of 2026-12-24 on the layouts of commit f83dd23:
 
-=================================  ==========  ==========  ==========
-Netlist                            tt_27       ss_125      ff_m40
-=================================  ==========  ==========  ==========
-schematic (mV)                     -0.0002     0.0002      -0.0002
-pre-layout (mV)                    -0.0998     -0.0998     -0.0998
-=================================  ==========  ==========  ==========
+=======================================  ==========  ==========  ==========
+Netlist                                  tt_27       ss_125      ff_m40
+=======================================  ==========  ==========  ==========
+schematic (mV)                           -0.0002     0.0002      -0.0002
+pre-layout (mV)                          -0.0525     -0.0588     -0.0518
+pre-layout, load sides exchanged (mV)    0.0447      0.0584      0.0416
+=======================================  ==========  ==========  ==========
 
-The pre-layout netlist is within the 0.3 mV that this step aims for, and within the 0.5 mV that the extracted
-layout is allowed. Its offset is the same at the three corners, as a capacitive imbalance is. The paired
-differences of the seven primitives are all zero (doc/primitives.rst, section Paired differences), and the
-allowance is symmetric, but the turned load array carries the 10 ohm difference of Magic's top and bottom head
-links between its two groups. With the load's two sides exchanged in a copy of the netlist, the offset at tt_27
-read +0.0002 mV, so the load and the rest of the netlist each give about half of the -0.1 mV.
+The pre-layout netlist is within the 0.3 mV that this step aims for at the three corners, and within the 0.5 mV
+that the extracted layout is allowed. The paired differences of the seven primitives are all zero (doc/
+primitives.rst, section Paired differences), and the allowance is symmetric, but the turned load array carries
+the 10 ohm difference of Magic's top and bottom head links between its two groups. With the load's two sides
+exchanged in a copy of the netlist the offset changes sign, so the load gives -0.047 to -0.059 mV and the rest of
+the netlist at most 0.005 mV. A first version of the study bench kept the twelve strobes of the offset bench for
+its nineteen cycles, so its last decisions read a held output (tests/test_offset_fine_bench.py,
+test_every_decision_has_its_strobe, now holds the count). Its figure of -0.0998 mV at all three corners is
+void.

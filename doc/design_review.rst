@@ -305,8 +305,9 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
      - The pairs are drawn turned half a turn, and ``make pairs`` in CI prints every paired difference
        (tests/test_pairs.py, and the point-symmetry tests of tests/test_primitives.py). Every difference of the
        primitives that the comparator uses is 0.000 fF. The ratio arrays resistor_array and resistor_array_wide
-       miss and stand as tool rows in signoff/pending. The nominal offset of the pre-layout netlist is -0.0998 mV
-       at tt_27, ss_125 and ff_m40 (fine offset bench, 0.39 uV). The slave latch on the axis and the wiring table
+       miss and stand as tool rows in signoff/pending. The nominal offset of the pre-layout netlist is -0.053,
+       -0.059 and -0.052 mV at tt_27, ss_125 and ff_m40 (fine offset bench, 0.39 uV), almost all of it from
+       the load array. The slave latch on the axis and the wiring table
        follow with the layout (steps 7 and 8).
    * - 19
      - ENI's capacitance sets the lead and its coupling sets the kick. At ss_125, 2 fF more on ENI takes tail

@@ -82,3 +82,12 @@ def test_offset_one_step_apart_is_told_apart(tmp_path):
 def test_comparator_that_never_flips_prints_nothing(tmp_path, outputs):
     log = simulate(tmp_path / outputs, stand_in(0.0, outputs), body())
     assert not re.search(r"^offset_mv = ", log, re.M)
+
+
+def test_every_decision_has_its_strobe():
+    sources, _ = offset_fine_tb.parts()
+    timing = {name: value for name, _, _, value in sources}
+    rises = timing["Vst"].count("{vdd}") // 2
+    enables = timing["Ven"].count("{vdd}") // 2
+    print(f"{enables} EN pulses and {rises} strobes for {offset_fine_tb.STEPS + 3} cycles")
+    assert rises == enables == offset_fine_tb.STEPS + 3

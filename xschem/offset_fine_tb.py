@@ -7,23 +7,13 @@ from benchwriter import HERE
 OUTPUT = HERE / "offset_fine_tb.sch"
 STEPS = 16
 SPAN = offset_tb.SPAN
-# Read 1.1 ns after EN falls, once STROBE is low, so that a slow slave latch still counts
-LATE = 1.1e-9
+# Read 3.9 ns after EN falls, long after STROBE, so that a slow slave latch still counts. The input then
+# moves 1.1 ns before EN rises again.
+LATE = 3.9e-9
 
 
 def parts():
-    times = offset_tb.cycles(count=STEPS + 3)
-    sources, _ = offset_tb.parts()
-    control = "\n".join([
-        ".control",
-        "set num_threads=1",
-        "option reltol=1e-4",
-        "save v(vdd) v(outp) v(outn)",
-        "",
-        *benchwriter.search("offset", "offset_mv", times, STEPS, SPAN, late=LATE),
-        ".endc",
-    ])
-    return sources, control
+    return offset_tb.parts(STEPS, LATE)
 
 
 def schematic():

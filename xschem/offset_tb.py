@@ -23,8 +23,8 @@ def cycles(count=STEPS + 3, lead=TIMING["lead"], idle=TIMING["idle"]):
     return times
 
 
-def parts():
-    times = cycles()
+def parts(steps=STEPS, late=0.0):
+    times = cycles(count=steps + 3)
     sources = [
         ("Vdd", "VDD", "GND", "{vdd}"),
         ("Vss", "VSS", "GND", "0"),
@@ -39,7 +39,7 @@ def parts():
         "option reltol=1e-4",
         "save v(vdd) v(outp) v(outn)",
         "",
-        *benchwriter.search("offset", "offset_mv", times, STEPS, SPAN),
+        *benchwriter.search("offset", "offset_mv", times, steps, SPAN, late=late),
         ".endc",
     ])
     return sources, control
