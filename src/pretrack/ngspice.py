@@ -1,4 +1,4 @@
-"""ngspice batch runs"""
+"""ngspice batch runs and netlist text"""
 
 import os
 import shutil
@@ -27,3 +27,14 @@ def run(folder, deck, name, error, timeout=600):
     if result.returncode != 0:
         raise error(f"ngspice {name} exited {result.returncode} in {folder}")
     return log
+
+
+def statements(lines):
+    """(index of the first line, text) of each statement, with its + continuation lines joined."""
+    joined = []
+    for index, line in enumerate(lines):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((index, line))
+    return joined

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .ngspice import statements
 from .primitives import make
 from .primitives.cascode_pair import CascodePair
 from .primitives.current_mirror import CurrentMirror
@@ -91,22 +92,12 @@ class Extracted:
         return sum(value for key, value in self.capacitance.items() if net in key)
 
 
-def joined_lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def read_extracted(path, cell):
     """Nets, capacitance between nets and resistor devices of cell in an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise PairsError(f"no extracted netlist at {path}")
-    lines = joined_lines(path.read_text())
+    lines = [(index + 1, line) for index, line in statements(path.read_text().splitlines())]
     start = next((index for index, (_, line) in enumerate(lines)
                   if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1:2] == [cell]),
                  None)

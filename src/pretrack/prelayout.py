@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .ngspice import statements
 from .sizes import OWN_CELLS, PRIMITIVES
 
 TOP = "comparator"
@@ -68,17 +69,6 @@ class Block:
 
 # Netlist text
 
-def statements(lines):
-    """(index of first line, text) with continuations joined."""
-    joined = []
-    for index, line in enumerate(lines):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((index, line))
-    return joined
-
-
 def blocks(text, source):
     """{name: Block} of every .subckt in text; PrelayoutError on a nested, unclosed or repeated one."""
     lines = text.splitlines()
@@ -134,7 +124,7 @@ def nets(block, source):
     return found
 
 
-def farads(value):
+def femtofarads(value):
     return f"{value * 1e15:g}f"
 
 
@@ -171,7 +161,7 @@ def allowance_lines(schematic, source, allowance, primitives):
         taken = [statement.split()[0].lower() for statement in schematic[cell].elements]
         if name.lower() in taken:
             raise PrelayoutError(f"{name}: {cell} of {source} already has an element of that name")
-        added.setdefault(cell, []).append(f"{name} {net} {other} {farads(value)}")
+        added.setdefault(cell, []).append(f"{name} {net} {other} {femtofarads(value)}")
 
     # Every inner net of the CMOS cells carries one
     covered = {(cell, net) for cell, net, other, _ in allowance.values()}

@@ -29,13 +29,12 @@ class MosRow:
     symmetric. Nets with a bus on both sides are joined through the middle gaps.
     """
 
-    def __init__(self, finger, order, wiring, bottom, top, side=CLEAR, turned=""):
+    def __init__(self, finger, order, wiring, bottom, top, turned=""):
         self.finger = finger
         self.order = order
         self.wiring = wiring
         self.bottom = bottom
         self.top = top
-        self.side = side
         self.turned = set(turned)
         self.gap = NARROW_GAP if self.turned and finger.w < NARROW else GAP
         for kind in set(order) - {"D"}:
@@ -73,9 +72,9 @@ class MosRow:
             self.buses[("top", name)] = y
             y += BUS + BUS_SPACE
         self.top_edge = y - BUS_SPACE - BUS / 2 + CLEAR
-        x0 = inside + self.side
+        x0 = inside + CLEAR
         self.positions = [x0 + index * pitch for index in range(len(self.order))]
-        right = self.positions[-1] + finger.width + self.side
+        right = self.positions[-1] + finger.width + CLEAR
         self.ring = draw_ring(layout, Rect(inside, inside, right, self.top_edge))
 
         # Every bus spans the active fingers alike, so the two sides see the same wire

@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 from .kit import Kit
+from .ngspice import statements
 
 DEVICE = re.compile(r"^[xmrcdqXMRCDQ]\S*\s")
 
@@ -20,12 +21,7 @@ class WireCheckError(RuntimeError):
 
 def subckt_ports(text, cell):
     """Ports of the .subckt named cell, and the lines of its body."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = [line for _, line in statements(text.splitlines())]
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:

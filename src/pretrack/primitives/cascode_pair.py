@@ -4,7 +4,7 @@ from .diff_pair import DiffPair
 
 
 class CascodePair(DiffPair):
-    """nfet_g5v0d10v5 cascode pair on one gate, common centroid, end dummies, p-tap ring."""
+    """nfet_g5v0d10v5 cascode pair on one gate, in the finger order of the pair, end dummies, p-tap ring."""
 
     ports = ["D1", "D2", "G", "S1", "S2", "VSS"]
     reference = {"w": 2.0, "l": 0.5, "fingers": 2}

@@ -37,7 +37,7 @@ def finger_order(per_side):
 
 
 class DiffPair:
-    """nfet_g5v0d10v5 pair, common centroid in one row, end dummies, p-tap ring.
+    """nfet_g5v0d10v5 pair in one row, common centroid from four fingers a side, end dummies, p-tap ring.
 
     The B fingers are drawn turned half a turn, with the buses of each side
     where the turn puts them, so that the two sides see the same wiring.

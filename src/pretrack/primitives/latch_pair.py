@@ -6,7 +6,7 @@ from .diff_pair import DiffPair
 
 
 class LatchPair(DiffPair):
-    """Cross-coupled nfet_g5v0d10v5 pair, common centroid, end dummies, p-tap ring.
+    """Cross-coupled nfet_g5v0d10v5 pair, in the finger order of the pair, end dummies, p-tap ring.
 
     Each drain shares a bus with the gates of the other side: D1 runs below the
     row and D2 above it, so the two never run side by side.
