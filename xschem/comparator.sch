@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} -460 320 0 0 {name=l22 sig_type=std_logic lab=BG}
 C {devices/lab_pin.sym} -360 380 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -760 -40 0 0 {name=MC1
 L=5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -40 0 0 {name=MC2
 L=5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,7 +174,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -440 -40 0 0 {name=MC3
 L=5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -280 -40 0 0 {name=MC4
 L=5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -33,6 +33,10 @@ N 180 -120 380 -120 {lab=VDD}
 N -80 120 20 120 {lab=VSS}
 N 20 120 180 120 {lab=VSS}
 N 180 120 380 120 {lab=VSS}
+N 380 -120 580 -120 {lab=VDD}
+N 580 -120 580 -90 {lab=VDD}
+N 580 -30 580 0 {lab=ENI}
+N 440 0 580 0 {lab=ENI}
 C {devices/ipin.sym} -420 -200 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -420 -160 0 0 {name=p2 lab=ENB}
 C {devices/opin.sym} -420 -120 0 0 {name=p3 lab=ENI}
@@ -105,7 +109,7 @@ C {devices/lab_pin.sym} 240 30 0 1 {name=l6 sig_type=std_logic lab=BG}
 C {devices/lab_pin.sym} 180 -60 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -60 0 0 {name=MP2
-L=4
+L=2
 W=0.42
 nf=1
 mult=1
@@ -137,3 +141,19 @@ C {devices/lab_pin.sym} 380 60 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l11 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 120 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -60 0 0 {name=MN4
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -60 0 0 {name=l14 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 580 -60 0 1 {name=l15 sig_type=std_logic lab=VSS}

@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l16 sig_type=std_logic lab=CM}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="-0.005" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 20.000n \{vdd\} 20.100n 0 26.100n 0 26.200n \{vdd\} 44.100n \{vdd\} 44.200n 0 50.200n 0 50.300n \{vdd\} 68.200n \{vdd\} 68.300n 0 74.300n 0 74.400n \{vdd\} 92.300n \{vdd\} 92.400n 0 98.400n 0 98.500n \{vdd\} 116.400n \{vdd\} 116.500n 0 122.500n 0 122.600n \{vdd\} 140.500n \{vdd\} 140.600n 0 146.600n 0 146.700n \{vdd\} 164.600n \{vdd\} 164.700n 0 170.700n 0 170.800n \{vdd\} 188.700n \{vdd\} 188.800n 0 194.800n 0 194.900n \{vdd\} 212.800n \{vdd\} 212.900n 0 218.900n 0 219.000n \{vdd\} 236.900n \{vdd\} 237.000n 0 243.000n 0 243.100n \{vdd\} 261.000n \{vdd\} 261.100n 0 267.100n 0 267.200n \{vdd\} 285.100n \{vdd\} 285.200n 0 291.200n 0 291.300n \{vdd\} 309.200n \{vdd\} 309.300n 0 315.300n 0 315.400n \{vdd\} 333.300n \{vdd\} 333.400n 0 339.400n 0 339.500n \{vdd\} 357.400n \{vdd\} 357.500n 0 363.500n 0 363.600n \{vdd\} 381.500n \{vdd\} 381.600n 0 387.600n 0 387.700n \{vdd\} 405.600n \{vdd\} 405.700n 0 411.700n 0 411.800n \{vdd\} 429.700n \{vdd\} 429.800n 0 435.800n 0 435.900n \{vdd\} 453.800n \{vdd\} 453.900n 0 459.900n 0 460.000n \{vdd\} 477.900n \{vdd\} 478.000n 0 484.000n 0 484.100n \{vdd\} 502.000n \{vdd\} 502.100n 0 508.100n 0 508.200n \{vdd\} 526.100n \{vdd\} 526.200n 0 532.200n 0 532.300n \{vdd\} 550.200n \{vdd\} 550.300n 0 556.300n 0 556.400n \{vdd\} 574.300n \{vdd\} 574.400n 0 580.400n 0 580.500n \{vdd\} 598.400n \{vdd\} 598.500n 0 604.500n 0 604.600n \{vdd\} 622.500n \{vdd\} 622.600n 0 628.600n 0 628.700n \{vdd\} 646.600n \{vdd\} 646.700n 0 652.700n 0 652.800n \{vdd\} 670.700n \{vdd\} 670.800n 0 676.800n 0 676.900n \{vdd\} 694.800n \{vdd\} 694.900n 0 700.900n 0 701.000n \{vdd\} 718.900n \{vdd\} 719.000n 0 725.000n 0 725.100n \{vdd\} 743.000n \{vdd\} 743.100n 0 749.100n 0 749.200n \{vdd\} 767.100n \{vdd\} 767.200n 0 773.200n 0 773.300n \{vdd\} 791.200n \{vdd\} 791.300n 0 797.300n 0 797.400n \{vdd\} 815.300n \{vdd\} 815.400n 0 821.400n 0 821.500n \{vdd\} 839.400n \{vdd\} 839.500n 0 845.500n 0 845.600n \{vdd\} 863.500n \{vdd\} 863.600n 0 869.600n 0 869.700n \{vdd\} 887.600n \{vdd\} 887.700n 0 893.700n 0 893.800n \{vdd\} 911.700n \{vdd\} 911.800n 0 917.800n 0 917.900n \{vdd\} 935.800n \{vdd\} 935.900n 0 941.900n 0 942.000n \{vdd\} 959.900n \{vdd\} 960.000n 0 966.000n 0 966.100n \{vdd\} 984.000n \{vdd\} 984.100n 0 990.100n 0 990.200n \{vdd\} 1008.100n \{vdd\} 1008.200n 0 1014.200n 0 1014.300n \{vdd\} 1032.200n \{vdd\} 1032.300n 0 1038.300n 0 1038.400n \{vdd\} 1056.300n \{vdd\} 1056.400n 0 1062.400n 0 1062.500n \{vdd\} 1080.400n \{vdd\} 1080.500n 0 1086.500n 0 1086.600n \{vdd\} 1104.500n \{vdd\} 1104.600n 0 1110.600n 0 1110.700n \{vdd\} 1128.600n \{vdd\} 1128.700n 0 1134.700n 0 1134.800n \{vdd\} 1152.700n \{vdd\} 1152.800n 0 1158.800n 0 1158.900n \{vdd\} 1176.800n \{vdd\} 1176.900n 0 1182.900n 0 1183.000n \{vdd\} 1200.900n \{vdd\} 1201.000n 0 1207.000n 0 1207.100n \{vdd\} 1225.000n \{vdd\} 1225.100n 0 1231.100n 0 1231.200n \{vdd\} 1249.100n \{vdd\} 1249.200n 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.000n \{vdd\} 14.100n 0 20.100n 0 20.200n \{vdd\} 32.100n \{vdd\} 32.200n 0 38.200n 0 38.300n \{vdd\} 50.200n \{vdd\} 50.300n 0 56.300n 0 56.400n \{vdd\} 68.300n \{vdd\} 68.400n 0 74.400n 0 74.500n \{vdd\} 86.400n \{vdd\} 86.500n 0 92.500n 0 92.600n \{vdd\} 104.500n \{vdd\} 104.600n 0 110.600n 0 110.700n \{vdd\} 122.600n \{vdd\} 122.700n 0 128.700n 0 128.800n \{vdd\} 140.700n \{vdd\} 140.800n 0 146.800n 0 146.900n \{vdd\} 158.800n \{vdd\} 158.900n 0 164.900n 0 165.000n \{vdd\} 176.900n \{vdd\} 177.000n 0 183.000n 0 183.100n \{vdd\} 195.000n \{vdd\} 195.100n 0 201.100n 0 201.200n \{vdd\} 213.100n \{vdd\} 213.200n 0 219.200n 0 219.300n \{vdd\} 231.200n \{vdd\} 231.300n 0 237.300n 0 237.400n \{vdd\} 249.300n \{vdd\} 249.400n 0 255.400n 0 255.500n \{vdd\} 267.400n \{vdd\} 267.500n 0 273.500n 0 273.600n \{vdd\} 285.500n \{vdd\} 285.600n 0 291.600n 0 291.700n \{vdd\} 303.600n \{vdd\} 303.700n 0 309.700n 0 309.800n \{vdd\} 321.700n \{vdd\} 321.800n 0 327.800n 0 327.900n \{vdd\} 339.800n \{vdd\} 339.900n 0 345.900n 0 346.000n \{vdd\} 357.900n \{vdd\} 358.000n 0 364.000n 0 364.100n \{vdd\} 376.000n \{vdd\} 376.100n 0 382.100n 0 382.200n \{vdd\} 394.100n \{vdd\} 394.200n 0 400.200n 0 400.300n \{vdd\} 412.200n \{vdd\} 412.300n 0 418.300n 0 418.400n \{vdd\} 430.300n \{vdd\} 430.400n 0 436.400n 0 436.500n \{vdd\} 448.400n \{vdd\} 448.500n 0 454.500n 0 454.600n \{vdd\} 466.500n \{vdd\} 466.600n 0 472.600n 0 472.700n \{vdd\} 484.600n \{vdd\} 484.700n 0 490.700n 0 490.800n \{vdd\} 502.700n \{vdd\} 502.800n 0 508.800n 0 508.900n \{vdd\} 520.800n \{vdd\} 520.900n 0 526.900n 0 527.000n \{vdd\} 538.900n \{vdd\} 539.000n 0 545.000n 0 545.100n \{vdd\} 557.000n \{vdd\} 557.100n 0 563.100n 0 563.200n \{vdd\} 575.100n \{vdd\} 575.200n 0 581.200n 0 581.300n \{vdd\} 593.200n \{vdd\} 593.300n 0 599.300n 0 599.400n \{vdd\} 611.300n \{vdd\} 611.400n 0 617.400n 0 617.500n \{vdd\} 629.400n \{vdd\} 629.500n 0 635.500n 0 635.600n \{vdd\} 647.500n \{vdd\} 647.600n 0 653.600n 0 653.700n \{vdd\} 665.600n \{vdd\} 665.700n 0 671.700n 0 671.800n \{vdd\} 683.700n \{vdd\} 683.800n 0 689.800n 0 689.900n \{vdd\} 701.800n \{vdd\} 701.900n 0 707.900n 0 708.000n \{vdd\} 719.900n \{vdd\} 720.000n 0 726.000n 0 726.100n \{vdd\} 738.000n \{vdd\} 738.100n 0 744.100n 0 744.200n \{vdd\} 756.100n \{vdd\} 756.200n 0 762.200n 0 762.300n \{vdd\} 774.200n \{vdd\} 774.300n 0 780.300n 0 780.400n \{vdd\} 792.300n \{vdd\} 792.400n 0 798.400n 0 798.500n \{vdd\} 810.400n \{vdd\} 810.500n 0 816.500n 0 816.600n \{vdd\} 828.500n \{vdd\} 828.600n 0 834.600n 0 834.700n \{vdd\} 846.600n \{vdd\} 846.700n 0 852.700n 0 852.800n \{vdd\} 864.700n \{vdd\} 864.800n 0 870.800n 0 870.900n \{vdd\} 882.800n \{vdd\} 882.900n 0 888.900n 0 889.000n \{vdd\} 900.900n \{vdd\} 901.000n 0 907.000n 0 907.100n \{vdd\} 919.000n \{vdd\} 919.100n 0 925.100n 0 925.200n \{vdd\} 937.100n \{vdd\} 937.200n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 16.000n 0 16.100n \{vdd\} 21.000n \{vdd\} 21.100n 0 40.100n 0 40.200n \{vdd\} 45.100n \{vdd\} 45.200n 0 64.200n 0 64.300n \{vdd\} 69.200n \{vdd\} 69.300n 0 88.300n 0 88.400n \{vdd\} 93.300n \{vdd\} 93.400n 0 112.400n 0 112.500n \{vdd\} 117.400n \{vdd\} 117.500n 0 136.500n 0 136.600n \{vdd\} 141.500n \{vdd\} 141.600n 0 160.600n 0 160.700n \{vdd\} 165.600n \{vdd\} 165.700n 0 184.700n 0 184.800n \{vdd\} 189.700n \{vdd\} 189.800n 0 208.800n 0 208.900n \{vdd\} 213.800n \{vdd\} 213.900n 0 232.900n 0 233.000n \{vdd\} 237.900n \{vdd\} 238.000n 0 257.000n 0 257.100n \{vdd\} 262.000n \{vdd\} 262.100n 0 281.100n 0 281.200n \{vdd\} 286.100n \{vdd\} 286.200n 0 305.200n 0 305.300n \{vdd\} 310.200n \{vdd\} 310.300n 0 329.300n 0 329.400n \{vdd\} 334.300n \{vdd\} 334.400n 0 353.400n 0 353.500n \{vdd\} 358.400n \{vdd\} 358.500n 0 377.500n 0 377.600n \{vdd\} 382.500n \{vdd\} 382.600n 0 401.600n 0 401.700n \{vdd\} 406.600n \{vdd\} 406.700n 0 425.700n 0 425.800n \{vdd\} 430.700n \{vdd\} 430.800n 0 449.800n 0 449.900n \{vdd\} 454.800n \{vdd\} 454.900n 0 473.900n 0 474.000n \{vdd\} 478.900n \{vdd\} 479.000n 0 498.000n 0 498.100n \{vdd\} 503.000n \{vdd\} 503.100n 0 522.100n 0 522.200n \{vdd\} 527.100n \{vdd\} 527.200n 0 546.200n 0 546.300n \{vdd\} 551.200n \{vdd\} 551.300n 0 570.300n 0 570.400n \{vdd\} 575.300n \{vdd\} 575.400n 0 594.400n 0 594.500n \{vdd\} 599.400n \{vdd\} 599.500n 0 618.500n 0 618.600n \{vdd\} 623.500n \{vdd\} 623.600n 0 642.600n 0 642.700n \{vdd\} 647.600n \{vdd\} 647.700n 0 666.700n 0 666.800n \{vdd\} 671.700n \{vdd\} 671.800n 0 690.800n 0 690.900n \{vdd\} 695.800n \{vdd\} 695.900n 0 714.900n 0 715.000n \{vdd\} 719.900n \{vdd\} 720.000n 0 739.000n 0 739.100n \{vdd\} 744.000n \{vdd\} 744.100n 0 763.100n 0 763.200n \{vdd\} 768.100n \{vdd\} 768.200n 0 787.200n 0 787.300n \{vdd\} 792.200n \{vdd\} 792.300n 0 811.300n 0 811.400n \{vdd\} 816.300n \{vdd\} 816.400n 0 835.400n 0 835.500n \{vdd\} 840.400n \{vdd\} 840.500n 0 859.500n 0 859.600n \{vdd\} 864.500n \{vdd\} 864.600n 0 883.600n 0 883.700n \{vdd\} 888.600n \{vdd\} 888.700n 0 907.700n 0 907.800n \{vdd\} 912.700n \{vdd\} 912.800n 0 931.800n 0 931.900n \{vdd\} 936.800n \{vdd\} 936.900n 0 955.900n 0 956.000n \{vdd\} 960.900n \{vdd\} 961.000n 0 980.000n 0 980.100n \{vdd\} 985.000n \{vdd\} 985.100n 0 1004.100n 0 1004.200n \{vdd\} 1009.100n \{vdd\} 1009.200n 0 1028.200n 0 1028.300n \{vdd\} 1033.200n \{vdd\} 1033.300n 0 1052.300n 0 1052.400n \{vdd\} 1057.300n \{vdd\} 1057.400n 0 1076.400n 0 1076.500n \{vdd\} 1081.400n \{vdd\} 1081.500n 0 1100.500n 0 1100.600n \{vdd\} 1105.500n \{vdd\} 1105.600n 0 1124.600n 0 1124.700n \{vdd\} 1129.600n \{vdd\} 1129.700n 0 1148.700n 0 1148.800n \{vdd\} 1153.700n \{vdd\} 1153.800n 0 1172.800n 0 1172.900n \{vdd\} 1177.800n \{vdd\} 1177.900n 0 1196.900n 0 1197.000n \{vdd\} 1201.900n \{vdd\} 1202.000n 0 1221.000n 0 1221.100n \{vdd\} 1226.000n \{vdd\} 1226.100n 0 1245.100n 0 1245.200n \{vdd\} 1250.100n \{vdd\} 1250.200n 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.000n \{vdd\} 15.100n 0 29.100n 0 29.200n \{vdd\} 33.100n \{vdd\} 33.200n 0 47.200n 0 47.300n \{vdd\} 51.200n \{vdd\} 51.300n 0 65.300n 0 65.400n \{vdd\} 69.300n \{vdd\} 69.400n 0 83.400n 0 83.500n \{vdd\} 87.400n \{vdd\} 87.500n 0 101.500n 0 101.600n \{vdd\} 105.500n \{vdd\} 105.600n 0 119.600n 0 119.700n \{vdd\} 123.600n \{vdd\} 123.700n 0 137.700n 0 137.800n \{vdd\} 141.700n \{vdd\} 141.800n 0 155.800n 0 155.900n \{vdd\} 159.800n \{vdd\} 159.900n 0 173.900n 0 174.000n \{vdd\} 177.900n \{vdd\} 178.000n 0 192.000n 0 192.100n \{vdd\} 196.000n \{vdd\} 196.100n 0 210.100n 0 210.200n \{vdd\} 214.100n \{vdd\} 214.200n 0 228.200n 0 228.300n \{vdd\} 232.200n \{vdd\} 232.300n 0 246.300n 0 246.400n \{vdd\} 250.300n \{vdd\} 250.400n 0 264.400n 0 264.500n \{vdd\} 268.400n \{vdd\} 268.500n 0 282.500n 0 282.600n \{vdd\} 286.500n \{vdd\} 286.600n 0 300.600n 0 300.700n \{vdd\} 304.600n \{vdd\} 304.700n 0 318.700n 0 318.800n \{vdd\} 322.700n \{vdd\} 322.800n 0 336.800n 0 336.900n \{vdd\} 340.800n \{vdd\} 340.900n 0 354.900n 0 355.000n \{vdd\} 358.900n \{vdd\} 359.000n 0 373.000n 0 373.100n \{vdd\} 377.000n \{vdd\} 377.100n 0 391.100n 0 391.200n \{vdd\} 395.100n \{vdd\} 395.200n 0 409.200n 0 409.300n \{vdd\} 413.200n \{vdd\} 413.300n 0 427.300n 0 427.400n \{vdd\} 431.300n \{vdd\} 431.400n 0 445.400n 0 445.500n \{vdd\} 449.400n \{vdd\} 449.500n 0 463.500n 0 463.600n \{vdd\} 467.500n \{vdd\} 467.600n 0 481.600n 0 481.700n \{vdd\} 485.600n \{vdd\} 485.700n 0 499.700n 0 499.800n \{vdd\} 503.700n \{vdd\} 503.800n 0 517.800n 0 517.900n \{vdd\} 521.800n \{vdd\} 521.900n 0 535.900n 0 536.000n \{vdd\} 539.900n \{vdd\} 540.000n 0 554.000n 0 554.100n \{vdd\} 558.000n \{vdd\} 558.100n 0 572.100n 0 572.200n \{vdd\} 576.100n \{vdd\} 576.200n 0 590.200n 0 590.300n \{vdd\} 594.200n \{vdd\} 594.300n 0 608.300n 0 608.400n \{vdd\} 612.300n \{vdd\} 612.400n 0 626.400n 0 626.500n \{vdd\} 630.400n \{vdd\} 630.500n 0 644.500n 0 644.600n \{vdd\} 648.500n \{vdd\} 648.600n 0 662.600n 0 662.700n \{vdd\} 666.600n \{vdd\} 666.700n 0 680.700n 0 680.800n \{vdd\} 684.700n \{vdd\} 684.800n 0 698.800n 0 698.900n \{vdd\} 702.800n \{vdd\} 702.900n 0 716.900n 0 717.000n \{vdd\} 720.900n \{vdd\} 721.000n 0 735.000n 0 735.100n \{vdd\} 739.000n \{vdd\} 739.100n 0 753.100n 0 753.200n \{vdd\} 757.100n \{vdd\} 757.200n 0 771.200n 0 771.300n \{vdd\} 775.200n \{vdd\} 775.300n 0 789.300n 0 789.400n \{vdd\} 793.300n \{vdd\} 793.400n 0 807.400n 0 807.500n \{vdd\} 811.400n \{vdd\} 811.500n 0 825.500n 0 825.600n \{vdd\} 829.500n \{vdd\} 829.600n 0 843.600n 0 843.700n \{vdd\} 847.600n \{vdd\} 847.700n 0 861.700n 0 861.800n \{vdd\} 865.700n \{vdd\} 865.800n 0 879.800n 0 879.900n \{vdd\} 883.800n \{vdd\} 883.900n 0 897.900n 0 898.000n \{vdd\} 901.900n \{vdd\} 902.000n 0 916.000n 0 916.100n \{vdd\} 920.000n \{vdd\} 920.100n 0 934.100n 0 934.200n \{vdd\} 938.100n \{vdd\} 938.200n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -50,14 +50,14 @@ alter vdp dc = 0.005
 alter vdn dc = -0.005
 let cycle = 0
 delete all
-stop when time > 21.100n
-tran 100p 1250.200n
+stop when time > 15.100n
+tran 100p 938.200n
 alter vcm dc = $now
 alter vdp dc = 0.005
 alter vdn dc = -0.005
 let cycle = cycle + 1
-let decide_at = 20.000n + cycle * 24.100n
-let pause_at = 21.100n + cycle * 24.100n
+let decide_at = 14.000n + cycle * 18.100n
+let pause_at = 15.100n + cycle * 18.100n
 delete all
 stop when time > $&pause_at
 resume
@@ -66,8 +66,8 @@ foreach sign 1 -1
   alter vdp dc = 0.005 * $sign
   alter vdn dc = -0.005 * $sign
   let cycle = cycle + 1
-  let decide_at = 20.000n + cycle * 24.100n
-  let pause_at = 21.100n + cycle * 24.100n
+  let decide_at = 14.000n + cycle * 18.100n
+  let pause_at = 15.100n + cycle * 18.100n
   delete all
   stop when time > $&pause_at
   resume
@@ -101,8 +101,8 @@ else
   alter vdp dc = 0.005
   alter vdn dc = -0.005
   let cycle = cycle + 1
-  let decide_at = 20.000n + cycle * 24.100n
-  let pause_at = 21.100n + cycle * 24.100n
+  let decide_at = 14.000n + cycle * 18.100n
+  let pause_at = 15.100n + cycle * 18.100n
   delete all
   stop when time > $&pause_at
   resume
@@ -111,8 +111,8 @@ else
     alter vdp dc = 0.005 * $sign
     alter vdn dc = -0.005 * $sign
     let cycle = cycle + 1
-    let decide_at = 20.000n + cycle * 24.100n
-    let pause_at = 21.100n + cycle * 24.100n
+    let decide_at = 14.000n + cycle * 18.100n
+    let pause_at = 15.100n + cycle * 18.100n
     delete all
     stop when time > $&pause_at
     resume
@@ -146,8 +146,8 @@ else
       alter vdp dc = 0.005
       alter vdn dc = -0.005
       let cycle = cycle + 1
-      let decide_at = 20.000n + cycle * 24.100n
-      let pause_at = 21.100n + cycle * 24.100n
+      let decide_at = 14.000n + cycle * 18.100n
+      let pause_at = 15.100n + cycle * 18.100n
       delete all
       stop when time > $&pause_at
       resume
@@ -156,8 +156,8 @@ else
         alter vdp dc = 0.005 * $sign
         alter vdn dc = -0.005 * $sign
         let cycle = cycle + 1
-        let decide_at = 20.000n + cycle * 24.100n
-        let pause_at = 21.100n + cycle * 24.100n
+        let decide_at = 14.000n + cycle * 18.100n
+        let pause_at = 15.100n + cycle * 18.100n
         delete all
         stop when time > $&pause_at
         resume
@@ -197,8 +197,8 @@ else
   alter vdp dc = 0.005
   alter vdn dc = -0.005
   let cycle = cycle + 1
-  let decide_at = 20.000n + cycle * 24.100n
-  let pause_at = 21.100n + cycle * 24.100n
+  let decide_at = 14.000n + cycle * 18.100n
+  let pause_at = 15.100n + cycle * 18.100n
   delete all
   stop when time > $&pause_at
   resume
@@ -207,8 +207,8 @@ else
     alter vdp dc = 0.005 * $sign
     alter vdn dc = -0.005 * $sign
     let cycle = cycle + 1
-    let decide_at = 20.000n + cycle * 24.100n
-    let pause_at = 21.100n + cycle * 24.100n
+    let decide_at = 14.000n + cycle * 18.100n
+    let pause_at = 15.100n + cycle * 18.100n
     delete all
     stop when time > $&pause_at
     resume
@@ -242,8 +242,8 @@ else
       alter vdp dc = 0.005
       alter vdn dc = -0.005
       let cycle = cycle + 1
-      let decide_at = 20.000n + cycle * 24.100n
-      let pause_at = 21.100n + cycle * 24.100n
+      let decide_at = 14.000n + cycle * 18.100n
+      let pause_at = 15.100n + cycle * 18.100n
       delete all
       stop when time > $&pause_at
       resume
@@ -252,8 +252,8 @@ else
         alter vdp dc = 0.005 * $sign
         alter vdn dc = -0.005 * $sign
         let cycle = cycle + 1
-        let decide_at = 20.000n + cycle * 24.100n
-        let pause_at = 21.100n + cycle * 24.100n
+        let decide_at = 14.000n + cycle * 18.100n
+        let pause_at = 15.100n + cycle * 18.100n
         delete all
         stop when time > $&pause_at
         resume

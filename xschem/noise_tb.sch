@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l16 sig_type=std_logic lab=NP}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vinn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 20.000n \{vdd\} 20.100n 0 26.100n 0 26.200n \{vdd\} 44.100n \{vdd\} 44.200n 0 50.200n 0 50.300n \{vdd\} 68.200n \{vdd\} 68.300n 0 74.300n 0 74.400n \{vdd\} 92.300n \{vdd\} 92.400n 0 98.400n 0 98.500n \{vdd\} 116.400n \{vdd\} 116.500n 0 122.500n 0 122.600n \{vdd\} 140.500n \{vdd\} 140.600n 0 146.600n 0 146.700n \{vdd\} 164.600n \{vdd\} 164.700n 0 170.700n 0 170.800n \{vdd\} 188.700n \{vdd\} 188.800n 0 194.800n 0 194.900n \{vdd\} 212.800n \{vdd\} 212.900n 0 218.900n 0 219.000n \{vdd\} 236.900n \{vdd\} 237.000n 0 243.000n 0 243.100n \{vdd\} 261.000n \{vdd\} 261.100n 0 267.100n 0 267.200n \{vdd\} 285.100n \{vdd\} 285.200n 0 291.200n 0 291.300n \{vdd\} 309.200n \{vdd\} 309.300n 0 315.300n 0 315.400n \{vdd\} 333.300n \{vdd\} 333.400n 0 339.400n 0 339.500n \{vdd\} 357.400n \{vdd\} 357.500n 0 363.500n 0 363.600n \{vdd\} 381.500n \{vdd\} 381.600n 0 387.600n 0 387.700n \{vdd\} 405.600n \{vdd\} 405.700n 0 411.700n 0 411.800n \{vdd\} 429.700n \{vdd\} 429.800n 0 435.800n 0 435.900n \{vdd\} 453.800n \{vdd\} 453.900n 0 459.900n 0 460.000n \{vdd\} 477.900n \{vdd\} 478.000n 0 484.000n 0 484.100n \{vdd\} 502.000n \{vdd\} 502.100n 0 508.100n 0 508.200n \{vdd\} 526.100n \{vdd\} 526.200n 0 532.200n 0 532.300n \{vdd\} 550.200n \{vdd\} 550.300n 0 556.300n 0 556.400n \{vdd\} 574.300n \{vdd\} 574.400n 0 580.400n 0 580.500n \{vdd\} 598.400n \{vdd\} 598.500n 0 604.500n 0 604.600n \{vdd\} 622.500n \{vdd\} 622.600n 0 628.600n 0 628.700n \{vdd\} 646.600n \{vdd\} 646.700n 0 652.700n 0 652.800n \{vdd\} 670.700n \{vdd\} 670.800n 0 676.800n 0 676.900n \{vdd\} 694.800n \{vdd\} 694.900n 0 700.900n 0 701.000n \{vdd\} 718.900n \{vdd\} 719.000n 0 725.000n 0 725.100n \{vdd\} 743.000n \{vdd\} 743.100n 0 749.100n 0 749.200n \{vdd\} 767.100n \{vdd\} 767.200n 0 773.200n 0 773.300n \{vdd\} 791.200n \{vdd\} 791.300n 0 797.300n 0 797.400n \{vdd\} 815.300n \{vdd\} 815.400n 0 821.400n 0 821.500n \{vdd\} 839.400n \{vdd\} 839.500n 0 845.500n 0 845.600n \{vdd\} 863.500n \{vdd\} 863.600n 0 869.600n 0 869.700n \{vdd\} 887.600n \{vdd\} 887.700n 0 893.700n 0 893.800n \{vdd\} 911.700n \{vdd\} 911.800n 0 917.800n 0 917.900n \{vdd\} 935.800n \{vdd\} 935.900n 0 941.900n 0 942.000n \{vdd\} 959.900n \{vdd\} 960.000n 0 966.000n 0 966.100n \{vdd\} 984.000n \{vdd\} 984.100n 0 990.100n 0 990.200n \{vdd\} 1008.100n \{vdd\} 1008.200n 0 1014.200n 0 1014.300n \{vdd\} 1032.200n \{vdd\} 1032.300n 0 1038.300n 0 1038.400n \{vdd\} 1056.300n \{vdd\} 1056.400n 0 1062.400n 0 1062.500n \{vdd\} 1080.400n \{vdd\} 1080.500n 0 1086.500n 0 1086.600n \{vdd\} 1104.500n \{vdd\} 1104.600n 0 1110.600n 0 1110.700n \{vdd\} 1128.600n \{vdd\} 1128.700n 0 1134.700n 0 1134.800n \{vdd\} 1152.700n \{vdd\} 1152.800n 0 1158.800n 0 1158.900n \{vdd\} 1176.800n \{vdd\} 1176.900n 0 1182.900n 0 1183.000n \{vdd\} 1200.900n \{vdd\} 1201.000n 0 1207.000n 0 1207.100n \{vdd\} 1225.000n \{vdd\} 1225.100n 0 1231.100n 0 1231.200n \{vdd\} 1249.100n \{vdd\} 1249.200n 0 1255.200n 0 1255.300n \{vdd\} 1273.200n \{vdd\} 1273.300n 0 1279.300n 0 1279.400n \{vdd\} 1297.300n \{vdd\} 1297.400n 0 1303.400n 0 1303.500n \{vdd\} 1321.400n \{vdd\} 1321.500n 0 1327.500n 0 1327.600n \{vdd\} 1345.500n \{vdd\} 1345.600n 0 1351.600n 0 1351.700n \{vdd\} 1369.600n \{vdd\} 1369.700n 0 1375.700n 0 1375.800n \{vdd\} 1393.700n \{vdd\} 1393.800n 0 1399.800n 0 1399.900n \{vdd\} 1417.800n \{vdd\} 1417.900n 0 1423.900n 0 1424.000n \{vdd\} 1441.900n \{vdd\} 1442.000n 0 1448.000n 0 1448.100n \{vdd\} 1466.000n \{vdd\} 1466.100n 0 1472.100n 0 1472.200n \{vdd\} 1490.100n \{vdd\} 1490.200n 0 1496.200n 0 1496.300n \{vdd\} 1514.200n \{vdd\} 1514.300n 0 1520.300n 0 1520.400n \{vdd\} 1538.300n \{vdd\} 1538.400n 0 1544.400n 0 1544.500n \{vdd\} 1562.400n \{vdd\} 1562.500n 0 1568.500n 0 1568.600n \{vdd\} 1586.500n \{vdd\} 1586.600n 0 1592.600n 0 1592.700n \{vdd\} 1610.600n \{vdd\} 1610.700n 0 1616.700n 0 1616.800n \{vdd\} 1634.700n \{vdd\} 1634.800n 0 1640.800n 0 1640.900n \{vdd\} 1658.800n \{vdd\} 1658.900n 0 1664.900n 0 1665.000n \{vdd\} 1682.900n \{vdd\} 1683.000n 0 1689.000n 0 1689.100n \{vdd\} 1707.000n \{vdd\} 1707.100n 0 1713.100n 0 1713.200n \{vdd\} 1731.100n \{vdd\} 1731.200n 0 1737.200n 0 1737.300n \{vdd\} 1755.200n \{vdd\} 1755.300n 0 1761.300n 0 1761.400n \{vdd\} 1779.300n \{vdd\} 1779.400n 0 1785.400n 0 1785.500n \{vdd\} 1803.400n \{vdd\} 1803.500n 0 1809.500n 0 1809.600n \{vdd\} 1827.500n \{vdd\} 1827.600n 0 1833.600n 0 1833.700n \{vdd\} 1851.600n \{vdd\} 1851.700n 0 1857.700n 0 1857.800n \{vdd\} 1875.700n \{vdd\} 1875.800n 0 1881.800n 0 1881.900n \{vdd\} 1899.800n \{vdd\} 1899.900n 0 1905.900n 0 1906.000n \{vdd\} 1923.900n \{vdd\} 1924.000n 0 1930.000n 0 1930.100n \{vdd\} 1948.000n \{vdd\} 1948.100n 0 1954.100n 0 1954.200n \{vdd\} 1972.100n \{vdd\} 1972.200n 0 1978.200n 0 1978.300n \{vdd\} 1996.200n \{vdd\} 1996.300n 0 2002.300n 0 2002.400n \{vdd\} 2020.300n \{vdd\} 2020.400n 0 2026.400n 0 2026.500n \{vdd\} 2044.400n \{vdd\} 2044.500n 0 2050.500n 0 2050.600n \{vdd\} 2068.500n \{vdd\} 2068.600n 0 2074.600n 0 2074.700n \{vdd\} 2092.600n \{vdd\} 2092.700n 0 2098.700n 0 2098.800n \{vdd\} 2116.700n \{vdd\} 2116.800n 0 2122.800n 0 2122.900n \{vdd\} 2140.800n \{vdd\} 2140.900n 0 2146.900n 0 2147.000n \{vdd\} 2164.900n \{vdd\} 2165.000n 0 2171.000n 0 2171.100n \{vdd\} 2189.000n \{vdd\} 2189.100n 0 2195.100n 0 2195.200n \{vdd\} 2213.100n \{vdd\} 2213.200n 0 2219.200n 0 2219.300n \{vdd\} 2237.200n \{vdd\} 2237.300n 0 2243.300n 0 2243.400n \{vdd\} 2261.300n \{vdd\} 2261.400n 0 2267.400n 0 2267.500n \{vdd\} 2285.400n \{vdd\} 2285.500n 0 2291.500n 0 2291.600n \{vdd\} 2309.500n \{vdd\} 2309.600n 0 2315.600n 0 2315.700n \{vdd\} 2333.600n \{vdd\} 2333.700n 0 2339.700n 0 2339.800n \{vdd\} 2357.700n \{vdd\} 2357.800n 0 2363.800n 0 2363.900n \{vdd\} 2381.800n \{vdd\} 2381.900n 0 2387.900n 0 2388.000n \{vdd\} 2405.900n \{vdd\} 2406.000n 0 2412.000n 0 2412.100n \{vdd\} 2430.000n \{vdd\} 2430.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.000n \{vdd\} 14.100n 0 20.100n 0 20.200n \{vdd\} 32.100n \{vdd\} 32.200n 0 38.200n 0 38.300n \{vdd\} 50.200n \{vdd\} 50.300n 0 56.300n 0 56.400n \{vdd\} 68.300n \{vdd\} 68.400n 0 74.400n 0 74.500n \{vdd\} 86.400n \{vdd\} 86.500n 0 92.500n 0 92.600n \{vdd\} 104.500n \{vdd\} 104.600n 0 110.600n 0 110.700n \{vdd\} 122.600n \{vdd\} 122.700n 0 128.700n 0 128.800n \{vdd\} 140.700n \{vdd\} 140.800n 0 146.800n 0 146.900n \{vdd\} 158.800n \{vdd\} 158.900n 0 164.900n 0 165.000n \{vdd\} 176.900n \{vdd\} 177.000n 0 183.000n 0 183.100n \{vdd\} 195.000n \{vdd\} 195.100n 0 201.100n 0 201.200n \{vdd\} 213.100n \{vdd\} 213.200n 0 219.200n 0 219.300n \{vdd\} 231.200n \{vdd\} 231.300n 0 237.300n 0 237.400n \{vdd\} 249.300n \{vdd\} 249.400n 0 255.400n 0 255.500n \{vdd\} 267.400n \{vdd\} 267.500n 0 273.500n 0 273.600n \{vdd\} 285.500n \{vdd\} 285.600n 0 291.600n 0 291.700n \{vdd\} 303.600n \{vdd\} 303.700n 0 309.700n 0 309.800n \{vdd\} 321.700n \{vdd\} 321.800n 0 327.800n 0 327.900n \{vdd\} 339.800n \{vdd\} 339.900n 0 345.900n 0 346.000n \{vdd\} 357.900n \{vdd\} 358.000n 0 364.000n 0 364.100n \{vdd\} 376.000n \{vdd\} 376.100n 0 382.100n 0 382.200n \{vdd\} 394.100n \{vdd\} 394.200n 0 400.200n 0 400.300n \{vdd\} 412.200n \{vdd\} 412.300n 0 418.300n 0 418.400n \{vdd\} 430.300n \{vdd\} 430.400n 0 436.400n 0 436.500n \{vdd\} 448.400n \{vdd\} 448.500n 0 454.500n 0 454.600n \{vdd\} 466.500n \{vdd\} 466.600n 0 472.600n 0 472.700n \{vdd\} 484.600n \{vdd\} 484.700n 0 490.700n 0 490.800n \{vdd\} 502.700n \{vdd\} 502.800n 0 508.800n 0 508.900n \{vdd\} 520.800n \{vdd\} 520.900n 0 526.900n 0 527.000n \{vdd\} 538.900n \{vdd\} 539.000n 0 545.000n 0 545.100n \{vdd\} 557.000n \{vdd\} 557.100n 0 563.100n 0 563.200n \{vdd\} 575.100n \{vdd\} 575.200n 0 581.200n 0 581.300n \{vdd\} 593.200n \{vdd\} 593.300n 0 599.300n 0 599.400n \{vdd\} 611.300n \{vdd\} 611.400n 0 617.400n 0 617.500n \{vdd\} 629.400n \{vdd\} 629.500n 0 635.500n 0 635.600n \{vdd\} 647.500n \{vdd\} 647.600n 0 653.600n 0 653.700n \{vdd\} 665.600n \{vdd\} 665.700n 0 671.700n 0 671.800n \{vdd\} 683.700n \{vdd\} 683.800n 0 689.800n 0 689.900n \{vdd\} 701.800n \{vdd\} 701.900n 0 707.900n 0 708.000n \{vdd\} 719.900n \{vdd\} 720.000n 0 726.000n 0 726.100n \{vdd\} 738.000n \{vdd\} 738.100n 0 744.100n 0 744.200n \{vdd\} 756.100n \{vdd\} 756.200n 0 762.200n 0 762.300n \{vdd\} 774.200n \{vdd\} 774.300n 0 780.300n 0 780.400n \{vdd\} 792.300n \{vdd\} 792.400n 0 798.400n 0 798.500n \{vdd\} 810.400n \{vdd\} 810.500n 0 816.500n 0 816.600n \{vdd\} 828.500n \{vdd\} 828.600n 0 834.600n 0 834.700n \{vdd\} 846.600n \{vdd\} 846.700n 0 852.700n 0 852.800n \{vdd\} 864.700n \{vdd\} 864.800n 0 870.800n 0 870.900n \{vdd\} 882.800n \{vdd\} 882.900n 0 888.900n 0 889.000n \{vdd\} 900.900n \{vdd\} 901.000n 0 907.000n 0 907.100n \{vdd\} 919.000n \{vdd\} 919.100n 0 925.100n 0 925.200n \{vdd\} 937.100n \{vdd\} 937.200n 0 943.200n 0 943.300n \{vdd\} 955.200n \{vdd\} 955.300n 0 961.300n 0 961.400n \{vdd\} 973.300n \{vdd\} 973.400n 0 979.400n 0 979.500n \{vdd\} 991.400n \{vdd\} 991.500n 0 997.500n 0 997.600n \{vdd\} 1009.500n \{vdd\} 1009.600n 0 1015.600n 0 1015.700n \{vdd\} 1027.600n \{vdd\} 1027.700n 0 1033.700n 0 1033.800n \{vdd\} 1045.700n \{vdd\} 1045.800n 0 1051.800n 0 1051.900n \{vdd\} 1063.800n \{vdd\} 1063.900n 0 1069.900n 0 1070.000n \{vdd\} 1081.900n \{vdd\} 1082.000n 0 1088.000n 0 1088.100n \{vdd\} 1100.000n \{vdd\} 1100.100n 0 1106.100n 0 1106.200n \{vdd\} 1118.100n \{vdd\} 1118.200n 0 1124.200n 0 1124.300n \{vdd\} 1136.200n \{vdd\} 1136.300n 0 1142.300n 0 1142.400n \{vdd\} 1154.300n \{vdd\} 1154.400n 0 1160.400n 0 1160.500n \{vdd\} 1172.400n \{vdd\} 1172.500n 0 1178.500n 0 1178.600n \{vdd\} 1190.500n \{vdd\} 1190.600n 0 1196.600n 0 1196.700n \{vdd\} 1208.600n \{vdd\} 1208.700n 0 1214.700n 0 1214.800n \{vdd\} 1226.700n \{vdd\} 1226.800n 0 1232.800n 0 1232.900n \{vdd\} 1244.800n \{vdd\} 1244.900n 0 1250.900n 0 1251.000n \{vdd\} 1262.900n \{vdd\} 1263.000n 0 1269.000n 0 1269.100n \{vdd\} 1281.000n \{vdd\} 1281.100n 0 1287.100n 0 1287.200n \{vdd\} 1299.100n \{vdd\} 1299.200n 0 1305.200n 0 1305.300n \{vdd\} 1317.200n \{vdd\} 1317.300n 0 1323.300n 0 1323.400n \{vdd\} 1335.300n \{vdd\} 1335.400n 0 1341.400n 0 1341.500n \{vdd\} 1353.400n \{vdd\} 1353.500n 0 1359.500n 0 1359.600n \{vdd\} 1371.500n \{vdd\} 1371.600n 0 1377.600n 0 1377.700n \{vdd\} 1389.600n \{vdd\} 1389.700n 0 1395.700n 0 1395.800n \{vdd\} 1407.700n \{vdd\} 1407.800n 0 1413.800n 0 1413.900n \{vdd\} 1425.800n \{vdd\} 1425.900n 0 1431.900n 0 1432.000n \{vdd\} 1443.900n \{vdd\} 1444.000n 0 1450.000n 0 1450.100n \{vdd\} 1462.000n \{vdd\} 1462.100n 0 1468.100n 0 1468.200n \{vdd\} 1480.100n \{vdd\} 1480.200n 0 1486.200n 0 1486.300n \{vdd\} 1498.200n \{vdd\} 1498.300n 0 1504.300n 0 1504.400n \{vdd\} 1516.300n \{vdd\} 1516.400n 0 1522.400n 0 1522.500n \{vdd\} 1534.400n \{vdd\} 1534.500n 0 1540.500n 0 1540.600n \{vdd\} 1552.500n \{vdd\} 1552.600n 0 1558.600n 0 1558.700n \{vdd\} 1570.600n \{vdd\} 1570.700n 0 1576.700n 0 1576.800n \{vdd\} 1588.700n \{vdd\} 1588.800n 0 1594.800n 0 1594.900n \{vdd\} 1606.800n \{vdd\} 1606.900n 0 1612.900n 0 1613.000n \{vdd\} 1624.900n \{vdd\} 1625.000n 0 1631.000n 0 1631.100n \{vdd\} 1643.000n \{vdd\} 1643.100n 0 1649.100n 0 1649.200n \{vdd\} 1661.100n \{vdd\} 1661.200n 0 1667.200n 0 1667.300n \{vdd\} 1679.200n \{vdd\} 1679.300n 0 1685.300n 0 1685.400n \{vdd\} 1697.300n \{vdd\} 1697.400n 0 1703.400n 0 1703.500n \{vdd\} 1715.400n \{vdd\} 1715.500n 0 1721.500n 0 1721.600n \{vdd\} 1733.500n \{vdd\} 1733.600n 0 1739.600n 0 1739.700n \{vdd\} 1751.600n \{vdd\} 1751.700n 0 1757.700n 0 1757.800n \{vdd\} 1769.700n \{vdd\} 1769.800n 0 1775.800n 0 1775.900n \{vdd\} 1787.800n \{vdd\} 1787.900n 0 1793.900n 0 1794.000n \{vdd\} 1805.900n \{vdd\} 1806.000n 0 1812.000n 0 1812.100n \{vdd\} 1824.000n \{vdd\} 1824.100n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 16.000n 0 16.100n \{vdd\} 21.000n \{vdd\} 21.100n 0 40.100n 0 40.200n \{vdd\} 45.100n \{vdd\} 45.200n 0 64.200n 0 64.300n \{vdd\} 69.200n \{vdd\} 69.300n 0 88.300n 0 88.400n \{vdd\} 93.300n \{vdd\} 93.400n 0 112.400n 0 112.500n \{vdd\} 117.400n \{vdd\} 117.500n 0 136.500n 0 136.600n \{vdd\} 141.500n \{vdd\} 141.600n 0 160.600n 0 160.700n \{vdd\} 165.600n \{vdd\} 165.700n 0 184.700n 0 184.800n \{vdd\} 189.700n \{vdd\} 189.800n 0 208.800n 0 208.900n \{vdd\} 213.800n \{vdd\} 213.900n 0 232.900n 0 233.000n \{vdd\} 237.900n \{vdd\} 238.000n 0 257.000n 0 257.100n \{vdd\} 262.000n \{vdd\} 262.100n 0 281.100n 0 281.200n \{vdd\} 286.100n \{vdd\} 286.200n 0 305.200n 0 305.300n \{vdd\} 310.200n \{vdd\} 310.300n 0 329.300n 0 329.400n \{vdd\} 334.300n \{vdd\} 334.400n 0 353.400n 0 353.500n \{vdd\} 358.400n \{vdd\} 358.500n 0 377.500n 0 377.600n \{vdd\} 382.500n \{vdd\} 382.600n 0 401.600n 0 401.700n \{vdd\} 406.600n \{vdd\} 406.700n 0 425.700n 0 425.800n \{vdd\} 430.700n \{vdd\} 430.800n 0 449.800n 0 449.900n \{vdd\} 454.800n \{vdd\} 454.900n 0 473.900n 0 474.000n \{vdd\} 478.900n \{vdd\} 479.000n 0 498.000n 0 498.100n \{vdd\} 503.000n \{vdd\} 503.100n 0 522.100n 0 522.200n \{vdd\} 527.100n \{vdd\} 527.200n 0 546.200n 0 546.300n \{vdd\} 551.200n \{vdd\} 551.300n 0 570.300n 0 570.400n \{vdd\} 575.300n \{vdd\} 575.400n 0 594.400n 0 594.500n \{vdd\} 599.400n \{vdd\} 599.500n 0 618.500n 0 618.600n \{vdd\} 623.500n \{vdd\} 623.600n 0 642.600n 0 642.700n \{vdd\} 647.600n \{vdd\} 647.700n 0 666.700n 0 666.800n \{vdd\} 671.700n \{vdd\} 671.800n 0 690.800n 0 690.900n \{vdd\} 695.800n \{vdd\} 695.900n 0 714.900n 0 715.000n \{vdd\} 719.900n \{vdd\} 720.000n 0 739.000n 0 739.100n \{vdd\} 744.000n \{vdd\} 744.100n 0 763.100n 0 763.200n \{vdd\} 768.100n \{vdd\} 768.200n 0 787.200n 0 787.300n \{vdd\} 792.200n \{vdd\} 792.300n 0 811.300n 0 811.400n \{vdd\} 816.300n \{vdd\} 816.400n 0 835.400n 0 835.500n \{vdd\} 840.400n \{vdd\} 840.500n 0 859.500n 0 859.600n \{vdd\} 864.500n \{vdd\} 864.600n 0 883.600n 0 883.700n \{vdd\} 888.600n \{vdd\} 888.700n 0 907.700n 0 907.800n \{vdd\} 912.700n \{vdd\} 912.800n 0 931.800n 0 931.900n \{vdd\} 936.800n \{vdd\} 936.900n 0 955.900n 0 956.000n \{vdd\} 960.900n \{vdd\} 961.000n 0 980.000n 0 980.100n \{vdd\} 985.000n \{vdd\} 985.100n 0 1004.100n 0 1004.200n \{vdd\} 1009.100n \{vdd\} 1009.200n 0 1028.200n 0 1028.300n \{vdd\} 1033.200n \{vdd\} 1033.300n 0 1052.300n 0 1052.400n \{vdd\} 1057.300n \{vdd\} 1057.400n 0 1076.400n 0 1076.500n \{vdd\} 1081.400n \{vdd\} 1081.500n 0 1100.500n 0 1100.600n \{vdd\} 1105.500n \{vdd\} 1105.600n 0 1124.600n 0 1124.700n \{vdd\} 1129.600n \{vdd\} 1129.700n 0 1148.700n 0 1148.800n \{vdd\} 1153.700n \{vdd\} 1153.800n 0 1172.800n 0 1172.900n \{vdd\} 1177.800n \{vdd\} 1177.900n 0 1196.900n 0 1197.000n \{vdd\} 1201.900n \{vdd\} 1202.000n 0 1221.000n 0 1221.100n \{vdd\} 1226.000n \{vdd\} 1226.100n 0 1245.100n 0 1245.200n \{vdd\} 1250.100n \{vdd\} 1250.200n 0 1269.200n 0 1269.300n \{vdd\} 1274.200n \{vdd\} 1274.300n 0 1293.300n 0 1293.400n \{vdd\} 1298.300n \{vdd\} 1298.400n 0 1317.400n 0 1317.500n \{vdd\} 1322.400n \{vdd\} 1322.500n 0 1341.500n 0 1341.600n \{vdd\} 1346.500n \{vdd\} 1346.600n 0 1365.600n 0 1365.700n \{vdd\} 1370.600n \{vdd\} 1370.700n 0 1389.700n 0 1389.800n \{vdd\} 1394.700n \{vdd\} 1394.800n 0 1413.800n 0 1413.900n \{vdd\} 1418.800n \{vdd\} 1418.900n 0 1437.900n 0 1438.000n \{vdd\} 1442.900n \{vdd\} 1443.000n 0 1462.000n 0 1462.100n \{vdd\} 1467.000n \{vdd\} 1467.100n 0 1486.100n 0 1486.200n \{vdd\} 1491.100n \{vdd\} 1491.200n 0 1510.200n 0 1510.300n \{vdd\} 1515.200n \{vdd\} 1515.300n 0 1534.300n 0 1534.400n \{vdd\} 1539.300n \{vdd\} 1539.400n 0 1558.400n 0 1558.500n \{vdd\} 1563.400n \{vdd\} 1563.500n 0 1582.500n 0 1582.600n \{vdd\} 1587.500n \{vdd\} 1587.600n 0 1606.600n 0 1606.700n \{vdd\} 1611.600n \{vdd\} 1611.700n 0 1630.700n 0 1630.800n \{vdd\} 1635.700n \{vdd\} 1635.800n 0 1654.800n 0 1654.900n \{vdd\} 1659.800n \{vdd\} 1659.900n 0 1678.900n 0 1679.000n \{vdd\} 1683.900n \{vdd\} 1684.000n 0 1703.000n 0 1703.100n \{vdd\} 1708.000n \{vdd\} 1708.100n 0 1727.100n 0 1727.200n \{vdd\} 1732.100n \{vdd\} 1732.200n 0 1751.200n 0 1751.300n \{vdd\} 1756.200n \{vdd\} 1756.300n 0 1775.300n 0 1775.400n \{vdd\} 1780.300n \{vdd\} 1780.400n 0 1799.400n 0 1799.500n \{vdd\} 1804.400n \{vdd\} 1804.500n 0 1823.500n 0 1823.600n \{vdd\} 1828.500n \{vdd\} 1828.600n 0 1847.600n 0 1847.700n \{vdd\} 1852.600n \{vdd\} 1852.700n 0 1871.700n 0 1871.800n \{vdd\} 1876.700n \{vdd\} 1876.800n 0 1895.800n 0 1895.900n \{vdd\} 1900.800n \{vdd\} 1900.900n 0 1919.900n 0 1920.000n \{vdd\} 1924.900n \{vdd\} 1925.000n 0 1944.000n 0 1944.100n \{vdd\} 1949.000n \{vdd\} 1949.100n 0 1968.100n 0 1968.200n \{vdd\} 1973.100n \{vdd\} 1973.200n 0 1992.200n 0 1992.300n \{vdd\} 1997.200n \{vdd\} 1997.300n 0 2016.300n 0 2016.400n \{vdd\} 2021.300n \{vdd\} 2021.400n 0 2040.400n 0 2040.500n \{vdd\} 2045.400n \{vdd\} 2045.500n 0 2064.500n 0 2064.600n \{vdd\} 2069.500n \{vdd\} 2069.600n 0 2088.600n 0 2088.700n \{vdd\} 2093.600n \{vdd\} 2093.700n 0 2112.700n 0 2112.800n \{vdd\} 2117.700n \{vdd\} 2117.800n 0 2136.800n 0 2136.900n \{vdd\} 2141.800n \{vdd\} 2141.900n 0 2160.900n 0 2161.000n \{vdd\} 2165.900n \{vdd\} 2166.000n 0 2185.000n 0 2185.100n \{vdd\} 2190.000n \{vdd\} 2190.100n 0 2209.100n 0 2209.200n \{vdd\} 2214.100n \{vdd\} 2214.200n 0 2233.200n 0 2233.300n \{vdd\} 2238.200n \{vdd\} 2238.300n 0 2257.300n 0 2257.400n \{vdd\} 2262.300n \{vdd\} 2262.400n 0 2281.400n 0 2281.500n \{vdd\} 2286.400n \{vdd\} 2286.500n 0 2305.500n 0 2305.600n \{vdd\} 2310.500n \{vdd\} 2310.600n 0 2329.600n 0 2329.700n \{vdd\} 2334.600n \{vdd\} 2334.700n 0 2353.700n 0 2353.800n \{vdd\} 2358.700n \{vdd\} 2358.800n 0 2377.800n 0 2377.900n \{vdd\} 2382.800n \{vdd\} 2382.900n 0 2401.900n 0 2402.000n \{vdd\} 2406.900n \{vdd\} 2407.000n 0 2426.000n 0 2426.100n \{vdd\} 2431.000n \{vdd\} 2431.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.000n \{vdd\} 15.100n 0 29.100n 0 29.200n \{vdd\} 33.100n \{vdd\} 33.200n 0 47.200n 0 47.300n \{vdd\} 51.200n \{vdd\} 51.300n 0 65.300n 0 65.400n \{vdd\} 69.300n \{vdd\} 69.400n 0 83.400n 0 83.500n \{vdd\} 87.400n \{vdd\} 87.500n 0 101.500n 0 101.600n \{vdd\} 105.500n \{vdd\} 105.600n 0 119.600n 0 119.700n \{vdd\} 123.600n \{vdd\} 123.700n 0 137.700n 0 137.800n \{vdd\} 141.700n \{vdd\} 141.800n 0 155.800n 0 155.900n \{vdd\} 159.800n \{vdd\} 159.900n 0 173.900n 0 174.000n \{vdd\} 177.900n \{vdd\} 178.000n 0 192.000n 0 192.100n \{vdd\} 196.000n \{vdd\} 196.100n 0 210.100n 0 210.200n \{vdd\} 214.100n \{vdd\} 214.200n 0 228.200n 0 228.300n \{vdd\} 232.200n \{vdd\} 232.300n 0 246.300n 0 246.400n \{vdd\} 250.300n \{vdd\} 250.400n 0 264.400n 0 264.500n \{vdd\} 268.400n \{vdd\} 268.500n 0 282.500n 0 282.600n \{vdd\} 286.500n \{vdd\} 286.600n 0 300.600n 0 300.700n \{vdd\} 304.600n \{vdd\} 304.700n 0 318.700n 0 318.800n \{vdd\} 322.700n \{vdd\} 322.800n 0 336.800n 0 336.900n \{vdd\} 340.800n \{vdd\} 340.900n 0 354.900n 0 355.000n \{vdd\} 358.900n \{vdd\} 359.000n 0 373.000n 0 373.100n \{vdd\} 377.000n \{vdd\} 377.100n 0 391.100n 0 391.200n \{vdd\} 395.100n \{vdd\} 395.200n 0 409.200n 0 409.300n \{vdd\} 413.200n \{vdd\} 413.300n 0 427.300n 0 427.400n \{vdd\} 431.300n \{vdd\} 431.400n 0 445.400n 0 445.500n \{vdd\} 449.400n \{vdd\} 449.500n 0 463.500n 0 463.600n \{vdd\} 467.500n \{vdd\} 467.600n 0 481.600n 0 481.700n \{vdd\} 485.600n \{vdd\} 485.700n 0 499.700n 0 499.800n \{vdd\} 503.700n \{vdd\} 503.800n 0 517.800n 0 517.900n \{vdd\} 521.800n \{vdd\} 521.900n 0 535.900n 0 536.000n \{vdd\} 539.900n \{vdd\} 540.000n 0 554.000n 0 554.100n \{vdd\} 558.000n \{vdd\} 558.100n 0 572.100n 0 572.200n \{vdd\} 576.100n \{vdd\} 576.200n 0 590.200n 0 590.300n \{vdd\} 594.200n \{vdd\} 594.300n 0 608.300n 0 608.400n \{vdd\} 612.300n \{vdd\} 612.400n 0 626.400n 0 626.500n \{vdd\} 630.400n \{vdd\} 630.500n 0 644.500n 0 644.600n \{vdd\} 648.500n \{vdd\} 648.600n 0 662.600n 0 662.700n \{vdd\} 666.600n \{vdd\} 666.700n 0 680.700n 0 680.800n \{vdd\} 684.700n \{vdd\} 684.800n 0 698.800n 0 698.900n \{vdd\} 702.800n \{vdd\} 702.900n 0 716.900n 0 717.000n \{vdd\} 720.900n \{vdd\} 721.000n 0 735.000n 0 735.100n \{vdd\} 739.000n \{vdd\} 739.100n 0 753.100n 0 753.200n \{vdd\} 757.100n \{vdd\} 757.200n 0 771.200n 0 771.300n \{vdd\} 775.200n \{vdd\} 775.300n 0 789.300n 0 789.400n \{vdd\} 793.300n \{vdd\} 793.400n 0 807.400n 0 807.500n \{vdd\} 811.400n \{vdd\} 811.500n 0 825.500n 0 825.600n \{vdd\} 829.500n \{vdd\} 829.600n 0 843.600n 0 843.700n \{vdd\} 847.600n \{vdd\} 847.700n 0 861.700n 0 861.800n \{vdd\} 865.700n \{vdd\} 865.800n 0 879.800n 0 879.900n \{vdd\} 883.800n \{vdd\} 883.900n 0 897.900n 0 898.000n \{vdd\} 901.900n \{vdd\} 902.000n 0 916.000n 0 916.100n \{vdd\} 920.000n \{vdd\} 920.100n 0 934.100n 0 934.200n \{vdd\} 938.100n \{vdd\} 938.200n 0 952.200n 0 952.300n \{vdd\} 956.200n \{vdd\} 956.300n 0 970.300n 0 970.400n \{vdd\} 974.300n \{vdd\} 974.400n 0 988.400n 0 988.500n \{vdd\} 992.400n \{vdd\} 992.500n 0 1006.500n 0 1006.600n \{vdd\} 1010.500n \{vdd\} 1010.600n 0 1024.600n 0 1024.700n \{vdd\} 1028.600n \{vdd\} 1028.700n 0 1042.700n 0 1042.800n \{vdd\} 1046.700n \{vdd\} 1046.800n 0 1060.800n 0 1060.900n \{vdd\} 1064.800n \{vdd\} 1064.900n 0 1078.900n 0 1079.000n \{vdd\} 1082.900n \{vdd\} 1083.000n 0 1097.000n 0 1097.100n \{vdd\} 1101.000n \{vdd\} 1101.100n 0 1115.100n 0 1115.200n \{vdd\} 1119.100n \{vdd\} 1119.200n 0 1133.200n 0 1133.300n \{vdd\} 1137.200n \{vdd\} 1137.300n 0 1151.300n 0 1151.400n \{vdd\} 1155.300n \{vdd\} 1155.400n 0 1169.400n 0 1169.500n \{vdd\} 1173.400n \{vdd\} 1173.500n 0 1187.500n 0 1187.600n \{vdd\} 1191.500n \{vdd\} 1191.600n 0 1205.600n 0 1205.700n \{vdd\} 1209.600n \{vdd\} 1209.700n 0 1223.700n 0 1223.800n \{vdd\} 1227.700n \{vdd\} 1227.800n 0 1241.800n 0 1241.900n \{vdd\} 1245.800n \{vdd\} 1245.900n 0 1259.900n 0 1260.000n \{vdd\} 1263.900n \{vdd\} 1264.000n 0 1278.000n 0 1278.100n \{vdd\} 1282.000n \{vdd\} 1282.100n 0 1296.100n 0 1296.200n \{vdd\} 1300.100n \{vdd\} 1300.200n 0 1314.200n 0 1314.300n \{vdd\} 1318.200n \{vdd\} 1318.300n 0 1332.300n 0 1332.400n \{vdd\} 1336.300n \{vdd\} 1336.400n 0 1350.400n 0 1350.500n \{vdd\} 1354.400n \{vdd\} 1354.500n 0 1368.500n 0 1368.600n \{vdd\} 1372.500n \{vdd\} 1372.600n 0 1386.600n 0 1386.700n \{vdd\} 1390.600n \{vdd\} 1390.700n 0 1404.700n 0 1404.800n \{vdd\} 1408.700n \{vdd\} 1408.800n 0 1422.800n 0 1422.900n \{vdd\} 1426.800n \{vdd\} 1426.900n 0 1440.900n 0 1441.000n \{vdd\} 1444.900n \{vdd\} 1445.000n 0 1459.000n 0 1459.100n \{vdd\} 1463.000n \{vdd\} 1463.100n 0 1477.100n 0 1477.200n \{vdd\} 1481.100n \{vdd\} 1481.200n 0 1495.200n 0 1495.300n \{vdd\} 1499.200n \{vdd\} 1499.300n 0 1513.300n 0 1513.400n \{vdd\} 1517.300n \{vdd\} 1517.400n 0 1531.400n 0 1531.500n \{vdd\} 1535.400n \{vdd\} 1535.500n 0 1549.500n 0 1549.600n \{vdd\} 1553.500n \{vdd\} 1553.600n 0 1567.600n 0 1567.700n \{vdd\} 1571.600n \{vdd\} 1571.700n 0 1585.700n 0 1585.800n \{vdd\} 1589.700n \{vdd\} 1589.800n 0 1603.800n 0 1603.900n \{vdd\} 1607.800n \{vdd\} 1607.900n 0 1621.900n 0 1622.000n \{vdd\} 1625.900n \{vdd\} 1626.000n 0 1640.000n 0 1640.100n \{vdd\} 1644.000n \{vdd\} 1644.100n 0 1658.100n 0 1658.200n \{vdd\} 1662.100n \{vdd\} 1662.200n 0 1676.200n 0 1676.300n \{vdd\} 1680.200n \{vdd\} 1680.300n 0 1694.300n 0 1694.400n \{vdd\} 1698.300n \{vdd\} 1698.400n 0 1712.400n 0 1712.500n \{vdd\} 1716.400n \{vdd\} 1716.500n 0 1730.500n 0 1730.600n \{vdd\} 1734.500n \{vdd\} 1734.600n 0 1748.600n 0 1748.700n \{vdd\} 1752.600n \{vdd\} 1752.700n 0 1766.700n 0 1766.800n \{vdd\} 1770.700n \{vdd\} 1770.800n 0 1784.800n 0 1784.900n \{vdd\} 1788.800n \{vdd\} 1788.900n 0 1802.900n 0 1803.000n \{vdd\} 1806.900n \{vdd\} 1807.000n 0 1821.000n 0 1821.100n \{vdd\} 1825.000n \{vdd\} 1825.100n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -48,6 +48,6 @@ option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(x1.mp) v(x1.mn) v(outp) v(outn)
-tran 100p 2431.600n
+tran 100p 1825.600n
 wrdata noise_wave.txt v(x1.mp) v(x1.mn) v(outp) v(outn)
 .endc"}

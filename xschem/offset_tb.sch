@@ -29,10 +29,10 @@ C {devices/gnd.sym} 320 -170 0 0 {name=l16 lab=GND}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 20.000n \{vdd\} 20.100n 0 26.100n 0 26.200n \{vdd\} 44.100n \{vdd\} 44.200n 0 50.200n 0 50.300n \{vdd\} 68.200n \{vdd\} 68.300n 0 74.300n 0 74.400n \{vdd\} 92.300n \{vdd\} 92.400n 0 98.400n 0 98.500n \{vdd\} 116.400n \{vdd\} 116.500n 0 122.500n 0 122.600n \{vdd\} 140.500n \{vdd\} 140.600n 0 146.600n 0 146.700n \{vdd\} 164.600n \{vdd\} 164.700n 0 170.700n 0 170.800n \{vdd\} 188.700n \{vdd\} 188.800n 0 194.800n 0 194.900n \{vdd\} 212.800n \{vdd\} 212.900n 0 218.900n 0 219.000n \{vdd\} 236.900n \{vdd\} 237.000n 0 243.000n 0 243.100n \{vdd\} 261.000n \{vdd\} 261.100n 0 267.100n 0 267.200n \{vdd\} 285.100n \{vdd\} 285.200n 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.000n \{vdd\} 14.100n 0 20.100n 0 20.200n \{vdd\} 32.100n \{vdd\} 32.200n 0 38.200n 0 38.300n \{vdd\} 50.200n \{vdd\} 50.300n 0 56.300n 0 56.400n \{vdd\} 68.300n \{vdd\} 68.400n 0 74.400n 0 74.500n \{vdd\} 86.400n \{vdd\} 86.500n 0 92.500n 0 92.600n \{vdd\} 104.500n \{vdd\} 104.600n 0 110.600n 0 110.700n \{vdd\} 122.600n \{vdd\} 122.700n 0 128.700n 0 128.800n \{vdd\} 140.700n \{vdd\} 140.800n 0 146.800n 0 146.900n \{vdd\} 158.800n \{vdd\} 158.900n 0 164.900n 0 165.000n \{vdd\} 176.900n \{vdd\} 177.000n 0 183.000n 0 183.100n \{vdd\} 195.000n \{vdd\} 195.100n 0 201.100n 0 201.200n \{vdd\} 213.100n \{vdd\} 213.200n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 16.000n 0 16.100n \{vdd\} 21.000n \{vdd\} 21.100n 0 40.100n 0 40.200n \{vdd\} 45.100n \{vdd\} 45.200n 0 64.200n 0 64.300n \{vdd\} 69.200n \{vdd\} 69.300n 0 88.300n 0 88.400n \{vdd\} 93.300n \{vdd\} 93.400n 0 112.400n 0 112.500n \{vdd\} 117.400n \{vdd\} 117.500n 0 136.500n 0 136.600n \{vdd\} 141.500n \{vdd\} 141.600n 0 160.600n 0 160.700n \{vdd\} 165.600n \{vdd\} 165.700n 0 184.700n 0 184.800n \{vdd\} 189.700n \{vdd\} 189.800n 0 208.800n 0 208.900n \{vdd\} 213.800n \{vdd\} 213.900n 0 232.900n 0 233.000n \{vdd\} 237.900n \{vdd\} 238.000n 0 257.000n 0 257.100n \{vdd\} 262.000n \{vdd\} 262.100n 0 281.100n 0 281.200n \{vdd\} 286.100n \{vdd\} 286.200n 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.000n \{vdd\} 15.100n 0 29.100n 0 29.200n \{vdd\} 33.100n \{vdd\} 33.200n 0 47.200n 0 47.300n \{vdd\} 51.200n \{vdd\} 51.300n 0 65.300n 0 65.400n \{vdd\} 69.300n \{vdd\} 69.400n 0 83.400n 0 83.500n \{vdd\} 87.400n \{vdd\} 87.500n 0 101.500n 0 101.600n \{vdd\} 105.500n \{vdd\} 105.600n 0 119.600n 0 119.700n \{vdd\} 123.600n \{vdd\} 123.700n 0 137.700n 0 137.800n \{vdd\} 141.700n \{vdd\} 141.800n 0 155.800n 0 155.900n \{vdd\} 159.800n \{vdd\} 159.900n 0 173.900n 0 174.000n \{vdd\} 177.900n \{vdd\} 178.000n 0 192.000n 0 192.100n \{vdd\} 196.000n \{vdd\} 196.100n 0 210.100n 0 210.200n \{vdd\} 214.100n \{vdd\} 214.200n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -52,13 +52,13 @@ set high = 0.0128
 alter vdn dc = $low
 let cycle = 0
 delete all
-stop when time > 21.100n
-tran 100p 286.200n
+stop when time > 15.100n
+tran 100p 214.200n
 foreach end $low $high
   alter vdn dc = $end
   let cycle = cycle + 1
-  let decide_at = 20.000n + cycle * 24.100n
-  let pause_at = 21.100n + cycle * 24.100n
+  let decide_at = 14.000n + cycle * 18.100n
+  let pause_at = 15.100n + cycle * 18.100n
   delete all
   stop when time > $&pause_at
   resume
@@ -79,8 +79,8 @@ repeat 9
   set now = \\"$&middle\\"
   alter vdn dc = $now
   let cycle = cycle + 1
-  let decide_at = 20.000n + cycle * 24.100n
-  let pause_at = 21.100n + cycle * 24.100n
+  let decide_at = 14.000n + cycle * 18.100n
+  let pause_at = 15.100n + cycle * 18.100n
   delete all
   stop when time > $&pause_at
   resume

@@ -29,16 +29,16 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l16 sig_type=std_logic lab=CM}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN_DC}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Vpp value="PWL(0.000n 0 28.000n \{pattern*0\} 28.100n \{pattern*0\} 57.000n \{pattern*0\} 57.100n \{pattern*0.005\} 86.000n \{pattern*0.005\} 86.100n \{pattern*0\} 115.000n \{pattern*0\} 115.100n \{pattern*-0.005\} 144.000n \{pattern*-0.005\} 144.100n \{pattern*0\} 173.000n \{pattern*0\} 173.100n \{pattern*0\})" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Vpp value="PWL(0.000n 0 23.000n \{pattern*0\} 23.100n \{pattern*0\} 47.000n \{pattern*0\} 47.100n \{pattern*0.005\} 71.000n \{pattern*0.005\} 71.100n \{pattern*0\} 95.000n \{pattern*0\} 95.100n \{pattern*-0.005\} 119.000n \{pattern*-0.005\} 119.100n \{pattern*0\} 143.000n \{pattern*0\} 143.100n \{pattern*0\})" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 560 -170 0 0 {name=l20 sig_type=std_logic lab=INP_DC}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vpn value="PWL(0.000n 0 28.000n \{-pattern*0\} 28.100n \{-pattern*0\} 57.000n \{-pattern*0\} 57.100n \{-pattern*0.005\} 86.000n \{-pattern*0.005\} 86.100n \{-pattern*0\} 115.000n \{-pattern*0\} 115.100n \{-pattern*-0.005\} 144.000n \{-pattern*-0.005\} 144.100n \{-pattern*0\} 173.000n \{-pattern*0\} 173.100n \{-pattern*0\})" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vpn value="PWL(0.000n 0 23.000n \{-pattern*0\} 23.100n \{-pattern*0\} 47.000n \{-pattern*0\} 47.100n \{-pattern*0.005\} 71.000n \{-pattern*0.005\} 71.100n \{-pattern*0\} 95.000n \{-pattern*0\} 95.100n \{-pattern*-0.005\} 119.000n \{-pattern*-0.005\} 119.100n \{-pattern*0\} 143.000n \{-pattern*0\} 143.100n \{-pattern*0\})" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 680 -170 0 0 {name=l22 sig_type=std_logic lab=INN_DC}
-C {devices/vsource.sym} 800 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 24.000n \{vdd\} 24.100n 0 31.000n 0 31.100n \{vdd\} 53.000n \{vdd\} 53.100n 0 60.000n 0 60.100n \{vdd\} 82.000n \{vdd\} 82.100n 0 89.000n 0 89.100n \{vdd\} 111.000n \{vdd\} 111.100n 0 118.000n 0 118.100n \{vdd\} 140.000n \{vdd\} 140.100n 0 147.000n 0 147.100n \{vdd\} 169.000n \{vdd\} 169.100n 0 176.000n 0 176.100n \{vdd\} 240.000n \{vdd\} 240.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 800 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 19.000n \{vdd\} 19.100n 0 26.000n 0 26.100n \{vdd\} 43.000n \{vdd\} 43.100n 0 50.000n 0 50.100n \{vdd\} 67.000n \{vdd\} 67.100n 0 74.000n 0 74.100n \{vdd\} 91.000n \{vdd\} 91.100n 0 98.000n 0 98.100n \{vdd\} 115.000n \{vdd\} 115.100n 0 122.000n 0 122.100n \{vdd\} 139.000n \{vdd\} 139.100n 0 146.000n 0 146.100n \{vdd\} 190.000n \{vdd\} 190.100n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 800 -230 0 0 {name=l23 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 800 -170 0 0 {name=l24 lab=GND}
-C {devices/vsource.sym} 920 -200 0 0 {name=Vst value="PWL(0.000n 0 16.000n 0 16.100n \{vdd\} 25.000n \{vdd\} 25.100n 0 45.000n 0 45.100n \{vdd\} 54.000n \{vdd\} 54.100n 0 74.000n 0 74.100n \{vdd\} 83.000n \{vdd\} 83.100n 0 103.000n 0 103.100n \{vdd\} 112.000n \{vdd\} 112.100n 0 132.000n 0 132.100n \{vdd\} 141.000n \{vdd\} 141.100n 0 161.000n 0 161.100n \{vdd\} 170.000n \{vdd\} 170.100n 0 232.000n 0 232.100n \{vdd\} 241.000n \{vdd\} 241.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 920 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 20.000n \{vdd\} 20.100n 0 35.000n 0 35.100n \{vdd\} 44.000n \{vdd\} 44.100n 0 59.000n 0 59.100n \{vdd\} 68.000n \{vdd\} 68.100n 0 83.000n 0 83.100n \{vdd\} 92.000n \{vdd\} 92.100n 0 107.000n 0 107.100n \{vdd\} 116.000n \{vdd\} 116.100n 0 131.000n 0 131.100n \{vdd\} 140.000n \{vdd\} 140.100n 0 182.000n 0 182.100n \{vdd\} 191.000n \{vdd\} 191.100n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l25 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 920 -170 0 0 {name=l26 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -51,17 +51,17 @@ option reltol=1e-5 vntol=1e-9
 save v(strobe) v(vdd) v(outp) v(outn) v(x1.mp) v(x1.mn)
 
 * Residue after a decision of each sign, and the load current at the strobe against a long lead
-tran 10p 242.000n
+tran 10p 192.000n
 meas tran supply find v(vdd) at=1n
 let half_supply = supply / 2
 set half_supply = \\"$&half_supply\\"
 let master = v(x1.mp) - v(x1.mn)
 let load = 2 * v(vdd) - v(x1.mp) - v(x1.mn)
-meas tran reference find master at=45.000n
-meas tran after_positive find master at=103.000n
-meas tran after_negative find master at=161.000n
-meas tran load_strobe find load at=45.000n
-meas tran load_final find load at=232.000n
+meas tran reference find master at=35.000n
+meas tran after_positive find master at=83.000n
+meas tran after_negative find master at=131.000n
+meas tran load_strobe find load at=35.000n
+meas tran load_final find load at=182.000n
 echo \\"regen reference $&reference\\"
 echo \\"regen residue + $&after_positive\\"
 echo \\"regen residue - $&after_negative\\"
@@ -82,9 +82,9 @@ foreach end $low $high
   let minus = -half
   alter vdp dc = $&half
   alter vdn dc = $&minus
-  tran 10p 25.000n
-  meas tran high_p find v(outp) at=24.000n
-  meas tran high_n find v(outn) at=24.000n
+  tran 10p 20.000n
+  meas tran high_p find v(outp) at=19.000n
+  meas tran high_n find v(outn) at=19.000n
   let decision = high_p - high_n
   if abs(decision) < $half_supply
     echo \\"regen void outputs equal at $end V\\"
@@ -101,9 +101,9 @@ repeat 19
   alter vdp dc = $&half
   alter vdn dc = $&minus
   set now = \\"$&middle\\"
-  tran 10p 25.000n
-  meas tran high_p find v(outp) at=24.000n
-  meas tran high_n find v(outn) at=24.000n
+  tran 10p 20.000n
+  meas tran high_p find v(outp) at=19.000n
+  meas tran high_n find v(outn) at=19.000n
   let decision = high_p - high_n
   if abs(decision) < $half_supply
     echo \\"regen void outputs equal at $now V\\"
@@ -127,13 +127,13 @@ foreach input 1e-05 -1e-05 3e-05 -3e-05 0.0001 -0.0001 0.0003 -0.0003 0.001 -0.0
   let minus = -half
   alter vdp dc = $&half
   alter vdn dc = $&minus
-  tran 10p 25.000n
+  tran 10p 20.000n
   let master = v(x1.mp) - v(x1.mn)
-  meas tran sampled find master at=16.000n
-  meas tran last find master at=24.000n
+  meas tran sampled find master at=11.000n
+  meas tran last find master at=19.000n
   meas tran strobe_time when v(strobe)=$half_supply rise=1
-  meas tran high_p find v(outp) at=24.000n
-  meas tran high_n find v(outn) at=24.000n
+  meas tran high_p find v(outp) at=19.000n
+  meas tran high_n find v(outn) at=19.000n
   let decision = high_p - high_n
   let sign = decision / abs(decision)
   if abs(decision) < $half_supply
@@ -141,9 +141,9 @@ foreach input 1e-05 -1e-05 3e-05 -3e-05 0.0001 -0.0001 0.0003 -0.0003 0.001 -0.0
   end
   if last * $input > 0 and abs(last) >= 0.4
     if $input > 0
-      meas tran crossing when master=0.4 rise=1 from=16.000n
+      meas tran crossing when master=0.4 rise=1 from=11.000n
     else
-      meas tran crossing when master=-0.4 fall=1 from=16.000n
+      meas tran crossing when master=-0.4 fall=1 from=11.000n
     end
     let delay = crossing - strobe_time
     echo \\"regen point $input $&delay $&sign\\"

@@ -34,8 +34,8 @@ N 180 -120 340 -120 {lab=VDD}
 N -80 120 20 120 {lab=VSS}
 N 20 120 180 120 {lab=VSS}
 N 180 120 340 120 {lab=VSS}
-N -20 300 -20 360 {lab=STP}
-N -20 360 -20 420 {lab=STP}
+N -20 300 -20 360 {lab=SB1}
+N -20 360 -20 420 {lab=SB1}
 N 20 330 20 360 {lab=D1}
 N 20 360 20 390 {lab=D1}
 N 20 240 20 270 {lab=VDD}
@@ -46,25 +46,20 @@ N 180 330 180 360 {lab=D2}
 N 180 360 180 390 {lab=D2}
 N 180 240 180 270 {lab=VDD}
 N 180 450 180 480 {lab=VSS}
-N 300 300 300 360 {lab=D2}
-N 300 360 300 420 {lab=D2}
-N 340 330 340 360 {lab=D3}
-N 340 360 340 390 {lab=D3}
-N 340 240 340 270 {lab=VDD}
-N 340 450 340 480 {lab=VSS}
-N 460 300 460 360 {lab=D3}
-N 460 360 460 420 {lab=D3}
+N 460 300 460 360 {lab=D2}
+N 460 360 460 420 {lab=D2}
 N 500 330 500 360 {lab=CLKS}
 N 500 360 500 390 {lab=CLKS}
 N 500 240 500 270 {lab=VDD}
 N 500 450 500 480 {lab=VSS}
-N -80 360 -20 360 {lab=STP}
+N -80 360 -20 360 {lab=SB1}
 N 20 360 80 360 {lab=D1}
 N 80 360 140 360 {lab=D1}
 N 180 360 240 360 {lab=D2}
 N 240 360 300 360 {lab=D2}
-N 340 360 400 360 {lab=D3}
-N 400 360 460 360 {lab=D3}
+N 300 360 340 360 {lab=D2}
+N 340 360 400 360 {lab=D2}
+N 400 360 460 360 {lab=D2}
 N 500 360 560 360 {lab=CLKS}
 N -80 240 20 240 {lab=VDD}
 N 20 240 180 240 {lab=VDD}
@@ -236,36 +231,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 300 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 420 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 300 0 0 {name=MP6
-L=2
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 420 0 0 {name=MN6
-L=2
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 300 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 340 420 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 300 0 0 {name=MP7
 L=0.5
 W=1
@@ -296,10 +261,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 300 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 420 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 360 0 0 {name=l21 sig_type=std_logic lab=STP}
+C {devices/lab_pin.sym} -80 360 0 0 {name=l21 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 80 360 0 1 {name=l22 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 240 360 0 1 {name=l23 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 400 360 0 1 {name=l24 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 560 360 0 1 {name=l25 sig_type=std_logic lab=CLKS}
 C {devices/lab_pin.sym} -80 240 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 480 0 0 {name=l27 sig_type=std_logic lab=VSS}

@@ -41,7 +41,6 @@ ROUTE = {
     "Croute_SB1": ("strobe_buffer", "SB1", "VSS", INNER),
     "Croute_D1": ("strobe_buffer", "D1", "VSS", INNER),
     "Croute_D2": ("strobe_buffer", "D2", "VSS", INNER),
-    "Croute_D3": ("strobe_buffer", "D3", "VSS", INNER),
     "Croute_T": ("slave_latch", "T", "VSS", INNER),
     "Croute_P1": ("slave_latch", "P1", "VSS", INNER),
     "Croute_P2": ("slave_latch", "P2", "VSS", INNER),

@@ -10,7 +10,7 @@ PRIMITIVES = {
     "current_mirror_tail": ("current_mirror", {"w": 1.0, "l": 0.5, "fingers": 2, "ratio": 4}),
     "cascode_pair": ("cascode_pair", {"w": 2.0, "l": 0.5, "fingers": 2}),
     "latch_pair": ("latch_pair", {"w": 2.0, "l": 0.5, "fingers": 4}),
-    "resistor_array_load": ("resistor_array", {"w": 1.41, "l": 12.0, "units": 6, "groups": 2,
+    "resistor_array_load": ("resistor_array", {"w": 0.69, "l": 5.4, "units": 6, "groups": 2,
                                                "connection": "series", "turned": True}),
     "resistor_array_bias": ("resistor_array", {"w": 0.35, "l": 20.0, "units": 10, "groups": 1,
                                                "connection": "series"}),
@@ -41,8 +41,10 @@ OWN_CELLS = {
         "devices": [
             *inverter(1, "ENB", "EN", 1.0, 0.5),
             # Weak pull-up, so that the cascode gates rise slowly
-            pfet("MP2", "ENI", "ENB", "VDD", 0.42, 4.0),
+            pfet("MP2", "ENI", "ENB", "VDD", 0.42, 2.0),
             nfet("MN2", "ENI", "ENB", "VSS", 0.5),
+            # Source follower on EN, which lifts the cascode gates to a threshold below VDD
+            mos("MN4", NFET, "VDD", "EN", "ENI", "VSS", 0.42, 0.5),
             pfet("MP3", "RTOP", "ENB", "VDD", 2.0),
             nfet("MN3", "BG", "ENB", "VSS", 0.5),
         ],
@@ -62,10 +64,10 @@ OWN_CELLS = {
             *inverter(2, "STP", "SB1", 2.0, 1.0),
             # Weak pull-up, so that STB rises over more than 2 ns
             *inverter(3, "STB", "STP", 0.42, 1.0, lp=4.0),
-            *inverter(4, "D1", "STP", 0.42, 0.42, lp=2.0, ln=2.0),
+            # Slave clock delay, from SB1 so that two stages keep the sense
+            *inverter(4, "D1", "SB1", 0.42, 0.42, lp=2.0, ln=2.0),
             *inverter(5, "D2", "D1", 0.42, 0.42, lp=2.0, ln=2.0),
-            *inverter(6, "D3", "D2", 0.42, 0.42, lp=2.0, ln=2.0),
-            *inverter(7, "CLKS", "D3", 1.0, 0.5),
+            *inverter(7, "CLKS", "D2", 1.0, 0.5),
         ],
     },
     "slave_latch": {
@@ -121,9 +123,9 @@ COMPARATOR = {
         ("xsr", "sr_latch", {"SB": "SB", "RB": "RB", "Q": "OUTP", "QB": "OUTN", "VDD": "VDD", "VSS": "VSS"}),
     ],
     # PMOS capacitor from the common source to VDD, strongly inverted at every input level
-    "devices": [mos(f"MC{index}", PFET, "VDD", "CS", "VDD", "VDD", 10.0, 5.0) for index in range(1, 5)],
+    "devices": [mos(f"MC{index}", PFET, "VDD", "CS", "VDD", "VDD", 5.0, 5.0) for index in range(1, 5)],
 }
 
 # Decision cycle: EN rises a lead before the strobe, falls a hold after it, and STROBE falls a release
 # after EN. The idle time lets STB rise before EN rises again.
-TIMING = {"lead": 14e-9, "hold": 4e-9, "release": 1e-9, "idle": 5e-9}
+TIMING = {"lead": 9e-9, "hold": 3e-9, "release": 1e-9, "idle": 5e-9}
