@@ -95,15 +95,19 @@ library, with the passive corner swapped in. The equations are:
   twice in differential mode), the cascode drains, the slave input, the master equaliser and the load string.
 - The lead is the longer of two paths, plus four preamplifier constants R_load C_node. One path is the mirror
   gate slew C_gate V_gate / I_ref, five gate constants C_gate / gm_diode, and the common-source slew
-  C_source dVs / I_tail. The other is the weak ENI driver taking the cascode gates to the level where the
-  cascodes conduct, integrated over its own current curve. dVs is the pair's overdrive plus the charge that the
-  pair can move from its drains onto C_source while the cascodes are off, so it is the same for INP at 2.5 V
-  or 3.3 V as for any input that turns the pair on.
+  C_source dVs / I_tail. The other is the ENI driver taking the cascode gates to the level where the
+  cascodes conduct, integrated over the summed current curve of the weak PMOS and the follower on EN. dVs is
+  the pair's overdrive plus the charge that the pair can move from its drains onto C_source while the
+  cascodes are off, so it is the same for INP at 2.5 V or 3.3 V as for any input that turns the pair on.
 - The kick into 500 ohm at each of the four edges, with Cgs read as the gate current of an input finger whose
-  source is driven. STROBE rising is R_source Cgs min(I_tail / C_source, Vov / T_handover). EN rising adds the
-  drain swing through Cgd over the ENI rise time. STROBE falling is the charge of the tail node shared with
+  source is driven. STROBE rising takes the faster of two common-source slopes through Cgs. One is the pair's
+  own, min(I_tail / C_source, Vov / T_handover). The other is the latch source charge that STP dumps onto the
+  tail and C_source while STB is still high, over the 10 to 90 % rise time of STP. EN rising adds the drain
+  swing through Cgd over the ENI rise time. STROBE falling is the charge of the tail node shared with
   C_source while STB climbs 0.3 V past the point where the track device turns on, through Cgs of the pair at
-  the edge of conduction. EN falling is the drain drop that the cascode gates couple in as ENI falls.
+  the edge of conduction. EN falling is the drain drop that the gate-source overlap of the cascodes, which
+  are off, couples in as MN2 pulls ENI across the supply. Its time is the fall of ENI at its mean slope from
+  90 to 10 %, integrated over the current curve of MN2 with ENB high.
 - The offset sigma: the input pair, plus the load and the latch terms added linearly, scaled by area from the
   40-sample figures of the primitive library (signoff run signoff/primitives.toml of 2026-12-23: pair
   1.25 mV at 64 um2, latch 7.68 mV, resistor ratio 0.65 %).

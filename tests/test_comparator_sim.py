@@ -84,6 +84,31 @@ def test_hand_gain_against_a_dc_sweep(tmp_path, hand):
     assert gain > 0
 
 
+# Cascode gate rise
+
+def test_hand_cascode_rise_against_an_en_transient(tmp_path, hand):
+    level = hand["tt_27"]["cascode_on_v"]
+    rise = 2e-9
+    body = "\n".join([
+        "x1 VDD 0 INP INN EN STROBE OUTP OUTN comparator",
+        "Vdd VDD 0 3.3", "Vinp INP 0 1.6505", "Vinn INN 0 1.65", "Vst STROBE 0 0",
+        f"Ven EN 0 {pwl([(0, 0), (rise, 0), (rise + 0.1e-9, 3.3)])}",
+        ".control",
+        f"tran 10p {(rise + TIMING['lead']) * 1e9:.3f}n",
+        "meas tran enable when v(en)=1.65 rise=1",
+        f"meas tran conducting when v(x1.eni)={level:.4f} rise=1",
+        "let cascode_rise = conducting - enable",
+        "print cascode_rise",
+        ".endc",
+    ])
+    simulated = values(simulate(tmp_path / "rise", body), "cascode_rise")["cascode_rise"]
+    by_hand = hand["tt_27"]["cascode_ns"] * 1e-9
+    ratio = simulated / by_hand
+    print(f"cascode gate rise to {level:.3f} V: transient {simulated * 1e9:.3f} ns, hand {by_hand * 1e9:.3f} ns, "
+          f"ratio {ratio:.3f}")
+    assert 0.5 <= ratio <= 1.2
+
+
 # Lead after a high input
 
 def lead_deck(lead, memory):
@@ -213,7 +238,7 @@ def test_hand_kick_against_the_kickback_bench(tt_kickback_log, hand, edge):
     bench, by_hand = figures[f"kick_{edge}_mv"], hand["tt_27"][f"kick_{edge}_mv"]
     print(f"{edge}: bench {bench:.3f} mV, hand {by_hand:.3f} mV, ratio {bench / by_hand:.3f}")
 
-    # The hand kick is meant as a bound, and it runs up to 1.7 times high at EN falling and STROBE falling
+    # The hand kick is meant as a bound, and it runs up to 1.6 times high at STROBE falling
     assert 0.55 <= bench / by_hand <= 1.15
 
 

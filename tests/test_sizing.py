@@ -13,7 +13,8 @@ FIGURES = {
     "vdd": 3.3, "tail": 40e-6, "reference": 10e-6, "load": 20e3, "gate": 1.0, "master": 2.9,
     "input_gm": 100e-6, "input_vov": 0.05, "input_source": 0.6, "latch_gm": 75e-6, "cascode_source": 2.0,
     "reference_gm": 50e-6, "strobe_weak_current": 10e-6, "latch_vth": 1.0,
-    "cascode_on": 3.0, "weak_seconds_per_farad": 3e5,
+    "cascode_on": 3.0, "weak_seconds_per_farad": 3e5, "pull_down_seconds_per_farad": 2e4,
+    "stp_seconds_per_farad": 1e5, "cascode_cgs_off": 1e-15,
     "input_cgs": 30e-15, "input_cgs_idle": 25e-15, "steer_cgg": 3e-15,
     "input_cgg": 40e-15, "latch_cgg": 3e-15, "cascode_cgg": 3e-15, "mirror_cgg": 1.5e-15,
     "slave_cgg": 1e-15, "capacitor_cgg": 150e-15, "input_cgd": 5e-15, "latch_cgd": 0.5e-15,
@@ -100,24 +101,55 @@ def test_mirror_gate_slew_by_hand():
     assert result["gate_settle_ns"] == pytest.approx(5 * gate / (2 * 50e-6) * 1e9)
 
 
-@pytest.mark.parametrize("vov, limited", [(0.05, "slew"), (0.001, "overdrive")])
-def test_strobe_kick_takes_the_slower_edge(vov, limited):
-    result = hand(figures(input_vov=vov))
+# Round figures give a common source of 924 fF, a latch source of 6 fF, a tail node of 10.4 fF and an STP
+# load of 21.08 fF, so the dump over the STP rise meets the pair's slew at 1.189e4 s/F
+@pytest.mark.parametrize("vov, stp, limited", [
+    (0.05, 1e5, "slew"), (0.001, 1e6, "overdrive"), (0.05, 1.16e4, "dump"), (0.05, 1.22e4, "slew"),
+])
+def test_strobe_rising_kick_takes_the_faster_charge(vov, stp, limited):
+    result = hand(figures(input_vov=vov, stp_seconds_per_farad=stp))
+    source = 4 * 150e-15 + 2 * 4 * 40e-15 + 2 * 2e-15
+    dump = 6e-15 * (3.3 - 1.0 - 0.6) / (6e-15 + 10.4e-15 + source)
+    stp_rise = (2 * 3e-15 + 2e-15 + 150e-15 / 25 * (0.42 * 4 + 1.0 * 0.5)) * stp
+    slopes = {"slew": 40e-6 / source, "overdrive": vov / sizing.HANDOVER, "dump": dump / stp_rise}
+    pair = min(slopes["slew"], slopes["overdrive"])
+    leading = "dump" if slopes["dump"] > pair else min(("slew", "overdrive"), key=slopes.get)
+    print(", ".join(f"{name} {500 * 4 * 30e-15 * slope * 1e3:.3f} mV" for name, slope in slopes.items()))
+    assert result["source_ff"] == pytest.approx(source * 1e15)
+    assert result["dump_mv"] == pytest.approx(dump * 1e3)
+    assert result["stp_rise_ns"] == pytest.approx(stp_rise * 1e9)
+    assert leading == limited
+    assert result["kick_strobe_rise_mv"] == pytest.approx(500 * 4 * 30e-15 * slopes[limited] * 1e3)
+
+
+def test_en_falling_kick_by_hand():
+    # ENI falls across the supply at its mean slope from 90 to 10 %, and 2 fF of overlap meet 21 fF of drain
+    result = hand(figures())
+    fall = (2 * 2 * 3e-15 + 2 * 1e-15) * 2e4 / 0.8
+    drop = 3.3 * 2e-15 / (4 * 5e-15 + 2 * 0.5e-15 + 2e-15)
+    print(f"fall {result['eni_fall_ns']:.3f} ns, drop {result['drop_mv']:.1f} mV, "
+          f"kick {result['kick_en_fall_mv']:.3f} mV")
+    assert result["eni_fall_ns"] == pytest.approx(fall * 1e9)
+    assert result["drop_mv"] == pytest.approx(drop * 1e3)
+    assert result["kick_en_fall_mv"] == pytest.approx(500 * 4 * 5e-15 * drop / fall * 1e3)
+
+
+def test_en_rising_kick_by_hand():
+    result = hand(figures())
+    rise = (2 * 2 * 3e-15 + 2 * 1e-15) * 3e5
     source = result["source_ff"] * 1e-15
-    by_slew = 500 * 4 * 30e-15 * 40e-6 / source * 1e3
-    by_overdrive = 500 * 4 * 30e-15 * vov / sizing.HANDOVER * 1e3
-    print(f"slew {by_slew:.3f} mV, overdrive {by_overdrive:.3f} mV")
-    assert (by_slew < by_overdrive) == (limited == "slew")
-    assert result["kick_strobe_rise_mv"] == pytest.approx(min(by_slew, by_overdrive))
+    expected = 500 * (4 * 30e-15 * 40e-6 / source + 4 * 5e-15 * (2.0 - 0.6) / rise) * 1e3
+    assert result["kick_en_rise_mv"] == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("edge", ["kick_strobe_fall_mv", "kick_en_rise_mv", "kick_en_fall_mv"])
+@pytest.mark.parametrize("edge", ["kick_strobe_rise_mv", "kick_strobe_fall_mv", "kick_en_rise_mv",
+                                  "kick_en_fall_mv"])
 def test_worst_kick_is_the_largest_edge(edge):
-    # Raise one edge at a time far above the others. STROBE rising never leads, because EN rising carries
-    # the same common-source term and the drain term besides.
-    changes = {"kick_strobe_fall_mv": {"mirror_cdd": 200e-15, "weak_seconds_per_farad": 1e8},
+    # Raise one edge at a time far above the others
+    changes = {"kick_strobe_rise_mv": {"stp_seconds_per_farad": 1e2},
+               "kick_strobe_fall_mv": {"mirror_cdd": 200e-15, "weak_seconds_per_farad": 1e8},
                "kick_en_rise_mv": {"weak_seconds_per_farad": 1e3},
-               "kick_en_fall_mv": {"cascode_cgg": 30e-15}}[edge]
+               "kick_en_fall_mv": {"pull_down_seconds_per_farad": 1e2}}[edge]
     result = hand(figures(**changes))
     edges = {name: result[name] for name in result if name.startswith("kick_") and name != "kick_mv"}
     print(edges)
@@ -137,6 +169,41 @@ def test_energy_grows_with_the_currents():
     static = 3.3 * 50e-6 * (sizes.TIMING["lead"] + sizes.TIMING["hold"]) * 1e12
     assert low["static_pj"] == pytest.approx(static)
     assert high["energy_pj"] > low["energy_pj"]
+
+
+# Pull-up of the cascode gates
+
+def test_rise_sweep_drives_the_weak_pmos_and_the_follower():
+    deck, _ = sizing.device_deck(corner("tt_27"), {"tail": 36e-6, "load": 18e3, "gate": 1.0})
+    weak, follower = sizing.own_device("enable", "MP2"), sizing.own_device("enable", "MN4")
+    assert (weak["d"], weak["g"], weak["s"]) == ("ENI", "ENB", "VDD")
+    assert (follower["d"], follower["g"], follower["s"], follower["b"]) == ("VDD", "EN", "ENI", "VSS")
+    lines = deck.splitlines()
+    assert f"Xweak WKD 0 VDD VDD {sizing.finger(sizing.PFET, weak['w'], weak['l'])}" in lines
+    assert f"Xfollow VDD VDD WKD 0 {sizing.finger(sizing.NFET, follower['w'], follower['l'])}" in lines
+    assert any(line.startswith("dc vwkd 0 ") for line in lines)
+
+
+def test_follower_shortens_the_rise_integral(tmp_path):
+    each = corner("tt_27")
+    bias = probes(sizing.run_ngspice(sizing.bias_deck(each), tmp_path / "bias"), sizing.BIAS_NAMES)
+    deck, _ = sizing.device_deck(each, bias)
+    alone = "\n".join(line for line in deck.splitlines() if not line.startswith("Xfollow")) + "\n"
+    print("rise integral with and without the follower at tt_27", flush=True)
+    both = probes(sizing.run_ngspice(deck, tmp_path / "both"), sizing.DEVICE_NAMES)
+    weak = probes(sizing.run_ngspice(alone, tmp_path / "alone"), sizing.DEVICE_NAMES)
+    print(f"weak PMOS {weak['weak_seconds_per_farad']:.4g} s/F, with the follower "
+          f"{both['weak_seconds_per_farad']:.4g} s/F up to {both['cascode_on']:.3f} V")
+    assert both["cascode_on"] == weak["cascode_on"]
+    assert 0 < both["weak_seconds_per_farad"] < 0.9 * weak["weak_seconds_per_farad"]
+
+
+@pytest.mark.parametrize("name", ["weak_seconds_per_farad", "pull_down_seconds_per_farad",
+                                  "stp_seconds_per_farad", "cascode_cgs_off"])
+def test_missing_sweep_probe_fails(name):
+    log = "".join(f"probe {each} = 1e-15\n" for each in sizing.DEVICE_NAMES if each != name)
+    with pytest.raises(SizingError, match=f"no probe {name}$"):
+        probes(log, sizing.DEVICE_NAMES)
 
 
 # Lead rounding and the product lead

@@ -14,6 +14,7 @@ from .corners import corners, header
 SOURCE_RESISTANCE = 500.0
 HANDOVER = 0.3e-9
 SHARE_SWING = 0.3
+SWING_SPAN = 0.8
 GATE_CONSTANTS = 5
 PREAMP_CONSTANTS = 4
 LEAD_STEP = 0.5e-9
@@ -138,7 +139,10 @@ def device_deck(corner, bias):
     equaliser = own_device("equalisers", "MP2")
     capacitor = sizes.COMPARATOR["devices"][0]
     weak = own_device("enable", "MP2")
+    follower = own_device("enable", "MN4")
+    pull_down = own_device("enable", "MN2")
     strobe_weak = own_device("strobe_buffer", "MP3")
+    strobe_pull_up = own_device("strobe_buffer", "MP2")
     load, _ = primitive("resistor_array_load")
     per_input = tail / 2 / input_size["fingers"]
     per_latch = tail / 2 / latch_size["fingers"]
@@ -181,11 +185,20 @@ def device_deck(corner, bias):
         # Common-source capacitor finger
         f"Xcap VDD CAPG VDD VDD {finger(PFET, capacitor['w'], capacitor['l'])}",
         f"Vcapg CAPG 0 {COMMON_MODE - 1:.3f}",
-        # Weak pull-ups of the cascode gates and of STB, at half supply
+        # Pull-ups of the cascode gates (weak PMOS and follower on EN) and of STB, at half supply
         f"Xweak WKD 0 VDD VDD {finger(PFET, weak['w'], weak['l'])}",
+        f"Xfollow VDD VDD WKD 0 {finger(NFET, follower['w'], follower['l'])}",
         f"Vwkd WKD 0 {vdd / 2:.3f}",
         f"Xsweak SWD 0 VDD VDD {finger(PFET, strobe_weak['w'], strobe_weak['l'])}",
         f"Vswd SWD 0 {vdd / 2:.3f}",
+        # Pull-down of the cascode gates with ENB high, and the pull-up of STP
+        f"Xdown DND VDD 0 0 {finger(NFET, pull_down['w'], pull_down['l'])}",
+        f"Vdnd DND 0 {vdd / 2:.3f}",
+        f"Xsup SUD 0 VDD VDD {finger(PFET, strobe_pull_up['w'], strobe_pull_up['l'])}",
+        f"Vsud SUD 0 {vdd / 2:.3f}",
+        # Cascode finger held off, gate at half supply and source at the tracking level
+        f"Xcoff COD COG COS 0 {finger(NFET, cascode_size['w'], cascode_size['l'])}",
+        f"Vcod COD 0 {master:.6f}", f"Vcog COG 0 {vdd / 2:.3f}", f"Vcos COS 0 {INPUT_DRAIN}",
         # Load chain driven at its master end
         f"Vres RTOP 0 {vdd}", f"Vresm RMASTER 0 {master:.6f}",
         "Xres RTOP RMASTER RTOP RMASTER 0 resistor_array_load",
@@ -208,23 +221,29 @@ def device_deck(corner, bias):
         "alter vids dc = $&idle_source",
         "let track_source = v(ins)",
         "alter vtrs dc = $&track_source",
+        "let cascode_level = v(cas)",
+        "alter vcos dc = $&cascode_level",
         'set cascode_on = "$&cascode_on"',
-        # Time per farad for the weak pull-up to take the cascode gates from VSS to where they conduct
+        # Time per farad for the weak PMOS and the follower together to take the cascode gates from VSS to where
+        # they conduct
         f"dc vwkd 0 {vdd - 0.05:g} 0.01",
         "let inverse = 1 / abs(i(vwkd))",
         "let integral = integ(inverse)",
         "meas dc pull_up find integral at=$cascode_on",
         'echo "probe weak_seconds_per_farad = $&pull_up"',
+        # Time per farad for the pull-down of ENI and the pull-up of STP, 10 to 90 % of the supply
+        *swing_sweep("vdnd", "pull_down_seconds_per_farad", vdd),
+        *swing_sweep("vsud", "stp_seconds_per_farad", vdd),
         "alter vdd acmag = 0",
     ]
     # Gate probes: drive every gate source, read gate current and the drain's transcapacitance
-    gates = ["ving", "vlag", "vcag", "vmig", "vstg", "vslg", "veqg", "vcapg"]
+    gates = ["ving", "vlag", "vcag", "vmig", "vstg", "vslg", "veqg", "vcapg", "vcog"]
     drains = ["vind", "vlad", "vcad", "vmid", "vstd", "veqd", "vresm", "vids", "vtrs"]
     control += [f"alter {source} acmag = 1" for source in gates]
     control += ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
     for name, source in (("input_cgg", "ving"), ("latch_cgg", "vlag"), ("cascode_cgg", "vcag"),
                          ("mirror_cgg", "vmig"), ("slave_cgg", "vslg"), ("capacitor_cgg", "vcapg"),
-                         ("steer_cgg", "vstg")):
+                         ("steer_cgg", "vstg"), ("cascode_cgs_off", "vcos")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
     for name, source in (("input_cdg", "vind"), ("latch_cdg", "vlad")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
@@ -241,9 +260,25 @@ def device_deck(corner, bias):
     return "\n".join(lines + control) + "\n", figures
 
 
+def swing_sweep(source, name, vdd):
+    """Integral of 1/I of the device on a swept source, from 10 to 90 % of the supply."""
+    low, high = (1 - SWING_SPAN) / 2 * vdd, (1 + SWING_SPAN) / 2 * vdd
+    return [
+        f"dc {source} {vdd * 0.05:g} {vdd * 0.95:g} 0.01",
+        f"let inverse = 1 / abs(i({source}))",
+        "let integral = integ(inverse)",
+        f"meas dc low find integral at={low:g}",
+        f"meas dc high find integral at={high:g}",
+        "let span = high - low",
+        f'echo "probe {name} = $&span"',
+    ]
+
+
 BIAS_NAMES = ["reference", "gate", "tail", "load"]
 DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source", "reference_gm",
-                "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad", "input_cgg", "latch_cgg", "cascode_cgg",
+                "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad",
+                "pull_down_seconds_per_farad", "stp_seconds_per_farad", "cascode_cgs_off",
+                "input_cgg", "latch_cgg", "cascode_cgg",
                 "mirror_cgg", "slave_cgg", "capacitor_cgg", "steer_cgg", "input_cgs", "input_cgs_idle", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
                 "cascode_cdd", "mirror_cdd", "steer_cdd", "equaliser_cdd", "load_c"]
 
@@ -303,7 +338,8 @@ def hand(figures):
     # Nothing reaches the loads before the cascodes conduct, so the preamplifier settles after that.
     lead = max(gate_slew + gate_settle + source_slew, cascode_rise) + PREAMP_CONSTANTS * settle
     result.update(gate_ns=gate_slew * 1e9, gate_settle_ns=gate_settle * 1e9, cascode_ns=cascode_rise * 1e9,
-                  step_v=step, source_ns=source_slew * 1e9, lead_ns=lead * 1e9, source_ff=source * 1e15)
+                  cascode_on_v=f["cascode_on"], step_v=step, source_ns=source_slew * 1e9, lead_ns=lead * 1e9,
+                  source_ff=source * 1e15)
 
     # Decision of the smallest input before EN falls
     hold = sizes.TIMING["hold"]
@@ -324,23 +360,42 @@ def hand(figures):
     # Kick into each input through the source resistance, at the four edges
     cgs = inputs * f["input_cgs"]
     cgd = inputs * f["input_cgd"]
-    result["kick_strobe_rise_mv"] = SOURCE_RESISTANCE * cgs * min(tail / source, f["input_vov"] / HANDOVER) * 1e3
-    rise = cascode_rise
-    swing = f["cascode_source"] - f["input_source"]
-    result["kick_en_rise_mv"] = SOURCE_RESISTANCE * (cgs * tail / source + cgd * swing / rise) * 1e3
     tail_node = mirror["fingers"] * mirror["ratio"] * f["mirror_cdd"] + steers * 2 * f["steer_cdd"]
     idle_tail = vdd - f["latch_vth"]
+
+    # STROBE rising: STP dumps the latch source onto the tail and the common source while STB is still high,
+    # and then the pair charges the common source on its own. The larger of the two kicks counts.
+    latch_source = 2 * latches * f["latch_cdd"] + f["steer_cdd"]
+    dump = latch_source * (idle_tail - f["input_source"]) / (latch_source + tail_node + source)
+    stp_gates = sum(device["w"] * device["l"] for device in sizes.OWN_CELLS["strobe_buffer"]["devices"]
+                    if device["g"] == "STP")
+    stp_load = steers * f["steer_cgg"] + f["steer_cdd"] + cox * stp_gates
+    stp_rise = stp_load * f["stp_seconds_per_farad"]
+    pair_slope = min(tail / source, f["input_vov"] / HANDOVER)
+    result["stp_rise_ns"] = stp_rise * 1e9
+    result["dump_mv"] = dump * 1e3
+    result["kick_strobe_rise_mv"] = SOURCE_RESISTANCE * cgs * max(pair_slope, dump / stp_rise) * 1e3
+
+    # EN rising: the common source slews and the drains follow ENI up
+    swing = f["cascode_source"] - f["input_source"]
+    result["kick_en_rise_mv"] = SOURCE_RESISTANCE * (cgs * tail / source + cgd * swing / cascode_rise) * 1e3
+
+    # STROBE falling: STB turns the track device on once it passes the common source by a threshold, and the
+    # charge moves while STB climbs about one overdrive further, through the gate capacitance of the pair at idle
     share = tail_node * (idle_tail - f["input_source"]) / (tail_node + source)
-    # STB turns the track device on once it passes the common source by a threshold, and the charge moves
-    # while STB climbs about one overdrive further, through the gate capacitance of the pair at idle
     stb_load = steers * f["steer_cgg"] + f["steer_cdd"]
     stb_slope = f["strobe_weak_current"] / stb_load
     result["stb_rise_ns"] = vdd / stb_slope * 1e9
     share_time = SHARE_SWING / stb_slope
     result["kick_strobe_fall_mv"] = SOURCE_RESISTANCE * inputs * f["input_cgs_idle"] * share / share_time * 1e3
-    drop = vdd * cascodes * f["cascode_cgg"] / (drains / 2 + cascodes * f["cascode_cgg"])
-    fall = HANDOVER
-    result["kick_en_fall_mv"] = SOURCE_RESISTANCE * cgd * drop / max(fall, rise / 10) * 1e3
+
+    # EN falling: MN2 pulls ENI across the supply at its mean slope from 90 to 10 %, and the cascodes, off once
+    # ENI leaves VDD, couple the swing into the drains through their gate-source overlap
+    fall = cascode_gates * f["pull_down_seconds_per_farad"] / SWING_SPAN
+    overlap = cascodes * f["cascode_cgs_off"]
+    drop = vdd * overlap / (drains / 2 + overlap)
+    result.update(eni_fall_ns=fall * 1e9, drop_mv=drop * 1e3)
+    result["kick_en_fall_mv"] = SOURCE_RESISTANCE * cgd * drop / fall * 1e3
     result["kick_mv"] = max(result[name] for name in ("kick_strobe_rise_mv", "kick_en_rise_mv",
                                                       "kick_strobe_fall_mv", "kick_en_fall_mv"))
 
