@@ -38,32 +38,31 @@ N 0 190 20 190 {lab=TAIL}
 N 20 190 20 240 {lab=TAIL}
 N -20 240 -20 220 {lab=BG}
 N -80 300 -100 300 {lab=BG}
-N 0 360 0 380 {lab=VSS}
-N 0 380 40 380 {lab=VSS}
+N 0 360 0 380 {lab=MS}
 N 40 380 40 360 {lab=VSS}
-N -440 280 -460 280 {lab=RTOP}
-N -440 320 -460 320 {lab=BG}
+N -440 280 -460 280 {lab=VDD}
+N -440 320 -460 320 {lab=RD}
 N -360 360 -360 380 {lab=VSS}
-N -740 -90 -740 -70 {lab=VDD}
-N -740 -70 -740 -40 {lab=VDD}
-N -740 -40 -740 -10 {lab=VDD}
+N -740 -90 -740 -70 {lab=VSS}
+N -740 -70 -740 -40 {lab=VSS}
+N -740 -40 -740 -10 {lab=VSS}
 N -780 -40 -780 0 {lab=CS}
-N -580 -90 -580 -70 {lab=VDD}
-N -580 -70 -580 -40 {lab=VDD}
-N -580 -40 -580 -10 {lab=VDD}
+N -580 -90 -580 -70 {lab=VSS}
+N -580 -70 -580 -40 {lab=VSS}
+N -580 -40 -580 -10 {lab=VSS}
 N -620 -40 -620 0 {lab=CS}
-N -420 -90 -420 -70 {lab=VDD}
-N -420 -70 -420 -40 {lab=VDD}
-N -420 -40 -420 -10 {lab=VDD}
+N -420 -90 -420 -70 {lab=VSS}
+N -420 -70 -420 -40 {lab=VSS}
+N -420 -40 -420 -10 {lab=VSS}
 N -460 -40 -460 0 {lab=CS}
-N -260 -90 -260 -70 {lab=VDD}
-N -260 -70 -260 -40 {lab=VDD}
-N -260 -40 -260 -10 {lab=VDD}
+N -260 -90 -260 -70 {lab=VSS}
+N -260 -70 -260 -40 {lab=VSS}
+N -260 -40 -260 -10 {lab=VSS}
 N -300 -40 -300 0 {lab=CS}
-N -740 -90 -580 -90 {lab=VDD}
-N -580 -90 -420 -90 {lab=VDD}
-N -420 -90 -260 -90 {lab=VDD}
-N -800 -90 -740 -90 {lab=VDD}
+N -740 -90 -580 -90 {lab=VSS}
+N -580 -90 -420 -90 {lab=VSS}
+N -420 -90 -260 -90 {lab=VSS}
+N -800 -90 -740 -90 {lab=VSS}
 N -780 0 -620 0 {lab=CS}
 N -620 0 -460 0 {lab=CS}
 N -460 0 -300 0 {lab=CS}
@@ -90,7 +89,7 @@ N 700 50 700 70 {lab=VSS}
 N 580 280 560 280 {lab=EN}
 N 820 220 840 220 {lab=ENB}
 N 820 260 840 260 {lab=ENI}
-N 820 300 840 300 {lab=RTOP}
+N 820 300 840 300 {lab=RD}
 N 820 340 840 340 {lab=BG}
 N 700 170 700 150 {lab=VDD}
 N 700 390 700 410 {lab=VSS}
@@ -140,9 +139,10 @@ C {devices/lab_pin.sym} 40 160 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l17 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=BG}
 C {devices/lab_pin.sym} -100 300 0 0 {name=l19 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 0 380 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -460 280 0 0 {name=l21 sig_type=std_logic lab=RTOP}
-C {devices/lab_pin.sym} -460 320 0 0 {name=l22 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 0 380 0 0 {name=l20 sig_type=std_logic lab=MS}
+C {devices/lab_pin.sym} 40 380 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -460 280 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -460 320 0 0 {name=l22 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} -360 380 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -760 -40 0 0 {name=MC1
 L=5
@@ -200,7 +200,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -800 -90 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -800 -90 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -160 0 0 1 {name=l25 sig_type=std_logic lab=CS}
 C {latch_pair.sym} 320 -360 0 0 {name=xlatch}
 C {devices/lab_pin.sym} 300 -440 0 0 {name=l26 sig_type=std_logic lab=MN}
@@ -229,10 +229,12 @@ C {devices/lab_pin.sym} 700 70 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 280 0 0 {name=l44 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 840 220 0 1 {name=l45 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 840 260 0 1 {name=l46 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 840 300 0 1 {name=l47 sig_type=std_logic lab=RTOP}
+C {devices/lab_pin.sym} 840 300 0 1 {name=l47 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 840 340 0 1 {name=l48 sig_type=std_logic lab=BG}
 C {devices/lab_pin.sym} 700 150 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 410 0 1 {name=l50 sig_type=std_logic lab=VSS}
+N 740 390 740 410 {lab=MS}
+C {devices/lab_pin.sym} 740 410 0 1 {name=l91 sig_type=std_logic lab=MS}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l51 sig_type=std_logic lab=CLKS}
 C {devices/lab_pin.sym} 980 -360 0 0 {name=l52 sig_type=std_logic lab=MP}
 C {devices/lab_pin.sym} 980 -320 0 0 {name=l53 sig_type=std_logic lab=MN}

@@ -26,7 +26,7 @@ C {devices/gnd.sym} 200 -170 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} 320 -200 0 0 {name=Vinn value="PWL(0.000n 1.6505 85.000n 1.6505 85.100n 1.6495)" savecurrent=false}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l15 sig_type=std_logic lab=INN}
 C {devices/gnd.sym} 320 -170 0 0 {name=l16 lab=GND}
-C {devices/vsource.sym} 440 -200 0 0 {name=Ven value="PWL(0.000n 0 5.000n 0 5.100n \{vdd\} 17.000n \{vdd\} 17.100n 0 105.000n 0 105.100n \{vdd\} 117.000n \{vdd\} 117.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 440 -200 0 0 {name=Ven value="PWL(0.000n 0 5.000n 0 5.100n \{vdd\} 17.500n \{vdd\} 17.600n 0 105.000n 0 105.100n \{vdd\} 117.500n \{vdd\} 117.600n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 440 -170 0 0 {name=l18 lab=GND}
 C {devices/vsource.sym} 560 -200 0 0 {name=Vst value="PWL(0.000n 0 14.000n 0 14.100n \{vdd\} 64.000n \{vdd\} 64.100n 0 114.000n 0 114.100n \{vdd\} 164.000n \{vdd\} 164.100n 0)" savecurrent=false}

@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l16 sig_type=std_logic lab=CM}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="-0.005" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.000n \{vdd\} 14.100n 0 20.100n 0 20.200n \{vdd\} 32.100n \{vdd\} 32.200n 0 38.200n 0 38.300n \{vdd\} 50.200n \{vdd\} 50.300n 0 56.300n 0 56.400n \{vdd\} 68.300n \{vdd\} 68.400n 0 74.400n 0 74.500n \{vdd\} 86.400n \{vdd\} 86.500n 0 92.500n 0 92.600n \{vdd\} 104.500n \{vdd\} 104.600n 0 110.600n 0 110.700n \{vdd\} 122.600n \{vdd\} 122.700n 0 128.700n 0 128.800n \{vdd\} 140.700n \{vdd\} 140.800n 0 146.800n 0 146.900n \{vdd\} 158.800n \{vdd\} 158.900n 0 164.900n 0 165.000n \{vdd\} 176.900n \{vdd\} 177.000n 0 183.000n 0 183.100n \{vdd\} 195.000n \{vdd\} 195.100n 0 201.100n 0 201.200n \{vdd\} 213.100n \{vdd\} 213.200n 0 219.200n 0 219.300n \{vdd\} 231.200n \{vdd\} 231.300n 0 237.300n 0 237.400n \{vdd\} 249.300n \{vdd\} 249.400n 0 255.400n 0 255.500n \{vdd\} 267.400n \{vdd\} 267.500n 0 273.500n 0 273.600n \{vdd\} 285.500n \{vdd\} 285.600n 0 291.600n 0 291.700n \{vdd\} 303.600n \{vdd\} 303.700n 0 309.700n 0 309.800n \{vdd\} 321.700n \{vdd\} 321.800n 0 327.800n 0 327.900n \{vdd\} 339.800n \{vdd\} 339.900n 0 345.900n 0 346.000n \{vdd\} 357.900n \{vdd\} 358.000n 0 364.000n 0 364.100n \{vdd\} 376.000n \{vdd\} 376.100n 0 382.100n 0 382.200n \{vdd\} 394.100n \{vdd\} 394.200n 0 400.200n 0 400.300n \{vdd\} 412.200n \{vdd\} 412.300n 0 418.300n 0 418.400n \{vdd\} 430.300n \{vdd\} 430.400n 0 436.400n 0 436.500n \{vdd\} 448.400n \{vdd\} 448.500n 0 454.500n 0 454.600n \{vdd\} 466.500n \{vdd\} 466.600n 0 472.600n 0 472.700n \{vdd\} 484.600n \{vdd\} 484.700n 0 490.700n 0 490.800n \{vdd\} 502.700n \{vdd\} 502.800n 0 508.800n 0 508.900n \{vdd\} 520.800n \{vdd\} 520.900n 0 526.900n 0 527.000n \{vdd\} 538.900n \{vdd\} 539.000n 0 545.000n 0 545.100n \{vdd\} 557.000n \{vdd\} 557.100n 0 563.100n 0 563.200n \{vdd\} 575.100n \{vdd\} 575.200n 0 581.200n 0 581.300n \{vdd\} 593.200n \{vdd\} 593.300n 0 599.300n 0 599.400n \{vdd\} 611.300n \{vdd\} 611.400n 0 617.400n 0 617.500n \{vdd\} 629.400n \{vdd\} 629.500n 0 635.500n 0 635.600n \{vdd\} 647.500n \{vdd\} 647.600n 0 653.600n 0 653.700n \{vdd\} 665.600n \{vdd\} 665.700n 0 671.700n 0 671.800n \{vdd\} 683.700n \{vdd\} 683.800n 0 689.800n 0 689.900n \{vdd\} 701.800n \{vdd\} 701.900n 0 707.900n 0 708.000n \{vdd\} 719.900n \{vdd\} 720.000n 0 726.000n 0 726.100n \{vdd\} 738.000n \{vdd\} 738.100n 0 744.100n 0 744.200n \{vdd\} 756.100n \{vdd\} 756.200n 0 762.200n 0 762.300n \{vdd\} 774.200n \{vdd\} 774.300n 0 780.300n 0 780.400n \{vdd\} 792.300n \{vdd\} 792.400n 0 798.400n 0 798.500n \{vdd\} 810.400n \{vdd\} 810.500n 0 816.500n 0 816.600n \{vdd\} 828.500n \{vdd\} 828.600n 0 834.600n 0 834.700n \{vdd\} 846.600n \{vdd\} 846.700n 0 852.700n 0 852.800n \{vdd\} 864.700n \{vdd\} 864.800n 0 870.800n 0 870.900n \{vdd\} 882.800n \{vdd\} 882.900n 0 888.900n 0 889.000n \{vdd\} 900.900n \{vdd\} 901.000n 0 907.000n 0 907.100n \{vdd\} 919.000n \{vdd\} 919.100n 0 925.100n 0 925.200n \{vdd\} 937.100n \{vdd\} 937.200n 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.500n \{vdd\} 14.600n 0 20.600n 0 20.700n \{vdd\} 33.100n \{vdd\} 33.200n 0 39.200n 0 39.300n \{vdd\} 51.700n \{vdd\} 51.800n 0 57.800n 0 57.900n \{vdd\} 70.300n \{vdd\} 70.400n 0 76.400n 0 76.500n \{vdd\} 88.900n \{vdd\} 89.000n 0 95.000n 0 95.100n \{vdd\} 107.500n \{vdd\} 107.600n 0 113.600n 0 113.700n \{vdd\} 126.100n \{vdd\} 126.200n 0 132.200n 0 132.300n \{vdd\} 144.700n \{vdd\} 144.800n 0 150.800n 0 150.900n \{vdd\} 163.300n \{vdd\} 163.400n 0 169.400n 0 169.500n \{vdd\} 181.900n \{vdd\} 182.000n 0 188.000n 0 188.100n \{vdd\} 200.500n \{vdd\} 200.600n 0 206.600n 0 206.700n \{vdd\} 219.100n \{vdd\} 219.200n 0 225.200n 0 225.300n \{vdd\} 237.700n \{vdd\} 237.800n 0 243.800n 0 243.900n \{vdd\} 256.300n \{vdd\} 256.400n 0 262.400n 0 262.500n \{vdd\} 274.900n \{vdd\} 275.000n 0 281.000n 0 281.100n \{vdd\} 293.500n \{vdd\} 293.600n 0 299.600n 0 299.700n \{vdd\} 312.100n \{vdd\} 312.200n 0 318.200n 0 318.300n \{vdd\} 330.700n \{vdd\} 330.800n 0 336.800n 0 336.900n \{vdd\} 349.300n \{vdd\} 349.400n 0 355.400n 0 355.500n \{vdd\} 367.900n \{vdd\} 368.000n 0 374.000n 0 374.100n \{vdd\} 386.500n \{vdd\} 386.600n 0 392.600n 0 392.700n \{vdd\} 405.100n \{vdd\} 405.200n 0 411.200n 0 411.300n \{vdd\} 423.700n \{vdd\} 423.800n 0 429.800n 0 429.900n \{vdd\} 442.300n \{vdd\} 442.400n 0 448.400n 0 448.500n \{vdd\} 460.900n \{vdd\} 461.000n 0 467.000n 0 467.100n \{vdd\} 479.500n \{vdd\} 479.600n 0 485.600n 0 485.700n \{vdd\} 498.100n \{vdd\} 498.200n 0 504.200n 0 504.300n \{vdd\} 516.700n \{vdd\} 516.800n 0 522.800n 0 522.900n \{vdd\} 535.300n \{vdd\} 535.400n 0 541.400n 0 541.500n \{vdd\} 553.900n \{vdd\} 554.000n 0 560.000n 0 560.100n \{vdd\} 572.500n \{vdd\} 572.600n 0 578.600n 0 578.700n \{vdd\} 591.100n \{vdd\} 591.200n 0 597.200n 0 597.300n \{vdd\} 609.700n \{vdd\} 609.800n 0 615.800n 0 615.900n \{vdd\} 628.300n \{vdd\} 628.400n 0 634.400n 0 634.500n \{vdd\} 646.900n \{vdd\} 647.000n 0 653.000n 0 653.100n \{vdd\} 665.500n \{vdd\} 665.600n 0 671.600n 0 671.700n \{vdd\} 684.100n \{vdd\} 684.200n 0 690.200n 0 690.300n \{vdd\} 702.700n \{vdd\} 702.800n 0 708.800n 0 708.900n \{vdd\} 721.300n \{vdd\} 721.400n 0 727.400n 0 727.500n \{vdd\} 739.900n \{vdd\} 740.000n 0 746.000n 0 746.100n \{vdd\} 758.500n \{vdd\} 758.600n 0 764.600n 0 764.700n \{vdd\} 777.100n \{vdd\} 777.200n 0 783.200n 0 783.300n \{vdd\} 795.700n \{vdd\} 795.800n 0 801.800n 0 801.900n \{vdd\} 814.300n \{vdd\} 814.400n 0 820.400n 0 820.500n \{vdd\} 832.900n \{vdd\} 833.000n 0 839.000n 0 839.100n \{vdd\} 851.500n \{vdd\} 851.600n 0 857.600n 0 857.700n \{vdd\} 870.100n \{vdd\} 870.200n 0 876.200n 0 876.300n \{vdd\} 888.700n \{vdd\} 888.800n 0 894.800n 0 894.900n \{vdd\} 907.300n \{vdd\} 907.400n 0 913.400n 0 913.500n \{vdd\} 925.900n \{vdd\} 926.000n 0 932.000n 0 932.100n \{vdd\} 944.500n \{vdd\} 944.600n 0 950.600n 0 950.700n \{vdd\} 963.100n \{vdd\} 963.200n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.000n \{vdd\} 15.100n 0 29.100n 0 29.200n \{vdd\} 33.100n \{vdd\} 33.200n 0 47.200n 0 47.300n \{vdd\} 51.200n \{vdd\} 51.300n 0 65.300n 0 65.400n \{vdd\} 69.300n \{vdd\} 69.400n 0 83.400n 0 83.500n \{vdd\} 87.400n \{vdd\} 87.500n 0 101.500n 0 101.600n \{vdd\} 105.500n \{vdd\} 105.600n 0 119.600n 0 119.700n \{vdd\} 123.600n \{vdd\} 123.700n 0 137.700n 0 137.800n \{vdd\} 141.700n \{vdd\} 141.800n 0 155.800n 0 155.900n \{vdd\} 159.800n \{vdd\} 159.900n 0 173.900n 0 174.000n \{vdd\} 177.900n \{vdd\} 178.000n 0 192.000n 0 192.100n \{vdd\} 196.000n \{vdd\} 196.100n 0 210.100n 0 210.200n \{vdd\} 214.100n \{vdd\} 214.200n 0 228.200n 0 228.300n \{vdd\} 232.200n \{vdd\} 232.300n 0 246.300n 0 246.400n \{vdd\} 250.300n \{vdd\} 250.400n 0 264.400n 0 264.500n \{vdd\} 268.400n \{vdd\} 268.500n 0 282.500n 0 282.600n \{vdd\} 286.500n \{vdd\} 286.600n 0 300.600n 0 300.700n \{vdd\} 304.600n \{vdd\} 304.700n 0 318.700n 0 318.800n \{vdd\} 322.700n \{vdd\} 322.800n 0 336.800n 0 336.900n \{vdd\} 340.800n \{vdd\} 340.900n 0 354.900n 0 355.000n \{vdd\} 358.900n \{vdd\} 359.000n 0 373.000n 0 373.100n \{vdd\} 377.000n \{vdd\} 377.100n 0 391.100n 0 391.200n \{vdd\} 395.100n \{vdd\} 395.200n 0 409.200n 0 409.300n \{vdd\} 413.200n \{vdd\} 413.300n 0 427.300n 0 427.400n \{vdd\} 431.300n \{vdd\} 431.400n 0 445.400n 0 445.500n \{vdd\} 449.400n \{vdd\} 449.500n 0 463.500n 0 463.600n \{vdd\} 467.500n \{vdd\} 467.600n 0 481.600n 0 481.700n \{vdd\} 485.600n \{vdd\} 485.700n 0 499.700n 0 499.800n \{vdd\} 503.700n \{vdd\} 503.800n 0 517.800n 0 517.900n \{vdd\} 521.800n \{vdd\} 521.900n 0 535.900n 0 536.000n \{vdd\} 539.900n \{vdd\} 540.000n 0 554.000n 0 554.100n \{vdd\} 558.000n \{vdd\} 558.100n 0 572.100n 0 572.200n \{vdd\} 576.100n \{vdd\} 576.200n 0 590.200n 0 590.300n \{vdd\} 594.200n \{vdd\} 594.300n 0 608.300n 0 608.400n \{vdd\} 612.300n \{vdd\} 612.400n 0 626.400n 0 626.500n \{vdd\} 630.400n \{vdd\} 630.500n 0 644.500n 0 644.600n \{vdd\} 648.500n \{vdd\} 648.600n 0 662.600n 0 662.700n \{vdd\} 666.600n \{vdd\} 666.700n 0 680.700n 0 680.800n \{vdd\} 684.700n \{vdd\} 684.800n 0 698.800n 0 698.900n \{vdd\} 702.800n \{vdd\} 702.900n 0 716.900n 0 717.000n \{vdd\} 720.900n \{vdd\} 721.000n 0 735.000n 0 735.100n \{vdd\} 739.000n \{vdd\} 739.100n 0 753.100n 0 753.200n \{vdd\} 757.100n \{vdd\} 757.200n 0 771.200n 0 771.300n \{vdd\} 775.200n \{vdd\} 775.300n 0 789.300n 0 789.400n \{vdd\} 793.300n \{vdd\} 793.400n 0 807.400n 0 807.500n \{vdd\} 811.400n \{vdd\} 811.500n 0 825.500n 0 825.600n \{vdd\} 829.500n \{vdd\} 829.600n 0 843.600n 0 843.700n \{vdd\} 847.600n \{vdd\} 847.700n 0 861.700n 0 861.800n \{vdd\} 865.700n \{vdd\} 865.800n 0 879.800n 0 879.900n \{vdd\} 883.800n \{vdd\} 883.900n 0 897.900n 0 898.000n \{vdd\} 901.900n \{vdd\} 902.000n 0 916.000n 0 916.100n \{vdd\} 920.000n \{vdd\} 920.100n 0 934.100n 0 934.200n \{vdd\} 938.100n \{vdd\} 938.200n 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.500n \{vdd\} 15.600n 0 29.600n 0 29.700n \{vdd\} 34.100n \{vdd\} 34.200n 0 48.200n 0 48.300n \{vdd\} 52.700n \{vdd\} 52.800n 0 66.800n 0 66.900n \{vdd\} 71.300n \{vdd\} 71.400n 0 85.400n 0 85.500n \{vdd\} 89.900n \{vdd\} 90.000n 0 104.000n 0 104.100n \{vdd\} 108.500n \{vdd\} 108.600n 0 122.600n 0 122.700n \{vdd\} 127.100n \{vdd\} 127.200n 0 141.200n 0 141.300n \{vdd\} 145.700n \{vdd\} 145.800n 0 159.800n 0 159.900n \{vdd\} 164.300n \{vdd\} 164.400n 0 178.400n 0 178.500n \{vdd\} 182.900n \{vdd\} 183.000n 0 197.000n 0 197.100n \{vdd\} 201.500n \{vdd\} 201.600n 0 215.600n 0 215.700n \{vdd\} 220.100n \{vdd\} 220.200n 0 234.200n 0 234.300n \{vdd\} 238.700n \{vdd\} 238.800n 0 252.800n 0 252.900n \{vdd\} 257.300n \{vdd\} 257.400n 0 271.400n 0 271.500n \{vdd\} 275.900n \{vdd\} 276.000n 0 290.000n 0 290.100n \{vdd\} 294.500n \{vdd\} 294.600n 0 308.600n 0 308.700n \{vdd\} 313.100n \{vdd\} 313.200n 0 327.200n 0 327.300n \{vdd\} 331.700n \{vdd\} 331.800n 0 345.800n 0 345.900n \{vdd\} 350.300n \{vdd\} 350.400n 0 364.400n 0 364.500n \{vdd\} 368.900n \{vdd\} 369.000n 0 383.000n 0 383.100n \{vdd\} 387.500n \{vdd\} 387.600n 0 401.600n 0 401.700n \{vdd\} 406.100n \{vdd\} 406.200n 0 420.200n 0 420.300n \{vdd\} 424.700n \{vdd\} 424.800n 0 438.800n 0 438.900n \{vdd\} 443.300n \{vdd\} 443.400n 0 457.400n 0 457.500n \{vdd\} 461.900n \{vdd\} 462.000n 0 476.000n 0 476.100n \{vdd\} 480.500n \{vdd\} 480.600n 0 494.600n 0 494.700n \{vdd\} 499.100n \{vdd\} 499.200n 0 513.200n 0 513.300n \{vdd\} 517.700n \{vdd\} 517.800n 0 531.800n 0 531.900n \{vdd\} 536.300n \{vdd\} 536.400n 0 550.400n 0 550.500n \{vdd\} 554.900n \{vdd\} 555.000n 0 569.000n 0 569.100n \{vdd\} 573.500n \{vdd\} 573.600n 0 587.600n 0 587.700n \{vdd\} 592.100n \{vdd\} 592.200n 0 606.200n 0 606.300n \{vdd\} 610.700n \{vdd\} 610.800n 0 624.800n 0 624.900n \{vdd\} 629.300n \{vdd\} 629.400n 0 643.400n 0 643.500n \{vdd\} 647.900n \{vdd\} 648.000n 0 662.000n 0 662.100n \{vdd\} 666.500n \{vdd\} 666.600n 0 680.600n 0 680.700n \{vdd\} 685.100n \{vdd\} 685.200n 0 699.200n 0 699.300n \{vdd\} 703.700n \{vdd\} 703.800n 0 717.800n 0 717.900n \{vdd\} 722.300n \{vdd\} 722.400n 0 736.400n 0 736.500n \{vdd\} 740.900n \{vdd\} 741.000n 0 755.000n 0 755.100n \{vdd\} 759.500n \{vdd\} 759.600n 0 773.600n 0 773.700n \{vdd\} 778.100n \{vdd\} 778.200n 0 792.200n 0 792.300n \{vdd\} 796.700n \{vdd\} 796.800n 0 810.800n 0 810.900n \{vdd\} 815.300n \{vdd\} 815.400n 0 829.400n 0 829.500n \{vdd\} 833.900n \{vdd\} 834.000n 0 848.000n 0 848.100n \{vdd\} 852.500n \{vdd\} 852.600n 0 866.600n 0 866.700n \{vdd\} 871.100n \{vdd\} 871.200n 0 885.200n 0 885.300n \{vdd\} 889.700n \{vdd\} 889.800n 0 903.800n 0 903.900n \{vdd\} 908.300n \{vdd\} 908.400n 0 922.400n 0 922.500n \{vdd\} 926.900n \{vdd\} 927.000n 0 941.000n 0 941.100n \{vdd\} 945.500n \{vdd\} 945.600n 0 959.600n 0 959.700n \{vdd\} 964.100n \{vdd\} 964.200n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -50,14 +50,14 @@ alter vdp dc = 0.005
 alter vdn dc = -0.005
 let cycle = 0
 delete all
-stop when time > 15.100n
-tran 100p 938.200n
+stop when time > 15.600n
+tran 100p 964.200n
 alter vcm dc = $now
 alter vdp dc = 0.005
 alter vdn dc = -0.005
 let cycle = cycle + 1
-let decide_at = 14.000n + cycle * 18.100n
-let pause_at = 15.100n + cycle * 18.100n
+let decide_at = 14.500n + cycle * 18.600n
+let pause_at = 15.600n + cycle * 18.600n
 delete all
 stop when time > $&pause_at
 resume
@@ -66,8 +66,8 @@ foreach sign 1 -1
   alter vdp dc = 0.005 * $sign
   alter vdn dc = -0.005 * $sign
   let cycle = cycle + 1
-  let decide_at = 14.000n + cycle * 18.100n
-  let pause_at = 15.100n + cycle * 18.100n
+  let decide_at = 14.500n + cycle * 18.600n
+  let pause_at = 15.600n + cycle * 18.600n
   delete all
   stop when time > $&pause_at
   resume
@@ -101,8 +101,8 @@ else
   alter vdp dc = 0.005
   alter vdn dc = -0.005
   let cycle = cycle + 1
-  let decide_at = 14.000n + cycle * 18.100n
-  let pause_at = 15.100n + cycle * 18.100n
+  let decide_at = 14.500n + cycle * 18.600n
+  let pause_at = 15.600n + cycle * 18.600n
   delete all
   stop when time > $&pause_at
   resume
@@ -111,8 +111,8 @@ else
     alter vdp dc = 0.005 * $sign
     alter vdn dc = -0.005 * $sign
     let cycle = cycle + 1
-    let decide_at = 14.000n + cycle * 18.100n
-    let pause_at = 15.100n + cycle * 18.100n
+    let decide_at = 14.500n + cycle * 18.600n
+    let pause_at = 15.600n + cycle * 18.600n
     delete all
     stop when time > $&pause_at
     resume
@@ -146,8 +146,8 @@ else
       alter vdp dc = 0.005
       alter vdn dc = -0.005
       let cycle = cycle + 1
-      let decide_at = 14.000n + cycle * 18.100n
-      let pause_at = 15.100n + cycle * 18.100n
+      let decide_at = 14.500n + cycle * 18.600n
+      let pause_at = 15.600n + cycle * 18.600n
       delete all
       stop when time > $&pause_at
       resume
@@ -156,8 +156,8 @@ else
         alter vdp dc = 0.005 * $sign
         alter vdn dc = -0.005 * $sign
         let cycle = cycle + 1
-        let decide_at = 14.000n + cycle * 18.100n
-        let pause_at = 15.100n + cycle * 18.100n
+        let decide_at = 14.500n + cycle * 18.600n
+        let pause_at = 15.600n + cycle * 18.600n
         delete all
         stop when time > $&pause_at
         resume
@@ -197,8 +197,8 @@ else
   alter vdp dc = 0.005
   alter vdn dc = -0.005
   let cycle = cycle + 1
-  let decide_at = 14.000n + cycle * 18.100n
-  let pause_at = 15.100n + cycle * 18.100n
+  let decide_at = 14.500n + cycle * 18.600n
+  let pause_at = 15.600n + cycle * 18.600n
   delete all
   stop when time > $&pause_at
   resume
@@ -207,8 +207,8 @@ else
     alter vdp dc = 0.005 * $sign
     alter vdn dc = -0.005 * $sign
     let cycle = cycle + 1
-    let decide_at = 14.000n + cycle * 18.100n
-    let pause_at = 15.100n + cycle * 18.100n
+    let decide_at = 14.500n + cycle * 18.600n
+    let pause_at = 15.600n + cycle * 18.600n
     delete all
     stop when time > $&pause_at
     resume
@@ -242,8 +242,8 @@ else
       alter vdp dc = 0.005
       alter vdn dc = -0.005
       let cycle = cycle + 1
-      let decide_at = 14.000n + cycle * 18.100n
-      let pause_at = 15.100n + cycle * 18.100n
+      let decide_at = 14.500n + cycle * 18.600n
+      let pause_at = 15.600n + cycle * 18.600n
       delete all
       stop when time > $&pause_at
       resume
@@ -252,8 +252,8 @@ else
         alter vdp dc = 0.005 * $sign
         alter vdn dc = -0.005 * $sign
         let cycle = cycle + 1
-        let decide_at = 14.000n + cycle * 18.100n
-        let pause_at = 15.100n + cycle * 18.100n
+        let decide_at = 14.500n + cycle * 18.600n
+        let pause_at = 15.600n + cycle * 18.600n
         delete all
         stop when time > $&pause_at
         resume

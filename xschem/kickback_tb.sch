@@ -26,7 +26,7 @@ C {devices/gnd.sym} 200 -170 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} 320 -200 0 0 {name=Vinn value="1.6495" savecurrent=false}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l15 sig_type=std_logic lab=INN_DRIVE}
 C {devices/gnd.sym} 320 -170 0 0 {name=l16 lab=GND}
-C {devices/vsource.sym} 440 -200 0 0 {name=Ven value="PWL(0.000n 0 5.000n 0 5.100n \{vdd\} 17.000n \{vdd\} 17.100n 0 105.000n 0 105.100n \{vdd\} 117.000n \{vdd\} 117.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 440 -200 0 0 {name=Ven value="PWL(0.000n 0 5.000n 0 5.100n \{vdd\} 17.500n \{vdd\} 17.600n 0 105.000n 0 105.100n \{vdd\} 117.500n \{vdd\} 117.600n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 440 -170 0 0 {name=l18 lab=GND}
 C {devices/vsource.sym} 560 -200 0 0 {name=Vst value="PWL(0.000n 0 14.000n 0 14.100n \{vdd\} 64.000n \{vdd\} 64.100n 0 114.000n 0 114.100n \{vdd\} 164.000n \{vdd\} 164.100n 0)" savecurrent=false}
@@ -59,17 +59,17 @@ echo \\"kick en_rise inp $&en_rise_inp_low $&en_rise_inp_high\\"
 meas tran en_rise_inn_low min kick_inn from=104.000n to=113.500n
 meas tran en_rise_inn_high max kick_inn from=104.000n to=113.500n
 echo \\"kick en_rise inn $&en_rise_inn_low $&en_rise_inn_high\\"
-meas tran strobe_rise_inp_low min kick_inp from=113.500n to=116.500n
-meas tran strobe_rise_inp_high max kick_inp from=113.500n to=116.500n
+meas tran strobe_rise_inp_low min kick_inp from=113.500n to=117.000n
+meas tran strobe_rise_inp_high max kick_inp from=113.500n to=117.000n
 echo \\"kick strobe_rise inp $&strobe_rise_inp_low $&strobe_rise_inp_high\\"
-meas tran strobe_rise_inn_low min kick_inn from=113.500n to=116.500n
-meas tran strobe_rise_inn_high max kick_inn from=113.500n to=116.500n
+meas tran strobe_rise_inn_low min kick_inn from=113.500n to=117.000n
+meas tran strobe_rise_inn_high max kick_inn from=113.500n to=117.000n
 echo \\"kick strobe_rise inn $&strobe_rise_inn_low $&strobe_rise_inn_high\\"
-meas tran en_fall_inp_low min kick_inp from=116.500n to=163.500n
-meas tran en_fall_inp_high max kick_inp from=116.500n to=163.500n
+meas tran en_fall_inp_low min kick_inp from=117.000n to=163.500n
+meas tran en_fall_inp_high max kick_inp from=117.000n to=163.500n
 echo \\"kick en_fall inp $&en_fall_inp_low $&en_fall_inp_high\\"
-meas tran en_fall_inn_low min kick_inn from=116.500n to=163.500n
-meas tran en_fall_inn_high max kick_inn from=116.500n to=163.500n
+meas tran en_fall_inn_low min kick_inn from=117.000n to=163.500n
+meas tran en_fall_inn_high max kick_inn from=117.000n to=163.500n
 echo \\"kick en_fall inn $&en_fall_inn_low $&en_fall_inn_high\\"
 meas tran strobe_fall_inp_low min kick_inp from=163.500n to=200.000n
 meas tran strobe_fall_inp_high max kick_inp from=163.500n to=200.000n

@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l16 sig_type=std_logic lab=NP}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vinn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.000n \{vdd\} 14.100n 0 20.100n 0 20.200n \{vdd\} 32.100n \{vdd\} 32.200n 0 38.200n 0 38.300n \{vdd\} 50.200n \{vdd\} 50.300n 0 56.300n 0 56.400n \{vdd\} 68.300n \{vdd\} 68.400n 0 74.400n 0 74.500n \{vdd\} 86.400n \{vdd\} 86.500n 0 92.500n 0 92.600n \{vdd\} 104.500n \{vdd\} 104.600n 0 110.600n 0 110.700n \{vdd\} 122.600n \{vdd\} 122.700n 0 128.700n 0 128.800n \{vdd\} 140.700n \{vdd\} 140.800n 0 146.800n 0 146.900n \{vdd\} 158.800n \{vdd\} 158.900n 0 164.900n 0 165.000n \{vdd\} 176.900n \{vdd\} 177.000n 0 183.000n 0 183.100n \{vdd\} 195.000n \{vdd\} 195.100n 0 201.100n 0 201.200n \{vdd\} 213.100n \{vdd\} 213.200n 0 219.200n 0 219.300n \{vdd\} 231.200n \{vdd\} 231.300n 0 237.300n 0 237.400n \{vdd\} 249.300n \{vdd\} 249.400n 0 255.400n 0 255.500n \{vdd\} 267.400n \{vdd\} 267.500n 0 273.500n 0 273.600n \{vdd\} 285.500n \{vdd\} 285.600n 0 291.600n 0 291.700n \{vdd\} 303.600n \{vdd\} 303.700n 0 309.700n 0 309.800n \{vdd\} 321.700n \{vdd\} 321.800n 0 327.800n 0 327.900n \{vdd\} 339.800n \{vdd\} 339.900n 0 345.900n 0 346.000n \{vdd\} 357.900n \{vdd\} 358.000n 0 364.000n 0 364.100n \{vdd\} 376.000n \{vdd\} 376.100n 0 382.100n 0 382.200n \{vdd\} 394.100n \{vdd\} 394.200n 0 400.200n 0 400.300n \{vdd\} 412.200n \{vdd\} 412.300n 0 418.300n 0 418.400n \{vdd\} 430.300n \{vdd\} 430.400n 0 436.400n 0 436.500n \{vdd\} 448.400n \{vdd\} 448.500n 0 454.500n 0 454.600n \{vdd\} 466.500n \{vdd\} 466.600n 0 472.600n 0 472.700n \{vdd\} 484.600n \{vdd\} 484.700n 0 490.700n 0 490.800n \{vdd\} 502.700n \{vdd\} 502.800n 0 508.800n 0 508.900n \{vdd\} 520.800n \{vdd\} 520.900n 0 526.900n 0 527.000n \{vdd\} 538.900n \{vdd\} 539.000n 0 545.000n 0 545.100n \{vdd\} 557.000n \{vdd\} 557.100n 0 563.100n 0 563.200n \{vdd\} 575.100n \{vdd\} 575.200n 0 581.200n 0 581.300n \{vdd\} 593.200n \{vdd\} 593.300n 0 599.300n 0 599.400n \{vdd\} 611.300n \{vdd\} 611.400n 0 617.400n 0 617.500n \{vdd\} 629.400n \{vdd\} 629.500n 0 635.500n 0 635.600n \{vdd\} 647.500n \{vdd\} 647.600n 0 653.600n 0 653.700n \{vdd\} 665.600n \{vdd\} 665.700n 0 671.700n 0 671.800n \{vdd\} 683.700n \{vdd\} 683.800n 0 689.800n 0 689.900n \{vdd\} 701.800n \{vdd\} 701.900n 0 707.900n 0 708.000n \{vdd\} 719.900n \{vdd\} 720.000n 0 726.000n 0 726.100n \{vdd\} 738.000n \{vdd\} 738.100n 0 744.100n 0 744.200n \{vdd\} 756.100n \{vdd\} 756.200n 0 762.200n 0 762.300n \{vdd\} 774.200n \{vdd\} 774.300n 0 780.300n 0 780.400n \{vdd\} 792.300n \{vdd\} 792.400n 0 798.400n 0 798.500n \{vdd\} 810.400n \{vdd\} 810.500n 0 816.500n 0 816.600n \{vdd\} 828.500n \{vdd\} 828.600n 0 834.600n 0 834.700n \{vdd\} 846.600n \{vdd\} 846.700n 0 852.700n 0 852.800n \{vdd\} 864.700n \{vdd\} 864.800n 0 870.800n 0 870.900n \{vdd\} 882.800n \{vdd\} 882.900n 0 888.900n 0 889.000n \{vdd\} 900.900n \{vdd\} 901.000n 0 907.000n 0 907.100n \{vdd\} 919.000n \{vdd\} 919.100n 0 925.100n 0 925.200n \{vdd\} 937.100n \{vdd\} 937.200n 0 943.200n 0 943.300n \{vdd\} 955.200n \{vdd\} 955.300n 0 961.300n 0 961.400n \{vdd\} 973.300n \{vdd\} 973.400n 0 979.400n 0 979.500n \{vdd\} 991.400n \{vdd\} 991.500n 0 997.500n 0 997.600n \{vdd\} 1009.500n \{vdd\} 1009.600n 0 1015.600n 0 1015.700n \{vdd\} 1027.600n \{vdd\} 1027.700n 0 1033.700n 0 1033.800n \{vdd\} 1045.700n \{vdd\} 1045.800n 0 1051.800n 0 1051.900n \{vdd\} 1063.800n \{vdd\} 1063.900n 0 1069.900n 0 1070.000n \{vdd\} 1081.900n \{vdd\} 1082.000n 0 1088.000n 0 1088.100n \{vdd\} 1100.000n \{vdd\} 1100.100n 0 1106.100n 0 1106.200n \{vdd\} 1118.100n \{vdd\} 1118.200n 0 1124.200n 0 1124.300n \{vdd\} 1136.200n \{vdd\} 1136.300n 0 1142.300n 0 1142.400n \{vdd\} 1154.300n \{vdd\} 1154.400n 0 1160.400n 0 1160.500n \{vdd\} 1172.400n \{vdd\} 1172.500n 0 1178.500n 0 1178.600n \{vdd\} 1190.500n \{vdd\} 1190.600n 0 1196.600n 0 1196.700n \{vdd\} 1208.600n \{vdd\} 1208.700n 0 1214.700n 0 1214.800n \{vdd\} 1226.700n \{vdd\} 1226.800n 0 1232.800n 0 1232.900n \{vdd\} 1244.800n \{vdd\} 1244.900n 0 1250.900n 0 1251.000n \{vdd\} 1262.900n \{vdd\} 1263.000n 0 1269.000n 0 1269.100n \{vdd\} 1281.000n \{vdd\} 1281.100n 0 1287.100n 0 1287.200n \{vdd\} 1299.100n \{vdd\} 1299.200n 0 1305.200n 0 1305.300n \{vdd\} 1317.200n \{vdd\} 1317.300n 0 1323.300n 0 1323.400n \{vdd\} 1335.300n \{vdd\} 1335.400n 0 1341.400n 0 1341.500n \{vdd\} 1353.400n \{vdd\} 1353.500n 0 1359.500n 0 1359.600n \{vdd\} 1371.500n \{vdd\} 1371.600n 0 1377.600n 0 1377.700n \{vdd\} 1389.600n \{vdd\} 1389.700n 0 1395.700n 0 1395.800n \{vdd\} 1407.700n \{vdd\} 1407.800n 0 1413.800n 0 1413.900n \{vdd\} 1425.800n \{vdd\} 1425.900n 0 1431.900n 0 1432.000n \{vdd\} 1443.900n \{vdd\} 1444.000n 0 1450.000n 0 1450.100n \{vdd\} 1462.000n \{vdd\} 1462.100n 0 1468.100n 0 1468.200n \{vdd\} 1480.100n \{vdd\} 1480.200n 0 1486.200n 0 1486.300n \{vdd\} 1498.200n \{vdd\} 1498.300n 0 1504.300n 0 1504.400n \{vdd\} 1516.300n \{vdd\} 1516.400n 0 1522.400n 0 1522.500n \{vdd\} 1534.400n \{vdd\} 1534.500n 0 1540.500n 0 1540.600n \{vdd\} 1552.500n \{vdd\} 1552.600n 0 1558.600n 0 1558.700n \{vdd\} 1570.600n \{vdd\} 1570.700n 0 1576.700n 0 1576.800n \{vdd\} 1588.700n \{vdd\} 1588.800n 0 1594.800n 0 1594.900n \{vdd\} 1606.800n \{vdd\} 1606.900n 0 1612.900n 0 1613.000n \{vdd\} 1624.900n \{vdd\} 1625.000n 0 1631.000n 0 1631.100n \{vdd\} 1643.000n \{vdd\} 1643.100n 0 1649.100n 0 1649.200n \{vdd\} 1661.100n \{vdd\} 1661.200n 0 1667.200n 0 1667.300n \{vdd\} 1679.200n \{vdd\} 1679.300n 0 1685.300n 0 1685.400n \{vdd\} 1697.300n \{vdd\} 1697.400n 0 1703.400n 0 1703.500n \{vdd\} 1715.400n \{vdd\} 1715.500n 0 1721.500n 0 1721.600n \{vdd\} 1733.500n \{vdd\} 1733.600n 0 1739.600n 0 1739.700n \{vdd\} 1751.600n \{vdd\} 1751.700n 0 1757.700n 0 1757.800n \{vdd\} 1769.700n \{vdd\} 1769.800n 0 1775.800n 0 1775.900n \{vdd\} 1787.800n \{vdd\} 1787.900n 0 1793.900n 0 1794.000n \{vdd\} 1805.900n \{vdd\} 1806.000n 0 1812.000n 0 1812.100n \{vdd\} 1824.000n \{vdd\} 1824.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.500n \{vdd\} 14.600n 0 20.600n 0 20.700n \{vdd\} 33.100n \{vdd\} 33.200n 0 39.200n 0 39.300n \{vdd\} 51.700n \{vdd\} 51.800n 0 57.800n 0 57.900n \{vdd\} 70.300n \{vdd\} 70.400n 0 76.400n 0 76.500n \{vdd\} 88.900n \{vdd\} 89.000n 0 95.000n 0 95.100n \{vdd\} 107.500n \{vdd\} 107.600n 0 113.600n 0 113.700n \{vdd\} 126.100n \{vdd\} 126.200n 0 132.200n 0 132.300n \{vdd\} 144.700n \{vdd\} 144.800n 0 150.800n 0 150.900n \{vdd\} 163.300n \{vdd\} 163.400n 0 169.400n 0 169.500n \{vdd\} 181.900n \{vdd\} 182.000n 0 188.000n 0 188.100n \{vdd\} 200.500n \{vdd\} 200.600n 0 206.600n 0 206.700n \{vdd\} 219.100n \{vdd\} 219.200n 0 225.200n 0 225.300n \{vdd\} 237.700n \{vdd\} 237.800n 0 243.800n 0 243.900n \{vdd\} 256.300n \{vdd\} 256.400n 0 262.400n 0 262.500n \{vdd\} 274.900n \{vdd\} 275.000n 0 281.000n 0 281.100n \{vdd\} 293.500n \{vdd\} 293.600n 0 299.600n 0 299.700n \{vdd\} 312.100n \{vdd\} 312.200n 0 318.200n 0 318.300n \{vdd\} 330.700n \{vdd\} 330.800n 0 336.800n 0 336.900n \{vdd\} 349.300n \{vdd\} 349.400n 0 355.400n 0 355.500n \{vdd\} 367.900n \{vdd\} 368.000n 0 374.000n 0 374.100n \{vdd\} 386.500n \{vdd\} 386.600n 0 392.600n 0 392.700n \{vdd\} 405.100n \{vdd\} 405.200n 0 411.200n 0 411.300n \{vdd\} 423.700n \{vdd\} 423.800n 0 429.800n 0 429.900n \{vdd\} 442.300n \{vdd\} 442.400n 0 448.400n 0 448.500n \{vdd\} 460.900n \{vdd\} 461.000n 0 467.000n 0 467.100n \{vdd\} 479.500n \{vdd\} 479.600n 0 485.600n 0 485.700n \{vdd\} 498.100n \{vdd\} 498.200n 0 504.200n 0 504.300n \{vdd\} 516.700n \{vdd\} 516.800n 0 522.800n 0 522.900n \{vdd\} 535.300n \{vdd\} 535.400n 0 541.400n 0 541.500n \{vdd\} 553.900n \{vdd\} 554.000n 0 560.000n 0 560.100n \{vdd\} 572.500n \{vdd\} 572.600n 0 578.600n 0 578.700n \{vdd\} 591.100n \{vdd\} 591.200n 0 597.200n 0 597.300n \{vdd\} 609.700n \{vdd\} 609.800n 0 615.800n 0 615.900n \{vdd\} 628.300n \{vdd\} 628.400n 0 634.400n 0 634.500n \{vdd\} 646.900n \{vdd\} 647.000n 0 653.000n 0 653.100n \{vdd\} 665.500n \{vdd\} 665.600n 0 671.600n 0 671.700n \{vdd\} 684.100n \{vdd\} 684.200n 0 690.200n 0 690.300n \{vdd\} 702.700n \{vdd\} 702.800n 0 708.800n 0 708.900n \{vdd\} 721.300n \{vdd\} 721.400n 0 727.400n 0 727.500n \{vdd\} 739.900n \{vdd\} 740.000n 0 746.000n 0 746.100n \{vdd\} 758.500n \{vdd\} 758.600n 0 764.600n 0 764.700n \{vdd\} 777.100n \{vdd\} 777.200n 0 783.200n 0 783.300n \{vdd\} 795.700n \{vdd\} 795.800n 0 801.800n 0 801.900n \{vdd\} 814.300n \{vdd\} 814.400n 0 820.400n 0 820.500n \{vdd\} 832.900n \{vdd\} 833.000n 0 839.000n 0 839.100n \{vdd\} 851.500n \{vdd\} 851.600n 0 857.600n 0 857.700n \{vdd\} 870.100n \{vdd\} 870.200n 0 876.200n 0 876.300n \{vdd\} 888.700n \{vdd\} 888.800n 0 894.800n 0 894.900n \{vdd\} 907.300n \{vdd\} 907.400n 0 913.400n 0 913.500n \{vdd\} 925.900n \{vdd\} 926.000n 0 932.000n 0 932.100n \{vdd\} 944.500n \{vdd\} 944.600n 0 950.600n 0 950.700n \{vdd\} 963.100n \{vdd\} 963.200n 0 969.200n 0 969.300n \{vdd\} 981.700n \{vdd\} 981.800n 0 987.800n 0 987.900n \{vdd\} 1000.300n \{vdd\} 1000.400n 0 1006.400n 0 1006.500n \{vdd\} 1018.900n \{vdd\} 1019.000n 0 1025.000n 0 1025.100n \{vdd\} 1037.500n \{vdd\} 1037.600n 0 1043.600n 0 1043.700n \{vdd\} 1056.100n \{vdd\} 1056.200n 0 1062.200n 0 1062.300n \{vdd\} 1074.700n \{vdd\} 1074.800n 0 1080.800n 0 1080.900n \{vdd\} 1093.300n \{vdd\} 1093.400n 0 1099.400n 0 1099.500n \{vdd\} 1111.900n \{vdd\} 1112.000n 0 1118.000n 0 1118.100n \{vdd\} 1130.500n \{vdd\} 1130.600n 0 1136.600n 0 1136.700n \{vdd\} 1149.100n \{vdd\} 1149.200n 0 1155.200n 0 1155.300n \{vdd\} 1167.700n \{vdd\} 1167.800n 0 1173.800n 0 1173.900n \{vdd\} 1186.300n \{vdd\} 1186.400n 0 1192.400n 0 1192.500n \{vdd\} 1204.900n \{vdd\} 1205.000n 0 1211.000n 0 1211.100n \{vdd\} 1223.500n \{vdd\} 1223.600n 0 1229.600n 0 1229.700n \{vdd\} 1242.100n \{vdd\} 1242.200n 0 1248.200n 0 1248.300n \{vdd\} 1260.700n \{vdd\} 1260.800n 0 1266.800n 0 1266.900n \{vdd\} 1279.300n \{vdd\} 1279.400n 0 1285.400n 0 1285.500n \{vdd\} 1297.900n \{vdd\} 1298.000n 0 1304.000n 0 1304.100n \{vdd\} 1316.500n \{vdd\} 1316.600n 0 1322.600n 0 1322.700n \{vdd\} 1335.100n \{vdd\} 1335.200n 0 1341.200n 0 1341.300n \{vdd\} 1353.700n \{vdd\} 1353.800n 0 1359.800n 0 1359.900n \{vdd\} 1372.300n \{vdd\} 1372.400n 0 1378.400n 0 1378.500n \{vdd\} 1390.900n \{vdd\} 1391.000n 0 1397.000n 0 1397.100n \{vdd\} 1409.500n \{vdd\} 1409.600n 0 1415.600n 0 1415.700n \{vdd\} 1428.100n \{vdd\} 1428.200n 0 1434.200n 0 1434.300n \{vdd\} 1446.700n \{vdd\} 1446.800n 0 1452.800n 0 1452.900n \{vdd\} 1465.300n \{vdd\} 1465.400n 0 1471.400n 0 1471.500n \{vdd\} 1483.900n \{vdd\} 1484.000n 0 1490.000n 0 1490.100n \{vdd\} 1502.500n \{vdd\} 1502.600n 0 1508.600n 0 1508.700n \{vdd\} 1521.100n \{vdd\} 1521.200n 0 1527.200n 0 1527.300n \{vdd\} 1539.700n \{vdd\} 1539.800n 0 1545.800n 0 1545.900n \{vdd\} 1558.300n \{vdd\} 1558.400n 0 1564.400n 0 1564.500n \{vdd\} 1576.900n \{vdd\} 1577.000n 0 1583.000n 0 1583.100n \{vdd\} 1595.500n \{vdd\} 1595.600n 0 1601.600n 0 1601.700n \{vdd\} 1614.100n \{vdd\} 1614.200n 0 1620.200n 0 1620.300n \{vdd\} 1632.700n \{vdd\} 1632.800n 0 1638.800n 0 1638.900n \{vdd\} 1651.300n \{vdd\} 1651.400n 0 1657.400n 0 1657.500n \{vdd\} 1669.900n \{vdd\} 1670.000n 0 1676.000n 0 1676.100n \{vdd\} 1688.500n \{vdd\} 1688.600n 0 1694.600n 0 1694.700n \{vdd\} 1707.100n \{vdd\} 1707.200n 0 1713.200n 0 1713.300n \{vdd\} 1725.700n \{vdd\} 1725.800n 0 1731.800n 0 1731.900n \{vdd\} 1744.300n \{vdd\} 1744.400n 0 1750.400n 0 1750.500n \{vdd\} 1762.900n \{vdd\} 1763.000n 0 1769.000n 0 1769.100n \{vdd\} 1781.500n \{vdd\} 1781.600n 0 1787.600n 0 1787.700n \{vdd\} 1800.100n \{vdd\} 1800.200n 0 1806.200n 0 1806.300n \{vdd\} 1818.700n \{vdd\} 1818.800n 0 1824.800n 0 1824.900n \{vdd\} 1837.300n \{vdd\} 1837.400n 0 1843.400n 0 1843.500n \{vdd\} 1855.900n \{vdd\} 1856.000n 0 1862.000n 0 1862.100n \{vdd\} 1874.500n \{vdd\} 1874.600n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.000n \{vdd\} 15.100n 0 29.100n 0 29.200n \{vdd\} 33.100n \{vdd\} 33.200n 0 47.200n 0 47.300n \{vdd\} 51.200n \{vdd\} 51.300n 0 65.300n 0 65.400n \{vdd\} 69.300n \{vdd\} 69.400n 0 83.400n 0 83.500n \{vdd\} 87.400n \{vdd\} 87.500n 0 101.500n 0 101.600n \{vdd\} 105.500n \{vdd\} 105.600n 0 119.600n 0 119.700n \{vdd\} 123.600n \{vdd\} 123.700n 0 137.700n 0 137.800n \{vdd\} 141.700n \{vdd\} 141.800n 0 155.800n 0 155.900n \{vdd\} 159.800n \{vdd\} 159.900n 0 173.900n 0 174.000n \{vdd\} 177.900n \{vdd\} 178.000n 0 192.000n 0 192.100n \{vdd\} 196.000n \{vdd\} 196.100n 0 210.100n 0 210.200n \{vdd\} 214.100n \{vdd\} 214.200n 0 228.200n 0 228.300n \{vdd\} 232.200n \{vdd\} 232.300n 0 246.300n 0 246.400n \{vdd\} 250.300n \{vdd\} 250.400n 0 264.400n 0 264.500n \{vdd\} 268.400n \{vdd\} 268.500n 0 282.500n 0 282.600n \{vdd\} 286.500n \{vdd\} 286.600n 0 300.600n 0 300.700n \{vdd\} 304.600n \{vdd\} 304.700n 0 318.700n 0 318.800n \{vdd\} 322.700n \{vdd\} 322.800n 0 336.800n 0 336.900n \{vdd\} 340.800n \{vdd\} 340.900n 0 354.900n 0 355.000n \{vdd\} 358.900n \{vdd\} 359.000n 0 373.000n 0 373.100n \{vdd\} 377.000n \{vdd\} 377.100n 0 391.100n 0 391.200n \{vdd\} 395.100n \{vdd\} 395.200n 0 409.200n 0 409.300n \{vdd\} 413.200n \{vdd\} 413.300n 0 427.300n 0 427.400n \{vdd\} 431.300n \{vdd\} 431.400n 0 445.400n 0 445.500n \{vdd\} 449.400n \{vdd\} 449.500n 0 463.500n 0 463.600n \{vdd\} 467.500n \{vdd\} 467.600n 0 481.600n 0 481.700n \{vdd\} 485.600n \{vdd\} 485.700n 0 499.700n 0 499.800n \{vdd\} 503.700n \{vdd\} 503.800n 0 517.800n 0 517.900n \{vdd\} 521.800n \{vdd\} 521.900n 0 535.900n 0 536.000n \{vdd\} 539.900n \{vdd\} 540.000n 0 554.000n 0 554.100n \{vdd\} 558.000n \{vdd\} 558.100n 0 572.100n 0 572.200n \{vdd\} 576.100n \{vdd\} 576.200n 0 590.200n 0 590.300n \{vdd\} 594.200n \{vdd\} 594.300n 0 608.300n 0 608.400n \{vdd\} 612.300n \{vdd\} 612.400n 0 626.400n 0 626.500n \{vdd\} 630.400n \{vdd\} 630.500n 0 644.500n 0 644.600n \{vdd\} 648.500n \{vdd\} 648.600n 0 662.600n 0 662.700n \{vdd\} 666.600n \{vdd\} 666.700n 0 680.700n 0 680.800n \{vdd\} 684.700n \{vdd\} 684.800n 0 698.800n 0 698.900n \{vdd\} 702.800n \{vdd\} 702.900n 0 716.900n 0 717.000n \{vdd\} 720.900n \{vdd\} 721.000n 0 735.000n 0 735.100n \{vdd\} 739.000n \{vdd\} 739.100n 0 753.100n 0 753.200n \{vdd\} 757.100n \{vdd\} 757.200n 0 771.200n 0 771.300n \{vdd\} 775.200n \{vdd\} 775.300n 0 789.300n 0 789.400n \{vdd\} 793.300n \{vdd\} 793.400n 0 807.400n 0 807.500n \{vdd\} 811.400n \{vdd\} 811.500n 0 825.500n 0 825.600n \{vdd\} 829.500n \{vdd\} 829.600n 0 843.600n 0 843.700n \{vdd\} 847.600n \{vdd\} 847.700n 0 861.700n 0 861.800n \{vdd\} 865.700n \{vdd\} 865.800n 0 879.800n 0 879.900n \{vdd\} 883.800n \{vdd\} 883.900n 0 897.900n 0 898.000n \{vdd\} 901.900n \{vdd\} 902.000n 0 916.000n 0 916.100n \{vdd\} 920.000n \{vdd\} 920.100n 0 934.100n 0 934.200n \{vdd\} 938.100n \{vdd\} 938.200n 0 952.200n 0 952.300n \{vdd\} 956.200n \{vdd\} 956.300n 0 970.300n 0 970.400n \{vdd\} 974.300n \{vdd\} 974.400n 0 988.400n 0 988.500n \{vdd\} 992.400n \{vdd\} 992.500n 0 1006.500n 0 1006.600n \{vdd\} 1010.500n \{vdd\} 1010.600n 0 1024.600n 0 1024.700n \{vdd\} 1028.600n \{vdd\} 1028.700n 0 1042.700n 0 1042.800n \{vdd\} 1046.700n \{vdd\} 1046.800n 0 1060.800n 0 1060.900n \{vdd\} 1064.800n \{vdd\} 1064.900n 0 1078.900n 0 1079.000n \{vdd\} 1082.900n \{vdd\} 1083.000n 0 1097.000n 0 1097.100n \{vdd\} 1101.000n \{vdd\} 1101.100n 0 1115.100n 0 1115.200n \{vdd\} 1119.100n \{vdd\} 1119.200n 0 1133.200n 0 1133.300n \{vdd\} 1137.200n \{vdd\} 1137.300n 0 1151.300n 0 1151.400n \{vdd\} 1155.300n \{vdd\} 1155.400n 0 1169.400n 0 1169.500n \{vdd\} 1173.400n \{vdd\} 1173.500n 0 1187.500n 0 1187.600n \{vdd\} 1191.500n \{vdd\} 1191.600n 0 1205.600n 0 1205.700n \{vdd\} 1209.600n \{vdd\} 1209.700n 0 1223.700n 0 1223.800n \{vdd\} 1227.700n \{vdd\} 1227.800n 0 1241.800n 0 1241.900n \{vdd\} 1245.800n \{vdd\} 1245.900n 0 1259.900n 0 1260.000n \{vdd\} 1263.900n \{vdd\} 1264.000n 0 1278.000n 0 1278.100n \{vdd\} 1282.000n \{vdd\} 1282.100n 0 1296.100n 0 1296.200n \{vdd\} 1300.100n \{vdd\} 1300.200n 0 1314.200n 0 1314.300n \{vdd\} 1318.200n \{vdd\} 1318.300n 0 1332.300n 0 1332.400n \{vdd\} 1336.300n \{vdd\} 1336.400n 0 1350.400n 0 1350.500n \{vdd\} 1354.400n \{vdd\} 1354.500n 0 1368.500n 0 1368.600n \{vdd\} 1372.500n \{vdd\} 1372.600n 0 1386.600n 0 1386.700n \{vdd\} 1390.600n \{vdd\} 1390.700n 0 1404.700n 0 1404.800n \{vdd\} 1408.700n \{vdd\} 1408.800n 0 1422.800n 0 1422.900n \{vdd\} 1426.800n \{vdd\} 1426.900n 0 1440.900n 0 1441.000n \{vdd\} 1444.900n \{vdd\} 1445.000n 0 1459.000n 0 1459.100n \{vdd\} 1463.000n \{vdd\} 1463.100n 0 1477.100n 0 1477.200n \{vdd\} 1481.100n \{vdd\} 1481.200n 0 1495.200n 0 1495.300n \{vdd\} 1499.200n \{vdd\} 1499.300n 0 1513.300n 0 1513.400n \{vdd\} 1517.300n \{vdd\} 1517.400n 0 1531.400n 0 1531.500n \{vdd\} 1535.400n \{vdd\} 1535.500n 0 1549.500n 0 1549.600n \{vdd\} 1553.500n \{vdd\} 1553.600n 0 1567.600n 0 1567.700n \{vdd\} 1571.600n \{vdd\} 1571.700n 0 1585.700n 0 1585.800n \{vdd\} 1589.700n \{vdd\} 1589.800n 0 1603.800n 0 1603.900n \{vdd\} 1607.800n \{vdd\} 1607.900n 0 1621.900n 0 1622.000n \{vdd\} 1625.900n \{vdd\} 1626.000n 0 1640.000n 0 1640.100n \{vdd\} 1644.000n \{vdd\} 1644.100n 0 1658.100n 0 1658.200n \{vdd\} 1662.100n \{vdd\} 1662.200n 0 1676.200n 0 1676.300n \{vdd\} 1680.200n \{vdd\} 1680.300n 0 1694.300n 0 1694.400n \{vdd\} 1698.300n \{vdd\} 1698.400n 0 1712.400n 0 1712.500n \{vdd\} 1716.400n \{vdd\} 1716.500n 0 1730.500n 0 1730.600n \{vdd\} 1734.500n \{vdd\} 1734.600n 0 1748.600n 0 1748.700n \{vdd\} 1752.600n \{vdd\} 1752.700n 0 1766.700n 0 1766.800n \{vdd\} 1770.700n \{vdd\} 1770.800n 0 1784.800n 0 1784.900n \{vdd\} 1788.800n \{vdd\} 1788.900n 0 1802.900n 0 1803.000n \{vdd\} 1806.900n \{vdd\} 1807.000n 0 1821.000n 0 1821.100n \{vdd\} 1825.000n \{vdd\} 1825.100n 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.500n \{vdd\} 15.600n 0 29.600n 0 29.700n \{vdd\} 34.100n \{vdd\} 34.200n 0 48.200n 0 48.300n \{vdd\} 52.700n \{vdd\} 52.800n 0 66.800n 0 66.900n \{vdd\} 71.300n \{vdd\} 71.400n 0 85.400n 0 85.500n \{vdd\} 89.900n \{vdd\} 90.000n 0 104.000n 0 104.100n \{vdd\} 108.500n \{vdd\} 108.600n 0 122.600n 0 122.700n \{vdd\} 127.100n \{vdd\} 127.200n 0 141.200n 0 141.300n \{vdd\} 145.700n \{vdd\} 145.800n 0 159.800n 0 159.900n \{vdd\} 164.300n \{vdd\} 164.400n 0 178.400n 0 178.500n \{vdd\} 182.900n \{vdd\} 183.000n 0 197.000n 0 197.100n \{vdd\} 201.500n \{vdd\} 201.600n 0 215.600n 0 215.700n \{vdd\} 220.100n \{vdd\} 220.200n 0 234.200n 0 234.300n \{vdd\} 238.700n \{vdd\} 238.800n 0 252.800n 0 252.900n \{vdd\} 257.300n \{vdd\} 257.400n 0 271.400n 0 271.500n \{vdd\} 275.900n \{vdd\} 276.000n 0 290.000n 0 290.100n \{vdd\} 294.500n \{vdd\} 294.600n 0 308.600n 0 308.700n \{vdd\} 313.100n \{vdd\} 313.200n 0 327.200n 0 327.300n \{vdd\} 331.700n \{vdd\} 331.800n 0 345.800n 0 345.900n \{vdd\} 350.300n \{vdd\} 350.400n 0 364.400n 0 364.500n \{vdd\} 368.900n \{vdd\} 369.000n 0 383.000n 0 383.100n \{vdd\} 387.500n \{vdd\} 387.600n 0 401.600n 0 401.700n \{vdd\} 406.100n \{vdd\} 406.200n 0 420.200n 0 420.300n \{vdd\} 424.700n \{vdd\} 424.800n 0 438.800n 0 438.900n \{vdd\} 443.300n \{vdd\} 443.400n 0 457.400n 0 457.500n \{vdd\} 461.900n \{vdd\} 462.000n 0 476.000n 0 476.100n \{vdd\} 480.500n \{vdd\} 480.600n 0 494.600n 0 494.700n \{vdd\} 499.100n \{vdd\} 499.200n 0 513.200n 0 513.300n \{vdd\} 517.700n \{vdd\} 517.800n 0 531.800n 0 531.900n \{vdd\} 536.300n \{vdd\} 536.400n 0 550.400n 0 550.500n \{vdd\} 554.900n \{vdd\} 555.000n 0 569.000n 0 569.100n \{vdd\} 573.500n \{vdd\} 573.600n 0 587.600n 0 587.700n \{vdd\} 592.100n \{vdd\} 592.200n 0 606.200n 0 606.300n \{vdd\} 610.700n \{vdd\} 610.800n 0 624.800n 0 624.900n \{vdd\} 629.300n \{vdd\} 629.400n 0 643.400n 0 643.500n \{vdd\} 647.900n \{vdd\} 648.000n 0 662.000n 0 662.100n \{vdd\} 666.500n \{vdd\} 666.600n 0 680.600n 0 680.700n \{vdd\} 685.100n \{vdd\} 685.200n 0 699.200n 0 699.300n \{vdd\} 703.700n \{vdd\} 703.800n 0 717.800n 0 717.900n \{vdd\} 722.300n \{vdd\} 722.400n 0 736.400n 0 736.500n \{vdd\} 740.900n \{vdd\} 741.000n 0 755.000n 0 755.100n \{vdd\} 759.500n \{vdd\} 759.600n 0 773.600n 0 773.700n \{vdd\} 778.100n \{vdd\} 778.200n 0 792.200n 0 792.300n \{vdd\} 796.700n \{vdd\} 796.800n 0 810.800n 0 810.900n \{vdd\} 815.300n \{vdd\} 815.400n 0 829.400n 0 829.500n \{vdd\} 833.900n \{vdd\} 834.000n 0 848.000n 0 848.100n \{vdd\} 852.500n \{vdd\} 852.600n 0 866.600n 0 866.700n \{vdd\} 871.100n \{vdd\} 871.200n 0 885.200n 0 885.300n \{vdd\} 889.700n \{vdd\} 889.800n 0 903.800n 0 903.900n \{vdd\} 908.300n \{vdd\} 908.400n 0 922.400n 0 922.500n \{vdd\} 926.900n \{vdd\} 927.000n 0 941.000n 0 941.100n \{vdd\} 945.500n \{vdd\} 945.600n 0 959.600n 0 959.700n \{vdd\} 964.100n \{vdd\} 964.200n 0 978.200n 0 978.300n \{vdd\} 982.700n \{vdd\} 982.800n 0 996.800n 0 996.900n \{vdd\} 1001.300n \{vdd\} 1001.400n 0 1015.400n 0 1015.500n \{vdd\} 1019.900n \{vdd\} 1020.000n 0 1034.000n 0 1034.100n \{vdd\} 1038.500n \{vdd\} 1038.600n 0 1052.600n 0 1052.700n \{vdd\} 1057.100n \{vdd\} 1057.200n 0 1071.200n 0 1071.300n \{vdd\} 1075.700n \{vdd\} 1075.800n 0 1089.800n 0 1089.900n \{vdd\} 1094.300n \{vdd\} 1094.400n 0 1108.400n 0 1108.500n \{vdd\} 1112.900n \{vdd\} 1113.000n 0 1127.000n 0 1127.100n \{vdd\} 1131.500n \{vdd\} 1131.600n 0 1145.600n 0 1145.700n \{vdd\} 1150.100n \{vdd\} 1150.200n 0 1164.200n 0 1164.300n \{vdd\} 1168.700n \{vdd\} 1168.800n 0 1182.800n 0 1182.900n \{vdd\} 1187.300n \{vdd\} 1187.400n 0 1201.400n 0 1201.500n \{vdd\} 1205.900n \{vdd\} 1206.000n 0 1220.000n 0 1220.100n \{vdd\} 1224.500n \{vdd\} 1224.600n 0 1238.600n 0 1238.700n \{vdd\} 1243.100n \{vdd\} 1243.200n 0 1257.200n 0 1257.300n \{vdd\} 1261.700n \{vdd\} 1261.800n 0 1275.800n 0 1275.900n \{vdd\} 1280.300n \{vdd\} 1280.400n 0 1294.400n 0 1294.500n \{vdd\} 1298.900n \{vdd\} 1299.000n 0 1313.000n 0 1313.100n \{vdd\} 1317.500n \{vdd\} 1317.600n 0 1331.600n 0 1331.700n \{vdd\} 1336.100n \{vdd\} 1336.200n 0 1350.200n 0 1350.300n \{vdd\} 1354.700n \{vdd\} 1354.800n 0 1368.800n 0 1368.900n \{vdd\} 1373.300n \{vdd\} 1373.400n 0 1387.400n 0 1387.500n \{vdd\} 1391.900n \{vdd\} 1392.000n 0 1406.000n 0 1406.100n \{vdd\} 1410.500n \{vdd\} 1410.600n 0 1424.600n 0 1424.700n \{vdd\} 1429.100n \{vdd\} 1429.200n 0 1443.200n 0 1443.300n \{vdd\} 1447.700n \{vdd\} 1447.800n 0 1461.800n 0 1461.900n \{vdd\} 1466.300n \{vdd\} 1466.400n 0 1480.400n 0 1480.500n \{vdd\} 1484.900n \{vdd\} 1485.000n 0 1499.000n 0 1499.100n \{vdd\} 1503.500n \{vdd\} 1503.600n 0 1517.600n 0 1517.700n \{vdd\} 1522.100n \{vdd\} 1522.200n 0 1536.200n 0 1536.300n \{vdd\} 1540.700n \{vdd\} 1540.800n 0 1554.800n 0 1554.900n \{vdd\} 1559.300n \{vdd\} 1559.400n 0 1573.400n 0 1573.500n \{vdd\} 1577.900n \{vdd\} 1578.000n 0 1592.000n 0 1592.100n \{vdd\} 1596.500n \{vdd\} 1596.600n 0 1610.600n 0 1610.700n \{vdd\} 1615.100n \{vdd\} 1615.200n 0 1629.200n 0 1629.300n \{vdd\} 1633.700n \{vdd\} 1633.800n 0 1647.800n 0 1647.900n \{vdd\} 1652.300n \{vdd\} 1652.400n 0 1666.400n 0 1666.500n \{vdd\} 1670.900n \{vdd\} 1671.000n 0 1685.000n 0 1685.100n \{vdd\} 1689.500n \{vdd\} 1689.600n 0 1703.600n 0 1703.700n \{vdd\} 1708.100n \{vdd\} 1708.200n 0 1722.200n 0 1722.300n \{vdd\} 1726.700n \{vdd\} 1726.800n 0 1740.800n 0 1740.900n \{vdd\} 1745.300n \{vdd\} 1745.400n 0 1759.400n 0 1759.500n \{vdd\} 1763.900n \{vdd\} 1764.000n 0 1778.000n 0 1778.100n \{vdd\} 1782.500n \{vdd\} 1782.600n 0 1796.600n 0 1796.700n \{vdd\} 1801.100n \{vdd\} 1801.200n 0 1815.200n 0 1815.300n \{vdd\} 1819.700n \{vdd\} 1819.800n 0 1833.800n 0 1833.900n \{vdd\} 1838.300n \{vdd\} 1838.400n 0 1852.400n 0 1852.500n \{vdd\} 1856.900n \{vdd\} 1857.000n 0 1871.000n 0 1871.100n \{vdd\} 1875.500n \{vdd\} 1875.600n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -48,6 +48,6 @@ option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(x1.mp) v(x1.mn) v(outp) v(outn)
-tran 100p 1825.600n
+tran 100p 1876.100n
 wrdata noise_wave.txt v(x1.mp) v(x1.mn) v(outp) v(outn)
 .endc"}

@@ -29,10 +29,10 @@ C {devices/gnd.sym} 320 -170 0 0 {name=l16 lab=GND}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="0" savecurrent=false}
 C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.000n \{vdd\} 14.100n 0 20.100n 0 20.200n \{vdd\} 32.100n \{vdd\} 32.200n 0 38.200n 0 38.300n \{vdd\} 50.200n \{vdd\} 50.300n 0 56.300n 0 56.400n \{vdd\} 68.300n \{vdd\} 68.400n 0 74.400n 0 74.500n \{vdd\} 86.400n \{vdd\} 86.500n 0 92.500n 0 92.600n \{vdd\} 104.500n \{vdd\} 104.600n 0 110.600n 0 110.700n \{vdd\} 122.600n \{vdd\} 122.700n 0 128.700n 0 128.800n \{vdd\} 140.700n \{vdd\} 140.800n 0 146.800n 0 146.900n \{vdd\} 158.800n \{vdd\} 158.900n 0 164.900n 0 165.000n \{vdd\} 176.900n \{vdd\} 177.000n 0 183.000n 0 183.100n \{vdd\} 195.000n \{vdd\} 195.100n 0 201.100n 0 201.200n \{vdd\} 213.100n \{vdd\} 213.200n 0 219.200n 0 219.300n \{vdd\} 231.200n \{vdd\} 231.300n 0 237.300n 0 237.400n \{vdd\} 249.300n \{vdd\} 249.400n 0 255.400n 0 255.500n \{vdd\} 267.400n \{vdd\} 267.500n 0 273.500n 0 273.600n \{vdd\} 285.500n \{vdd\} 285.600n 0 291.600n 0 291.700n \{vdd\} 303.600n \{vdd\} 303.700n 0 309.700n 0 309.800n \{vdd\} 321.700n \{vdd\} 321.800n 0 327.800n 0 327.900n \{vdd\} 339.800n \{vdd\} 339.900n 0)" savecurrent=false}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 14.500n \{vdd\} 14.600n 0 20.600n 0 20.700n \{vdd\} 33.100n \{vdd\} 33.200n 0 39.200n 0 39.300n \{vdd\} 51.700n \{vdd\} 51.800n 0 57.800n 0 57.900n \{vdd\} 70.300n \{vdd\} 70.400n 0 76.400n 0 76.500n \{vdd\} 88.900n \{vdd\} 89.000n 0 95.000n 0 95.100n \{vdd\} 107.500n \{vdd\} 107.600n 0 113.600n 0 113.700n \{vdd\} 126.100n \{vdd\} 126.200n 0 132.200n 0 132.300n \{vdd\} 144.700n \{vdd\} 144.800n 0 150.800n 0 150.900n \{vdd\} 163.300n \{vdd\} 163.400n 0 169.400n 0 169.500n \{vdd\} 181.900n \{vdd\} 182.000n 0 188.000n 0 188.100n \{vdd\} 200.500n \{vdd\} 200.600n 0 206.600n 0 206.700n \{vdd\} 219.100n \{vdd\} 219.200n 0 225.200n 0 225.300n \{vdd\} 237.700n \{vdd\} 237.800n 0 243.800n 0 243.900n \{vdd\} 256.300n \{vdd\} 256.400n 0 262.400n 0 262.500n \{vdd\} 274.900n \{vdd\} 275.000n 0 281.000n 0 281.100n \{vdd\} 293.500n \{vdd\} 293.600n 0 299.600n 0 299.700n \{vdd\} 312.100n \{vdd\} 312.200n 0 318.200n 0 318.300n \{vdd\} 330.700n \{vdd\} 330.800n 0 336.800n 0 336.900n \{vdd\} 349.300n \{vdd\} 349.400n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.000n \{vdd\} 15.100n 0 29.100n 0 29.200n \{vdd\} 33.100n \{vdd\} 33.200n 0 47.200n 0 47.300n \{vdd\} 51.200n \{vdd\} 51.300n 0 65.300n 0 65.400n \{vdd\} 69.300n \{vdd\} 69.400n 0 83.400n 0 83.500n \{vdd\} 87.400n \{vdd\} 87.500n 0 101.500n 0 101.600n \{vdd\} 105.500n \{vdd\} 105.600n 0 119.600n 0 119.700n \{vdd\} 123.600n \{vdd\} 123.700n 0 137.700n 0 137.800n \{vdd\} 141.700n \{vdd\} 141.800n 0 155.800n 0 155.900n \{vdd\} 159.800n \{vdd\} 159.900n 0 173.900n 0 174.000n \{vdd\} 177.900n \{vdd\} 178.000n 0 192.000n 0 192.100n \{vdd\} 196.000n \{vdd\} 196.100n 0 210.100n 0 210.200n \{vdd\} 214.100n \{vdd\} 214.200n 0 228.200n 0 228.300n \{vdd\} 232.200n \{vdd\} 232.300n 0 246.300n 0 246.400n \{vdd\} 250.300n \{vdd\} 250.400n 0 264.400n 0 264.500n \{vdd\} 268.400n \{vdd\} 268.500n 0 282.500n 0 282.600n \{vdd\} 286.500n \{vdd\} 286.600n 0 300.600n 0 300.700n \{vdd\} 304.600n \{vdd\} 304.700n 0 318.700n 0 318.800n \{vdd\} 322.700n \{vdd\} 322.800n 0 336.800n 0 336.900n \{vdd\} 340.800n \{vdd\} 340.900n 0)" savecurrent=false}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 15.500n \{vdd\} 15.600n 0 29.600n 0 29.700n \{vdd\} 34.100n \{vdd\} 34.200n 0 48.200n 0 48.300n \{vdd\} 52.700n \{vdd\} 52.800n 0 66.800n 0 66.900n \{vdd\} 71.300n \{vdd\} 71.400n 0 85.400n 0 85.500n \{vdd\} 89.900n \{vdd\} 90.000n 0 104.000n 0 104.100n \{vdd\} 108.500n \{vdd\} 108.600n 0 122.600n 0 122.700n \{vdd\} 127.100n \{vdd\} 127.200n 0 141.200n 0 141.300n \{vdd\} 145.700n \{vdd\} 145.800n 0 159.800n 0 159.900n \{vdd\} 164.300n \{vdd\} 164.400n 0 178.400n 0 178.500n \{vdd\} 182.900n \{vdd\} 183.000n 0 197.000n 0 197.100n \{vdd\} 201.500n \{vdd\} 201.600n 0 215.600n 0 215.700n \{vdd\} 220.100n \{vdd\} 220.200n 0 234.200n 0 234.300n \{vdd\} 238.700n \{vdd\} 238.800n 0 252.800n 0 252.900n \{vdd\} 257.300n \{vdd\} 257.400n 0 271.400n 0 271.500n \{vdd\} 275.900n \{vdd\} 276.000n 0 290.000n 0 290.100n \{vdd\} 294.500n \{vdd\} 294.600n 0 308.600n 0 308.700n \{vdd\} 313.100n \{vdd\} 313.200n 0 327.200n 0 327.300n \{vdd\} 331.700n \{vdd\} 331.800n 0 345.800n 0 345.900n \{vdd\} 350.300n \{vdd\} 350.400n 0)" savecurrent=false}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
 C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
@@ -52,13 +52,13 @@ set high = 0.0128
 alter vdn dc = $low
 let cycle = 0
 delete all
-stop when time > 19.000n
-tran 100p 344.800n
+stop when time > 19.500n
+tran 100p 354.300n
 foreach end $low $high
   alter vdn dc = $end
   let cycle = cycle + 1
-  let decide_at = 17.900n + cycle * 18.100n
-  let pause_at = 19.000n + cycle * 18.100n
+  let decide_at = 18.400n + cycle * 18.600n
+  let pause_at = 19.500n + cycle * 18.600n
   delete all
   stop when time > $&pause_at
   resume
@@ -79,8 +79,8 @@ repeat 16
   set now = \\"$&middle\\"
   alter vdn dc = $now
   let cycle = cycle + 1
-  let decide_at = 17.900n + cycle * 18.100n
-  let pause_at = 19.000n + cycle * 18.100n
+  let decide_at = 18.400n + cycle * 18.600n
+  let pause_at = 19.500n + cycle * 18.600n
   delete all
   stop when time > $&pause_at
   resume

@@ -37,7 +37,7 @@ def inverter(number, output, input_, wp, wn, lp=0.5, ln=0.5):
 # Own CMOS cells: ports, then every device
 OWN_CELLS = {
     "enable": {
-        "ports": ["EN", "ENB", "ENI", "RTOP", "BG", "VDD", "VSS"],
+        "ports": ["EN", "ENB", "ENI", "RD", "BG", "MS", "VDD", "VSS"],
         "devices": [
             *inverter(1, "ENB", "EN", 1.0, 0.5),
             # Weak pull-up, so that the cascode gates rise slowly
@@ -45,8 +45,10 @@ OWN_CELLS = {
             nfet("MN2", "ENI", "ENB", "VSS", 0.5),
             # Source follower on EN, which lifts the cascode gates to a threshold below VDD
             mos("MN4", NFET, "VDD", "EN", "ENI", "VSS", 0.42, 0.5),
-            pfet("MP3", "RTOP", "ENB", "VDD", 2.0),
-            nfet("MN3", "BG", "ENB", "VSS", 0.5),
+            # Bias switch: the mirror gate keeps its level while EN is low
+            nfet("MN3", "RD", "EN", "BG", 1.0),
+            # Tail power gate in the mirror sources
+            nfet("MN5", "MS", "EN", "VSS", 8.0),
         ],
     },
     "equalisers": {
@@ -65,8 +67,8 @@ OWN_CELLS = {
             # Weak pull-up, so that STB rises over more than 2 ns
             *inverter(3, "STB", "STP", 0.42, 1.0, lp=4.0),
             # Slave clock delay, from SB1 so that two stages keep the sense
-            *inverter(4, "D1", "SB1", 0.42, 0.42, lp=2.0, ln=2.0),
-            *inverter(5, "D2", "D1", 0.42, 0.42, lp=2.0, ln=2.0),
+            *inverter(4, "D1", "SB1", 0.42, 0.42, lp=1.5, ln=1.5),
+            *inverter(5, "D2", "D1", 0.42, 0.42, lp=1.5, ln=1.5),
             *inverter(7, "CLKS", "D2", 1.0, 0.5),
         ],
     },
@@ -105,14 +107,14 @@ OWN_CELLS = {
 COMPARATOR = {
     "ports": ["VDD", "VSS", "INP", "INN", "EN", "STROBE", "OUTP", "OUTN"],
     "instances": [
-        ("xbias", "resistor_array_bias", {"A1": "RTOP", "A2": "BG", "VSS": "VSS"}),
-        ("xmirror", "current_mirror_tail", {"REF": "BG", "OUT": "TAIL", "G": "BG", "S": "VSS", "VSS": "VSS"}),
+        ("xbias", "resistor_array_bias", {"A1": "VDD", "A2": "RD", "VSS": "VSS"}),
+        ("xmirror", "current_mirror_tail", {"REF": "BG", "OUT": "TAIL", "G": "BG", "S": "MS", "VSS": "VSS"}),
         ("xsteer", "diff_pair_steer", {"D1": "CS", "D2": "LS", "G1": "STB", "G2": "STP", "S": "TAIL", "VSS": "VSS"}),
         ("xinput", "diff_pair_input", {"D1": "X1", "D2": "X2", "G1": "INP", "G2": "INN", "S": "CS", "VSS": "VSS"}),
         ("xcascode", "cascode_pair", {"D1": "MN", "D2": "MP", "G": "ENI", "S1": "X1", "S2": "X2", "VSS": "VSS"}),
         ("xload", "resistor_array_load", {"A1": "VDD", "A2": "MN", "B1": "VDD", "B2": "MP", "VSS": "VSS"}),
         ("xlatch", "latch_pair", {"D1": "MN", "D2": "MP", "S": "LS", "VSS": "VSS"}),
-        ("xenable", "enable", {"EN": "EN", "ENB": "ENB", "ENI": "ENI", "RTOP": "RTOP", "BG": "BG",
+        ("xenable", "enable", {"EN": "EN", "ENB": "ENB", "ENI": "ENI", "RD": "RD", "BG": "BG", "MS": "MS",
                                "VDD": "VDD", "VSS": "VSS"}),
         ("xequalisers", "equalisers", {"X1": "X1", "X2": "X2", "MN": "MN", "MP": "MP", "ENB": "ENB",
                                        "ENI": "ENI", "VDD": "VDD", "VSS": "VSS"}),
@@ -122,10 +124,11 @@ COMPARATOR = {
                                    "VDD": "VDD", "VSS": "VSS"}),
         ("xsr", "sr_latch", {"SB": "SB", "RB": "RB", "Q": "OUTP", "QB": "OUTN", "VDD": "VDD", "VSS": "VSS"}),
     ],
-    # PMOS capacitor from the common source to VDD, strongly inverted at every input level
-    "devices": [mos(f"MC{index}", PFET, "VDD", "CS", "VDD", "VDD", 5.0, 5.0) for index in range(1, 5)],
+    # PMOS capacitor from the common source to an n-well on VSS, in accumulation at every common-source level.
+    # Its gate leakage then pulls the floating common source down, not up, after a long idle.
+    "devices": [mos(f"MC{index}", PFET, "VSS", "CS", "VSS", "VSS", 5.0, 5.0) for index in range(1, 5)],
 }
 
 # Decision cycle: EN rises a lead before the strobe, falls a hold after it, and STROBE falls a release
 # after EN. The idle time lets STB rise before EN rises again.
-TIMING = {"lead": 9e-9, "hold": 3e-9, "release": 1e-9, "idle": 5e-9}
+TIMING = {"lead": 9e-9, "hold": 3.5e-9, "release": 1e-9, "idle": 5e-9}
