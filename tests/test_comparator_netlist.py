@@ -265,7 +265,7 @@ PLANTS = [
     ("own cell W", r"^(XMN1 T CLK VSS VSS \S+ L=0\.5) W=2 ", r"\1 W=2.01 ", "slave_latch: MN1 is"),
     ("own cell L", r"^(XMP2 ENI ENB VDD VDD \S+) L=2 ", r"\1 L=2.01 ", "enable: MP2 is"),
     ("own cell net", r"^XMN4 N2 Q VSS VSS ", "XMN4 N2 QB VSS VSS ", "sr_latch: MN4 is"),
-    ("capacitor W", r"^(XMC3 VDD CS VDD VDD \S+ L=5) W=5 ", r"\1 W=5.01 ", "comparator: MC3 is"),
+    ("capacitor W", r"^(XMC3 VSS CS VSS VSS \S+ L=5) W=5 ", r"\1 W=5.01 ", "comparator: MC3 is"),
     ("primitive W", r"^(XM1 D1 G1 S VSS \S+ L=1) W=16 ", r"\1 W=16.01 ", "diff_pair_input: "),
     ("instance net", r"^xsr SB RB OUTP OUTN ", "xsr RB SB OUTP OUTN ", "comparator: xsr is"),
 ]

@@ -5,14 +5,14 @@ xload VDD MN VDD MP VSS resistor_array_load
 xcascode MN MP ENI X1 X2 VSS cascode_pair
 xinput X1 X2 INP INN CS VSS diff_pair_input
 xsteer CS LS STB STP TAIL VSS diff_pair_steer
-xmirror BG TAIL BG VSS VSS current_mirror_tail
-xbias RTOP BG VSS resistor_array_bias
-XMC1 VDD CS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+xmirror BG TAIL BG MS VSS current_mirror_tail
+xbias VDD RD VSS resistor_array_bias
+XMC1 VSS CS VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
 xlatch MN MP LS VSS latch_pair
 xequalisers X1 X2 MN MP ENB ENI VDD VSS equalisers
 xstrobe STROBE STP STB CLKS VDD VSS strobe_buffer
-xenable EN ENB ENI RTOP BG VDD VSS enable
+xenable EN ENB ENI RD BG MS VDD VSS enable
 xslave CLKS MP MN SB RB VDD VSS slave_latch
 xsr SB RB OUTP OUTN VDD VSS sr_latch
 .ends
@@ -65,15 +65,14 @@ XMN2 STP SB1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 mult=1 m=1
 XMN3 STB STP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 mult=1 m=1
 XMN4 D1 STP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 mult=1 m=1
 XMN5 D2 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 mult=1 m=1
-XMN6 D3 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 mult=1 m=1
-XMN7 CLKS D3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5 nf=1 mult=1 m=1
+XMN7 CLKS D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5 nf=1 mult=1 m=1
 .ends
 
-.subckt enable EN ENB ENI RTOP BG VDD VSS
+.subckt enable EN ENB ENI RD BG MS VDD VSS
 XMN1 ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5 nf=1 mult=1 m=1
 XMN2 ENI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5 nf=1 mult=1 m=1
-XMP3 RTOP ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 mult=1 m=1
-XMN3 BG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5 nf=1 mult=1 m=1
+XMN3 RD EN BG VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 mult=1 m=1
+XMN5 MS EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 mult=1 m=1
 .ends
 
 .subckt slave_latch CLK INP INN SB RB VDD VSS
