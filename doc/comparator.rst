@@ -37,30 +37,51 @@ gives. The CMOS cells are the comparator's own, each with its own schematic.
 ==============  =========================  ======================================================================
 Instance        Cell                       Job
 ==============  =========================  ======================================================================
-xbias           resistor_array_bias        10 res_high_po_0p35 units of L 20 um in series, reference current into
-                                           the mirror diode while EN is high
-xmirror         current_mirror_tail        W 1 um, L 0.5 um, 2 reference and 8 output fingers (1:4), tail current
+xbias           resistor_array_bias        10 res_high_po_0p35 units of L 20 um in series from VDD to RD,
+                                           reference current into the mirror diode while EN is high
+xmirror         current_mirror_tail        W 1 um, L 0.5 um, 2 reference and 8 output fingers (1:4), sources on
+                                           MS, tail current
 xsteer          diff_pair_steer            W 2 um, L 0.5 um, 2 fingers a side, STB to the common source (CS) and
                                            STP to the latch source (LS)
 xinput          diff_pair_input            W 16 um, L 1 um, 4 fingers a side (64 um2 a side), INP and INN
 xcascode        cascode_pair               W 2 um, L 0.5 um, 2 fingers a side, gates on ENI
-xload           resistor_array_load        6 res_high_po_1p41 units of L 12 um a side
+xload           resistor_array_load        6 res_high_po_0p69 units of L 5.4 um a side, turned
 xlatch          latch_pair                 W 2 um, L 0.5 um, 4 fingers a side, on the master nodes MP and MN
-MC1 to MC4      pfet_g5v0d10v5             W 10 um, L 5 um, gate on CS, capacitor to VDD (about 0.57 pF)
-xenable         enable                     EN buffer, the weak ENI driver of the cascode gates, bias switch and
-                                           mirror gate pull-down
+MC1 to MC4      pfet_g5v0d10v5             W 5 um, L 5 um, gate on CS, source, drain and n-well on VSS
+                                           (accumulation capacitor, about 0.3 pF)
+xenable         enable                     EN buffer, ENI driver of the cascode gates (weak PMOS and a source
+                                           follower on EN), bias switch from RD to the mirror gate BG and power
+                                           gate from MS to VSS, both on EN
 xequalisers     equalisers                 transmission gate across the pair's drains X1 and X2, PMOS across the
                                            master nodes, both on while EN is low
 xstrobe         strobe_buffer              STP and STB for the steering pair (STB rises through a weak PMOS over
-                                           more than 2 ns), and the slave clock CLKS after three slow inverters
+                                           more than 2 ns), and the slave clock CLKS after two inverters at
+                                           L 1.5 um from the first stage
 xslave          slave_latch                NMOS-input StrongARM latch on MP and MN, precharged high
 xsr             sr_latch                   NAND latch that holds OUTP and OUTN
 ==============  =========================  ======================================================================
 
-While EN is low, the mirror gate is held at VSS, the bias resistor is cut from VDD, and the cascode gates sit at
-VSS, so the input pair can only charge its own drains. The idle supply current is 0.17 nA at tt_27 with INP at
-0, 1.65 or 3.3 V (tests/test_comparator_netlist.py). The capacitor on CS is a PMOS with its gate on CS and
-its source, drain and body on VDD, so it stays strongly inverted at every common-source level.
+The enable cell holds its devices as follows.
+
+======  ===================  ==========  ========================================================
+Device  Drain, gate, source  W / L (um)  Job
+======  ===================  ==========  ========================================================
+MP1     ENB, EN, VDD         1 / 0.5     EN buffer
+MN1     ENB, EN, VSS         0.5 / 0.5   EN buffer
+MP2     ENI, ENB, VDD        0.42 / 2    weak pull-up of the cascode gates to VDD
+MN2     ENI, ENB, VSS        0.5 / 0.5   cascode gates to VSS while EN is low
+MN4     VDD, EN, ENI         0.42 / 0.5  follower that lifts ENI to a threshold below VDD at once
+MN3     RD, EN, BG           1 / 0.5     bias switch
+MN5     MS, EN, VSS          8 / 0.5     power gate of the mirror sources
+======  ===================  ==========  ========================================================
+
+While EN is low the power gate and the bias switch are open, so no current flows in the bias, the tail or the
+preamplifier, and the mirror gate BG keeps its level on its own capacitance. When EN rises the tail current
+starts at once, without the slew of the mirror gate from VSS, and RD (which sits at VDD while EN is low) tops BG
+up through the bias switch. The cascode gates sit at VSS while EN is low, so the input pair can only charge its
+own drains onto the common source. The capacitor on CS is a PMOS in accumulation, with its gate on CS and its
+n-well on VSS. Its gate leakage pulls the floating common source towards VSS after a long idle, where a PMOS
+with its well on VDD pulled it to about 2 V in the operating point of EN low and delayed the first decision.
 
 Timing
 ------

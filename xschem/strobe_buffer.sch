@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 400 0 0 1 {name=l10 sig_type=std_logic lab=STB}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 120 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MP4
-L=1.5
+L=2
 W=0.42
 nf=1
 mult=1
@@ -186,7 +186,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 420 0 0 {name=MN4
-L=1.5
+L=2
 W=0.42
 nf=1
 mult=1
@@ -202,7 +202,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 300 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 300 0 0 {name=MP5
-L=1.5
+L=2
 W=0.42
 nf=1
 mult=1
@@ -216,7 +216,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 420 0 0 {name=MN5
-L=1.5
+L=2
 W=0.42
 nf=1
 mult=1

@@ -67,8 +67,8 @@ OWN_CELLS = {
             # Weak pull-up, so that STB rises over more than 2 ns
             *inverter(3, "STB", "STP", 0.42, 1.0, lp=4.0),
             # Slave clock delay, from SB1 so that two stages keep the sense
-            *inverter(4, "D1", "SB1", 0.42, 0.42, lp=1.5, ln=1.5),
-            *inverter(5, "D2", "D1", 0.42, 0.42, lp=1.5, ln=1.5),
+            *inverter(4, "D1", "SB1", 0.42, 0.42, lp=2.0, ln=2.0),
+            *inverter(5, "D2", "D1", 0.42, 0.42, lp=2.0, ln=2.0),
             *inverter(7, "CLKS", "D2", 1.0, 0.5),
         ],
     },
