@@ -63,26 +63,7 @@ xsr             sr_latch                   NAND latch that holds OUTP and OUTN
 
 The enable cell holds its devices as follows.
 
-======  ===================  ==========  ========================================================
-Device  Drain, gate, source  W / L (um)  Job
-======  ===================  ==========  ========================================================
-MP1     ENB, EN, VDD         1 / 0.5     EN buffer
-MN1     ENB, EN, VSS         0.5 / 0.5   EN buffer
-MP2     ENI, ENB, VDD        0.42 / 2    weak pull-up of the cascode gates to VDD
-MN2     ENI, ENB, VSS        0.5 / 0.5   cascode gates to VSS while EN is low
-MN4     VDD, EN, ENI         0.42 / 0.5  follower that lifts ENI to a threshold below VDD at once
-MN3     RD, EN, BG           1 / 0.5     bias switch
-MN5     MS, EN, VSS          8 / 0.5     power gate of the mirror sources
-======  ===================  ==========  ========================================================
-
-While EN is low the power gate and the bias switch are open, so no current flows in the bias, the tail or the
-preamplifier, and the mirror gate BG keeps its level on its own capacitance. When EN rises the tail current
-starts at once, without the slew of the mirror gate from VSS, and RD (which sits at VDD while EN is low) tops BG
-up through the bias switch. The cascode gates sit at VSS while EN is low, so the input pair can only charge its
-own drains onto the common source. The capacitor on CS is a PMOS in accumulation, with its gate on CS and its
-n-well on VSS. Its gate leakage pulls the floating common source towards VSS after a long idle, where a PMOS
-with its well on VDD pulled it to about 2 V in the operating point of EN low and delayed the first decision.
-
+======  ===================  ==========  =================================================
 Timing
 ------
 
@@ -506,6 +487,109 @@ runs of 100 strobes at tt_27 with and without it, on the same preamplifier sampl
 over the 300 strobes, so leaving the latch out reads the figure 5.8 % low. The review expected 11 to 15 %.
 
 Only the schematic is judged, so all these rows stand in signoff/pending until the layout exists.
+
+Idle benches
+------------
+
+Three benches check the comparator while EN is low and after it. Each is a plain deck in benches/ with an
+ngspice control script, and ``python3 -m pretrack.idle`` runs it at its corners. For each corner the command
+puts the model cards of ``pretrack.corners`` and cells/comparator.spice in place of the deck's ``.lib``, ``.param
+vdd`` and ``.include`` lines, runs ngspice on one thread in build/idle/BENCH/CORNER and prints a table:
+
+.. code-block:: sh
+
+   python3 -m pretrack.idle current --jobs 2
+   python3 -m pretrack.idle wake --corner tt_125
+   python3 -m pretrack.idle startup --corner tt_27 --log build/idle/startup/tt_27/startup.log
+
+``--log`` reads a log that is already there. The deck's ``.param lead=`` line must equal ``TIMING``, or the
+command refuses the deck. It exits 1 when a log is missing, empty or garbled, when ngspice reports an error, a
+failed measurement or an aborted run, and when a figure is past its limit.
+
+=======  ======================  ================================  ================================================
+Bench    Deck                    Corners                           Run
+=======  ======================  ================================  ================================================
+current  idle_current.spice      the nine of the specification     INN at 1.65 V, EN and STROBE low, INP at 0, 1.65
+                                                                   and 3.3 V: an .op, then one decision of +1 mV
+                                                                   and 10 us with EN low, INP moving to its level
+                                                                   1 ns after EN falls
+wake     idle_wake.spice         tt_125, ss_125, ff_125            one decision, 10 us with EN low, then eight
+                                                                   decisions in the product timing, at +1 and -1 mV
+startup  idle_startup.spice      ss_m40, ss_125, tt_27, ff_m40     twelve decisions in the product timing from the
+                                                                   .op with EN low, at +0.5 and -0.5 mV
+=======  ======================  ================================  ================================================
+
+The held current is the mean VDD current over the last microsecond of the idle. The steady master difference
+is the mean of the last three cycles at the strobe, and a log whose last three cycles spread by more than 1 %
+is refused. The limits are in ``src/pretrack/idle.py``:
+
+=======  ========================================================================================================
+Bench    Limit
+=======  ========================================================================================================
+current  held and .op supply current below 10 nA at every level, the limit of tests/test_comparator_netlist.py
+wake     the first decision after the idle is right, and its master difference is within 5 % of the steady one
+startup  every decision is right, and the master difference is within 5 % of the steady one from the second
+         cycle on, because the offset, memory and noise benches count from their second decision
+=======  ========================================================================================================
+
+The SR latch holds with SB and RB high, so a free .op can land on its metastable balance, where it draws
+crowbar current. The bench prints OUTP - OUTN with the .op current, and an .op with the outputs less than half
+the supply apart is marked in the table and is not held against the limit. The held current after a decision
+covers the same level.
+
+The transients run with a 1 ns step limit, so the 10 us idle takes about 10,000 steps. At tt_125 the wake ratio
+read 0.9962 with it and 0.9969 with a 100 ps limit.
+
+Results on the schematic
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Schematic of commit e7d33bd. The .op current does not change with INP, and the held current changes by at most
+11 %, so the table gives the largest over the three levels.
+
+===================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
+Figure               tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
+===================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
+.op current (nA)     0.173  0.146   4.18    0.145   0.155  2.32    0.147   0.230  8.17    max 10
+held current (nA)    0.208  0.179   2.82    0.179   0.194  1.47    0.172   0.253  6.30    max 10
+===================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ========
+
+At ff_27 with INP at 1.65 V the .op landed on the metastable balance of the SR latch (OUTP = OUTN = 1.35 V) and
+drew 100.6 uA. The other two levels at ff_27 give 0.230 nA.
+
+After 10 us with EN low the mirror gate has sagged by 0.35 to 0.40 V. It leaks through the diode fingers of the
+mirror into MS, which the open power gate leaks to VSS (at tt_125, BG 0.543 V and MS 0.452 V at the end of the
+idle). The bias switch joins BG to RD as EN rises, so BG is back at its operating level by the strobe and the
+first decision comes within 0.7 % of the steady master difference:
+
+========  ======  ========  ==========  ===========  ======  ===========  =========
+Corner    Input   Decision  Wake (mV)   Steady (mV)  Ratio   BG idle (V)  BG op (V)
+========  ======  ========  ==========  ===========  ======  ===========  =========
+tt_125    +1 mV   right     5.2640      5.2825       0.9965  0.546        0.911
+tt_125    -1 mV   right     -5.2623     -5.2809      0.9965  0.546        0.911
+ss_125    +1 mV   right     5.1758      5.2095       0.9935  0.619        0.964
+ss_125    -1 mV   right     -5.1787     -5.2078      0.9944  0.619        0.964
+ff_125    +1 mV   right     5.3075      5.3220       0.9973  0.464        0.863
+ff_125    -1 mV   right     -5.3059     -5.3204      0.9973  0.464        0.863
+========  ======  ========  ==========  ===========  ======  ===========  =========
+
+From power-up the master difference is within 5 % of its steady value from the first cycle at the four corners,
+and every decision is right. The first cycle reads highest at ss_125:
+
+========  ============  ==============  ==============  ===========
+Corner    Settled from  First, +0.5 mV  First, -0.5 mV  Steady (mV)
+========  ============  ==============  ==============  ===========
+ss_m40    cycle 1       1.0003          1.0003          3.6653
+ss_125    cycle 1       1.0404          1.0403          2.6045
+tt_27     cycle 1       0.9957          0.9957          3.1616
+ff_m40    cycle 1       1.0216          1.0222          3.7968
+========  ============  ==============  ==============  ===========
+
+The first columns are the master difference of the first cycle over the steady one, and the steady figure is at
++0.5 mV (the -0.5 mV figures differ by less than 0.03 %).
+
+On two cores the current bench takes 55 s for the nine corners, the wake bench 18 s and the start-up bench 6 s.
+tests/test_idle.py runs the three benches once at one corner each, and the current bench with a planted leak of
+320 Mohm and 1000 Mohm from VDD to VSS (tests/cases/idle_leak.spice), in 30 to 40 s on two workers.
 
 Pre-layout netlist
 ------------------

@@ -6,6 +6,7 @@ from collections import Counter
 import pytest
 
 from benchtools import CELLS, MODELS, BenchError, figure_from, run_bench
+from pretrack.idle import IDLE_CURRENT
 from pretrack.primitives import CELLS as PRIMITIVE_CLASSES
 from pretrack.sizes import COMPARATOR, OWN_CELLS, PRIMITIVES
 
@@ -14,7 +15,7 @@ MOS_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 RESISTOR_MODEL = re.compile(r"^sky130_fd_pr__res_high_po_\w+$")
 PARAMETER = re.compile(r"^(\w+)=(.+)$")
 
-IDLE_LIMIT = 10e-9
+IDLE_LIMIT = IDLE_CURRENT
 INPUT_LEVELS = [1.65, 0.0, 3.3]
 STORED = {"free": None, "OUTP low": (0.0, 3.3), "OUTP high": (3.3, 0.0)}
 

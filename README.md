@@ -20,7 +20,7 @@ The user guide of the library, with the parameters, the benches, the paired capa
 
 ## Comparator
 
-The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and five CMOS cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. Only the schematic exists so far. The user guide, with the timing, the sizing equations and the results, is doc/comparator.rst.
+The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and five CMOS cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. The idle benches (benches/idle_current.spice, idle_wake.spice and idle_startup.spice) give the supply current while EN is low, the first decision after a long idle and the first decisions after power-up, and run outside sign-off through `python3 -m pretrack.idle`. Only the schematic exists so far. The user guide, with the timing, the sizing equations and the results, is doc/comparator.rst.
 
 ![diff_pair](doc/diff_pair.png)
 
@@ -50,10 +50,10 @@ The tests run on one worker for each core that the process may use (pytest-xdist
 
 | Folder | Contents |
 |---|---|
-| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, and the noise sizing and bench |
+| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, the noise sizing and bench, and the idle benches |
 | xschem/ | schematics, symbols and testbenches, with the scripts that write the regular ones (variants.py and the bench writers, one for each bench, with benchwriter.py) |
 | cells/ | netlists of every cell, written by xschem |
-| benches/ | netlisted bench decks |
+| benches/ | bench decks, netlisted from the testbenches, and the idle decks, written as plain SPICE |
 | signoff/ | sign-off configurations, the locked limits and the pending list, and in signoff/study/ configurations for studies that CI does not run |
 | tests/ | pytest, with tests/cases/ for the project's own inputs |
 | doc/ | user guide, design review table and layout pictures |
