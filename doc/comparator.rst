@@ -72,17 +72,24 @@ A decision cycle runs as follows, with the times of ``TIMING`` in ``src/pretrack
 ============  ================================  =========================================================
 Event         Time                              Note
 ============  ================================  =========================================================
-EN rises      strobe minus 14 ns                the lead, the longest hand lead of the nine corners
-STROBE rises  0                                 tail handed to the latch, CLKS follows 1.4 to 2.8 ns later
-EN falls      strobe plus 4 ns                  after the slave has resolved
-STROBE falls  1 ns after EN                     STB rises over 2.5 to 4.7 ns (10 to 90 %)
+EN rises      strobe minus 9 ns                 the lead, for the common-source slew and the preamplifier
+STROBE rises  0                                 tail handed to the latch, CLKS follows 1.1 to 2.1 ns later
+EN falls      strobe plus 3.5 ns                the hold, after the slave has resolved
+STROBE falls  1 ns after EN                     STB rises over 2.5 to 4.9 ns (10 to 90 %)
 next EN       5 ns after STROBE falls           idle time for STB and the equalisers
 ============  ================================  =========================================================
 
-One decision cycle therefore lasts 24 ns. At 10 MHz, STROBE stays high for half the period, and EN still falls
-4 ns after the strobe. The ranges above come from a transient of cells/comparator.spice at ff_m40 and ss_125
-with a 1 mV input, where OUTP rose 1.6 and 3.1 ns after the strobe. At ss_125 that leaves 0.9 ns before EN
-falls, which is the least margin of the cycle.
+One decision cycle therefore lasts 18.5 ns. At 10 MHz, STROBE stays high for half the period, and EN still falls
+3.5 ns after the strobe. The ranges above come from transients of the offset deck on cells/comparator.spice at
+ff_m40, tt_27 and ss_125 with a 1 mV input that flips the decision (2026-12-25, commit 21b529b), where CLKS
+crossed half the supply 1.10, 1.50 and 2.06 ns after the strobe and OUTP 1.29, 1.75 and 2.41 ns after it. At
+ss_125 that leaves 1.09 ns before EN falls. On the pre-layout netlist the same transients gave OUTP 2.62 ns
+after the strobe at tt_27 and 3.63 ns at ss_125, after EN falls (see Results on the pre-layout netlist).
+
+The slave clock cannot move earlier to win that time back. With the two delay inverters at L 1.5 um instead of
+2 um, CLKS came 1.02 ns after the strobe at tt_27 and the regeneration bench read tau as 9999 ps at five
+corners (``signoff run`` of 2026-12-25 on commit 21b529b's parent e7d33bd), because the slave latch then
+samples the master before it has resolved the bench's 10 uV inputs.
 
 Sizing
 ------
