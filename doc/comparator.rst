@@ -88,7 +88,7 @@ after the strobe at tt_27 and 3.63 ns at ss_125, after EN falls (see Results on 
 
 The slave clock cannot move earlier to win that time back. With the two delay inverters at L 1.5 um instead of
 2 um, CLKS came 1.02 ns after the strobe at tt_27 and the regeneration bench read tau as 9999 ps at five
-corners (``signoff run`` of 2026-12-25 on commit 21b529b's parent e7d33bd), because the slave latch then
+corners (``signoff run`` of 2026-12-25 on commit 24f8f30), because the slave latch then
 samples the master before it has resolved the bench's 10 uV inputs.
 
 Sizing
