@@ -1,5 +1,6 @@
 """Hand figures of the sizing module against simulation"""
 
+import math
 import os
 import re
 import shutil
@@ -9,9 +10,9 @@ import sys
 import numpy as np
 import pytest
 
-from benchtools import (BENCHES, CELLS, ROOT, BenchError, comparator_deck, explicit_models, run_deck,
+from benchtools import (BENCHES, CELLS, ROOT, BenchError, comparator_deck, explicit_models, once, run_deck,
                         subckt_block)
-from pretrack import kickback, regen, sizes
+from pretrack import kickback, regen, sizes, sizing
 from pretrack.corners import corner, header
 
 TIMING = sizes.TIMING
@@ -111,13 +112,17 @@ def test_hand_cascode_rise_against_an_en_transient(tmp_path, hand):
 
 # Lead after a high input
 
-def lead_deck(lead, memory):
-    """Warm-up decision, then INP at 2.5 V while EN is low (memory case), then a decision of +1 mV."""
-    first = 2e-9
-    cycle = TIMING["lead"] + TIMING["hold"] + TIMING["release"] + TIMING["idle"]
+FIRST_RISE = 2e-9
+CYCLE = TIMING["lead"] + TIMING["hold"] + TIMING["release"] + TIMING["idle"]
+SECOND_RISE = FIRST_RISE + CYCLE + 10e-9
+
+
+def lead_deck(lead, memory, record=()):
+    """Warm-up decision, then INP at 2.5 V while EN is low (memory case), then a decision of +0.5 mV. The
+    vectors in record are written to history.txt."""
     enable = [(0, 0)]
     strobe = [(0, 0)]
-    rises = [first, first + cycle + 10e-9]
+    rises = [FIRST_RISE, SECOND_RISE]
     leads = [TIMING["lead"], lead]
     for rise, this_lead in zip(rises, leads):
         sample = rise + this_lead
@@ -125,9 +130,9 @@ def lead_deck(lead, memory):
         enable += [(rise, 0), (rise + 0.1e-9, 3.3), (fall, 3.3), (fall + 0.1e-9, 0)]
         strobe += [(sample, 0), (sample + 0.1e-9, 3.3), (fall + TIMING["release"], 3.3),
                    (fall + TIMING["release"] + 0.1e-9, 0)]
-    quiet = first + TIMING["lead"] + TIMING["hold"] + TIMING["release"] + 2e-9
+    quiet = FIRST_RISE + TIMING["lead"] + TIMING["hold"] + TIMING["release"] + 2e-9
     back = rises[1] - 1e-9
-    high = 2.5 if memory else 1.6505
+    high = sizing.INPUT_HIGH if memory else 1.6505
     inp = [(0, 1.6505), (quiet, 1.6505), (quiet + 0.5e-9, high), (back, high), (back + 0.1e-9, 1.6505)]
     sample = rises[1] + lead
     body = "\n".join([
@@ -143,6 +148,7 @@ def lead_deck(lead, memory):
         f"meas tran master_strobe find master at={sample * 1e9:.3f}n",
         f"meas tran outp find v(outp) at={(sample + TIMING['hold']) * 1e9:.3f}n",
         f"meas tran outn find v(outn) at={(sample + TIMING['hold']) * 1e9:.3f}n",
+        *([f"wrdata history.txt {' '.join(record)}"] if record else []),
         "print load_strobe master_strobe outp outn",
         ".endc",
     ])
@@ -176,6 +182,84 @@ def test_half_the_lead_is_not_enough(tmp_path, hand):
     ratio = short["master_strobe"] / settled["master_strobe"]
     print(f"half lead: master {short['master_strobe'] * 1e3:.3f} mV, {ratio:.3f} of settled")
     assert ratio < 0.95
+
+
+# Settling after a high input at tt_27, from one transient with four times the lead
+
+HISTORY = ("v(en)", "v(x1.cs)", "v(x1.bg)", "master", "load")
+
+
+@pytest.fixture(scope="session")
+def history(session_folder):
+    """Time from the EN edge of the memory case at tt_27 and its traces, with the levels settled before the
+    strobe, which comes four leads after EN."""
+    def run(folder):
+        simulate(folder, lead_deck(4 * TIMING["lead"], True, HISTORY))
+        data = np.loadtxt(folder / "history.txt")
+        time = data[:, 0]
+        traces = {name: data[:, 2 * index + 1] for index, name in enumerate(("en", "cs", "bg", "master", "load"))}
+        edge = np.argmax((time > SECOND_RISE - 1e-9) & (traces["en"] > 1.65))
+        strobe = SECOND_RISE + 4 * TIMING["lead"]
+        keep = (time >= time[edge]) & (time < strobe - 0.05e-9)
+        before = keep & (time > strobe - 1e-9)
+        settled = {name: trace[before].mean() for name, trace in traces.items()}
+        return {"time": time[keep] - time[edge], "settled": settled,
+                **{name: trace[keep] for name, trace in traces.items()}}
+    return once(session_folder, "history_tt_27", run)
+
+
+def last_outside(trace, name, tolerance):
+    """Time of the last point of a trace outside the tolerance about its settled level."""
+    outside = np.nonzero(np.abs(trace[name] - trace["settled"][name]) > tolerance)[0]
+    return trace["time"][outside[-1]] if len(outside) else 0.0
+
+
+def test_hand_history_step_against_an_en_transient(history, hand):
+    simulated = history["cs"][0] - history["settled"]["cs"]
+    by_hand = hand["tt_27"]["history_step_v"]
+    ratio = simulated / by_hand
+    print(f"common-source step at EN rising: transient {simulated * 1e3:.1f} mV, hand {by_hand * 1e3:.1f} mV, "
+          f"ratio {ratio:.3f}")
+
+    # The hand step leaves out what INP takes back as it falls to the common mode and what the pair adds
+    # during the hold, which are of a size
+    assert 0.75 <= ratio <= 1.25
+
+
+def test_hand_source_slew_against_an_en_transient(history, hand):
+    step = history["cs"][0] - history["settled"]["cs"]
+    within = history["cs"] - history["settled"]["cs"] <= 0.1 * step
+    simulated = history["time"][np.argmax(within)]
+    by_hand = hand["tt_27"]["source_ns"] * 1e-9
+    ratio = simulated / by_hand
+    print(f"common source within 10 % of its step: transient {simulated * 1e9:.3f} ns, hand slew "
+          f"{by_hand * 1e9:.3f} ns, ratio {ratio:.3f}")
+
+    # C_source counts the whole gate capacitance of both halves, while the pair is below threshold for most
+    # of the slew, so the hand slew reads long
+    assert 0.4 <= ratio <= 1.0
+
+
+def test_hand_gate_recovery_against_an_en_transient(history, hand):
+    start = abs(history["bg"][0] - history["settled"]["bg"])
+    simulated = last_outside(history, "bg", start * math.exp(-sizing.GATE_CONSTANTS))
+    by_hand = hand["tt_27"]["gate_ns"] * 1e-9
+    ratio = simulated / by_hand
+    print(f"mirror gate {start * 1e3:.0f} mV from its level at EN rising, within {sizing.GATE_CONSTANTS} "
+          f"constants: transient {simulated * 1e9:.3f} ns, hand {by_hand * 1e9:.3f} ns, ratio {ratio:.3f}")
+    assert 0.75 <= ratio <= 2.0
+
+
+def test_hand_lead_against_a_settling_transient(history, hand):
+    fraction = math.exp(-sizing.PREAMP_CONSTANTS)
+    master = last_outside(history, "master", fraction * abs(history["settled"]["master"]))
+    load = last_outside(history, "load", fraction * history["settled"]["load"])
+    simulated = max(master, load)
+    by_hand = hand["tt_27"]["lead_ns"] * 1e-9
+    ratio = simulated / by_hand
+    print(f"master difference and load within {fraction * 100:.1f} % after {master * 1e9:.3f} and "
+          f"{load * 1e9:.3f} ns, hand lead {by_hand * 1e9:.3f} ns, ratio {ratio:.3f}")
+    assert 0.7 <= ratio <= 1.2
 
 
 # Master node recovery without the equalisers

@@ -16,6 +16,7 @@ HANDOVER = 0.3e-9
 SHARE_SWING = 0.3
 SWING_SPAN = 0.8
 GATE_CONSTANTS = 5
+INPUT_HIGH = 2.5
 PREAMP_CONSTANTS = 4
 LEAD_STEP = 0.5e-9
 COMMON_MODE = 1.65
@@ -96,20 +97,31 @@ def echo(name, expression):
 
 
 def bias_deck(corner):
-    """Reference current, mirror gate and tail current, and the load resistance."""
+    """Reference current, mirror gate, tail current and load resistance with EN high, the admittance of the
+    mirror gate with the bias switch closed, and the capacitance of RD with it open."""
     bias, _ = primitive("resistor_array_bias")
     mirror, _ = primitive("current_mirror_tail")
     load, _ = primitive("resistor_array_load")
-    switch = own_device("enable", "MP3")
+    switch = own_device("enable", "MN3")
+    power = own_device("enable", "MN5")
     lines = [
         "* bias branch and loads",
         header(corner),
         bias.netlist(), mirror.netlist(), load.netlist(),
+        # Bias branch with EN high: resistor from VDD through the bias switch, mirror sources on the power gate
         "Vdd VDD 0 {vdd}",
-        f"Xswitch RTOP 0 VDD VDD {finger(PFET, switch['w'], switch['l'])}",
-        "Xbias RTOP BG 0 resistor_array_bias",
+        "Xbias VDD RD 0 resistor_array_bias",
+        f"Xswitch RD VDD BG 0 {finger(NFET, switch['w'], switch['l'])}",
         f"Vtail TAIL 0 {TAIL_DRAIN}",
-        "Xmirror BG TAIL BG 0 0 current_mirror_tail",
+        "Xmirror BG TAIL BG MS 0 current_mirror_tail",
+        f"Xpower MS VDD 0 0 {finger(NFET, power['w'], power['l'])}",
+        "Igate 0 BG dc 0 ac 0",
+        # The same resistor with EN low, RD pulled to VDD and the open switch on a copy of the gate level
+        "Vheld HELD 0 {vdd}",
+        "Xheld HELD RDH 0 resistor_array_bias",
+        f"Xopen RDH 0 BGH 0 {finger(NFET, switch['w'], switch['l'])}",
+        "Ebgh BGH 0 BG 0 1",
+        "Ird 0 RDH dc 0 ac 0",
         "Vload TOP 0 {vdd}",
         "Vmaster MASTER 0 {vdd-1}",
         "Xload TOP MASTER TOP MASTER 0 resistor_array_load",
@@ -117,8 +129,20 @@ def bias_deck(corner):
         "op",
         *echo("reference", "-i(vdd)"),
         *echo("gate", "v(bg)"),
+        *echo("rd", "v(rd)"),
         *echo("tail", "-i(vtail)"),
         *echo("load", "2 / -i(vload)"),
+        "alter igate acmag = 1",
+        "ac lin 1 1meg 1meg",
+        "let omega = 2 * pi * 1e6",
+        "let admittance = 1 / v(bg)",
+        *echo("gate_c", "imag(admittance) / omega"),
+        *echo("gate_g", "real(admittance)"),
+        "alter igate acmag = 0",
+        "alter ird acmag = 1",
+        "ac lin 1 1meg 1meg",
+        "let omega = 2 * pi * 1e6",
+        *echo("rd_c", "imag(1 / v(rdh)) / omega"),
         ".endc",
         ".end",
     ]
@@ -170,7 +194,7 @@ def device_deck(corner, bias):
         f"Xcas CAD CAG CAS 0 {finger(NFET, cascode_size['w'], cascode_size['l'])}",
         f"Vcad CAD 0 {master:.6f}", f"Vcag CAG 0 {vdd}",
         f"Icas CAS 0 {per_cascode:.6e}", "Ccas CAS 0 1",
-        # Mirror finger as a diode at the gate voltage
+        # Mirror finger at the gate voltage, for its drain capacitance on the tail
         f"Xmir MID MIG 0 0 {finger(NFET, mirror_size['w'], mirror_size['l'])}",
         f"Vmid MID 0 {bias['gate']:.6f}", f"Vmig MIG 0 {bias['gate']:.6f}",
         # Steering finger, on
@@ -182,8 +206,8 @@ def device_deck(corner, bias):
         # Master equaliser, off
         f"Xeq EQD EQG EQS VDD {finger(PFET, equaliser['w'], equaliser['l'])}",
         f"Veqd EQD 0 {master:.6f}", f"Veqg EQG 0 {vdd}", f"Veqs EQS 0 {master:.6f}",
-        # Common-source capacitor finger
-        f"Xcap VDD CAPG VDD VDD {finger(PFET, capacitor['w'], capacitor['l'])}",
+        # Common-source capacitor finger, in accumulation on its n-well at VSS
+        f"Xcap 0 CAPG 0 0 {finger(PFET, capacitor['w'], capacitor['l'])}",
         f"Vcapg CAPG 0 {COMMON_MODE - 1:.3f}",
         # Pull-ups of the cascode gates (weak PMOS and follower on EN) and of STB, at half supply
         f"Xweak WKD 0 VDD VDD {finger(PFET, weak['w'], weak['l'])}",
@@ -213,7 +237,6 @@ def device_deck(corner, bias):
         *echo("input_source", "v(ins)"),
         *echo("latch_gm", gm.format("latch", "gm")),
         *echo("cascode_source", "v(cas)"),
-        *echo("reference_gm", gm.format("mir", "gm")),
         *echo("strobe_weak_current", "i(vswd)"),
         *echo("latch_vth", gm.format("latch", "vth")),
         *echo("cascode_on", "v(cas) + " + gm.format("cas", "vth")),
@@ -237,12 +260,12 @@ def device_deck(corner, bias):
         "alter vdd acmag = 0",
     ]
     # Gate probes: drive every gate source, read gate current and the drain's transcapacitance
-    gates = ["ving", "vlag", "vcag", "vmig", "vstg", "vslg", "veqg", "vcapg", "vcog"]
+    gates = ["ving", "vlag", "vcag", "vstg", "vslg", "veqg", "vcapg", "vcog"]
     drains = ["vind", "vlad", "vcad", "vmid", "vstd", "veqd", "vresm", "vids", "vtrs"]
     control += [f"alter {source} acmag = 1" for source in gates]
     control += ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
     for name, source in (("input_cgg", "ving"), ("latch_cgg", "vlag"), ("cascode_cgg", "vcag"),
-                         ("mirror_cgg", "vmig"), ("slave_cgg", "vslg"), ("capacitor_cgg", "vcapg"),
+                         ("slave_cgg", "vslg"), ("capacitor_cgg", "vcapg"),
                          ("steer_cgg", "vstg"), ("cascode_cgs_off", "vcos")):
         control += echo(name, f"abs(imag(i({source})) / omega)")
     for name, source in (("input_cdg", "vind"), ("latch_cdg", "vlad")):
@@ -274,12 +297,12 @@ def swing_sweep(source, name, vdd):
     ]
 
 
-BIAS_NAMES = ["reference", "gate", "tail", "load"]
-DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source", "reference_gm",
+BIAS_NAMES = ["reference", "gate", "rd", "tail", "load", "gate_c", "gate_g", "rd_c"]
+DEVICE_NAMES = ["input_gm", "input_vov", "input_source", "latch_gm", "cascode_source",
                 "strobe_weak_current", "latch_vth", "cascode_on", "weak_seconds_per_farad",
                 "pull_down_seconds_per_farad", "stp_seconds_per_farad", "cascode_cgs_off",
                 "input_cgg", "latch_cgg", "cascode_cgg",
-                "mirror_cgg", "slave_cgg", "capacitor_cgg", "steer_cgg", "input_cgs", "input_cgs_idle", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
+                "slave_cgg", "capacitor_cgg", "steer_cgg", "input_cgs", "input_cgs_idle", "input_cgd", "latch_cgd", "input_cdg", "latch_cdg", "input_cdd", "latch_cdd",
                 "cascode_cdd", "mirror_cdd", "steer_cdd", "equaliser_cdd", "load_c"]
 
 
@@ -324,21 +347,34 @@ def hand(figures):
     settle = load * node
     result["preamp_ns"] = settle * 1e9
 
-    # Lead: mirror gate slew and settling, cascode gate rise, common-source slew, preamplifier settling
-    gate = (mirror["fingers"] * (1 + mirror["ratio"])) * f["mirror_cgg"]
-    gate_slew = gate * f["gate"] / reference
-    gate_settle = GATE_CONSTANTS * gate / (mirror["fingers"] * f["reference_gm"])
-    cascode_gates = 2 * cascodes * f["cascode_cgg"] + 2 * f["slave_cgg"]
-    cascode_rise = cascode_gates * f["weak_seconds_per_farad"]
+    # Common-source step above its operating level after a decision at the common mode: the pair's overdrive
+    # and the charge it moves from its drains onto C_source while the cascodes are off
     drains = 2 * (inputs * f["input_cdd"] + cascodes * f["cascode_cdd"])
     source = capacitors * f["capacitor_cgg"] + 2 * inputs * f["input_cgg"] + steers * f["steer_cdd"]
     step = f["input_vov"] + drains / (drains + source) * (f["cascode_source"] - f["input_source"])
-    source_slew = source * step / tail
-    # The cascode gates rise while the mirror gate and the common source move, so the longer path counts.
-    # Nothing reaches the loads before the cascodes conduct, so the preamplifier settles after that.
-    lead = max(gate_slew + gate_settle + source_slew, cascode_rise) + PREAMP_CONSTANTS * settle
-    result.update(gate_ns=gate_slew * 1e9, gate_settle_ns=gate_settle * 1e9, cascode_ns=cascode_rise * 1e9,
-                  cascode_on_v=f["cascode_on"], step_v=step, source_ns=source_slew * 1e9, lead_ns=lead * 1e9,
+
+    # Common-source step after INP sat at its highest level while EN was low. The INP half joins CS, the tail
+    # node and the X nodes, which start a drain drop below the cascode source, and lifts them through its gate
+    # capacitance while the INN half turns off. What INP takes back on its way down to the common mode is left
+    # out, and so is what the pair adds to CS during the hold, which is of a size.
+    half = inputs * f["input_cgg"]
+    tail_node = mirror["fingers"] * mirror["ratio"] * f["mirror_cdd"] + steers * 2 * f["steer_cdd"]
+    overlap = cascodes * f["cascode_cgs_off"]
+    drop = vdd * overlap / (drains / 2 + overlap)
+    drains_start = f["cascode_source"] - drop
+    joined = source - half + drains + tail_node
+    history_step = (half * (INPUT_HIGH - COMMON_MODE) + drains * (drains_start - f["input_source"])) / joined
+
+    # Lead. The tail starts with EN, so the mirror gate recovers from the switch charge while the common source
+    # slews, and the cascode gates rise meanwhile. Nothing reaches the loads before the cascodes conduct and
+    # the pair is back at its operating level, so the preamplifier settles after the longest of the three.
+    gate_recovery = GATE_CONSTANTS * f["gate_c"] / f["gate_g"]
+    cascode_gates = 2 * cascodes * f["cascode_cgg"] + 2 * f["slave_cgg"]
+    cascode_rise = cascode_gates * f["weak_seconds_per_farad"]
+    source_slew = source * history_step / tail
+    lead = max(gate_recovery, source_slew, cascode_rise) + PREAMP_CONSTANTS * settle
+    result.update(gate_ns=gate_recovery * 1e9, cascode_ns=cascode_rise * 1e9, cascode_on_v=f["cascode_on"],
+                  step_v=step, history_step_v=history_step, source_ns=source_slew * 1e9, lead_ns=lead * 1e9,
                   source_ff=source * 1e15)
 
     # Decision of the smallest input before EN falls
@@ -347,10 +383,11 @@ def hand(figures):
     result["resolve_ns"] = resolve * 1e9
     result["cycle_ns"] = sum(sizes.TIMING.values()) * 1e9
 
-    # Energy of one decision with the product lead
+    # Energy of one decision with the product lead. The reference and the tail flow only while EN is high.
+    # While EN is low the resistor takes RD back up to VDD, and the mirror gate keeps its charge.
     window = sizes.TIMING["lead"] + hold
     static = vdd * (tail + reference) * window
-    switched = vdd * (source * step + gate * f["gate"])
+    switched = vdd * (source * step + f["rd_c"] * (vdd - f["rd"]))
     cox = f["capacitor_cgg"] / (sizes.COMPARATOR["devices"][0]["w"] * sizes.COMPARATOR["devices"][0]["l"])
     area = sum(device["w"] * device["l"] for cell in sizes.OWN_CELLS.values() for device in cell["devices"])
     logic = vdd ** 2 * cox * area
@@ -360,7 +397,6 @@ def hand(figures):
     # Kick into each input through the source resistance, at the four edges
     cgs = inputs * f["input_cgs"]
     cgd = inputs * f["input_cgd"]
-    tail_node = mirror["fingers"] * mirror["ratio"] * f["mirror_cdd"] + steers * 2 * f["steer_cdd"]
     idle_tail = vdd - f["latch_vth"]
 
     # STROBE rising: STP dumps the latch source onto the tail and the common source while STB is still high,
@@ -392,8 +428,6 @@ def hand(figures):
     # EN falling: MN2 pulls ENI across the supply at its mean slope from 90 to 10 %, and the cascodes, off once
     # ENI leaves VDD, couple the swing into the drains through their gate-source overlap
     fall = cascode_gates * f["pull_down_seconds_per_farad"] / SWING_SPAN
-    overlap = cascodes * f["cascode_cgs_off"]
-    drop = vdd * overlap / (drains / 2 + overlap)
     result.update(eni_fall_ns=fall * 1e9, drop_mv=drop * 1e3)
     result["kick_en_fall_mv"] = SOURCE_RESISTANCE * cgd * drop / fall * 1e3
     result["kick_mv"] = max(result[name] for name in ("kick_strobe_rise_mv", "kick_en_rise_mv",
@@ -443,8 +477,9 @@ ROWS = [
     ("gm_r", "latch gm R", "", None),
     ("node_ff", "master node", "fF", None),
     ("tau_ps", "tau", "ps", "tau_ps"),
-    ("gate_ns", "mirror gate slew", "ns", None),
+    ("gate_ns", "mirror gate recovery", "ns", None),
     ("cascode_ns", "cascode gate rise", "ns", None),
+    ("history_step_v", "common-source step", "V", None),
     ("source_ns", "common-source slew", "ns", None),
     ("preamp_ns", "preamplifier constant", "ns", None),
     ("lead_ns", "lead", "ns", None),
