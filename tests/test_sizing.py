@@ -161,8 +161,21 @@ def test_en_rising_kick_by_hand():
     result = hand(figures())
     rise = (2 * 2 * 3e-15 + 2 * 1e-15) * 3e5
     source = result["source_ff"] * 1e-15
-    expected = 500 * (4 * 30e-15 * 40e-6 / source + 4 * 5e-15 * (2.0 - 0.6) / rise) * 1e3
-    assert result["kick_en_rise_mv"] == pytest.approx(expected)
+    source_term = 500 * 4 * 30e-15 * 40e-6 / source * 1e3
+    drain_term = 500 * 4 * 5e-15 * (2.0 - 0.6) / rise * 1e3
+    assert result["en_rise_source_mv"] == pytest.approx(source_term)
+    assert result["en_rise_drain_mv"] == pytest.approx(drain_term)
+    assert result["kick_en_rise_mv"] == pytest.approx(max(source_term, drain_term))
+
+
+@pytest.mark.parametrize("seconds_per_farad, larger", [(3e4, "en_rise_drain_mv"), (3e7, "en_rise_source_mv")])
+def test_en_rising_kick_takes_the_larger_term(seconds_per_farad, larger):
+    # A fast cascode rise makes the drain term the larger, a slow one the source term
+    result = hand(figures(weak_seconds_per_farad=seconds_per_farad))
+    terms = {name: result[name] for name in ("en_rise_source_mv", "en_rise_drain_mv")}
+    print(terms)
+    assert max(terms, key=terms.get) == larger
+    assert result["kick_en_rise_mv"] == pytest.approx(terms[larger])
 
 
 @pytest.mark.parametrize("edge", ["kick_strobe_rise_mv", "kick_strobe_fall_mv", "kick_en_rise_mv",

@@ -412,9 +412,14 @@ def hand(figures):
     result["dump_mv"] = dump * 1e3
     result["kick_strobe_rise_mv"] = SOURCE_RESISTANCE * cgs * max(pair_slope, dump / stp_rise) * 1e3
 
-    # EN rising: the common source slews and the drains follow ENI up
+    # EN rising: the common source slews down while the drains follow ENI up. The tail starts with EN, so the
+    # two pull the gate in opposite ways at the same time, and the larger one bounds the kick.
     swing = f["cascode_source"] - f["input_source"]
-    result["kick_en_rise_mv"] = SOURCE_RESISTANCE * (cgs * tail / source + cgd * swing / cascode_rise) * 1e3
+    source_term = cgs * tail / source
+    drain_term = cgd * swing / cascode_rise
+    result["en_rise_source_mv"] = SOURCE_RESISTANCE * source_term * 1e3
+    result["en_rise_drain_mv"] = SOURCE_RESISTANCE * drain_term * 1e3
+    result["kick_en_rise_mv"] = SOURCE_RESISTANCE * max(source_term, drain_term) * 1e3
 
     # STROBE falling: STB turns the track device on once it passes the common source by a threshold, and the
     # charge moves while STB climbs about one overdrive further, through the gate capacitance of the pair at idle
