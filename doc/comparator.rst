@@ -603,6 +603,75 @@ On two cores the current bench takes 55 s for the nine corners, the wake bench 1
 tests/test_idle.py runs the three benches once at one corner each, and the current bench with a planted leak of
 320 Mohm and 1000 Mohm from VDD to VSS (tests/cases/idle_leak.spice), in 30 to 40 s on two workers.
 
+Energy and the enable window
+----------------------------
+
+Energy is the tightest row, and the layout only adds to it. The schematic is held to 3.8 pJ at its worst corner
+with the flipping decision, which leaves the layout 0.9 pJ for 10 fF on each switching net and 0.2 pJ for the
+internal nets under the 5 pJ limit. The design aims for 3.5 pJ. Split by supply branch in the energy deck at
+ff_125 (2026-12-25, commit 21b529b, with a 0 V source in the VDD lead of each instance), one decision costs:
+
+===================================  ========
+Branch                               ff_125
+===================================  ========
+loads (tail and preamplifier)        2.16 pJ
+bias resistor                        0.53 pJ
+strobe buffer                        0.58 pJ
+enable cell                          0.21 pJ
+slave latch                          0.20 pJ
+SR latch                             0.08 pJ
+total                                3.75 pJ
+===================================  ========
+
+The EN window costs 0.19 pJ per ns of lead and 0.25 pJ per ns of hold at ff_125. Each attempt below was run
+with ``signoff sim`` on a copy of the netlist, at the corners named, before the next was tried. Energy is the
+energy bench at ff_125 on the schematic, and the pre-layout figures are on build/prelayout of the same commit.
+
+==========================================================  ==================================================
+Attempt                                                     Result
+==========================================================  ==================================================
+step before (14 ns lead, 4 ns hold, ENI from a weak PMOS)   4.85 pJ (CI run of commit 8b32b5b)
+NMOS follower on EN lifts ENI, ENI PMOS at L 2 um,          3.87 pJ, tail settling 1.1 % at ss_125
+common-source capacitor halved, 9 ns lead, 4 ns hold
+res_high_po_0p69 loads (less capacitance on MP and MN)      tau 173 ps at ss_125; pre-layout tau 287 ps and
+                                                            tail settling 44 % at ss_125
+3 ns hold with the three-inverter slave clock delay         memory bench void at ss_125, OUTP 3.14 ns after
+                                                            the strobe
+delay inverters at L 1 um                                   tau 9999 ps: CLKS 1.22 ns after the strobe, the
+                                                            slave samples the master too early
+two delay inverters from SB1 at L 2 um, 3 ns hold           3.55 pJ, every row held at nine corners (commit
+                                                            7e12a62); pre-layout: tail settling 44 % and
+                                                            settled 0.0002 to 0.11 at seven corners, no
+                                                            offset figure at tt_125, ss_27 and ss_125
+STB driven from STROBE, so it falls before STP rises        pre-layout kick 6.98 mV at ff_m40 (9.22 mV
+                                                            before), tail settling 43 %; with the capacitor at
+                                                            W 3.5 um the schematic kick reads 15.1 mV at
+                                                            strobe rising, so it was dropped
+capacitor at W 3.5 um and 2.5 um with that STB              pre-layout tail settling 34 % and 26 %, kick 8.4
+                                                            and 9.7 mV at ff_m40
+capacitor switched off CS while EN is low                   schematic kick 30.4 mV at EN rising
+power gate in the mirror sources, BG pull-down removed,     pre-layout tail settling 0.9 % and settled 0.98 at
+RTOP switch kept                                            ss_m40, but 10.8 mV kick at EN rising: RTOP's
+                                                            charge lifts BG to 2 V while EN is low
+bias resistor from VDD through an NMOS switch on EN         kick 9.3 mV; settled 0.001 at ss_m40, because the
+                                                            common source starts at 2.0 V from the operating
+                                                            point of EN low (gate leakage of the PMOS
+                                                            capacitor to VDD)
+capacitor in accumulation on an n-well at VSS               pre-layout settled 0.98 at ss_m40 and tt_m40, tail
+                                                            2.1 % at tt_125, kick 9.5 mV at ff_m40, energy
+                                                            4.61 pJ; a timestep too small at EN falling in the
+                                                            regen bench at ss_125 and ss_27 with a W 4 um gate
+power gate at W 8 um                                        the regen bench runs at every corner, tail 2.3 %
+                                                            at ss_27, kick 9.5 mV, settled 0.945 at ss_125
+delay inverters at L 1.5 um                                 pre-layout offset measured at tt_125, but the
+                                                            schematic's tau is 9999 ps at five corners
+3.5 ns hold, delay inverters at L 2 um (this design)        3.75 pJ
+==========================================================  ==================================================
+
+The design holds the schematic's energy at 3.75 pJ at ff_125, under the 3.8 pJ bar and 0.25 pJ above the
+3.5 pJ aim. The 0.5 ns of hold that it added over the 3 ns attempts costs 0.13 pJ, and buys the decision of the
+pre-layout netlist before EN falls at ss_27.
+
 Pre-layout netlist
 ------------------
 
