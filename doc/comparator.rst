@@ -624,8 +624,10 @@ total                                3.75 pJ
 ===================================  ========
 
 The EN window costs 0.19 pJ per ns of lead and 0.25 pJ per ns of hold at ff_125. Each attempt below was run
-with ``signoff sim`` on a copy of the netlist, at the corners named, before the next was tried. Energy is the
-energy bench at ff_125 on the schematic, and the pre-layout figures are on build/prelayout of the same commit.
+with ``signoff sim`` at the corners named, on 2026-12-24 and 2026-12-25, before the next was tried. From the
+row of commit 7e12a62 on, each attempt is an edit of copies of that commit's schematic netlist and of its
+pre-layout netlist, and the figures marked pre-layout are on the second. Energy is the energy bench at ff_125
+on the schematic.
 
 ==========================================================  ==================================================
 Attempt                                                     Result
