@@ -609,18 +609,18 @@ Energy and the enable window
 Energy is the tightest row, and the layout only adds to it. The schematic is held to 3.8 pJ at its worst corner
 with the flipping decision, which leaves the layout 0.9 pJ for 10 fF on each switching net and 0.2 pJ for the
 internal nets under the 5 pJ limit. The design aims for 3.5 pJ. Split by supply branch in the energy deck at
-ff_125 (2026-12-25, commit 21b529b, with a 0 V source in the VDD lead of each instance), one decision costs:
+ff_125 (2026-12-25, commit 6700fc5, with a 0 V source in the VDD lead of each instance), one decision costs:
 
 ===================================  ========
 Branch                               ff_125
 ===================================  ========
 loads (tail and preamplifier)        2.16 pJ
 bias resistor                        0.53 pJ
-strobe buffer                        0.58 pJ
+strobe buffer                        0.62 pJ
 enable cell                          0.21 pJ
 slave latch                          0.20 pJ
 SR latch                             0.08 pJ
-total                                3.75 pJ
+total                                3.79 pJ
 ===================================  ========
 
 The EN window costs 0.19 pJ per ns of lead and 0.25 pJ per ns of hold at ff_125. Each attempt below was run
@@ -665,14 +665,16 @@ capacitor in accumulation on an n-well at VSS               pre-layout settled 0
                                                             regen bench at ss_125 and ss_27 with a W 4 um gate
 power gate at W 8 um                                        the regen bench runs at every corner, tail 2.3 %
                                                             at ss_27, kick 9.5 mV, settled 0.945 at ss_125
-delay inverters at L 1.5 um                                 pre-layout offset measured at tt_125, but the
-                                                            schematic's tau is 9999 ps at five corners
-3.5 ns hold, delay inverters at L 2 um (this design)        3.75 pJ
+3.5 ns hold, delay inverters at L 1.5 um                    3.75 pJ; pre-layout offset measured at tt_125,
+                                                            ss_27 and ss_125, but the schematic's tau is
+                                                            9999 ps at five corners
+3.5 ns hold, delay inverters at L 2 um (this design)        3.79 pJ
 ==========================================================  ==================================================
 
-The design holds the schematic's energy at 3.75 pJ at ff_125, under the 3.8 pJ bar and 0.25 pJ above the
-3.5 pJ aim. The 0.5 ns of hold that it added over the 3 ns attempts costs 0.13 pJ, and buys the decision of the
-pre-layout netlist before EN falls at ss_27.
+The design holds the schematic's energy at 3.79 pJ at ff_125 (``signoff run`` of 2026-12-25 at commit
+6700fc5), 0.01 pJ under the 3.8 pJ bar and 0.29 pJ above the 3.5 pJ aim, which is missed. The 0.5 ns of hold
+that it added over the 3 ns attempts costs about 0.13 pJ, and buys the decision of the pre-layout netlist before
+EN falls at ss_27. The delay inverters at L 2 um cost 0.04 pJ more than at L 1.5 um.
 
 Pre-layout netlist
 ------------------
