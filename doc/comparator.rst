@@ -672,7 +672,7 @@ power gate at W 8 um                                        the regen bench runs
 ==========================================================  ==================================================
 
 The design holds the schematic's energy at 3.79 pJ at ff_125 (``signoff run`` of 2026-12-25 at commit
-6700fc5), 0.01 pJ under the 3.8 pJ bar and 0.29 pJ above the 3.5 pJ aim, which is missed. The 0.5 ns of hold
+21b529b), 0.01 pJ under the 3.8 pJ bar and 0.29 pJ above the 3.5 pJ aim, which is missed. The 0.5 ns of hold
 that it added over the 3 ns attempts costs about 0.13 pJ, and buys the decision of the pre-layout netlist before
 EN falls at ss_27. The delay inverters at L 2 um cost 0.04 pJ more than at L 1.5 um.
 
