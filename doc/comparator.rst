@@ -215,18 +215,19 @@ gain               master difference at the strobe over dVin, fitted within 1 mV
 trip_uv            trip point
 =================  =========================================================
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
 
 ==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 Figure          tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
 ==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
-tau (ps)        122.0  91.6    171.9   105.3   139.5  194.9   79.1    105.7  150.4   max 300
-tail (%)        0.067  0.002   0.171   0.064   0.083  1.60    0.002   0.008  0.016   max 5
-residue (uV)    6e-7   2e-7    5e-4    4e-7    2e-5   0.0017  2e-7    1e-8   7e-5    max 0.1
+tau (ps)        109.3  80.8    160.0   90.9    122.7  175.7   71.3    96.3   143.6   max 300
+tail (%)        0.005  0.009   0.19    0.024   0.11   0.53    0.001   0.007  0.034   max 5
+residue (uV)    1e-7   6e-7    2e-6    8e-7    2e-7   1.1e-4  5e-7    1e-6   1e-7    max 0.1
 ==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 
 The regen bench also ran once outside CI at two crossings of the transistor and passive corners, with the
-deck's model line replaced by the cards of ``pretrack.corners`` (2026-12-24):
+deck's model line replaced by the cards of ``pretrack.corners`` (2026-12-24, on the design of the step before,
+with a 14 ns lead and the mirror gate pulled to VSS while EN is low; not run again on this design):
 
 ====================================  ========  =======  =========  =====
 Crossing                              tau       tail     residue    gain
@@ -265,23 +266,20 @@ preamplifier that has not settled from a nominal run that decides correctly on i
 has almost no offset. The project rows memory_offset (within 2 mV) and settled (0.95 or more) hold these at the
 nine corners without mismatch.
 
-Results of ``signoff run signoff/comparator.toml`` on the schematic, in the clean-clone CI run of commit 8b32b5b
-(2026-12-24). The 3.3 V memory row is from the run before it, of 2026-12-24:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
 
-==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
-Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27  ff_125  Limit
-==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
-offset sigma (mV)   1.58    1.50    1.73    1.50    1.58    1.72    1.50    1.59   1.74    max 3
-offset mean (mV)    -0.20   -0.20   -0.19   -0.20   -0.20   -0.19   -0.20   -0.20  -0.18   -2 to 2
-memory, 2.5 V (mV)  -0.025  -0.025  0.025   -0.025  -0.025  0.025   -0.025  -0.025 0.025   -2 to 2
-memory, 3.3 V (mV)  -0.025  -0.025  0.025   0.025   -0.025  0.025   0.025   0.025  0.025   printed
-settled             0.999   1.000   0.998   0.996   0.994   0.989   1.000   1.000  1.000   min 0.95
-==================  ======  ======  ======  ======  ======  ======  ======  =====  ======  ========
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+offset sigma (mV)   1.66    1.54    1.85    1.54    1.66    1.84    1.54    1.67    1.86    max 3
+offset mean (mV)    -0.18   -0.20   -0.17   -0.19   -0.19   -0.18   -0.19   -0.19   -0.17   -2 to 2
+memory, 2.5 V (mV)  0.025   0.025   0.025   0.025   0.025   0.025   0.025   0.025   0.025   -2 to 2
+memory, 3.3 V (mV)  0.025   0.025   0.025   0.025   0.025   0.025   0.025   0.025   0.025   printed
+settled             0.997   0.999   0.995   0.994   0.992   0.990   1.000   1.000   0.999   min 0.95
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
 
-The memory offsets are +-0.025 mV, the middle of the last 0.05 mV step on either side of zero. The sigma sits
-near the hand figure of the sizing module (1.93 mV at tt_27). It leaves 1.26 mV to the 3 mV limit for the
-layout. The draws follow the order of the devices in the netlist, so they changed when the pairs took their
-turned finger order: the run before gave 2.13 to 2.30 mV with the ABBAABBA order.
+The memory offsets are 0.025 mV, the middle of the last 0.05 mV step above zero. The sigma sits under the hand
+figure of the sizing module (2.12 mV at tt_27) and leaves 1.14 mV to the 3 mV limit for the layout.
 
 One search in one transient
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -383,27 +381,26 @@ The warm-up at each level stays because the common mode steps by up to 1.65 V wh
 warm-up for the whole bench, the bench read 0.528 V at tt_27, where plain transients that start at that level
 decide both signs the wrong way (tests/test_icmr_bench.py, test_schematic_edges_against_direct_transients).
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-24 on the schematic:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
 
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
 Figure            tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
-kick (mV)         5.14   5.54    4.77    5.39    4.95   4.58    6.84    6.37   6.48    max 10
-energy (pJ)       4.18   4.09    4.26    3.67    3.75   3.82    4.67    4.77   4.85    max 5
-vcm_low_v (V)     0.54   0.68    0.31    0.72    0.58   0.36    0.63    0.49   0.24    max 0.5
+kick (mV)         5.16   6.30    4.84    6.23    4.28   3.67    6.98    6.61   6.65    max 10
+energy (pJ)       3.33   3.25    3.39    2.96    3.04   3.10    3.65    3.72   3.79    max 5
+vcm_low_v (V)     0.59   0.72    0.40    0.77    0.63   0.44    0.68    0.55   0.34    max 0.5
 vcm_high_v (V)    3.3    3.3     3.3     3.3     3.3    3.3     3.3     3.3    3.3     min 2.5
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
 
-The energy row is from the clean-clone CI run of commit 8b32b5b, whose counted decision flips. The largest kick at every corner comes at EN
-falling. Both rows hold on the schematic, but not with the margin that the plan aims for (3 mV and 2 pJ): the
-energy leaves 0.15 pJ at ff_125 for the layout. Most of the energy is the bias and tail current over the 18 ns
-EN window, and the lead is long because the weak driver of the cascode
-gates is slow when hot. That is the next thing to change.
+The energy bench counts a flipping decision. The largest kick comes at EN falling at tt_27, tt_125, ss_125 and
+the three ff corners, and at STROBE rising at tt_m40, ss_m40 and ss_27. Energy is held under the 3.8 pJ that the
+schematic is allowed (section Energy and the enable window). The kick leaves 3 mV to the limit at ff_m40, the
+margin that the plan aims for.
 
 The common-mode range is wider than the 1.2 V that the plan expected at the low end, because without noise or
 mismatch the latch still resolves master differences far below 1 mV. At 0.55 V and tt_27 a 10 mV input leaves
 only 0.07 mV between MP and MN at the strobe, a preamplifier gain under 0.01. The gain is 1.5 at 0.8 V and 4 at
-1.0 V (tt_27), so below about 0.8 V the offset, and not the decision, sets the range. The stretch row icmr_low stays unmet at 0.72 V (ss_m40).
+1.0 V (tt_27), so below about 0.8 V the offset, and not the decision, sets the range. The stretch row icmr_low stays unmet at 0.77 V (ss_m40).
 
 Noise bench
 -----------
@@ -460,23 +457,20 @@ the product timing, and noise_uv is the sigma of the 100 counted samples over th
 the source densities and amplitudes, the delay, the gain, the noiseless offset, the largest sample and the
 share of decisions that agree in sign with their sample.
 
-Results of ``signoff run signoff/comparator.toml`` on the schematic, in the clean-clone CI run of 2026-12-24
-at commit e3f9626:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
 
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 Figure                      tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
-preamplifier (nV/rtHz)      11.2   8.87    14.7    9.44    11.9   15.7    8.28    10.4   13.7
-latch (pA/rtHz)             1.82   1.74    1.90    1.64    1.73   1.82    1.86    1.93   2.02
-sample delay (ps)           449    345     634     378     494    705     318     409    572
-noise (uV)                  228.9  176.0   290.5   177.6   231.2  282.6   185.2   229.3   298.7  max 500
+preamplifier (nV/rtHz)      11.2   8.86    14.7    9.42    11.9   15.7    8.28    10.4   13.7
+latch (pA/rtHz)             1.75   1.68    1.83    1.58    1.65   1.73    1.81    1.88   1.95
+sample delay (ps)           467    365     650     402     515    718     336     425    583
+noise (uV)                  253.0  188.3   314.5   206.0   255.9  302.9   193.8   248.1   312.9  max 500
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 
-The row holds with 200 uV to spare at ff_125, but the 150 uV that the plan aims for is missed at every corner.
-The preamplifier sets most of the figure. Its output noise at the master nodes is 1.4 to 1.65 mV rms at every
-corner, close to the thermal floor of the 32 fF nodes, and the gain of 5 to 7.4 refers it to the input. A lower
-figure needs more node capacitance or more gm R. The first stretches tau (195 ps of 300 ps at ss_125) and the
-lead, and the second costs tail current, where the energy row has 0.15 pJ left at ff_125.
+The row holds with 185 uV to spare at tt_125, but the 150 uV that the plan aims for is missed at every corner.
+The smaller master node of the 0p69 loads (26 fF in the sizing table against 32 fF before) raises the
+preamplifier's thermal floor at the master nodes, and the gain of 5 to 7.4 refers it to the input.
 
 Each corner costs about 60 s of one core: 2 s of sizing, two noiseless runs of two decisions, and 101 decisions
 with the sources at about 0.55 s each.
