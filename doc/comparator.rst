@@ -173,7 +173,7 @@ common-source slew, tt_27       6.36 ns    3.73 ns to within 10 % of the step   
 mirror gate recovery, tt_27     0.87 ns    1.22 ns to within e^-5 of the first deviation      test_comparator_sim.py
 lead, tt_27                     8.28 ns    7.75 ns (master difference and load within e^-4)   test_comparator_sim.py
 cascode gate rise, tt_27        2.88 ns    2.03 ns (EN transient)                             test_comparator_sim.py
-energy, tt_27                   2.93 pJ    3.30 pJ (energy bench)                             test_comparator_sim.py
+energy, tt_27                   2.93 pJ    3.33 pJ (energy bench)                             test_comparator_sim.py
 kick, EN rising, tt_27          4.69 mV    4.09 mV (kickback bench)                           test_comparator_sim.py
 ==============================  =========  =================================================  =========================
 
