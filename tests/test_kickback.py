@@ -15,7 +15,8 @@ import kickback_tb  # noqa: E402
 
 STAND_IN = CASES / "kickback_stand_in.spice"
 CURRENT = 10e-6
-DELAY = 1e-9
+# The pulse starts 0.5 ns after its edge, so that its 2.2 ns fit the STROBE-rising window of a 3.5 ns hold
+DELAY = 0.5e-9
 EXPECTED_V = kickback_tb.SOURCE_RESISTANCE * CURRENT
 
 # Quiet log with 1 mV up and 0.5 mV down on every record
