@@ -29,7 +29,9 @@ ROUTE = {
     "Croute_ENB": (TOP, "ENB", "VSS", SWITCHING),
     "Croute_STB": (TOP, "STB", "VSS", SWITCHING),
     "Croute_STP": (TOP, "STP", "VSS", SWITCHING),
-    "Croute_RD": (TOP, "RD", "VSS", SWITCHING),
+    # RD sits at VDD while EN is low and dumps its charge onto the mirror gate when EN rises, so the bias switch
+    # is placed at the end of the bias resistor and the net is held to an internal net's allowance
+    "Croute_RD": (TOP, "RD", "VSS", INNER),
     "Croute_BG": (TOP, "BG", "VSS", SWITCHING),
     "Croute_MS": (TOP, "MS", "VSS", SWITCHING),
     "Croute_SB": (TOP, "SB", "VSS", SWITCHING),
