@@ -18,7 +18,7 @@ FINE = "signoff/study/prelayout.toml"
 # Other runs share the machine
 PARALLEL = 3
 
-ENERGY_NETS = [(TOP, net) for net in ("CLKS", "ENB", "STB", "STP", "RTOP", "SB", "RB", "ENI", "OUTP", "OUTN")]
+ENERGY_NETS = [(TOP, net) for net in ("CLKS", "ENB", "STB", "STP", "RD", "BG", "MS", "SB", "RB", "ENI", "OUTP", "OUTN")]
 ENERGY_NETS += [("strobe_buffer", net) for net in ("SB1", "D1", "D2")]
 ENERGY_NETS += [("slave_latch", net) for net in ("T", "P1", "P2")]
 ENERGY_NETS += [("sr_latch", net) for net in ("N1", "N2")]
@@ -59,20 +59,23 @@ def cases():
         run = Run(f"energy_{net}_10f", COMPARATOR, "energy", "ff_125", [(cell, net, "VSS", 10e-15)])
         found.append(Case(run, base, ["energy_pj"], 10, 1e3, "fJ/fF"))
 
-    # Load the master nodes for regeneration at ss_125
+    # Load the master nodes, the bias and the enable for regeneration at ss_125
     base = base_run(COMPARATOR, "regen", "ss_125")
     for name, edits, step in [
             ("regen_MP_MN_VSS_2f", [(TOP, "MP", "VSS", 2e-15), (TOP, "MN", "VSS", 2e-15)], 2),
             ("regen_MP_MN_1f", [(TOP, "MP", "MN", 1e-15)], 1),
+            ("regen_BG_1f", [(TOP, "BG", "VSS", 1e-15)], 1),
+            ("regen_MS_1f", [(TOP, "MS", "VSS", 1e-15)], 1),
             ("regen_ENI_1f", [(TOP, "ENI", "VSS", 1e-15)], 1)]:
         run = Run(name, COMPARATOR, "regen", "ss_125", edits)
         found.append(Case(run, base, ["tau_ps"], step, 1, "ps/fF"))
         found.append(Case(run, base, ["tail_error_pct"], step, 1, "%/fF"))
 
-    # Load ENI, then couple each clock to INP, for kickback at ff_m40 (shift in mV)
+    # Load ENI, then couple each clock to INP and to the held BG, for kickback at ff_m40 (shift in mV)
     base = base_run(COMPARATOR, "kickback", "ff_m40")
     kicks = [("kick_ENI_1f", [(TOP, "ENI", "VSS", 1e-15)])]
     kicks += [(f"kick_{net}_INP_0.3f", [(TOP, net, "INP", 0.3e-15)]) for net in ("ENI", "ENB", "STP", "STB", "CLKS")]
+    kicks += [(f"kick_{net}_BG_0.1f", [(TOP, net, "BG", 0.1e-15)]) for net in ("EN", "ENB", "STP", "RD")]
     for name, edits in kicks:
         found.append(Case(Run(name, COMPARATOR, "kickback", "ff_m40", edits), base, KICK_FIGURES, 1, 1, "mV"))
 
