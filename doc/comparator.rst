@@ -691,9 +691,11 @@ default.
 ============================================  ===========================  =================================
 Nets                                          Allowance                    Source of the figure
 ============================================  ===========================  =================================
-CLKS, ENB, STB, STP, RTOP, SB, RB             10 fF each to VSS            wiring budget of a switching net
+CLKS, ENB, STB, STP, SB, RB, BG, MS           10 fF each to VSS            wiring budget of a switching net
+RD                                            2 fF to VSS                  the bias switch sits at the end
+                                                                           of the bias resistor
 ENI                                           1.5 fF to VSS                tail settling at ss_125
-SB1, D1, D2, D3 (strobe_buffer), T, P1, P2    2 fF each to VSS             wiring budget of an internal net
+SB1, D1, D2 (strobe_buffer), T, P1, P2        2 fF each to VSS             wiring budget of an internal net
 (slave_latch), N1, N2 (sr_latch)
 OUTP, OUTN                                    5 fF each to VSS             wiring budget
 MP, MN                                        4 fF each to VSS and 1 fF    route from the load through the
@@ -702,56 +704,56 @@ MP, MN                                        4 fF each to VSS and 1 fF    route
                                                                            core's axis
 ============================================  ===========================  =================================
 
-The master nodes carry 5 fF each, of which 1 fF is coupling, which counts twice in tau. The extracted latch pair
-adds 6.8 fF on each master node and 0.97 fF between them, against 11.1 fF and 3.24 fF before the pairs were
-drawn turned.
+RD sits at VDD while EN is low and shares its charge with the mirror gate when EN rises. With 10 fF on RD the
+tail starts with a burst, and the pre-layout kick read 14.96 mV at ff_m40 at EN rising and the energy 5.10 pJ at
+ff_125 (study run of 2026-12-25 at commit a9e0b27's netlist, with RD at 10 fF). At 2 fF they read 9.57 mV and
+4.87 pJ.
 
 Results on the pre-layout netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table is from ``signoff run signoff/comparator.toml -D netlist=build/study/prelayout --only spec`` of
-2026-12-24, a study run outside CI on the layouts of commit f83dd23 (a copy of build/prelayout). The energy
-bench counts a flipping decision. A dash means that the bench printed no figure at that corner, for the reason
-given below the table. The last column is the worst corner of the schematic in the clean-clone CI run of commit 8b32b5b.
+The table is from ``signoff run signoff/comparator.toml -D netlist=build/study/pl5 --only spec --out
+build/study/run_pl5`` of 2026-12-25, a study run outside CI on a copy of build/prelayout at commit 4d5d301. The
+energy bench counts a flipping decision, and the offset rows take 40 samples a corner. A dash means that the
+bench printed no figure at that corner, for the reason given below the table. The last column is the worst
+corner of the schematic in the sign-off run of 2026-12-25 at commit 21b529b.
 
 ==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
 Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit     Schematic
 ==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
-tau (ps)            198.1   149.0   279.0   168.6   223.3   310.4   130.7   174.1   247.6   max 300   194.9
-tail (%)            2.17    0.02    10.6    2.17    9.51    23.1    0.09    0.12    2.82    max 5     1.60  
-residue (uV)        0.0036  0.0001  0.018   0.0005  0.0092  0.023   0.0001  0.0003  0.0063  max 0.1   0.0017
-offset sigma (mV)   1.98    1.90    -       1.90    -       -       1.90    1.98    2.00    max 3     1.74 
-offset mean (mV)    -0.40   -0.36   -       -0.35   -       -       -0.36   -0.41   -0.54   -2 to 2   -0.20 
-memory (mV)         -0.075  -0.025  -       -0.025  -       -       -0.075  -0.075  -0.075  -2 to 2   +-0.025
-settled             0.963   0.974   0.932   0.852   0.826   0.794   0.994   0.992   0.980   min 0.95  0.989
-noise (uV)          176.4   137.4   231.8   145.2   -       232.6   147.6   180.9   233.6   max 500   298.7  
-energy (pJ)         5.07    4.98    5.15    4.55    4.63    4.71    5.57    5.66    5.75    max 5     4.85    
-kick (mV)           4.27    5.26    3.75    5.24    4.03    3.04    5.68    5.18    4.78    max 10    6.84  
-vcm_low_v (V)       0.63    0.84    -       0.84    -       -       0.71    0.57    0.37    max 0.5   0.72 
+tau (ps)            181.7   -       266.9   -       -       -       120.9   162.4   -       max 300   175.7
+tail (%)            1.50    -       2.44    -       -       -       0.09    0.52    -       max 5     0.53
+residue (uV)        3e-4    -       0.0037  -       -       -       3e-4    8e-4    -       max 0.1   1.1e-4
+offset sigma (mV)   2.02    1.91    2.49*   1.92    2.03    -       1.91    2.02    2.20    max 3     1.86
+offset mean (mV)    -0.46   -0.40   -0.09*  -0.40   -0.45   -       -0.41   -0.47   -0.56   -2 to 2   -0.20
+memory (mV)         -0.075  -0.075  -       -0.075  -0.075  -       -0.075  -0.125  -0.125  -2 to 2   0.025
+settled             0.987   0.986   0.984   0.979   0.972   0.954   0.994   0.992   0.992   min 0.95  0.990
+noise (uV)          182.9   150.8   -       145.9   189.1   238.8   145.8   185.8   237.7   max 500   314.5
+energy (pJ)         4.36    4.28    4.46    3.98    4.06    4.15    4.69    4.78    4.87    max 5     3.79
+kick (mV)           7.11    9.29    5.23    9.01    6.83    4.93    9.57    7.41    5.57    max 10    6.98
 ==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
 
-Every bench ran at the nine corners, and the offset rows with 40 samples a corner. The rows that miss are tau,
-tail settling, settled and energy, and the offset, memory, noise and common-mode benches print no figure at the
-slow and hot corners. Kickback and residue hold.
+\* from the 10 of 40 samples at tt_125 that decided; the other 30 printed no figure.
 
-- The decision arrives after EN falls. The offset, memory, noise and common-mode benches read OUTP and OUTN as
-  EN falls, 4 ns after the strobe. With 10 fF on CLKS, STB, STP, SB and RB and 2 fF on the inner nets, the
-  strobe-to-OUTP delay is 4.66 ns at ss_125, 3.33 ns at tt_27 and 2.47 ns at ff_m40, against 3.14, 2.23 and
-  1.64 ns on the schematic (direct transients of the energy decks of both runs, 2026-12-24). At tt_125, ss_27
-  and ss_125 the bench therefore reads the decision of the cycle before, and the search does not flip across
-  its span, or a decision voids (121 of the 360 offset samples, among them 2 at ff_125). The hold, or the
-  delay of the strobe buffer and slave latch, is sized for this load in the next step.
-- The cascode gate ENI carries 3.5 fF of the cascode pair's own wiring, 1.1 fF more than before the pair was
-  drawn turned, and the 1.5 fF allowance. Tail settling is 23.1 % at ss_125 and settled 0.79, which is finding
-  19 of the design review: the weak PMOS pull-up of ENI sets the lead.
-- tau is 310 ps at ss_125 with 5 fF of route on each master node. Before the pairs were turned, with the same
-  allowance, it was 363 ps.
-- The energy rises by about 1 pJ at every corner, from the 10 fF on each switching net and from the flipping
-  decision, and ff_125 reads 5.75 pJ against the 5 pJ limit. The plan's schematic target of 3.8 pJ holds this
-  margin.
-- The noise command sizes its sources from .noise of the pre-layout netlist at each corner. Its figure reads 20
-  to 25 % below the schematic's, which was not studied further here. The bench also decides at EN fall, so at
-  ss_27 it stopped on a decision with OUTP equal to OUTN.
+Energy, kickback and settled now hold at the nine corners, where the design of the step before missed tail
+settling by 44 % and settled at seven corners. Two faults remain, and both are listed misses in signoff/pending.
+
+- The regen bench stops on a timestep too small at EN falling (19.1 ns, the first EN fall, at most corners) at
+  tt_m40, ss_m40, ss_27, ss_125 and ff_125, with its trouble node on a VSS node inside the extracted cascode
+  pair. The same netlist with the capacitor's well back on VDD ran through the first 25 ns of the bench at six
+  corners, and a power gate of W 2 um ran the whole bench at ss_125 and ff_125 (but tau read 310.4 ps at
+  ss_125). Neither is the design: the well on VDD brings back the common source at 2 V after a long idle, and
+  the small gate takes headroom from the tail. A capacitor of 6 to 12 fF on MS, which held the dip that the
+  power gate injects into MS at EN falling to -0.12 V instead of -0.7 V, still stopped at ss_125 in one of two
+  variants. The first 25 ns of the bench ran through at ff_27 and ss_m40 and stopped at ff_125 and ss_125 with
+  the same netlist, so the failure is sensitive to the solver's step history. It is left to the layout step,
+  whose extracted netlist replaces these primitives.
+- At ss_125 and tt_125 the decision comes after the read at EN falling. OUTP rose 3.63 ns after the strobe at
+  ss_125 in a transient of the offset deck (2026-12-25), against a 3.5 ns hold. A slave clock from delay
+  inverters at L 1.5 um brings OUTP to 2.83 ns there, but then samples the master too early on the schematic
+  (tau 9999 ps at five corners), and a 4 ns hold costs 0.13 pJ that the schematic's 3.8 pJ does not have. The
+  master's tau, 267 ps at tt_125 against 160 ps on the schematic, sets the time it needs before the slave
+  clock. The offset, memory and noise rows therefore print no figure at these corners.
 
 Systematic offset
 ~~~~~~~~~~~~~~~~~
