@@ -743,10 +743,11 @@ settling by 44 % and settled at seven corners. Two faults remain, and both are l
   pair. The same netlist with the capacitor's well back on VDD ran through the first 25 ns of the bench at six
   corners, and a power gate of W 2 um ran the whole bench at ss_125 and ff_125 (but tau read 310.4 ps at
   ss_125). Neither is the design: the well on VDD brings back the common source at 2 V after a long idle, and
-  the small gate takes headroom from the tail. A capacitor of 6 to 12 fF on MS, which held the dip that the
-  power gate injects into MS at EN falling to -0.12 V instead of -0.7 V, still stopped at ss_125 in one of two
-  variants. The first 25 ns of the bench ran through at ff_27 and ss_m40 and stopped at ff_125 and ss_125 with
-  the same netlist, so the failure is sensitive to the solver's step history. It is left to the layout step,
+  the small gate takes headroom from the tail. An NMOS capacitor of W 2 or 4 um and L 5 um on MS, which held
+  the dip that the power gate injects into MS at EN falling to -0.09 to -0.12 V against -0.14 V without it,
+  still stopped at ss_125 in one of the two. On the netlist with RD at 10 fF the first 25 ns of the bench ran
+  through at ff_27 and ss_m40 and stopped at ff_125 and ss_125, while the whole bench stopped at all four, so
+  the failure is sensitive to the solver's step history. It is left to the layout step,
   whose extracted netlist replaces these primitives.
 - At ss_125 and tt_125 the decision comes after the read at EN falling. OUTP rose 3.63 ns after the strobe at
   ss_125 in a transient of the offset deck (2026-12-25), against a 3.5 ns hold. A slave clock from delay
