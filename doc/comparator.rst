@@ -756,6 +756,45 @@ settling by 44 % and settled at seven corners. Two faults remain, and both are l
   master's tau, 267 ps at tt_125 against 160 ps on the schematic, sets the time it needs before the slave
   clock. The offset, memory and noise rows therefore print no figure at these corners.
 
+Wiring budget
+~~~~~~~~~~~~~
+
+The layout may add the capacitance below to each net, in place of the pre-layout allowance. The budget comes from
+the sensitivities that ``python3 scripts/wiring_study.py`` measured on the pre-layout netlist (study run of
+2026-12-25, 00:12 to 00:45, on commit e7d33bd's netlist, with RD at 10 fF and the delay inverters at L 1.5 um):
+energy at ff_125, tau and tail settling at ss_125, kick at ff_m40 and the fine offset at tt_27, ss_125 and
+ff_m40, one step a net. The regen base at ss_125 stopped on the timestep failure above, so the tau and tail
+slopes there come from five extra runs at +2 fF, with tau fitted on the negative side only.
+
+=======================================  ==========  ==========================================================
+Net                                      Budget      Sensitivity that sets it
+=======================================  ==========  ==========================================================
+CLKS, ENB, STB, STP                      10 fF       energy 10.8 to 13.6 fJ/fF
+SB, RB                                   10 fF       energy 18.2 fJ/fF (the net that falls)
+OUTP, OUTN                               5 fF        energy 11.0 fJ/fF
+RD                                       2 fF        energy 28.5 fJ/fF, and the kick at EN rising: 14.96 mV at
+                                                     ff_m40 with 10 fF, 9.57 mV with 2 fF
+BG                                       10 fF       energy 0.09 fJ/fF, tail +0.02 %/fF; more capacitance holds
+                                                     the gate better while EN is low
+MS                                       10 fF       energy 1.0 fJ/fF, tail +0.002 %/fF
+ENI                                      1.5 fF      energy 10.2 fJ/fF, tail +1.2 %/fF at ss_125
+MP, MN to VSS                            4 fF each   tau +2.6 ps/fF, tail +0.22 %/fF
+MP to MN                                 1 fF        tau +4.5 ps/fF
+MP against MN                            0.3 fF      offset -1.1 mV/fF at ss_125
+STP to MP against STP to MN              0.015 fF    offset -10.9 mV/fF at ss_125
+SB1, D1, D2, T, P1, P2, N1, N2           2 fF        energy 7.1 to 19.9 fJ/fF
+ENB, STP or ENI to INP or INN            0.1 fF      kick +3.0, +3.6 and +4.1 mV/fF at ff_m40
+=======================================  ==========  ==========================================================
+
+The budgets equal the pre-layout allowance except on RD, so the pre-layout table above is the comparator with
+every net at its budget: 4.87 pJ at ff_125 (0.13 pJ under 5 pJ) and 9.57 mV at ff_m40 (0.43 mV under 10 mV). The
+kick leaves room for 0.1 fF in all from the switching nets to each input. The two offset terms add to 0.33 +
+0.16 = 0.49 mV against the 0.5 mV that the extracted layout is allowed. The critical nets are RD, ENI, the
+coupling of MP to MN and their differences, and every coupling to INP and INN. The slave clock delay also rests
+on SB1, D1 and D2: their 2 fF each moved CLKS from 2.06 ns to 2.93 ns after the strobe at ss_125 in transients of
+the schematic and the pre-layout netlist, so they are not to be loaded past their budget. The study's slopes
+are straight lines from one step a net, and no regen or kick case covers RD.
+
 Systematic offset
 ~~~~~~~~~~~~~~~~~
 
