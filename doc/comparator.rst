@@ -791,8 +791,9 @@ every net at its budget: 4.87 pJ at ff_125 (0.13 pJ under 5 pJ) and 9.57 mV at f
 kick leaves room for 0.1 fF in all from the switching nets to each input. The two offset terms add to 0.33 +
 0.16 = 0.49 mV against the 0.5 mV that the extracted layout is allowed. The critical nets are RD, ENI, the
 coupling of MP to MN and their differences, and every coupling to INP and INN. The slave clock delay also rests
-on SB1, D1 and D2: their 2 fF each moved CLKS from 2.06 ns to 2.93 ns after the strobe at ss_125 in transients of
-the schematic and the pre-layout netlist, so they are not to be loaded past their budget. The study's slopes
+on SB1, D1, D2 and CLKS: with their allowance and the extracted primitives CLKS moved from 2.06 ns to 2.93 ns
+after the strobe at ss_125 (transients of the schematic and of the pre-layout netlist), so they are not to be
+loaded past their budget. The study's slopes
 are straight lines from one step a net, and no regen or kick case covers RD.
 
 Systematic offset
