@@ -291,8 +291,10 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        above it (tests/test_more_primitives.py, test_latch_rails_on_opposite_sides), which takes D1 to D2 from
        3.24 to 0.97 fF and each master node from 11.1 to 6.8 fF. Every bench ran at the nine corners on the
        pre-layout netlist with 5 fF on each master node, 1 fF of it coupling: tau 310 ps, tail settling 23.1 %
-       and the residue 0.023 uV at ss_125. Tau and tail settling still miss, and the sizing against this
-       netlist (step 6) closes them.
+       and the residue 0.023 uV at ss_125. After the sizing of step 6 (held bias, study run of 2026-12-25 in
+       the comparator guide) tail settling and residue hold where the regen bench ran, 2.44 % and 0.0037 uV at
+       tt_125, and tau reads 266.9 ps there; the bench stops on a timestep failure at five corners, a listed
+       miss for the layout step.
    * - 18
      - The layout builds in an offset. One fF of difference between MP and MN is 1.68 mV at tt_27, ss_125 and
        ff_m40 alike, 0.05 fF from STP to MP alone is 0.71 mV, and the extracted primitives already give -0.34,
@@ -319,8 +321,10 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        net crosses, with at most 0.3 fF of coupling from any switching net.
      - The regen bench's tail row and the kickback bench on the pre-layout netlist: with the cascode pair's 3.5
        fF on ENI and the 1.5 fF allowance, tail settling is 23.1 % at ss_125 and the kick at most 5.68 mV
-       (ff_m40). The ENI driver and the lead are sized in step 6, and the coupling to INP and INN is judged in
-       the wiring table (step 8).
+       (ff_m40). Step 6 lifts ENI through a follower on EN and holds the bias while EN is low, and the
+       pre-layout kick reads 9.57 mV at ff_m40 and settled 0.954 or more at the nine corners (study run of
+       2026-12-25). The wiring budget in the comparator guide gives ENI 1.5 fF and the switching nets 0.1 fF in
+       all to each input; the wiring table of the layout (step 8) is judged against it.
    * - 20
      - The energy budget does not close. Fifteen fF on each of the eight switching nets adds 1.15 pJ and the
        CMOS cells' internal nets with OUTP and OUTN 0.18 pJ more, so a 3.8 pJ schematic ends at 5.13 pJ.
@@ -328,8 +332,9 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
      - Every net, internal ones included, is budgeted: 10 fF for a switching net (about 0.9 pJ in all) and 2 fF
        for an internal one (0.2 pJ), so the schematic target is 3.8 pJ, with 3.5 pJ as the aim.
      - The energy bench counts a flipping decision (tests/test_energy_bench.py). On the pre-layout netlist with
-       its allowance it reads 5.75 pJ at ff_125, against 4.85 pJ on the schematic. The schematic target of
-       3.8 pJ is step 6.
+       its allowance it reads 5.75 pJ at ff_125, against 4.85 pJ on the schematic. After step 6 the schematic
+       reads 3.79 pJ at ff_125 (sign-off run of 2026-12-25), under the 3.8 pJ target and over the 3.5 pJ
+       aim, and the pre-layout netlist 4.87 pJ.
    * - 21
      - The CI count is about half of what the benches run: each offset decision was two cycles, so the offset
        rows were 7,920 cycles and the half-width fault another 7,920, about 18,700 in all, and CI on two cores
