@@ -63,7 +63,28 @@ xsr             sr_latch                   NAND latch that holds OUTP and OUTN
 
 The enable cell holds its devices as follows.
 
-======  ===================  ==========  =================================================
+======  ===================  ==========  ========================================================
+Device  Drain, gate, source  W / L (um)  Job
+======  ===================  ==========  ========================================================
+MP1     ENB, EN, VDD         1 / 0.5     EN buffer
+MN1     ENB, EN, VSS         0.5 / 0.5   EN buffer
+MP2     ENI, ENB, VDD        0.42 / 2    weak pull-up of the cascode gates to VDD
+MN2     ENI, ENB, VSS        0.5 / 0.5   cascode gates to VSS while EN is low
+MN4     VDD, EN, ENI         0.42 / 0.5  follower that lifts ENI to a threshold below VDD at once
+MN3     RD, EN, BG           1 / 0.5     bias switch
+MN5     MS, EN, VSS          8 / 0.5     power gate of the mirror sources
+======  ===================  ==========  ========================================================
+
+While EN is low the power gate and the bias switch are open, so no current flows in the bias, the tail or the
+preamplifier, and the mirror gate BG keeps its level on its own capacitance. When EN rises the tail current
+starts at once, without the slew of the mirror gate from VSS, and RD (which sits at VDD while EN is low) tops BG
+up through the bias switch. The cascode gates sit at VSS while EN is low, so the input pair can only charge its
+own drains onto the common source. The idle supply current is 0.17 nA at tt_27 with INP at 0, 1.65 or 3.3 V
+(tests/test_comparator_netlist.py), and the idle benches below give it at every corner. The capacitor on CS is
+a PMOS in accumulation, with its gate on CS and its n-well on VSS. Its gate leakage pulls the floating common
+source towards VSS after a long idle, where a PMOS with its well on VDD pulled it to about 2 V in the operating
+point of EN low (pre-layout netlist, ss_m40) and delayed the first decision.
+
 Timing
 ------
 
@@ -324,7 +345,7 @@ noise, nine corners                                   9       about 105         
 energy and kickback, nine corners                     18      2 periods         36
 half-width input fault, offset_mean on 360 samples    360     12                4,320
 shrunk-latch fault, tau on nine corners               9       42                378
-clean copy under ``--only faults``                    the spec benches but noise  about 5,450
+clean copy of the spec benches but noise              -       -                 about 5,450
 ====================================================  ======  ================  ==============
 
 Without the faults a CI run simulates about 6,400 decision cycles, against about 10,300 before. A toy fault with
@@ -710,7 +731,7 @@ ff_125 (study run of 2026-12-25 at commit a9e0b27's netlist, with RD at 10 fF). 
 4.87 pJ.
 
 Results on the pre-layout netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The table is from ``signoff run signoff/comparator.toml -D netlist=build/study/pl5 --only spec --out
 build/study/run_pl5`` of 2026-12-25, a study run outside CI on a copy of build/prelayout at commit 4d5d301. The
@@ -757,7 +778,7 @@ settling by 44 % and settled at seven corners. Two faults remain, and both are l
   clock. The offset, memory and noise rows therefore print no figure at these corners.
 
 Wiring budget
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 The layout may add the capacitance below to each net, in place of the pre-layout allowance. The budget comes from
 the sensitivities that ``python3 scripts/wiring_study.py`` measured on the pre-layout netlist (study run of
@@ -797,7 +818,7 @@ loaded past their budget. The study's slopes
 are straight lines from one step a net, and no regen or kick case covers RD.
 
 Systematic offset
-~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^
 
 The systematic offset of the layout is the nominal offset of the pre-layout netlist, without mismatch. The
 offset bench resolves 0.05 mV, so a study bench, offset_fine, runs the same search in 16 halvings to 0.39 uV and
