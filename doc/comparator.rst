@@ -614,6 +614,13 @@ ff_m40    cycle 1       1.0216          1.0222          3.7968
 The first columns are the master difference of the first cycle over the steady one, and the steady figure is at
 +0.5 mV (the -0.5 mV figures differ by less than 0.03 %).
 
+The wake and start-up benches ran again on 2026-12-25 at commit 2c0197f, with the slave clock delay at L 2 um.
+The wake figures repeat within 0.1 %. The start-up bench reports wrong decisions at ss_m40 in cycles 6 to 12 and
+at ss_125 in cycle 6, for both signs of the input, while its master difference at each strobe is right and
+settled from cycle 1. A transient of the same deck at ss_m40, probed at the strobe of cycle 6, read OUTP high
+3.4 ns after the strobe, which is the right decision, so the bench's read and the probe disagree. The cause was
+not found, and the row stands in signoff/pending. tests/test_idle.py runs the start-up bench at tt_27 only.
+
 On two cores the current bench takes 55 s for the nine corners, the wake bench 18 s and the start-up bench 6 s.
 tests/test_idle.py runs the three benches once at one corner each, and the current bench with a planted leak of
 320 Mohm and 1000 Mohm from VDD to VSS (tests/cases/idle_leak.spice), in 30 to 40 s on two workers.
