@@ -752,7 +752,7 @@ Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_2
 tau (ps)            181.7   -       266.9   -       -       -       120.9   162.4   -       max 300   175.7
 tail (%)            1.50    -       2.44    -       -       -       0.09    0.52    -       max 5     0.53
 residue (uV)        3e-4    -       0.0037  -       -       -       3e-4    8e-4    -       max 0.1   1.1e-4
-offset sigma (mV)   2.02    1.91    2.49*   1.92    2.03    -       1.91    2.02    2.20    max 3     1.86
+offset sigma (mV)   2.05    1.94    2.62*   1.94    2.06    -       1.93    2.04    2.23    max 3     1.86
 offset mean (mV)    -0.46   -0.40   -0.09*  -0.40   -0.45   -       -0.41   -0.47   -0.56   -2 to 2   -0.20
 memory (mV)         -0.075  -0.075  -       -0.075  -0.075  -       -0.075  -0.125  -0.125  -2 to 2   0.025
 settled             0.987   0.986   0.984   0.979   0.972   0.954   0.994   0.992   0.992   min 0.95  0.990
@@ -761,7 +761,9 @@ energy (pJ)         4.36    4.28    4.46    3.98    4.06    4.15    4.69    4.78
 kick (mV)           7.11    9.29    5.23    9.01    6.83    4.93    9.57    7.41    5.57    max 10    6.98
 ==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========  =========
 
-\* from the 10 of 40 samples at tt_125 that decided; the other 30 printed no figure.
+\* from the 10 of 40 samples at tt_125 that decided; the other 30 printed no figure. Sign-off gives no offset
+figure when a sample fails, so the offset rows are the sample sigma and mean of each corner's offset_mv lines
+in build/study/run_pl5, read from its logs.
 
 Energy, kickback and settled now hold at the nine corners, where the design of the step before missed tail
 settling by 44 % and settled at seven corners. Two faults remain, and both are listed misses in signoff/pending.
