@@ -619,7 +619,8 @@ The wake figures repeat within 0.1 %. The start-up bench reports wrong decisions
 at ss_125 in cycle 6, for both signs of the input, while its master difference at each strobe is right and
 settled from cycle 1. A transient of the same deck at ss_m40, probed at the strobe of cycle 6, read OUTP high
 3.4 ns after the strobe, which is the right decision, so the bench's read and the probe disagree. The cause was
-not found, and the miss stands in the reason of the row comparator:spec:settled in signoff/pending. tests/test_idle.py runs the start-up bench at tt_27 only.
+not found, and the miss stands in the reason of the row comparator:spec:settled in signoff/pending.
+tests/test_idle.py runs the start-up bench at tt_27 only.
 
 On two cores the current bench takes 55 s for the nine corners, the wake bench 18 s and the start-up bench 6 s.
 tests/test_idle.py runs the three benches once at one corner each, and the current bench with a planted leak of
