@@ -10,7 +10,7 @@ Vst STROBE 0 PULSE(0 {vdd} {start+lead} {edge} {edge} {hold+release-edge} {perio
 
 .param vdd=3.3
 .param lead=9n hold=3.5n release=1n idle=5n
-.param start=2n edge=0.1n vin=0.5m cycles=12 step_limit=1n
+.param start=2n edge=0.1n vin=0.5m cycles=12 step_limit=0.1n
 
 * Decisions at the usual rate from the operating point with EN low
 .param period={lead+hold+release+edge+idle}
@@ -22,7 +22,7 @@ Vst STROBE 0 PULSE(0 {vdd} {start+lead} {edge} {edge} {hold+release-edge} {perio
 
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-5
 save v(x1.mp) v(x1.mn) v(x1.bg) v(outp) v(outn)
 
 * Master difference and mirror gate at each strobe, and the decision as EN falls

@@ -13,7 +13,7 @@ Vstw STW 0 PULSE(0 {vdd} {wake+lead} {edge} {edge} {hold+release-edge} {period})
 
 .param vdd=3.3
 .param lead=9n hold=3.5n release=1n idle=5n
-.param start=2n edge=0.1n vin=1m pause=10u cycles=8 step_limit=1n
+.param start=2n edge=0.1n vin=1m pause=10u cycles=8 step_limit=0.1n
 
 * One decision, EN low for pause, then cycles decisions at the usual rate
 .param period={lead+hold+release+edge+idle}
@@ -26,7 +26,7 @@ Vstw STW 0 PULSE(0 {vdd} {wake+lead} {edge} {edge} {hold+release-edge} {period})
 
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-5
 save v(x1.mp) v(x1.mn) v(x1.bg) v(outp) v(outn)
 
 * Master difference and mirror gate at each strobe after the idle, and the decision as EN falls

@@ -564,8 +564,10 @@ crowbar current. The bench prints OUTP - OUTN with the .op current, and an .op w
 the supply apart is marked in the table and is not held against the limit. The held current after a decision
 covers the same level.
 
-The transients run with a 1 ns step limit, so the 10 us idle takes about 10,000 steps. At tt_125 the wake ratio
-read 0.9962 with it and 0.9969 with a 100 ps limit.
+The transients run with reltol 1e-5 and a 100 ps step limit. With reltol 1e-4 and a 1 ns limit the start-up
+bench decided the final design wrongly from cycle 6 at ss_m40 and ss_125 for both signs of the input, while the
+master difference at each strobe was right: the latch regenerated the wrong way in the coarse solution. With
+reltol 1e-5 and 100 ps every decision is right (2026-12-25, commit e9ff63f's netlist).
 
 Results on the schematic
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -584,20 +586,23 @@ At ff_27 with INP at 1.65 V the .op landed on the metastable balance of the SR l
 drew 100.6 uA. The other two levels at ff_27 give 0.230 nA.
 
 After 10 us with EN low the mirror gate has sagged by 0.35 to 0.40 V. It leaks through the diode fingers of the
-mirror into MS, which the open power gate leaks to VSS (at tt_125, BG 0.543 V and MS 0.452 V at the end of the
-idle). The bias switch joins BG to RD as EN rises, so BG is back at its operating level by the strobe and the
-first decision comes within 0.7 % of the steady master difference:
+mirror into MS, which the open power gate leaks to VSS (at tt_125 in the run of commit e7d33bd, BG 0.543 V and
+MS 0.452 V at the end of the idle). The bias switch joins BG to RD as EN rises, so BG is back at its operating
+level by the strobe and the first decision comes within 0.5 % of the steady master difference:
 
 ========  ======  ========  ==========  ===========  ======  ===========  =========
 Corner    Input   Decision  Wake (mV)   Steady (mV)  Ratio   BG idle (V)  BG op (V)
 ========  ======  ========  ==========  ===========  ======  ===========  =========
-tt_125    +1 mV   right     5.2640      5.2825       0.9965  0.546        0.911
-tt_125    -1 mV   right     -5.2623     -5.2809      0.9965  0.546        0.911
-ss_125    +1 mV   right     5.1758      5.2095       0.9935  0.619        0.964
-ss_125    -1 mV   right     -5.1787     -5.2078      0.9944  0.619        0.964
-ff_125    +1 mV   right     5.3075      5.3220       0.9973  0.464        0.863
-ff_125    -1 mV   right     -5.3059     -5.3204      0.9973  0.464        0.863
+tt_125    +1 mV   right     5.2685      5.2848       0.9969  0.550        0.911
+tt_125    -1 mV   right     -5.2668     -5.2831      0.9969  0.550        0.911
+ss_125    +1 mV   right     5.1770      5.2024       0.9951  0.625        0.964
+ss_125    -1 mV   right     -5.1753     -5.2007      0.9951  0.625        0.964
+ff_125    +1 mV   right     5.3056      5.3152       0.9982  0.464        0.863
+ff_125    -1 mV   right     -5.3040     -5.3136      0.9982  0.464        0.863
 ========  ======  ========  ==========  ===========  ======  ===========  =========
+
+The wake and start-up tables are from ``python3 -m pretrack.idle wake`` and ``startup`` of 2026-12-25 on the
+netlist of commit e9ff63f, with reltol 1e-5 and a 100 ps step limit.
 
 From power-up the master difference is within 5 % of its steady value from the first cycle at the four corners,
 and every decision is right. The first cycle reads highest at ss_125:
@@ -605,26 +610,19 @@ and every decision is right. The first cycle reads highest at ss_125:
 ========  ============  ==============  ==============  ===========
 Corner    Settled from  First, +0.5 mV  First, -0.5 mV  Steady (mV)
 ========  ============  ==============  ==============  ===========
-ss_m40    cycle 1       1.0003          1.0003          3.6653
-ss_125    cycle 1       1.0404          1.0403          2.6045
-tt_27     cycle 1       0.9957          0.9957          3.1616
-ff_m40    cycle 1       1.0216          1.0222          3.7968
+ss_m40    cycle 1       0.9988          0.9988          3.6708
+ss_125    cycle 1       1.0220          1.0220          2.6010
+tt_27     cycle 1       0.9985          0.9985          3.1667
+ff_m40    cycle 1       0.9991          0.9991          3.7929
 ========  ============  ==============  ==============  ===========
 
 The first columns are the master difference of the first cycle over the steady one, and the steady figure is at
 +0.5 mV (the -0.5 mV figures differ by less than 0.03 %).
 
-The wake and start-up benches ran again on 2026-12-25 at commit 2c0197f, with the slave clock delay at L 2 um.
-The wake figures repeat within 0.1 %. The start-up bench reports wrong decisions at ss_m40 in cycles 6 to 12 and
-at ss_125 in cycle 6, for both signs of the input, while its master difference at each strobe is right and
-settled from cycle 1. A transient of the same deck at ss_m40, probed at the strobe of cycle 6, read OUTP high
-3.4 ns after the strobe, which is the right decision, so the bench's read and the probe disagree. The cause was
-not found, and the miss stands in the reason of the row comparator:spec:settled in signoff/pending.
-tests/test_idle.py runs the start-up bench at tt_27 only.
-
-On two cores the current bench takes 55 s for the nine corners, the wake bench 18 s and the start-up bench 6 s.
+On two cores the current bench takes 55 s for the nine corners. The wake bench took 76 s for its three corners
+on three cores, and the start-up bench 5 s for its four on four.
 tests/test_idle.py runs the three benches once at one corner each, and the current bench with a planted leak of
-320 Mohm and 1000 Mohm from VDD to VSS (tests/cases/idle_leak.spice), in 30 to 40 s on two workers.
+320 Mohm and 1000 Mohm from VDD to VSS (tests/cases/idle_leak.spice), in 86 s on four workers.
 
 Energy and the enable window
 ----------------------------
