@@ -10,7 +10,7 @@ from pretrack.kit import Kit
 from pretrack.layoutcheck import LayoutCheckError, check, main
 from pretrack.magic import Layout, Rect
 from pretrack.primitives import CELLS, VARIANTS, DiffPair, PtapRing, make
-from pretrack.primitives.ptap_ring import RING_WIDTH
+from pretrack.rings import RING_WIDTH
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Kit()

@@ -1,7 +1,7 @@
 """Rows of MOS fingers"""
 
 from .magic import Rect
-from .primitives.ptap_ring import RING_WIDTH, draw_ring
+from .rings import RING_WIDTH, draw_ring
 
 GAP = 0.6
 # Turned and plain fingers narrower than 0.6 um leave notches in the thick-oxide

@@ -1,7 +1,8 @@
 """N-well with n-tap ring"""
 
 from ..magic import Layout, Rect
-from .ptap_ring import RING_WIDTH, PtapRing, draw_ring
+from ..rings import RING_WIDTH, draw_ring
+from .ptap_ring import PtapRing
 
 WELL_OVERLAP = 0.5
 

@@ -3,7 +3,7 @@
 from ..kit import Kit, ParameterError, count, length
 from ..magic import Layout, Rect
 from .diff_pair import finger_order
-from .ptap_ring import RING_WIDTH, draw_ring
+from ..rings import RING_WIDTH, draw_ring
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 MIN_LENGTH = 0.5
