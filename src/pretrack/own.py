@@ -1,0 +1,3 @@
+"""Own CMOS cells of the comparator"""
+
+OWN = {}
