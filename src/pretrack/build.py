@@ -6,18 +6,19 @@ from pathlib import Path
 
 from . import magic
 from .kit import Kit
+from .own import OWN
 from .primitives import CELLS, VARIANTS, make
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pretrack.build")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive and variant)")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive, variant and own cell)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--kit", default=None)
     args = parser.parse_args(argv)
 
     kit = Kit(args.kit)
-    known = list(CELLS) + list(VARIANTS)
+    known = list(CELLS) + list(VARIANTS) + list(OWN)
     names = args.cells or known
     for name in names:
         if name not in known:
@@ -25,7 +26,7 @@ def main(argv=None):
     netlists = Path(args.build) / "cells"
     netlists.mkdir(parents=True, exist_ok=True)
     for name in names:
-        cell = make(name, kit)
+        cell = OWN[name](kit) if name in OWN else make(name, kit)
         print(f"drawing {name}", flush=True)
         gds = magic.run(cell.layout(), kit, args.build)
         netlist = netlists / f"{name}.spice"
