@@ -393,43 +393,58 @@ missing, an unknown net or a garbled line, each of which must fail.
 Layout check
 ------------
 
-``make layoutcheck`` runs ``python -m pretrack.layoutcheck`` with $PYTHON_EXE on every built GDS. It merges the
-tap layer (65/44) of the flattened cell and counts each merged piece as a ring, which must be one closed loop
-(a polygon with exactly one hole). Every MOS gate (poly over diffusion) and every res_high_po body (66/13) must
-lie inside the hole of a closed ring. Devices whose vertical spans overlap form a row, and the first and the last
-device of each row must be dummies. A dummy is found by tracing the nets of its gate and both diffusion sides (or
-of the two poly pieces that touch a resistor body) through licon, li, mcon, met1, via and met2 to the net of a
-tap ring. The check does not look
-at the ring's li and met1, which are not needed for the ring to bias the substrate.
+``make layoutcheck`` runs ``python -m pretrack.layoutcheck`` with $PYTHON_EXE on every built GDS. It splits the
+tap layer (65/44) of the flattened cell into p-tap (under psdm, 94/20) and n-tap, merges each, and counts each
+merged piece as a ring, which must be one closed loop (a polygon with exactly one hole). A p-tap ring and an
+n-tap ring that abut are therefore two rings. A cell needs at least one ring. Every MOS gate (poly over diffusion)
+and every res_high_po body (66/13) must lie inside the hole of a closed ring. A gate whose diffusion lies under
+psdm is a p-channel device, and its whole diffusion must lie inside n-well (64/20). A res_high_po body sits on
+psdm too, but it has no diffusion and is not taken for one.
+
+Devices whose vertical spans overlap form a row, and the first and the last device of each row of a matched
+primitive must be dummies. A dummy is found by tracing the nets of its gate and both diffusion sides (or of the
+two poly pieces that touch a resistor body) through licon, li, mcon, met1, via and met2 to the net of a tap ring
+of either kind. A net is named by its circuit and cluster, because a terminal left unwired is a net of the device
+cell alone. The check does not look at the ring's li and met1, which are not needed for the ring to bias the
+substrate, so a side that carries tap and li only, for met1 to cross, still closes its ring.
+
+The comparator's own CMOS cells (``pretrack.own.OWN``) have no end dummies, so their rows are listed but not
+judged. Every other rule applies to them. The command checks every primitive and variant first, then every
+own cell at build/gds/NAME.gds. A GDS given on the command line is checked as an own cell when its file name is
+that of an own cell.
 
 The command prints one line a cell and a verdict line, and exits with 1 on any failure, including a missing, empty
-or unreadable GDS. This is its output on the cells as built:
+or unreadable GDS. In a row, D is a dummy, M an n-channel device, P a p-channel device and R a resistor. This is
+its output on the cells as built:
 
 .. code-block:: text
 
-   diff_pair: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
-   ptap_ring: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
-   current_mirror: rings 1 (0 open), devices 12 (0 outside a ring), rows DMMMMMMMMMMD: PASS
-   latch_pair: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
-   resistor_array: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
-   nwell_ring: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
-   cascode_pair: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
-   diff_pair_min: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
-   current_mirror_1to1: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
-   latch_pair_min: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
-   resistor_array_parallel: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
-   resistor_array_string: rings 1 (0 open), devices 10 (0 outside a ring), rows DRRRRRRRRD: PASS
-   resistor_array_wide: rings 1 (0 open), devices 6 (0 outside a ring), rows DRRRRD: PASS
-   ptap_ring_wide: rings 1 (0 open), devices 0 (0 outside a ring), rows none: PASS
-   diff_pair_input: rings 1 (0 open), devices 10 (0 outside a ring), rows DMMMMMMMMD: PASS
-   diff_pair_steer: rings 1 (0 open), devices 6 (0 outside a ring), rows DMMMMD: PASS
-   current_mirror_tail: rings 1 (0 open), devices 12 (0 outside a ring), rows DMMMMMMMMMMD: PASS
-   resistor_array_load: rings 1 (0 open), devices 14 (0 outside a ring), rows DRRRRRRRRRRRRD: PASS
-   resistor_array_bias: rings 1 (0 open), devices 12 (0 outside a ring), rows DRRRRRRRRRRD: PASS
+   diff_pair: rings 1 (0 open), devices 10 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMMMMMD: PASS
+   ptap_ring: rings 1 (0 open), devices 0 (0 outside a ring, 0 p-channel outside an n-well), rows none: PASS
+   current_mirror: rings 1 (0 open), devices 12 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMMMMMMMD: PASS
+   latch_pair: rings 1 (0 open), devices 10 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMMMMMD: PASS
+   resistor_array: rings 1 (0 open), devices 10 (0 outside a ring, 0 p-channel outside an n-well), rows DRRRRRRRRD: PASS
+   nwell_ring: rings 1 (0 open), devices 0 (0 outside a ring, 0 p-channel outside an n-well), rows none: PASS
+   cascode_pair: rings 1 (0 open), devices 6 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMD: PASS
+   diff_pair_min: rings 1 (0 open), devices 6 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMD: PASS
+   current_mirror_1to1: rings 1 (0 open), devices 6 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMD: PASS
+   latch_pair_min: rings 1 (0 open), devices 6 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMD: PASS
+   resistor_array_parallel: rings 1 (0 open), devices 10 (0 outside a ring, 0 p-channel outside an n-well), rows DRRRRRRRRD: PASS
+   resistor_array_string: rings 1 (0 open), devices 10 (0 outside a ring, 0 p-channel outside an n-well), rows DRRRRRRRRD: PASS
+   resistor_array_wide: rings 1 (0 open), devices 6 (0 outside a ring, 0 p-channel outside an n-well), rows DRRRRD: PASS
+   ptap_ring_wide: rings 1 (0 open), devices 0 (0 outside a ring, 0 p-channel outside an n-well), rows none: PASS
+   diff_pair_input: rings 1 (0 open), devices 10 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMMMMMD: PASS
+   diff_pair_steer: rings 1 (0 open), devices 6 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMD: PASS
+   current_mirror_tail: rings 1 (0 open), devices 12 (0 outside a ring, 0 p-channel outside an n-well), rows DMMMMMMMMMMD: PASS
+   resistor_array_load: rings 1 (0 open), devices 14 (0 outside a ring, 0 p-channel outside an n-well), rows DRRRRRRRRRRRRD: PASS
+   resistor_array_bias: rings 1 (0 open), devices 12 (0 outside a ring, 0 p-channel outside an n-well), rows DRRRRRRRRRRD: PASS
    LAYOUT CHECK PASS: 19 of 19 cells passed
 
 Two faults of the specification are planted by ``signoff run`` in a copy of the project, and each makes the
 check fail: tests/faults/ring_segment.patch erases the left side of the p-tap ring of diff_pair, and
 tests/faults/dummy.patch draws diff_pair without its right-hand dummy. tests/test_layoutcheck.py also draws a
 ring with a gap of one grid step (0.005 um), a closed ring that misses one device, and rows with a dummy missing
-at either end, and each must fail.
+at either end, and each must fail. For the own cells it draws one nfet finger in a p-tap ring below one pfet
+finger in an n-well with an n-tap ring, whose ring sides facing the channel carry no met1. That cell must pass as
+an own cell and fail as a matched one, and it must fail with its n-well removed or with a gap of one grid step in
+its n-tap ring. A pfet finger whose n-well is removed must fail as well.

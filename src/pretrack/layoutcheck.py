@@ -7,9 +7,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .own import OWN
 from .primitives import CELLS, VARIANTS
 
 LAYERS = {
+    "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -20,6 +22,7 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "psdm": (94, 20),
 }
 PROBE = 0.1
 
@@ -43,6 +46,7 @@ class Result:
     open_rings: int = 0
     devices: list = field(default_factory=list)
     outside: int = 0
+    outside_well: int = 0
     rows: list = field(default_factory=list)
     problems: list = field(default_factory=list)
 
@@ -54,7 +58,8 @@ class Result:
         rows = " ".join("".join("D" if d.dummy else d.kind for d in row) for row in self.rows) or "none"
         verdict = "PASS" if self.passed else "FAIL " + "; ".join(self.problems)
         return (f"{self.cell}: rings {self.rings} ({self.open_rings} open), devices {len(self.devices)} "
-                f"({self.outside} outside a ring), rows {rows}: {verdict}")
+                f"({self.outside} outside a ring, {self.outside_well} p-channel outside an n-well), "
+                f"rows {rows}: {verdict}")
 
 
 def read(gds):
@@ -74,7 +79,8 @@ def read(gds):
     return layout, tops[0]
 
 
-def check(gds, cell=None):
+def check(gds, cell=None, matched=True):
+    """Check one cell. An unmatched cell (an own CMOS cell) is not held to the dummy rules of the rows."""
     layout, top = read(gds)
     if cell and top.name != cell:
         raise LayoutCheckError(f"{gds} holds {top.name}, not {cell}")
@@ -90,45 +96,62 @@ def check(gds, cell=None):
     gate = layers["poly"] & layers["diff"]
     terminals = layers["diff"] - layers["poly"]
     poly = layers["poly"] - layers["resistor"]
+
+    # Split the tap layer by implant, because a p-tap ring and an n-tap ring may abut without joining
+    taps = {"p-tap": layers["tap"] & layers["psdm"], "n-tap": layers["tap"] - layers["psdm"]}
+    for name, region in taps.items():
+        l2n.register(region, name)
     l2n.register(terminals, "terminals")
     l2n.register(poly, "poly_wire")
-    for lower, upper in (("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
-                         ("met1", "via"), ("via", "met2")):
+    for lower, upper in (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")):
         l2n.connect(layers[lower], layers[upper])
-    l2n.connect(terminals, layers["licon"])
-    l2n.connect(poly, layers["licon"])
-    for region in (layers["tap"], layers["licon"], layers["li"], layers["mcon"], layers["met1"],
+    for region in (*taps.values(), terminals, poly):
+        l2n.connect(region, layers["licon"])
+    for region in (*taps.values(), layers["licon"], layers["li"], layers["mcon"], layers["met1"],
                    layers["via"], layers["met2"], terminals, poly):
         l2n.connect(region)
     l2n.extract_netlist()
 
+    # Name a net by its circuit too, because a terminal left unwired is a net of the device cell alone,
+    # whose cluster number can repeat one of the top cell
     def net(region, x, y):
         found = l2n.probe_net(region, db.DPoint(x, y))
-        return found.cluster_id if found is not None else None
+        return (found.circuit().name, found.cluster_id) if found is not None else None
 
-    # Rings: every tap polygon must be one closed loop
-    taps = flat(layers["tap"])
+    # Rings: every merged tap piece of either kind must be one closed loop
     inside = db.Region()
     ring_nets = set()
-    for polygon in taps.each():
-        result.rings += 1
-        ring_nets.add(net(layers["tap"], *_inward(next(polygon.each_edge()), dbu)))
-        if polygon.holes() != 1:
-            result.open_rings += 1
-            continue
-        inside += db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    for region in taps.values():
+        for polygon in flat(region).each():
+            result.rings += 1
+            ring_nets.add(net(region, *_inward(next(polygon.each_edge()), dbu)))
+            if polygon.holes() != 1:
+                result.open_rings += 1
+                continue
+            inside += db.Region(db.Polygon(list(polygon.each_point_hole(0))))
     if not result.rings:
         result.problems.append("no guard ring")
     if result.open_rings:
         result.problems.append(f"{result.open_rings} ring(s) not closed")
 
     # Devices: MOS gates and resistor bodies
+    diffusion = flat(layers["diff"])
+    implant = flat(layers["psdm"])
+    well = flat(layers["nwell"])
     for polygon in flat(gate).each():
         box = polygon.bbox().to_dtype(dbu)
         nets = [net(poly, box.center().x, box.center().y),
                 net(terminals, box.left - PROBE, box.center().y),
                 net(terminals, box.right + PROBE, box.center().y)]
-        result.devices.append(Device("M", box, nets))
+
+        # Judge a p-channel device by its whole diffusion, which the well must enclose
+        piece = diffusion.interacting(db.Region(polygon))
+        if (piece & implant).is_empty():
+            result.devices.append(Device("M", box, nets))
+            continue
+        result.devices.append(Device("P", box, nets))
+        if not (piece - well).is_empty():
+            result.outside_well += 1
     wires = flat(poly)
     for polygon in flat(layers["resistor"]).each():
         box = polygon.bbox().to_dtype(dbu)
@@ -144,6 +167,8 @@ def check(gds, cell=None):
             result.outside += 1
     if result.outside:
         result.problems.append(f"{result.outside} device(s) not inside a closed ring")
+    if result.outside_well:
+        result.problems.append(f"{result.outside_well} p-channel device(s) outside an n-well")
 
     # Rows: devices whose vertical spans overlap, left to right
     for device in sorted(result.devices, key=lambda d: d.box.bottom):
@@ -153,8 +178,11 @@ def check(gds, cell=None):
                 break
         else:
             result.rows.append([device])
-    for number, row in enumerate(result.rows, start=1):
+    for row in result.rows:
         row.sort(key=lambda d: d.box.left)
+    if not matched:
+        return result
+    for number, row in enumerate(result.rows, start=1):
         if len(row) < 3:
             result.problems.append(f"row {number} has {len(row)} device(s), too few for two dummies and a device")
             continue
@@ -182,22 +210,31 @@ def _inward(edge, dbu):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pretrack.layoutcheck")
-    parser.add_argument("gds", nargs="*", help="layouts to check (default: every cell under --build)")
+    parser.add_argument("gds", nargs="*",
+                        help="layouts to check (default: every cell under --build); a file named after an own "
+                             "cell is checked without the dummy rules")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
-    if not args.gds:
-        args.gds = [str(Path(args.build) / "gds" / f"{name}.gds") for name in list(CELLS) + list(VARIANTS)]
+
+    # Check the matched primitives first, then the own cells
+    if args.gds:
+        jobs = [(gds, Path(gds).stem not in OWN) for gds in args.gds]
+    else:
+        folder = Path(args.build) / "gds"
+        jobs = [(str(folder / f"{name}.gds"), True) for name in list(CELLS) + list(VARIANTS)]
+        jobs += [(str(folder / f"{name}.gds"), False) for name in OWN]
+
     failed = 0
-    for gds in args.gds:
+    for gds, matched in jobs:
         try:
-            result = check(gds)
+            result = check(gds, matched=matched)
         except LayoutCheckError as error:
             print(f"{gds}: FAIL {error}")
             failed += 1
             continue
         print(result.line())
         failed += not result.passed
-    print(f"LAYOUT CHECK {'FAIL' if failed else 'PASS'}: {len(args.gds) - failed} of {len(args.gds)} cells passed")
+    print(f"LAYOUT CHECK {'FAIL' if failed else 'PASS'}: {len(jobs) - failed} of {len(jobs)} cells passed")
     return 1 if failed else 0
 
 

@@ -44,7 +44,7 @@ make test
 
 The tests run on one worker for each core that the process may use (pytest-xdist; `make test JOBS=N` sets the count). A run that several tests compare, such as the hand figures of the sizing module or the kickback bench at tt_27, is made once for the session. Each search of the offset, memory and icmr benches runs in one ngspice transient.
 
-`make layout` draws the cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make layoutcheck` runs the guard-ring and dummy check on every built GDS, `make wirecheck` runs the rings' own connectivity match, `make prelayout` writes build/prelayout/comparator.spice, the comparator schematic with the extracted netlists of its seven primitives and a routing allowance of capacitors (src/pretrack/prelayout.py), which `signoff sim signoff/comparator.toml BENCH -D netlist=build/prelayout` simulates, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
+`make layout` draws the cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make layoutcheck` runs the guard-ring, dummy and n-well check on every built GDS, `make wirecheck` runs the rings' own connectivity match, `make prelayout` writes build/prelayout/comparator.spice, the comparator schematic with the extracted netlists of its seven primitives and a routing allowance of capacitors (src/pretrack/prelayout.py), which `signoff sim signoff/comparator.toml BENCH -D netlist=build/prelayout` simulates, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
 
 ## Repository
 
