@@ -40,6 +40,7 @@ wirecheck:
 
 pairs: layout
 	cells="$$($(PYTHON) -m pretrack.pairs --list)" && signoff extract signoff/primitives.toml -j 2 $$cells
+	cells="$$($(PYTHON) -m pretrack.pairs --list-own)" && signoff extract signoff/comparator.toml $$cells
 	$(PYTHON) -m pretrack.pairs --all
 
 signoff: all

@@ -7,7 +7,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .cmos import CmosCell
 from .ngspice import statements
+from .own import OWN
 from .primitives import make
 from .primitives.cascode_pair import CascodePair
 from .primitives.current_mirror import CurrentMirror
@@ -31,6 +33,7 @@ LIMITS = {
     "resistor_array_wide": 0.1,
     "resistor_array_load": 0.1,
     "resistor_array_bias": 0.1,
+    "slave_latch": 0.05,
 }
 
 # Matched cells, with the mirrors whose sides differ by design
@@ -38,6 +41,9 @@ CELLS = ["diff_pair", "diff_pair_min", "diff_pair_input", "diff_pair_steer", "la
          "cascode_pair", "current_mirror", "current_mirror_1to1", "current_mirror_tail", "resistor_array",
          "resistor_array_parallel", "resistor_array_string", "resistor_array_wide", "resistor_array_load",
          "resistor_array_bias"]
+
+# Own cells drawn mirror-symmetric, extracted under signoff/comparator.toml
+OWN_CELLS = ["slave_latch"]
 
 PENDING_KEY = "pretrack:pairs:{cell}"
 GROUND = {"0", "GND", "gnd"}
@@ -213,6 +219,15 @@ def pair_map(primitive, extracted):
         return [("D1", "D2")], []
     if isinstance(primitive, DiffPair):
         return [("D1", "D2"), ("G1", "G2")], []
+    if isinstance(primitive, CmosCell) and primitive.cross:
+        primitive.layout()
+        # Magic writes the inner nets in lower case
+        named = {net.lower(): net for net in extracted.nets}
+        images = {named.get(net.lower(), net): named.get(image.lower(), image)
+                  for net, image in primitive.images.items()}
+        pairs = sorted({tuple(sorted((net, image))) for net, image in images.items() if net != image},
+                       key=lambda pair: (pair[0] not in primitive.ports, pair))
+        return pairs, sorted(net for net, image in images.items() if net == image and net not in primitive.ports)
     raise PairsError(f"{extracted.cell}: {type(primitive).__name__} has no pair map")
 
 
@@ -388,14 +403,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pretrack.pairs")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--all", action="store_true", help="every matched cell")
-    parser.add_argument("--list", action="store_true", help="print the matched cells and stop")
+    parser.add_argument("--list", action="store_true", help="print the matched primitives and stop")
+    parser.add_argument("--list-own", action="store_true", help="print the mirrored own cells and stop")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     if args.list:
         print(" ".join(CELLS))
         return 0
-    cells = CELLS if args.all else args.cells
+    if args.list_own:
+        print(" ".join(OWN_CELLS))
+        return 0
+    cells = CELLS + OWN_CELLS if args.all else args.cells
     if not cells:
         parser.error("name cells or give --all")
     try:
@@ -407,7 +426,7 @@ def main(argv=None):
     for cell in cells:
         print(f"pairs: {cell}", flush=True)
         try:
-            primitive = make(cell)
+            primitive = OWN[cell]() if cell in OWN else make(cell)
         except KeyError:
             primitive = None
         if primitive is None:
