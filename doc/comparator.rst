@@ -47,8 +47,8 @@ xinput          diff_pair_input            W 16 um, L 1 um, 4 fingers a side (64
 xcascode        cascode_pair               W 2 um, L 0.5 um, 2 fingers a side, gates on ENI
 xload           resistor_array_load        6 res_high_po_0p69 units of L 5.4 um a side, turned
 xlatch          latch_pair                 W 2 um, L 0.5 um, 4 fingers a side, on the master nodes MP and MN
-MC1 to MC4      pfet_g5v0d10v5             W 5 um, L 5 um, gate on CS, source, drain and n-well on VSS
-                                           (accumulation capacitor, about 0.3 pF)
+xcs             cs_cap                     MC1 to MC4, pfet_g5v0d10v5 of W 5 um, L 5 um, gate on CS, source,
+                                           drain and n-well on VSS (accumulation capacitor, about 0.3 pF)
 xenable         enable                     EN buffer, ENI driver of the cascode gates (weak PMOS and a source
                                            follower on EN), bias switch from RD to the mirror gate BG and power
                                            gate from MS to VSS, both on EN

@@ -82,6 +82,7 @@ netlist_if cell equalisers cells/equalisers.spice
 netlist_if cell strobe_buffer cells/strobe_buffer.spice
 netlist_if cell slave_latch cells/slave_latch.spice
 netlist_if cell sr_latch cells/sr_latch.spice
+netlist_if cell cs_cap cells/cs_cap.spice
 netlist_if cell comparator cells/comparator.spice
 
 netlist_if bench pair_tb benches/pair.spice "Pair offset bench"

@@ -172,7 +172,6 @@ def top_misses(found):
             elements[name] = ("instance", cell, dict(zip(ports, nodes)))
 
     expected = {name: ("instance", cell, nets) for name, cell, nets in COMPARATOR["instances"]}
-    expected.update({device["name"]: expected_device(device) for device in COMPARATOR["devices"]})
     return misses + element_misses("comparator", elements, expected)
 
 
@@ -266,13 +265,15 @@ PLANTS = [
     ("own cell W", r"^(XMN1 T CLK VSS VSS \S+ L=0\.5) W=2 ", r"\1 W=2.01 ", "slave_latch: MN1 is"),
     ("own cell L", r"^(XMP2 ENI ENB VDD VDD \S+) L=2 ", r"\1 L=2.01 ", "enable: MP2 is"),
     ("own cell net", r"^XMN4 N2 Q VSS VSS ", "XMN4 N2 QB VSS VSS ", "sr_latch: MN4 is"),
-    ("capacitor W", r"^(XMC3 VSS CS VSS VSS \S+ L=5) W=5 ", r"\1 W=5.01 ", "comparator: MC3 is"),
+    ("capacitor W", r"^(XMC3 VSS CS VSS VSS \S+ L=5) W=5 ", r"\1 W=5.01 ", "cs_cap: MC3 is"),
+    ("capacitor nets", r"^xcs CS VSS ", "xcs VSS CS ", "comparator: xcs is"),
     ("primitive W", r"^(XM1 D1 G1 S VSS \S+ L=1) W=16 ", r"\1 W=16.01 ", "diff_pair_input: "),
     ("instance net", r"^xsr SB RB OUTP OUTN ", "xsr RB SB OUTP OUTN ", "comparator: xsr is"),
 ]
 REMOVALS = [
     ("own cell device", r"^XMP5 P1 CLK VDD VDD .*\n(\+.*\n)*", "slave_latch: MP5 is missing"),
-    ("capacitor", r"^XMC4 .*\n(\+.*\n)*", "comparator: MC4 is missing"),
+    ("capacitor", r"^XMC4 .*\n(\+.*\n)*", "cs_cap: MC4 is missing"),
+    ("capacitor instance", r"^xcs .*\n", "comparator: xcs is missing"),
     ("instance", r"^xequalisers .*\n", "comparator: xequalisers is missing"),
     ("primitive finger", r"^XR12 .*\n", "resistor_array_load: "),
 ]

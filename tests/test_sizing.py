@@ -215,6 +215,18 @@ def test_energy_recharges_rd_but_not_the_mirror_gate():
     assert raised["switched_pj"] - base["switched_pj"] == pytest.approx(3.3 * 10e-15 * (3.3 - 1.05) * 1e12)
 
 
+def test_logic_energy_leaves_the_capacitor_out():
+    # The four capacitor fingers count in the common-source charge, and the logic gates at 150 fF per 25 um2
+    result = hand(figures())
+    logic = ["enable", "equalisers", "strobe_buffer", "slave_latch", "sr_latch"]
+    assert set(sizes.OWN_CELLS) == {*logic, "cs_cap"}
+    assert result["source_ff"] == pytest.approx(4 * 150 + 2 * 4 * 40 + 2 * 2)
+    area = sum(device["w"] * device["l"] for cell in logic for device in sizes.OWN_CELLS[cell]["devices"])
+    print(f"logic gate area {area:.2f} um2")
+    analog = 3.3 * (result["source_ff"] * 1e-15 * result["step_v"] + 3e-15 * (3.3 - 1.05))
+    assert result["switched_pj"] - analog * 1e12 == pytest.approx(3.3 ** 2 * 150e-15 / 25 * area * 1e12)
+
+
 # Bias path and common-source capacitor in the decks
 
 def test_bias_deck_holds_the_mirror_gate_on_switches():
@@ -231,7 +243,7 @@ def test_bias_deck_holds_the_mirror_gate_on_switches():
 
 
 def test_capacitor_probe_is_in_accumulation():
-    capacitor = sizes.COMPARATOR["devices"][0]
+    capacitor = sizing.own_device("cs_cap", "MC1")
     assert (capacitor["d"], capacitor["g"], capacitor["s"], capacitor["b"]) == ("VSS", "CS", "VSS", "VSS")
     deck, _ = sizing.device_deck(corner("tt_27"), {"tail": 36e-6, "load": 18e3, "gate": 1.0})
     lines = deck.splitlines()

@@ -43,30 +43,6 @@ N 40 380 40 360 {lab=VSS}
 N -440 280 -460 280 {lab=VDD}
 N -440 320 -460 320 {lab=RD}
 N -360 360 -360 380 {lab=VSS}
-N -740 -90 -740 -70 {lab=VSS}
-N -740 -70 -740 -40 {lab=VSS}
-N -740 -40 -740 -10 {lab=VSS}
-N -780 -40 -780 0 {lab=CS}
-N -580 -90 -580 -70 {lab=VSS}
-N -580 -70 -580 -40 {lab=VSS}
-N -580 -40 -580 -10 {lab=VSS}
-N -620 -40 -620 0 {lab=CS}
-N -420 -90 -420 -70 {lab=VSS}
-N -420 -70 -420 -40 {lab=VSS}
-N -420 -40 -420 -10 {lab=VSS}
-N -460 -40 -460 0 {lab=CS}
-N -260 -90 -260 -70 {lab=VSS}
-N -260 -70 -260 -40 {lab=VSS}
-N -260 -40 -260 -10 {lab=VSS}
-N -300 -40 -300 0 {lab=CS}
-N -740 -90 -580 -90 {lab=VSS}
-N -580 -90 -420 -90 {lab=VSS}
-N -420 -90 -260 -90 {lab=VSS}
-N -800 -90 -740 -90 {lab=VSS}
-N -780 0 -620 0 {lab=CS}
-N -620 0 -460 0 {lab=CS}
-N -460 0 -300 0 {lab=CS}
-N -300 0 -160 0 {lab=CS}
 N -160 0 -20 0 {lab=CS}
 N 300 -420 300 -440 {lab=MN}
 N 340 -420 340 -440 {lab=MP}
@@ -144,63 +120,9 @@ C {devices/lab_pin.sym} 40 380 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -460 280 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -460 320 0 0 {name=l22 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} -360 380 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -760 -40 0 0 {name=MC1
-L=5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -40 0 0 {name=MC2
-L=5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -440 -40 0 0 {name=MC3
-L=5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -280 -40 0 0 {name=MC4
-L=5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -800 -90 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {cs_cap.sym} -400 -40 0 0 {name=xcs}
+C {devices/lab_pin.sym} -520 -40 0 0 {name=l24 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} -400 30 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -160 0 0 1 {name=l25 sig_type=std_logic lab=CS}
 C {latch_pair.sym} 320 -360 0 0 {name=xlatch}
 C {devices/lab_pin.sym} 300 -440 0 0 {name=l26 sig_type=std_logic lab=MN}
@@ -234,6 +156,8 @@ C {devices/lab_pin.sym} 840 340 0 1 {name=l48 sig_type=std_logic lab=BG}
 C {devices/lab_pin.sym} 700 150 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 410 0 1 {name=l50 sig_type=std_logic lab=VSS}
 N 740 390 740 410 {lab=MS}
+N -500 -40 -520 -40 {lab=CS}
+N -400 10 -400 30 {lab=VSS}
 C {devices/lab_pin.sym} 740 410 0 1 {name=l91 sig_type=std_logic lab=MS}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l51 sig_type=std_logic lab=CLKS}
 C {devices/lab_pin.sym} 980 -360 0 0 {name=l52 sig_type=std_logic lab=MP}

@@ -101,9 +101,15 @@ OWN_CELLS = {
             nfet("MN4", "N2", "Q", "VSS", 1.0),
         ],
     },
+    "cs_cap": {
+        "ports": ["CS", "VSS"],
+        # PMOS capacitor from the common source to an n-well on VSS, in accumulation at every common-source
+        # level. Its gate leakage then pulls the floating common source down, not up, after a long idle.
+        "devices": [mos(f"MC{index}", PFET, "VSS", "CS", "VSS", "VSS", 5.0, 5.0) for index in range(1, 5)],
+    },
 }
 
-# Top level: cell instances by their port nets, and the common-source capacitor
+# Top level: cell instances by their port nets
 COMPARATOR = {
     "ports": ["VDD", "VSS", "INP", "INN", "EN", "STROBE", "OUTP", "OUTN"],
     "instances": [
@@ -123,10 +129,8 @@ COMPARATOR = {
         ("xslave", "slave_latch", {"CLK": "CLKS", "INP": "MP", "INN": "MN", "SB": "SB", "RB": "RB",
                                    "VDD": "VDD", "VSS": "VSS"}),
         ("xsr", "sr_latch", {"SB": "SB", "RB": "RB", "Q": "OUTP", "QB": "OUTN", "VDD": "VDD", "VSS": "VSS"}),
+        ("xcs", "cs_cap", {"CS": "CS", "VSS": "VSS"}),
     ],
-    # PMOS capacitor from the common source to an n-well on VSS, in accumulation at every common-source level.
-    # Its gate leakage then pulls the floating common source down, not up, after a long idle.
-    "devices": [mos(f"MC{index}", PFET, "VSS", "CS", "VSS", "VSS", 5.0, 5.0) for index in range(1, 5)],
 }
 
 # Decision cycle: EN rises a lead before the strobe, falls a hold after it, and STROBE falls a release

@@ -161,7 +161,7 @@ def device_deck(corner, bias):
     _, steer_size = primitive("diff_pair_steer")
     slave = own_device("slave_latch", "MN2")
     equaliser = own_device("equalisers", "MP2")
-    capacitor = sizes.COMPARATOR["devices"][0]
+    capacitor = own_device("cs_cap", "MC1")
     weak = own_device("enable", "MP2")
     follower = own_device("enable", "MN4")
     pull_down = own_device("enable", "MN2")
@@ -326,7 +326,7 @@ def hand(figures):
     cascodes = sizes.PRIMITIVES["cascode_pair"][1]["fingers"]
     mirror = sizes.PRIMITIVES["current_mirror_tail"][1]
     steers = sizes.PRIMITIVES["diff_pair_steer"][1]["fingers"]
-    capacitors = len(sizes.COMPARATOR["devices"])
+    capacitors = len(sizes.OWN_CELLS["cs_cap"]["devices"])
     tail, reference, load = f["tail"], f["reference"], f["load"]
     result = {}
 
@@ -388,8 +388,11 @@ def hand(figures):
     window = sizes.TIMING["lead"] + hold
     static = vdd * (tail + reference) * window
     switched = vdd * (source * step + f["rd_c"] * (vdd - f["rd"]))
-    cox = f["capacitor_cgg"] / (sizes.COMPARATOR["devices"][0]["w"] * sizes.COMPARATOR["devices"][0]["l"])
-    area = sum(device["w"] * device["l"] for cell in sizes.OWN_CELLS.values() for device in cell["devices"])
+    capacitor = own_device("cs_cap", "MC1")
+    cox = f["capacitor_cgg"] / (capacitor["w"] * capacitor["l"])
+    # Leave the common-source capacitor out of the logic gates, because source * step already counts its charge
+    area = sum(device["w"] * device["l"] for name, cell in sizes.OWN_CELLS.items() if name != "cs_cap"
+               for device in cell["devices"])
     logic = vdd ** 2 * cox * area
     result.update(energy_pj=(static + switched + logic) * 1e12, static_pj=static * 1e12,
                   switched_pj=(switched + logic) * 1e12)

@@ -7,8 +7,7 @@ xinput X1 X2 INP INN CS VSS diff_pair_input
 xsteer CS LS STB STP TAIL VSS diff_pair_steer
 xmirror BG TAIL BG MS VSS current_mirror_tail
 xbias VDD RD VSS resistor_array_bias
-XMC1 VSS CS VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
+xcs CS VSS cs_cap
 xlatch MN MP LS VSS latch_pair
 xequalisers X1 X2 MN MP ENB ENI VDD VSS equalisers
 xstrobe STROBE STP STB CLKS VDD VSS strobe_buffer
@@ -45,6 +44,11 @@ XM2 REF G S VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 mult=1 m=1
 .subckt resistor_array_bias A1 A2 VSS
 XR1 A1 A_1 VSS sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 XR2 A_1 A2 VSS sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+.ends
+
+.subckt cs_cap CS VSS
+XMC1 VSS CS VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
 .ends
 
 .subckt latch_pair D1 D2 S VSS
