@@ -25,7 +25,9 @@ SPACE = 0.3
 WELL_OVERLAP = 0.5
 CHANNEL_MIN = 2.0
 BAR = 0.25
-CROSS = 0.6
+# Jogs of the two paired nets at the axis, apart by a pad and its spacing
+CROSS_FIRST = 0.3
+CROSS_SECOND = 0.8
 # Length of track that a link may add to stay clear of the other row's verticals
 CLASH = 2.0
 
@@ -400,7 +402,7 @@ class CmosCell:
 
         # The paired nets cross at the axis of a mirrored cell
         if self.cross:
-            free = [g for g in free if abs(g - self.axis) >= CROSS + COLUMN]
+            free = [g for g in free if abs(g - self.axis) >= CROSS_SECOND + COLUMN]
         if not free:
             raise RoutingError(f"{self.name}: no free gap left for a link")
 
@@ -481,18 +483,19 @@ class CmosCell:
                 waiting.remove(net)
             tracks.append(track)
 
-        # The crossing pair takes three tracks above the rest
+        # The crossing pair takes four tracks above the rest. Each net jogs up one track on one side of the
+        # axis and two on the other, over a middle track of its own, so that both carry equal lengths.
         if self.cross:
             first, second = self.cross
-            # The second net's halves end short of the axis, clear of the first net's vias there
-            c = self.axis
-            low = Track(0.0, [(f"{first}:L", intervals[f"{first}:L"][0], c),
-                              (f"{second}:R", c + CROSS - PAD, intervals[f"{second}:R"][1])])
-            middle = Track(0.0, [(f"{second}:M", c - CROSS - PAD, c + CROSS + PAD)])
-            high = Track(0.0, [(f"{second}:L", intervals[f"{second}:L"][0], c - CROSS + PAD),
-                               (f"{first}:R", c, intervals[f"{first}:R"][1])])
-            tracks += [low, middle, high]
-            for track, index in ((low, len(tracks) - 3), (high, len(tracks) - 1)):
+            c, a, b = self.axis, CROSS_FIRST, CROSS_SECOND
+            low = Track(0.0, [(f"{first}:L", intervals[f"{first}:L"][0], c - a),
+                              (f"{second}:R", c + b, intervals[f"{second}:R"][1])])
+            lower = Track(0.0, [(f"{first}:M", c - a - PAD, c + a + PAD)])
+            upper = Track(0.0, [(f"{second}:M", c - b - PAD, c + b + PAD)])
+            high = Track(0.0, [(f"{second}:L", intervals[f"{second}:L"][0], c - b),
+                               (f"{first}:R", c + a, intervals[f"{first}:R"][1])])
+            tracks += [low, lower, upper, high]
+            for track, index in ((low, len(tracks) - 4), (high, len(tracks) - 1)):
                 for net, _, _ in track.spans:
                     placed[net] = index
             for net in crossing:
@@ -556,19 +559,17 @@ class CmosCell:
         self.verticals.append((pin.net, rect))
 
     def draw_cross(self, layout, tracks):
-        """First net: up at the axis. Second net: down beside it, over the middle track."""
+        """Jogs of the paired nets at the axis."""
         first, second = self.cross
-        low, middle, high = tracks[-3:]
-        c = self.axis
-        layout.paint("metal1", Rect(c - STUB, low.y, c + STUB, high.y))
-        self.via(layout, first, c, low.y)
-        self.via(layout, first, c, high.y)
-        self.verticals.append((first, Rect(c - STUB, low.y, c + STUB, high.y)))
-        for x, y0, y1 in ((c - CROSS, middle.y, high.y), (c + CROSS, low.y, middle.y)):
-            layout.paint("metal1", Rect(x - STUB, y0, x + STUB, y1))
-            self.via(layout, second, x, y0)
-            self.via(layout, second, x, y1)
-            self.verticals.append((second, Rect(x - STUB, y0, x + STUB, y1)))
+        low, lower, upper, high = tracks[-4:]
+        c, a, b = self.axis, CROSS_FIRST, CROSS_SECOND
+        for net, x, y0, y1 in ((first, c - a, low.y, lower.y), (first, c + a, lower.y, high.y),
+                               (second, c - b, upper.y, high.y), (second, c + b, low.y, upper.y)):
+            rect = Rect(x - STUB, y0, x + STUB, y1)
+            layout.paint("metal1", rect)
+            self.via(layout, net, x, y0)
+            self.via(layout, net, x, y1)
+            self.verticals.append((net, rect))
 
     def via(self, layout, net, x, y):
         layout.via1(x, y)

@@ -34,6 +34,9 @@ PLANS = {
         "prow": ["MP2", "MP1", "MP3", "MP4"],
         "flips": ["MN3", "MN4"],
     },
+    "cs_cap": {
+        "prow": ["MC1", "MC2", "MC3", "MC4"],
+    },
 }
 
 

@@ -225,8 +225,13 @@ def pair_map(primitive, extracted):
         named = {net.lower(): net for net in extracted.nets}
         images = {named.get(net.lower(), net): named.get(image.lower(), image)
                   for net, image in primitive.images.items()}
-        pairs = sorted({tuple(sorted((net, image))) for net, image in images.items() if net != image},
-                       key=lambda pair: (pair[0] not in primitive.ports, pair))
+        rank = {net: index for index, net in enumerate(primitive.ports)}
+
+        def place(net):
+            return rank.get(net, len(rank)), net
+
+        pairs = sorted({tuple(sorted((net, image), key=place)) for net, image in images.items() if net != image},
+                       key=lambda pair: place(pair[0]))
         return pairs, sorted(net for net, image in images.items() if net == image and net not in primitive.ports)
     raise PairsError(f"{extracted.cell}: {type(primitive).__name__} has no pair map")
 
