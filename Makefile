@@ -4,7 +4,8 @@ PYTHON ?= python3
 # Test workers, one for each core that this process may use
 JOBS ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
-PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair
+PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair \
+            enable equalisers strobe_buffer slave_latch sr_latch cs_cap
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout netlist prelayout pictures test wirecheck layoutcheck pairs signoff clean
