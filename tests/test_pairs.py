@@ -87,6 +87,37 @@ def test_either_order_same_magnitude_opposite_sign(tmp_path):
     assert bigger_d1.word == bigger_d2.word == "FAIL"
 
 
+# Limits on the slave latch
+
+@pytest.mark.parametrize("case, value, word", [("pairs_slave_inside.spice", -0.049, "PASS"),
+                                               ("pairs_slave_past.spice", -0.051, "FAIL"),
+                                               ("pairs_slave_sb_bigger.spice", 0.051, "FAIL")])
+def test_slave_latch_outputs_against_their_limit(tmp_path, case, value, word):
+    print(f"checking the slave latch's SB against RB, {value:+.3f} fF, against its 0.05 fF limit")
+    folder = stage(tmp_path, case, "slave_latch")
+    lines, verdict = pairs.judge("slave_latch", folder / "slave_latch.spice", {}, pairs.OWN["slave_latch"]())
+    print("\n".join(lines + [verdict.line]))
+    assert verdict.word == word
+    assert verdict.value == pytest.approx(value, abs=1e-9)
+    assert verdict.against in ("SB:VSS, RB:VSS", "total SB, total RB")
+    figure = pairs.evaluate("slave_latch", folder / "slave_latch.spice", pairs.OWN["slave_latch"]())
+    assert figure.pairs == [("INP", "INN"), ("SB", "RB"), ("p1", "p2")]
+    total = next(row for row in figure.rows if row.against == "total" and row.first == "SB")
+    sb = 1.051 if value > 0 else 1.0
+    assert total.left == pytest.approx(sb + 0.5 + 1.86, abs=1e-9)
+    assert total.difference == pytest.approx(value, abs=1e-9)
+
+
+def test_slave_latch_inner_node_missing_from_its_pairs_fails(tmp_path):
+    print("checking a slave latch netlist with a net that is neither a port nor an image fails")
+    folder = stage(tmp_path, "pairs_slave_inside.spice", "slave_latch")
+    path = folder / "slave_latch.spice"
+    path.write_text(path.read_text().replace("C8 t VSS", "C8 stray VSS"))
+    _, verdict = pairs.judge("slave_latch", path, {}, pairs.OWN["slave_latch"]())
+    print(verdict.line)
+    assert verdict.word == "FAIL" and "stray" in verdict.line
+
+
 # Inputs that must fail
 
 def test_missing_port_fails(tmp_path):
@@ -242,9 +273,9 @@ def test_summary_table(tmp_path, capsys):
 
 def test_every_matched_cell_has_a_limit():
     print("checking the limit table covers the matched cells, all but the unequal mirrors")
-    assert set(pairs.LIMITS) == set(pairs.CELLS) - {"current_mirror", "current_mirror_tail"}
+    assert set(pairs.LIMITS) == set(pairs.CELLS + pairs.OWN_CELLS) - {"current_mirror", "current_mirror_tail"}
     assert {cell for cell, limit in pairs.LIMITS.items() if limit == 0.05} == {
-        "latch_pair", "latch_pair_min", "diff_pair", "diff_pair_min", "diff_pair_input"}
+        "latch_pair", "latch_pair_min", "diff_pair", "diff_pair_min", "diff_pair_input", "slave_latch"}
     assert all(limit == 0.1 for cell, limit in pairs.LIMITS.items() if limit != 0.05)
 
 

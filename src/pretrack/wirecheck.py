@@ -38,8 +38,8 @@ def devices(body):
     return [line for line in body if DEVICE.match(line)]
 
 
-def extract(gds, cell, kit, folder):
-    """Flat Magic extraction of cell in gds, as SPICE text."""
+def extract(gds, cell, kit, folder, flat=False):
+    """Magic extraction of cell in gds, as SPICE text; with flat, the kit's device cells flattened too."""
     if not Path(gds).is_file() or Path(gds).stat().st_size == 0:
         raise WireCheckError(f"no layout at {gds}")
     magic = shutil.which("magic")
@@ -54,6 +54,7 @@ def extract(gds, cell, kit, folder):
         "select top cell",
         "extract all",
         "ext2spice lvs",
+        *(["ext2spice hierarchy off"] if flat else []),
         f"ext2spice -o {out.name}",
         "quit -noprompt",
     ]) + "\n")
