@@ -8,7 +8,7 @@ PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_r
             enable equalisers strobe_buffer slave_latch sr_latch cs_cap
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout netlist prelayout pictures test wirecheck layoutcheck pairs signoff clean
+.PHONY: all layout netlist prelayout pictures test wirecheck layoutcheck pairs budget signoff clean
 
 all: layout netlist
 
@@ -43,6 +43,11 @@ pairs: layout
 	cells="$$($(PYTHON) -m pretrack.pairs --list)" && signoff extract signoff/primitives.toml -j 2 $$cells
 	cells="$$($(PYTHON) -m pretrack.pairs --list-own)" && signoff extract signoff/comparator.toml $$cells
 	$(PYTHON) -m pretrack.pairs --all
+
+# Wiring of the own cells against the comparator's budget
+budget: layout
+	cells="$$($(PYTHON) -c 'from pretrack.own import OWN; print(*OWN)')" && signoff extract signoff/comparator.toml -j 2 $$cells \
+	  && $(PYTHON) -m pretrack.budget $$cells
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

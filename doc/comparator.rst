@@ -825,6 +825,12 @@ after the strobe at ss_125 (transients of the schematic and of the pre-layout ne
 loaded past their budget. The study's slopes
 are straight lines from one step a net, and no regen or kick case covers RD.
 
+``make budget`` extracts the own cells and judges each of their nets against this table with
+``python3 -m pretrack.budget``. A port is judged under the name of the comparator net that it is tied to (INP of
+slave_latch is MP), and the capacitance from MP to MN is left out of their 4 fF because it has a budget of its
+own. The figure of a port net covers only the cell's own share, so the wiring of the block must still fit in the
+rest of that net's budget.
+
 Systematic offset
 ^^^^^^^^^^^^^^^^^
 
