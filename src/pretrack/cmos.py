@@ -12,9 +12,9 @@ from .rows import GAP, NARROW, NARROW_GAP
 # its 0.7 um spacing unless the two markers stay apart
 STEP_GAP = NARROW_GAP
 END = 0.7
-CLEAR = 0.45
+CLEAR = 0.35
 TRACK = 0.32
-PITCH = 0.6
+PITCH = 0.5
 PAD = 0.16
 STUB = 0.115
 # Verticals of two nets closer than this cannot share a height in the channel
@@ -23,7 +23,7 @@ COLUMN = 0.45
 SPACE = 0.3
 # Channel between the p-tap ring and the n-tap ring, enough for the n-well's spacing to the p-tap
 WELL_OVERLAP = 0.5
-CHANNEL_MIN = 2.0
+CHANNEL_MIN = 1.0
 BAR = 0.25
 # Jogs of the two paired nets at the axis, apart by a pad and its spacing
 CROSS_FIRST = 0.3
@@ -375,7 +375,8 @@ class CmosCell:
         for run in runs:
             chosen = {index for index, finger in enumerate(run) if finger.device in self.stubs}
             if not chosen:
-                chosen = {len(run) // 2} if len(run) % 2 else {len(run) // 2 - 1, len(run) // 2}
+                # A mirrored cell keeps both middle fingers of an even run, so that its stubs mirror too
+                chosen = {len(run) // 2} if len(run) % 2 or not self.cross else {len(run) // 2 - 1, len(run) // 2}
             for index, finger in enumerate(run):
                 finger.stub = index in chosen
 

@@ -7,7 +7,7 @@ from .sizes import OWN_CELLS
 # that many fingers, alternately flipped, whose parallel sum is its width.
 PLANS = {
     "enable": {
-        "nrow": ["MN2", "MN1", "MN4", "MN3", "MN5"],
+        "nrow": ["MN1", "MN2", "MN4", "MN3", "MN5"],
         "prow": ["MP1", "MP2"],
         "split": {"MN5": 4},
     },
@@ -17,8 +17,8 @@ PLANS = {
         "flips": ["MN1", "MP1", "MP2"],
     },
     "strobe_buffer": {
-        "nrow": ["MN1", "MN3", "MN2", "MN4", "MN5", "MN7"],
-        "prow": ["MP1", "MP3", "MP2", "MP4", "MP5", "MP7"],
+        "nrow": ["MN3", "MN2", "MN1", "MN4", "MN5", "MN7"],
+        "prow": ["MP3", "MP2", "MP1", "MP4", "MP5", "MP7"],
     },
     "slave_latch": {
         "nrow": ["MN4", "MN2", "MN1", "MN3", "MN5"],
