@@ -20,7 +20,18 @@ The user guide of the library, with the parameters, the benches, the paired capa
 
 ## Comparator
 
-The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and five CMOS cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. The idle benches (benches/idle_current.spice, idle_wake.spice and idle_startup.spice) give the supply current while EN is low, the first decision after a long idle and the first decisions after power-up, and run outside sign-off through `python3 -m pretrack.idle`. Only the schematic exists so far. The user guide, with the timing, the sizing equations and the results, is doc/comparator.rst.
+The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and six cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. The idle benches (benches/idle_current.spice, idle_wake.spice and idle_startup.spice) give the supply current while EN is low, the first decision after a long idle and the first decisions after power-up, and run outside sign-off through `python3 -m pretrack.idle`. The own cells are drawn by a CMOS row generator (src/pretrack/cmos.py, plans in src/pretrack/own.py): an NMOS row inside a p-tap ring below a PMOS row in an n-well with an n-tap ring, gates meeting in a channel between the rings, neighbouring gates joined in poly, and the slave latch drawn mirror-symmetric about its own axis. Each is DRC and LVS clean and extracted in `signoff run signoff/comparator.toml`.
+
+| Own cell | Ports | Area (um2) |
+|---|---|---|
+| enable | EN ENB ENI RD BG MS VDD VSS | 253.68 |
+| equalisers | X1 X2 MN MP ENB ENI VDD VSS | 84.26 |
+| strobe_buffer | STROBE STP STB CLKS VDD VSS | 302.69 |
+| slave_latch | CLK INP INN SB RB VDD VSS | 216.69 |
+| sr_latch | SB RB Q QB VDD VSS | 126.15 |
+| cs_cap | CS VSS | 259.27 |
+
+The areas are the figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit 5ff7a0f (2026-12-25). The comparator itself is not laid out yet. The user guide, with the timing, the sizing equations, the results and the own cell layouts, is doc/comparator.rst.
 
 ![diff_pair](doc/diff_pair.png)
 
@@ -44,13 +55,13 @@ make test
 
 The tests run on one worker for each core that the process may use (pytest-xdist; `make test JOBS=N` sets the count). A run that several tests compare, such as the hand figures of the sizing module or the kickback bench at tt_27, is made once for the session. Each search of the offset, memory and icmr benches runs in one ngspice transient.
 
-`make layout` draws the cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make layoutcheck` runs the guard-ring, dummy and n-well check on every built GDS, `make wirecheck` runs the rings' own connectivity match, `make prelayout` writes build/prelayout/comparator.spice, the comparator schematic with the extracted netlists of its seven primitives and a routing allowance of capacitors (src/pretrack/prelayout.py), which `signoff sim signoff/comparator.toml BENCH -D netlist=build/prelayout` simulates, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
+`make layout` draws the primitives and the own cells into build/, `make netlist` netlists the xschem schematics into cells/ and benches/, `make layoutcheck` runs the guard-ring, dummy and n-well check on every built GDS, `make wirecheck` runs the rings' own connectivity match, `make budget` prints the wiring of each own cell against the wiring budget of doc/comparator.rst (src/pretrack/budget.py), `make prelayout` writes build/prelayout/comparator.spice, the comparator schematic with the extracted netlists of its seven primitives and a routing allowance of capacitors (src/pretrack/prelayout.py), which `signoff sim signoff/comparator.toml BENCH -D netlist=build/prelayout` simulates, and `make pictures` renders the layout pictures in doc/ with `klayout -zz`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests and every sign-off configuration, and prints signoff/pending with the time of each step.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| src/pretrack/ | kit rules, the Magic writer, the primitives, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, the noise sizing and bench, and the idle benches |
+| src/pretrack/ | kit rules, the Magic writer, the rings and rows, the primitives, the CMOS row generator and the own cells, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, the noise sizing and bench, and the idle benches |
 | xschem/ | schematics, symbols and testbenches, with the scripts that write the regular ones (variants.py and the bench writers, one for each bench, with benchwriter.py) |
 | cells/ | netlists of every cell, written by xschem |
 | benches/ | bench decks, netlisted from the testbenches, and the idle decks, written as plain SPICE |
