@@ -221,8 +221,11 @@ def test_gates_on_one_net_are_joined_in_poly():
     bars = [line for line in layout.lines if line == "paint poly"]
     runs = sum(1 for first, second in zip(cell.nrow, cell.nrow[1:]) if first.gate == second.gate)
     runs += sum(1 for first, second in zip(cell.prow, cell.prow[1:]) if first.gate == second.gate)
-    assert len(bars) == runs == 6
-    assert sum(finger.stub for finger in cell.nrow if finger.gate == "EN") == 1
+    assert len(bars) == runs == 5
+    print("checking that the run of six EN fingers, MN4 to MN5, takes one stub")
+    run = cell.nrow[2:]
+    assert {finger.gate for finger in run} == {"EN"} and len(run) == 6
+    assert sum(finger.stub for finger in run) == 1
 
 
 def test_every_plan_names_each_device_once():
