@@ -117,8 +117,7 @@ class CmosCell:
     change tracks at the axis.
     """
 
-    def __init__(self, name, spec, nrow=(), prow=(), split=None, flips=(), cross=None, stubs=None, gaps=None,
-                 kit=None):
+    def __init__(self, name, spec, nrow=(), prow=(), split=None, flips=(), cross=None, stubs=None, kit=None):
         self.name = name
         self.kit = kit or Kit()
         self.ports = list(spec["ports"])
@@ -147,7 +146,6 @@ class CmosCell:
             self.kit.device(finger.finger.model, finger.finger.w, finger.finger.l)
         self.cross = cross
         self.stubs = set(stubs or ())
-        self.gaps = gaps or {}
         bodies = {devices[d]["b"] for d in nrow}
         self.nring = bodies.pop() if bodies else None
         if bodies:
@@ -159,8 +157,8 @@ class CmosCell:
 
     # Placement
 
-    def widths(self, fingers, row):
-        extra = self.gaps.get(row, {})
+    @staticmethod
+    def widths(fingers):
         positions = []
         x = 0.0
         for index, finger in enumerate(fingers):
@@ -168,15 +166,15 @@ class CmosCell:
             if index + 1 < len(fingers):
                 neighbour = fingers[index + 1].finger.w
                 step = neighbour != finger.finger.w or min(neighbour, finger.finger.w) < NARROW
-                x += finger.finger.width + (STEP_GAP if step else GAP) + extra.get(index, 0.0)
+                x += finger.finger.width + (STEP_GAP if step else GAP)
             else:
                 x += finger.finger.width
         return positions, x
 
     def layout(self):
         layout = Layout(self.name)
-        nx, nwidth = self.widths(self.nrow, "n")
-        px, pwidth = self.widths(self.prow, "p")
+        nx, nwidth = self.widths(self.nrow)
+        px, pwidth = self.widths(self.prow)
         inner = max(nwidth, pwidth) + 2 * END
         self.axis = axis = RING_WIDTH + inner / 2
         for fingers, xs, width in ((self.nrow, nx, nwidth), (self.prow, px, pwidth)):
@@ -188,35 +186,19 @@ class CmosCell:
         bottom, top = {}, {}
         channel = []
         ties = {"n": [], "p": []}
-        for finger in self.nrow:
-            for side in ("left", "right"):
-                net = getattr(finger, side)
-                column = (finger, side)
-                if net == self.nring:
-                    ties["n"].append(column)
-                else:
-                    bottom.setdefault(net, []).append(column)
-        for finger in self.prow:
-            for side in ("left", "right"):
-                net = getattr(finger, side)
-                column = (finger, side)
-                if net == self.pring:
-                    ties["p"].append(column)
-                else:
-                    top.setdefault(net, []).append(column)
-        self.join_gates(self.nrow)
-        self.join_gates(self.prow)
-        for finger in self.nrow:
-            if finger.stub:
-                channel.append(Pin(finger.gate, finger.gate_pad().cx, "bottom", "gate"))
-        for finger in self.prow:
-            if finger.stub:
-                channel.append(Pin(finger.gate, finger.gate_pad().cx, "top", "gate"))
+        for row, ring, pins, tied, side in ((self.nrow, self.nring, bottom, ties["n"], "bottom"),
+                                            (self.prow, self.pring, top, ties["p"], "top")):
+            for finger in row:
+                for edge in ("left", "right"):
+                    net = getattr(finger, edge)
+                    (tied if net == ring else pins.setdefault(net, [])).append((finger, edge))
+            self.join_gates(row)
+            channel += [Pin(finger.gate, finger.gate_pad().cx, side, "gate") for finger in row if finger.stub]
+
         # Nets that leave their region meet in the channel
         gate_nets = {pin.net for pin in channel}
         links = {"n": {}, "p": {}}
-        for region, pins, row, other, ring in (("n", bottom, self.nrow, top, self.pring),
-                                               ("p", top, self.prow, bottom, self.nring)):
+        for region, pins, row, other in (("n", bottom, self.nrow, top), ("p", top, self.prow, bottom)):
             for net in sorted(pins, key=lambda n: (round(abs(self.centre(pins[n]) - axis), 3), self.centre(pins[n]))):
                 if (net in gate_nets or net in other) and net not in links[region]:
                     facing = [(pin.x, pin.net) for pin in channel if pin.side != ("bottom" if region == "n" else "top")]
@@ -286,11 +268,11 @@ class CmosCell:
             layout.device(finger.finger.model, f"{finger.device}_{int(round(finger.x * 1000))}", *finger.origin,
                           parameters)
         if self.nrow:
-            self.nring_outer = draw_ring(layout, self.nring_box, bare=("top",) if self.prow else ())
+            draw_ring(layout, self.nring_box, bare=("top",) if self.prow else ())
         if self.prow:
             well = self.pring_box.grow(RING_WIDTH + WELL_OVERLAP)
             layout.paint("nwell", well)
-            self.pring_outer = draw_ring(layout, self.pring_box, tap="mvnsd", contact="mvnsc",
+            draw_ring(layout, self.pring_box, tap="mvnsd", contact="mvnsc",
                                          bare=("bottom",) if self.nrow or channel_tracks else ())
         self.draw_bars(layout, self.nrow, top_side=True)
         self.draw_bars(layout, self.prow, top_side=False)
@@ -371,7 +353,6 @@ class CmosCell:
                 runs[-1].append(finger)
             else:
                 runs.append([finger])
-        self.runs = getattr(self, "runs", []) + [run for run in runs if len(run) > 1]
         for run in runs:
             chosen = {index for index, finger in enumerate(run) if finger.device in self.stubs}
             if not chosen:
