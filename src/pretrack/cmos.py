@@ -273,7 +273,7 @@ class CmosCell:
             well = self.pring_box.grow(RING_WIDTH + WELL_OVERLAP)
             layout.paint("nwell", well)
             draw_ring(layout, self.pring_box, tap="mvnsd", contact="mvnsc",
-                                         bare=("bottom",) if self.nrow or channel_tracks else ())
+                      bare=("bottom",) if self.nrow or channel_tracks else ())
         self.draw_bars(layout, self.nrow, top_side=True)
         self.draw_bars(layout, self.prow, top_side=False)
 
