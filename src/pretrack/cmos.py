@@ -16,6 +16,8 @@ CLEAR = 0.35
 TRACK = 0.32
 PITCH = 0.5
 PAD = 0.16
+MCON = 0.17
+MCON_SPACE = 0.19
 STUB = 0.115
 # Verticals of two nets closer than this cannot share a height in the channel
 COLUMN = 0.45
@@ -108,8 +110,8 @@ def expand(devices, order, split, flips):
 class CmosCell:
     """NMOS fingers inside a p-tap ring below, PMOS fingers in an n-well with an n-tap ring above.
 
-    Source and drain columns run to met2 tracks on the outer side of their
-    row, gates to met2 tracks in the channel between the two rings, whose
+    Source and drain columns run in met1 to li tracks on the outer side of their
+    row, gates to li tracks in the channel between the two rings, whose
     facing sides carry no met1 so that met1 crosses them. A net that the two
     sides share meets in the channel, through a met1 link in a gap of each row.
     Neighbouring fingers on one gate net are joined in poly. A mirrored cell
@@ -302,14 +304,14 @@ class CmosCell:
         for tracks in (bottom_tracks, top_tracks):
             for track in tracks:
                 for net, x0, x1 in track.spans:
-                    layout.paint("metal2", Rect(x0, track.y - TRACK / 2, x1, track.y + TRACK / 2))
+                    layout.paint("locali", Rect(x0, track.y - TRACK / 2, x1, track.y + TRACK / 2))
 
         # Channel: gates, links and tracks
         for pin in channel:
             self.draw_channel_pin(layout, pin, bottom_tracks, top_tracks, channel_tracks)
         for track in channel_tracks:
             for net, x0, x1 in track.spans:
-                layout.paint("metal2", Rect(x0, track.y - TRACK / 2, x1, track.y + TRACK / 2))
+                layout.paint("locali", Rect(x0, track.y - TRACK / 2, x1, track.y + TRACK / 2))
         if self.cross:
             self.draw_cross(layout, channel_tracks)
         self.check_verticals()
@@ -554,8 +556,12 @@ class CmosCell:
             self.verticals.append((net, rect))
 
     def via(self, layout, net, x, y):
-        layout.via1(x, y)
-        self.vias.append((net, round(x, 3), round(y, 3)))
+        """A met1 pad on an li track, with an mcon unless one of the same net stands too close for a second."""
+        x, y = round(x, 3), round(y, 3)
+        layout.paint("metal1", Rect(x - PAD, y - PAD, x + PAD, y + PAD))
+        if not any(other == net and y2 == y and abs(x2 - x) < MCON + MCON_SPACE for other, x2, y2 in self.vias):
+            layout.paint("viali", Rect(x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2))
+        self.vias.append((net, x, y))
 
     def bridge(self, layout):
         """Join pads of one net on one track that stand closer than the met1 spacing allows."""
@@ -586,14 +592,13 @@ class CmosCell:
             ring = self.pring_box
             layout.port(name, "metal1", Rect(self.axis - 0.2, ring.y1 + 0.2, self.axis + 0.2, ring.y1 + 0.6))
             return
-        for region in ("channel", "bottom", "top"):
-            for track in tracks[region]:
-                for net, x0, x1 in track.spans:
-                    if net in (name, f"{name}:L"):
-                        x = (x0 + x1) / 2
-                        layout.port(name, "metal2", Rect(x - 0.15, track.y - 0.15, x + 0.15, track.y + 0.15))
-                        return
-        raise RoutingError(f"{self.name}: port {name} has no track")
+        # On the met1 pad of one of its contacts, in the channel where it has one
+        channel = {track.y for track in tracks["channel"]}
+        contacts = [(x, y) for net, x, y in self.vias if net == name]
+        if not contacts:
+            raise RoutingError(f"{self.name}: port {name} has no track")
+        x, y = min(contacts, key=lambda contact: (contact[1] not in channel, contact[0], contact[1]))
+        layout.port(name, "metal1", Rect(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
 
     def netlist(self):
         """SPICE subcircuit from the device table, one line a device."""
