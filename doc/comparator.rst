@@ -872,14 +872,15 @@ Own cell layouts
 The CMOS cells of the comparator are drawn by one generator, ``CmosCell`` in src/pretrack/cmos.py, from the
 device table of src/pretrack/sizes.py that their schematics are checked against. Each cell is an NMOS row inside
 a closed p-tap ring below a PMOS row inside an n-well with a closed n-tap ring, and every finger is the kit's
-nf=1 device (the PMOS drawn turned, with its gate contact below). Sources and drains run in met1 to met2 tracks
-on the outer side of their row, or straight to the ring where they sit on the ring's net (VSS for NMOS, the
-n-well's net for PMOS). Gates run in met1 to met2 tracks in the channel between the two rings, whose facing
+nf=1 device (the PMOS drawn turned, with its gate contact below). Sources and drains run in met1 to li tracks on
+the outer side of their row, or straight to the ring where they sit on the ring's net (VSS for NMOS, the
+n-well's net for PMOS). Gates run in met1 to li tracks in the channel between the two rings, whose facing
 sides carry tap and li but no met1, so that met1 crosses them. A net that both sides of the channel use meets
 there through a met1 link in a gap of each row. Neighbouring fingers on one gate net are joined in poly at their
 gate heads, and one of them (both middle ones in a mirrored cell) takes the stub. The channel tracks are packed
 by a left-edge search under the rule that a net coming from the PMOS side lies above one coming from the NMOS
-side in the same column, and a plan whose rule has no order is refused.
+side in the same column, and a plan whose rule has no order is refused. The cells keep to li and met1, so that the block can run met2
+over them, and each port is labelled on the met1 pad of one of its contacts.
 
 Fingers stand 0.6 um apart, and 1.1 um where their widths differ or one is narrower than 0.6 um, because
 such neighbours leave notches in the thick-oxide marker that fail its 0.7 um spacing (hvi.2a). A device wider
@@ -900,7 +901,7 @@ at the axis. You draw the cells with the primitives:
 Every own cell is a cell of signoff/comparator.toml, checked for DRC in Magic's full rules and the KLayout
 deck, for LVS against its xschem netlist with pins and sizes, and extracted with C parasitics. The figures
 below are from ``signoff run signoff/comparator.toml --only drc,lvs,pex`` on the cells of commit
-5ff7a0f, 2026-12-25.
+e7eaacc, 2026-12-25.
 
 =============  ==========================  ========================  ===========  =====  =====  =====
 Cell           NMOS row, left to right     PMOS row, left to right   Area (um2)   DRC    LVS    PEX
@@ -944,46 +945,46 @@ sit on MP3 and MP4, away from the axis, so that no other vertical passes the cro
 every shape maps onto one of its own kind (tests/test_cmos.py).
 
 ``make pairs`` judges the paired nets of the extracted slave latch by the paired-difference figure of the
-primitives against 0.05 fF. On the cells of commit 5ff7a0f the worst is -0.0190 fF (SB to P1 against RB to P2), and the
-total capacitances of SB and RB differ by -0.0059 fF. The first version, whose second net crossed over a
+primitives against 0.05 fF. On the cells of commit e7eaacc the worst is -0.0232 fF, the difference of the total capacitances of SB
+and RB. The first version, whose second net crossed over a
 single middle track while the first went straight up the axis, read +0.0491 fF (total RB against total SB).
 
 Wiring against the budget
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make budget`` on the cells of commit 5ff7a0f gives the figures below. Each is the cell's own share of
+``make budget`` on the cells of commit e7eaacc gives the figures below. Each is the cell's own share of
 the net, the whole of an inner net.
 
 ==============  ==============  ============  ===========  ========
 Cell            Net             Figure (fF)   Budget (fF)  Verdict
 ==============  ==============  ============  ===========  ========
-enable          ENB             5.39          10           met
-enable          ENI             3.27          1.5          over
-enable          RD              0.60          2            met
-enable          BG              0.60          10           met
-enable          MS              2.37          10           met
-equalisers      MN, MP          0.33, 0.38    4            met
-equalisers      ENB             0.96          10           met
-equalisers      ENI             1.26          1.5          met
-equalisers      MP to MN        0.16          1            met
-equalisers      MP against MN   +0.054        0.3          met
-strobe_buffer   STP             5.80          10           met
-strobe_buffer   STB             3.66          10           met
-strobe_buffer   CLKS            3.30          10           met
+enable          ENB             4.98          10           met
+enable          ENI             3.16          1.5          over
+enable          RD              0.59          2            met
+enable          BG              0.59          10           met
+enable          MS              2.38          10           met
+equalisers      MN, MP          0.31, 0.36    4            met
+equalisers      ENB             0.91          10           met
+equalisers      ENI             1.24          1.5          met
+equalisers      MP to MN        0.15          1            met
+equalisers      MP against MN   +0.059        0.3          met
+strobe_buffer   STP             5.70          10           met
+strobe_buffer   STB             3.79          10           met
+strobe_buffer   CLKS            3.32          10           met
 strobe_buffer   SB1             6.68          2            over
-strobe_buffer   D1              4.32          2            over
-strobe_buffer   D2              3.90          2            over
-slave_latch     CLKS            5.80          10           met
-slave_latch     MP, MN          0.85, 0.85    4            met
-slave_latch     SB, RB          6.54, 6.54    10           met
-slave_latch     P1, P2          3.28, 3.28    2            over
-slave_latch     T               2.37          2            over
-slave_latch     MP to MN        0.003         1            met
+strobe_buffer   D1              4.36          2            over
+strobe_buffer   D2              3.80          2            over
+slave_latch     CLKS            5.71          10           met
+slave_latch     MP, MN          0.81, 0.81    4            met
+slave_latch     SB, RB          6.48, 6.50    10           met
+slave_latch     P1, P2          3.14, 3.14    2            over
+slave_latch     T               2.32          2            over
+slave_latch     MP to MN        0.002         1            met
 slave_latch     MP against MN   0.000         0.3          met
-sr_latch        SB, RB          1.51, 1.55    10           met
-sr_latch        OUTP            4.97          5            met
-sr_latch        OUTN            5.23          5            over
-sr_latch        N1, N2          0.76, 1.20    2            met
+sr_latch        SB, RB          1.47, 1.52    10           met
+sr_latch        OUTP            4.89          5            met
+sr_latch        OUTN            5.21          5            over
+sr_latch        N1, N2          0.74, 1.16    2            met
 ==============  ==============  ============  ===========  ========
 
 Eight figures are over their budget. The inner nets of the strobe buffer and of the slave latch, and the share
@@ -991,7 +992,7 @@ of ENI in the enable cell, each cross the channel between the two rings: a net t
 side and a gate join needs two links of about 4 um through the rows and the ring sides and a channel track, so
 about 10 um of wire even when its devices stand one above the other, and at about 0.1 fF/um of met1 and met2
 over field, with its pads and crossings, a net that crosses the channel starts at about 2 fF. SB1 joins two
-drains and four gates. Four layouts were extracted (build runs of 2026-12-25, figures in fF; a dash is a net
+drains and four gates. Five layouts were extracted (build runs of 2026-12-25, figures in fF; a dash is a net
 that was not extracted in that run):
 
 ======================================================  =====  =====  =====  =====  ============  =====  =====
@@ -1002,6 +1003,7 @@ first draw                                              8.11   4.39   3.97   3.3
 channel 1 um, track pitch 0.5 um, clearances 0.35 um    8.04   4.34   3.92   3.28   -             2.37   5.23
 rows in signal order, one stub for a poly run (kept)    6.68   4.32   3.90   3.28   4.53          2.37   5.23
 wide devices split to lower the rows (not kept)         7.57   4.38   3.38   -      4.86          -      -
+tracks in li in place of met2 (kept)                    6.68   4.36   3.80   3.14   4.40          2.32   5.21
 ======================================================  =====  =====  =====  =====  ============  =====  =====
 
 These misses load the nets whose sensitivities set the budget: ENI the tail settling (+1.2 %/fF at ss_125) and

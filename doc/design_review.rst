@@ -311,8 +311,8 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        -0.059 and -0.052 mV at tt_27, ss_125 and ff_m40 (fine offset bench, 0.39 uV), almost all of it from
        the load array. The slave latch is drawn mirror-symmetric about its own axis (step 7,
        tests/test_cmos.py, test_slave_latch_is_mirror_symmetric_apart_from_the_crossing), and ``make pairs``
-       judges its paired nets against 0.05 fF: -0.019 fF at worst (SB to P1 against RB to P2) and 0.000 fF
-       between its inputs, on the cells of commit 5ff7a0f. Its place on the core's axis and the wiring table
+       judges its paired nets against 0.05 fF: -0.023 fF at worst (total SB against total RB) and 0.000
+       fF between its inputs, on the cells of commit e7eaacc. Its place on the core's axis and the wiring table
        of the whole block follow with the layout (step 8).
    * - 19
      - ENI's capacitance sets the lead and its coupling sets the kick. At ss_125, 2 fF more on ENI takes tail
@@ -328,8 +328,8 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        pre-layout kick reads 9.57 mV at ff_m40 and settled 0.954 or more at the nine corners (study run of
        2026-12-25). The wiring budget in the comparator guide gives ENI 1.5 fF and the switching nets 0.1 fF in
        all to each input; the wiring table of the layout (step 8) is judged against it. The drawn own cells
-       already put 3.27 fF of ENI in the enable cell and 1.26 fF in the equalisers (``make budget`` on commit
-       5ff7a0f), a listed miss of step 7 that the extracted comparator is judged with.
+       already put 3.16 fF of ENI in the enable cell and 1.24 fF in the equalisers (``make budget`` on commit
+       e7eaacc), a listed miss of step 7 that the extracted comparator is judged with.
    * - 20
      - The energy budget does not close. Fifteen fF on each of the eight switching nets adds 1.15 pJ and the
        CMOS cells' internal nets with OUTP and OUTN 0.18 pJ more, so a 3.8 pJ schematic ends at 5.13 pJ.
@@ -340,8 +340,8 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        its allowance it reads 5.75 pJ at ff_125, against 4.85 pJ on the schematic. After step 6 the schematic
        reads 3.79 pJ at ff_125 (sign-off run of 2026-12-25), under the 3.8 pJ target and over the 3.5 pJ
        aim, and the pre-layout netlist 4.87 pJ. The drawn own cells miss the 2 fF of their inner nets (SB1
-       6.68, D1 4.32, D2 3.90, P1 and P2 3.28, T 2.37 fF, ``make budget`` on commit 5ff7a0f), 11.8 fF over in
-       all, which the study's slopes of 7.1 to 19.9 fJ/fF put at 0.08 to 0.24 pJ more after extraction (step 8).
+       6.68, D1 4.36, D2 3.80, P1 and P2 3.14, T 2.32 fF, ``make budget`` on commit e7eaacc), 11.4 fF over in
+       all, which the study's slopes of 7.1 to 19.9 fJ/fF put at 0.08 to 0.23 pJ more after extraction (step 8).
    * - 21
      - The CI count is about half of what the benches run: each offset decision was two cycles, so the offset
        rows were 7,920 cycles and the half-width fault another 7,920, about 18,700 in all, and CI on two cores

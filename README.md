@@ -31,7 +31,7 @@ The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.s
 | sr_latch | SB RB Q QB VDD VSS | 126.15 |
 | cs_cap | CS VSS | 259.27 |
 
-The areas are the figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit 5ff7a0f (2026-12-25). The comparator itself is not laid out yet. The user guide, with the timing, the sizing equations, the results and the own cell layouts, is doc/comparator.rst.
+The areas are the figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit e7eaacc (2026-12-25). The comparator itself is not laid out yet. The user guide, with the timing, the sizing equations, the results and the own cell layouts, is doc/comparator.rst.
 
 ![diff_pair](doc/diff_pair.png)
 
