@@ -59,6 +59,7 @@ class Layout:
         self.cell = cell
         self.lines = []
         self.ports = []
+        self.pins = {}
         self.instances = 0
 
     def box(self, rect):
@@ -86,6 +87,7 @@ class Layout:
         if name in self.ports:
             raise ValueError(f"port {name} is labelled twice in {self.cell}")
         self.ports.append(name)
+        self.pins[name] = (layer, rect)
         self.box(rect)
         self.lines.append(f"label {name} FreeSans 0.2um 0 0 0 center {layer}")
         self.lines.append(f"port make {len(self.ports)}")
