@@ -67,7 +67,7 @@ def test_net_inside_and_net_past(tmp_path, capsys):
         assert line_of(lines, net).word == "no budget"
     code, out = run(capsys, ["equalisers", "--extracted", str(folder)])
     assert code == 1
-    assert out.splitlines()[-1] == "BUDGET FAIL: 1 cells, 5 passed, 1 failed (in equalisers), 4 without a budget"
+    assert out.splitlines()[-1] == "BUDGET FAIL: 1 cells, 8 passed, 1 failed (in equalisers), 4 without a budget"
 
 
 def test_figure_is_hand_sum(tmp_path):
@@ -116,7 +116,7 @@ def test_ports_take_block_names(tmp_path, capsys):
     assert line_of(lines, "difference total MP against total MN").value == pytest.approx(-0.05, abs=1e-9)
     code, out = run(capsys, ["slave_latch", "--extracted", str(folder)])
     assert code == 0
-    assert out.splitlines()[-1].startswith("BUDGET PASS: 1 cells, 10 passed, 0 failed")
+    assert out.splitlines()[-1].startswith("BUDGET PASS: 1 cells, 13 passed, 0 failed")
 
 
 # Inputs that must fail
@@ -171,3 +171,40 @@ def test_cell_outside_block_fails(tmp_path):
     lines = judge(folder, "diff_pair")
     assert [line.word for line in lines] == ["FAIL"]
     assert "no subcircuit diff_pair" in lines[0].text
+
+
+# The whole block
+
+def block_case(tmp_path):
+    folder = tmp_path / "extracted"
+    shutil.copytree(CASES / "budget_block", folder)
+    return folder
+
+
+def test_block_figures_less_the_primitives_against_hand_sums(tmp_path):
+    print("checking the block's own wiring: the extracted block less each primitive extracted alone")
+    folder = block_case(tmp_path)
+    lines = judge(folder, "comparator")
+    mn, mp = line_of(lines, "MN"), line_of(lines, "MP")
+    # MN: 3.0 + 1.1 + 0.2 + 0.4 in the block, less 1.0 (cascode), 0.9 + 0.3 (latch) and 0.5 (load), less the
+    # 0.2 fF left of the MP to MN coupling, which has its own budget
+    assert mn.value == pytest.approx(1.8, abs=1e-9)
+    assert mp.value == pytest.approx(2.2, abs=1e-9)
+    assert line_of(lines, "ENI").value == pytest.approx(0.6, abs=1e-9)
+    assert line_of(lines, "ENI").word == "PASS"
+    assert line_of(lines, "coupling MP to MN").value == pytest.approx(0.2, abs=1e-9)
+    difference = line_of(lines, "difference total MP against total MN")
+    assert difference.value == pytest.approx(0.4, abs=1e-9) and difference.word == "FAIL"
+    print("checking an own cell's inner net in the flat block takes its cell's budget")
+    inner = line_of(lines, "T")
+    assert inner.value == pytest.approx(2.5, abs=1e-9) and inner.word == "FAIL"
+    assert line_of(lines, "RD").value == pytest.approx(0.3, abs=1e-9)
+
+
+def test_block_without_a_primitive_extraction_fails(tmp_path):
+    print("checking that the block fails when a primitive's own extraction is missing")
+    folder = block_case(tmp_path)
+    (folder / "latch_pair.spice").unlink()
+    lines = judge(folder, "comparator")
+    assert [line.word for line in lines] == ["FAIL"]
+    assert "latch_pair" in lines[0].text

@@ -19,7 +19,7 @@ from .sizes import COMPARATOR
 NAME = "comparator"
 GAP = 2.0
 # Room between the core and the CMOS column for the spines of the nets that join them
-SIDE_GAP = 16.0
+SIDE_GAP = 19.0
 # Metal widths and pads of the block's own wiring
 WIRE = 0.3
 PAD = {"metal1": 0.32, "metal2": 0.4, "metal3": 0.5, "metal4": 0.5}
@@ -30,8 +30,10 @@ LEVEL = {"metal1": 1, "metal2": 2, "metal3": 3, "metal4": 4}
 VIAS = {1: "via1", 2: "via2", 3: "via3"}
 
 # Matched core from top to bottom, on one axis
-CORE = ["xload", "xequalisers", "xcascode", "xlatch", "xslave", "xinput", "xcs", "xsteer", "xmirror", "xbias"]
-# CMOS column beside it: (instance, the core instance whose top it lines up with)
+CORE = ["xload", "xequalisers", "xcascode", "xlatch", "xslave", "xinput", "xcs", "xsteer", "xmirror"]
+# CMOS column beside it: (instance, the core instance whose top it lines up with). The bias array sits
+# right of the enable cell, turned over so that its RD end faces the bias switch at the same height, because
+# RD is the one net whose budget (2 fF) a run down the core would spend many times over.
 SIDE = [("xenable", "xcascode"), ("xsr", "xslave"), ("xstrobe", "xsteer")]
 
 
@@ -50,13 +52,19 @@ class Placed:
     axis: float = 0.0
     x: float = 0.0
     y: float = 0.0
+    flip: bool = False
 
     def point(self, x, y):
-        return round(self.x + x, 3), round(self.y + y, 3)
+        return round(self.x - x if self.flip else self.x + x, 3), round(self.y + y, 3)
+
+    def rect(self, rect):
+        if self.flip:
+            return Rect(self.x - rect.x1, self.y + rect.y0, self.x - rect.x0, self.y + rect.y1)
+        return rect.move(self.x, self.y)
 
     @property
     def outline(self):
-        return self.box.move(self.x, self.y)
+        return self.rect(self.box)
 
 
 @dataclass
@@ -103,7 +111,21 @@ def place(placed):
         item = placed[name]
         item.x = round(right + SIDE_GAP - item.box.x0, 3)
         item.y = round(placed[beside].outline.y1 - item.box.y1, 3)
+
+    # Bias array, turned over, its A2 level with the enable cell's RD
+    bias, enable = placed["xbias"], placed["xenable"]
+    bias.flip = True
+    _, _, rd = pick(enable, "RD", 0.0)
+    _, a2 = pick_local(bias, "A2")
+    bias.x = round(enable.outline.x1 + GAP + bias.box.x1, 3)
+    bias.y = round(rd - a2, 3)
     return right
+
+
+def pick_local(item, port):
+    """The labelled point of a port in the cell's own coordinates."""
+    layer, rect = item.layout.pins[port]
+    return rect.cx, rect.cy
 
 
 def contacts(item, port):
@@ -127,9 +149,12 @@ def contacts(item, port):
     return [(layer, *item.point(x, y)) for layer, x, y in found]
 
 
+# Jogs that run on across the core to here, past the X spines
+BALANCE = 7.7
+
 # Routes: each net's met3 spine (None for a net that runs straight to its pins), and its pins as
-# (instance, port, x to pick the nearest contact, options). Options: detour, a met3 step from the contact
-# before the met4 jog; edge, a block port on that side at the jog's height.
+# (instance, port, where to pick the nearest contact, options). Options: detour, a step from the contact
+# before the met4 jog; edge, a block port on that side at the jog's height; balance, a jog run on to that x.
 ROUTES = {
     "MP": (-4.0, [("xload", "B2", -7.6, {}), ("xequalisers", "MP", 1.2, {"detour": 0.9}),
                   ("xcascode", "D2", -1.3, {}), ("xlatch", "D2", -5.9, {}), ("xslave", "INP", -2.5, {})]),
@@ -137,32 +162,35 @@ ROUTES = {
                  ("xlatch", "D1", 5.9, {}), ("xslave", "INN", 2.5, {})]),
     "X1": (-7.035, [("xequalisers", "X1", -0.9, {}), ("xcascode", "S1", -3.0, {}), ("xinput", "D1", -7.0, {})]),
     "X2": (7.035, [("xequalisers", "X2", 0.9, {}), ("xcascode", "S2", 3.0, {}), ("xinput", "D2", 7.0, {})]),
-    "INP": (None, [("xinput", "G1", -1.1, {"edge": "left"})]),
-    "INN": (None, [("xinput", "G2", 1.1, {"edge": "left"})]),
-    "LS": (15.5, [("xlatch", "S", 6.3, {}), ("xsteer", "D2", 2.2, {})]),
+    "INP": (None, [("xinput", "G1", -1.1, {"edge": "left", "balance": BALANCE})]),
+    "INN": (None, [("xinput", "G2", 1.1, {"edge": "left", "balance": BALANCE})]),
+    "LS": (15.5, [("xlatch", "S", (0.0, 4.8), {"balance": -BALANCE}), ("xsteer", "D2", 2.2, {})]),
     "CS": (16.5, [("xinput", "S", 8.3, {}), ("xcs", "CS", 3.1, {}), ("xsteer", "D1", 1.3, {})]),
     "TAIL": (17.5, [("xsteer", "S", 3.0, {}), ("xmirror", "OUT", 8.1, {})]),
-    "STB": (18.5, [("xsteer", "G1", 0.9, {}), ("xstrobe", "STB", (31.7, 52.3), {})]),
-    "STP": (19.5, [("xsteer", "G2", 2.6, {}), ("xstrobe", "STP", 34.3, {})]),
-    "BG": (20.5, [("xmirror", "REF", 8.1, {}), ("xmirror", "G", 8.1, {}), ("xenable", "BG", 38.7, {"detour": -0.8})]),
-    "MS": (21.5, [("xmirror", "S", 8.1, {}), ("xenable", "MS", 41.7, {"detour": -1.7})]),
-    "RD": (22.5, [("xbias", "A2", 6.1, {}), ("xenable", "RD", 39.5, {})]),
-    "ENI": (23.5, [("xcascode", "G", 2.6, {}), ("xequalisers", "ENI", 0.8, {}), ("xenable", "ENI", (35.9, 128.7), {})]),
-    "ENB": (24.5, [("xequalisers", "ENB", 0.0, {"detour": -0.7}), ("xenable", "ENB", (33.7, 128.2), {"detour": -1.0})]),
-    "CLKS": (25.5, [("xslave", "CLK", 3.3, {"detour": -0.7}), ("xstrobe", "CLKS", 48.4, {})]),
-    "SB": (26.5, [("xslave", "SB", 7.0, {}), ("xsr", "SB", 34.3, {})]),
-    "RB": (27.5, [("xslave", "RB", 7.0, {}), ("xsr", "RB", 36.0, {"detour": 0.7})]),
-    "EN": (None, [("xenable", "EN", 43.0, {"edge": "right"})]),
-    "STROBE": (None, [("xstrobe", "STROBE", 40.5, {"edge": "right"})]),
-    "OUTP": (None, [("xsr", "Q", 37.6, {"edge": "right"})]),
-    "OUTN": (None, [("xsr", "QB", 38.0, {"edge": "right"})]),
+    "STB": (18.5, [("xsteer", "G1", 0.9, {}), ("xstrobe", "STB", (1.65, 11.48), {})]),
+    "STP": (19.5, [("xsteer", "G2", 2.6, {}), ("xstrobe", "STP", 4.24, {})]),
+    "BG": (20.5, [("xmirror", "REF", 8.1, {}), ("xmirror", "G", 8.1, {}), ("xenable", "BG", 8.64, {"detour": -0.8})]),
+    "MS": (21.5, [("xmirror", "S", 8.1, {}), ("xenable", "MS", 11.64, {"detour": -1.7})]),
+    "RD": ("xbias.A2", [("xbias", "A2", 0.0, {}), ("xenable", "RD", 9.44, {})]),
+    "ENI": (23.5, [("xcascode", "G", (0.0, 5.8), {"balance": -BALANCE}), ("xequalisers", "ENI", 0.8, {"balance": -BALANCE}), ("xenable", "ENI", (5.84, 7.67), {})]),
+    "ENB": (24.5, [("xequalisers", "ENB", 0.0, {"detour": -0.7, "balance": -BALANCE}), ("xenable", "ENB", (3.64, 7.17), {"detour": -1.0})]),
+    "CLKS": (25.5, [("xslave", "CLK", 3.3, {"detour": -0.7, "balance": -BALANCE}), ("xstrobe", "CLKS", 18.34, {})]),
+    "SB": (26.5, [("xslave", "SB", 7.0, {"balance": -BALANCE}), ("xsr", "SB", 4.24, {})]),
+    "RB": (27.5, [("xslave", "RB", 7.0, {"balance": -BALANCE}), ("xsr", "RB", 5.94, {"detour": 0.7})]),
+    "EN": (None, [("xenable", "EN", 12.94, {"edge": "right"})]),
+    "STROBE": (None, [("xstrobe", "STROBE", 10.44, {"edge": "right"})]),
+    "OUTP": (None, [("xsr", "Q", (7.58, 6.14), {"edge": "right"})]),
+    "OUTN": (None, [("xsr", "QB", (7.975, 10.47), {"edge": "right"})]),
 }
 # Pairs whose spines span the same heights, so that both carry the same length
 MATCHED = [("MP", "MN"), ("X1", "X2")]
 # Supply pins inside cells, each to the rail on its side
-SUPPLY = [("xload", "A1", -9.3, "left"), ("xload", "B1", 9.3, "right"), ("xbias", "A1", -6.1, "left")]
-RAILS = {"left": {"VSS": -17.0, "VDD": -19.5}, "right": {"VSS": 55.0, "VDD": 57.5}}
-EDGE = {"left": -22.0, "right": 60.0}
+SUPPLY = [("xload", "A1", -9.3, "left"), ("xload", "B1", 9.3, "channel"), ("xbias", "A1", 0.0, "right")]
+RAILS = {"left": {"VSS": -17.0, "VDD": -19.5}, "channel": {"VDD": 29.0, "VSS": 30.5},
+         "right": {"VSS": 74.0, "VDD": 76.5}}
+EDGE = {"left": -22.0, "right": 79.0}
+# Side of each instance whose rings tie to the rails there
+TIES = {"xbias": "right", **{name: "channel" for name in ["xenable", "xsr", "xstrobe"]}}
 
 
 class Wiring:
@@ -193,11 +221,15 @@ class Wiring:
 
 
 def pick(item, port, near):
-    """The contact of a port nearest to x, or to (x, y)."""
+    """The contact of a port nearest to x, or to (x, y): x in block coordinates in the core, whose axis is
+    x = 0, and from the cell's left side elsewhere; y from the cell's bottom."""
     found = contacts(item, port)
     if not found:
         raise BlockError(f"{item.name} has no contact for {port}")
     x, y = near if isinstance(near, tuple) else (near, None)
+    if item.name not in CORE:
+        x += item.outline.x0
+    y = None if y is None else y + item.outline.y0
     return min(found, key=lambda contact: (abs(contact[1] - x) + (abs(contact[2] - y) if y is not None else 0),
                                            contact[2]))
 
@@ -207,7 +239,16 @@ def route(placed, wiring):
     ports = []
     spans = {}
     jogs = {}
+    spines = {}
     for net, (spine, pins) in ROUTES.items():
+        # A spine named by a pin runs through that pin's contact
+        if isinstance(spine, str):
+            name, port = spine.split(".")
+            near = next(near for inst, pin, near, _ in pins if (inst, pin) == (name, port))
+            spine = pick(placed[name], port, near)[1]
+        spines[net] = spine
+    for net, (spine, pins) in ROUTES.items():
+        spine = spines[net]
         ends = []
         for name, port, near, options in pins:
             item = placed[name]
@@ -224,6 +265,9 @@ def route(placed, wiring):
                 wiring.stack(net, step, x, y, "metal4")
             else:
                 wiring.stack(net, layer, x, y, "metal4")
+            if "balance" in options:
+                # Run on across the core, so that the jog crosses the spines of both sides of each pair
+                wiring.wire(net, "metal4", x, y, options["balance"], y)
             if "edge" in options:
                 edge = EDGE[options["edge"]]
                 wiring.wire(net, "metal4", x, y, edge, y)
@@ -237,7 +281,7 @@ def route(placed, wiring):
         low = min(spans[first][0], spans[second][0])
         high = max(spans[first][1], spans[second][1])
         spans[first] = spans[second] = (low, high)
-    for net, (spine, _) in ROUTES.items():
+    for net, spine in spines.items():
         if spine is None:
             continue
         for x, y in jogs[net]:
@@ -255,19 +299,23 @@ def supplies(placed, wiring, top, bottom):
             wiring.wire(net, "metal3", x, bottom, x, top, RAIL)
     wiring.wire("VDD", "metal4", RAILS["left"]["VDD"], top, RAILS["right"]["VDD"], top, RAIL)
     wiring.wire("VSS", "metal4", RAILS["left"]["VSS"], bottom, RAILS["right"]["VSS"], bottom, RAIL)
+    del side
     for side, rails in RAILS.items():
         for net, x in rails.items():
             y = top if net == "VDD" else bottom
             wiring.stack(net, "metal3", x, y, "metal4")
 
     # Rings, from their outer side
+    # Core cells tie on both sides, so that the pairs' spines see the same supply straps
     for item in placed.values():
-        side = "left" if item.name in CORE else "right"
-        for net, (x, y) in ring_points(item, side).items():
-            wiring.stack(net, "metal1", x, y, "metal2")
-            rail = RAILS[side][net]
-            wiring.wire(net, "metal2", x, y, rail, y)
-            wiring.stack(net, "metal2", rail, y, "metal3")
+        sides = [TIES[item.name]] if item.name in TIES else ["left", "channel"]
+        for side in sides:
+            for net, (x, y) in ring_points(item, "right" if side in ("right", "channel") and
+                                           item.name in CORE or side == "right" else "left").items():
+                wiring.stack(net, "metal1", x, y, "metal2")
+                rail = RAILS[side][net]
+                wiring.wire(net, "metal2", x, y, rail, y)
+                wiring.stack(net, "metal2", rail, y, "metal3")
 
     # Supply pins inside cells
     for name, port, near, side in SUPPLY:
@@ -284,6 +332,7 @@ def ring_points(item, side):
     """A point on the outer side of each ring of a cell, in block coordinates, by the ring's net."""
     generator = item.generator
     points = {}
+    local = {"left": "right", "right": "left"}[side] if item.flip else side
     if isinstance(generator, CmosCell):
         rings = []
         if generator.nrow:
@@ -292,11 +341,11 @@ def ring_points(item, side):
         if generator.prow:
             rings.append((generator.pring, generator.pring_box))
         for net, box in rings:
-            x = box.x0 - 0.4 if side == "left" else box.x1 + 0.4
+            x = box.x0 - 0.4 if local == "left" else box.x1 + 0.4
             points.setdefault(net, item.point(x, box.cy))
     else:
         box = item.box
-        x = box.x0 + 0.4 if side == "left" else box.x1 - 0.4
+        x = box.x0 + 0.4 if local == "left" else box.x1 - 0.4
         points["VSS"] = item.point(x, box.cy)
     return points
 
@@ -340,7 +389,7 @@ def cell_metal2(item):
         if words[0] == "box":
             box = Rect(*(float(word.removesuffix("um")) for word in words[1:5]))
         elif words[0] == "paint" and words[1] == "metal2":
-            shapes.append(box.move(item.x, item.y))
+            shapes.append(item.rect(box))
     return shapes
 
 
@@ -383,7 +432,8 @@ def tcl(placed, wiring, labels, gds):
     lines.append(f"load {NAME}")
     for item in placed.values():
         lines.append(f"box {um(item.x)} {um(item.y)} {um(item.x)} {um(item.y)}")
-        lines.append(f"getcell {item.cell} child 0 0 parent {um(item.x)} {um(item.y)}")
+        orientation = " h" if item.flip else ""
+        lines.append(f"getcell {item.cell}{orientation} child 0 0 parent {um(item.x)} {um(item.y)}")
         lines.append(f"identify {item.name}")
         lines.append("select clear")
     for layer in ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"):

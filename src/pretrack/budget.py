@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .pairs import PairsError, read_extracted
 from .prelayout import SCHEMATIC, TOP, WORD, PrelayoutError, blocks, nets, nodes
+from .sizes import PRIMITIVES
 
 # Budget groups, fF
 GROUPS = [
@@ -44,6 +45,15 @@ COUPLINGS = [Coupling(("MP",), "MN", 1.0)] + [Coupling(("ENB", "STP", "ENI"), ne
 
 DIFFERENCES = [Difference("MP", "MN", None, 0.3), Difference("MP", "MN", "STP", 0.015)]
 
+# Findings 18 and 19 of the design review, on the whole block: every switching net's coupling to MP against
+# its coupling to MN, and its coupling to each input
+SWITCHING = ["EN", "ENB", "ENI", "STROBE", "STP", "STB", "CLKS", "SB", "RB", "OUTP", "OUTN", "SB1", "D1", "D2",
+             "RD", "BG", "MS"]
+PAIRED = [("MP", "MN"), ("X1", "X2"), ("INP", "INN")]
+DIFFERENCES += [Difference(first, second, None, 0.15) for first, second in PAIRED[1:]]
+DIFFERENCES += [Difference("MP", "MN", net, 0.15) for net in SWITCHING if net != "STP"]
+COUPLINGS += [Coupling((net,), pin, 0.3) for net in SWITCHING for pin in ("INP", "INN")]
+
 
 class BudgetError(RuntimeError):
     pass
@@ -52,7 +62,10 @@ class BudgetError(RuntimeError):
 # Net names
 
 def placement(cell, schematic_path):
-    """Ports of cell, {port: net of the block} from its one instance in the block, and its inner nets."""
+    """Ports of cell, {port: net of the block} from its one instance in the block, and its inner nets.
+
+    For the block itself, the inner nets of its own cells count too, under their flat names (xslave_t).
+    """
     schematic_path = Path(schematic_path)
     if not schematic_path.is_file():
         raise BudgetError(f"no block schematic at {schematic_path}")
@@ -61,6 +74,16 @@ def placement(cell, schematic_path):
         raise BudgetError(f"no subcircuit {TOP} in {schematic_path}")
     if cell not in found:
         raise BudgetError(f"no subcircuit {cell} in {schematic_path}")
+    if cell == TOP:
+        ports = found[TOP].ports
+        inner = [net for net in nets(found[TOP], schematic_path) if net not in ports]
+        for statement in found[TOP].elements:
+            named = [word for word in WORD.findall(statement)[1:] if "=" not in word]
+            if statement[0].lower() == "x" and named and named[-1] in found:
+                child = found[named[-1]]
+                inner += [f"{statement.split()[0]}_{net}" for net in nets(child, schematic_path)
+                          if net not in child.ports]
+        return ports, {port: port for port in ports}, inner
     instances = []
     for statement in found[TOP].elements:
         named = [word for word in WORD.findall(statement)[1:] if "=" not in word]
@@ -92,6 +115,11 @@ def rename(extracted, port_map, inner):
             names[net] = outer[key]
             continue
         names[net] = schematic.get(key, net)
+
+        # An own cell's inner net in the flat block (xstrobe_SB1) takes the budget of its cell's name
+        head, _, tail = names[net].partition("_")
+        if head.startswith("x") and tail in BUDGET:
+            names[net] = tail
         if names[net] in block_nets:
             raise BudgetError(f"{extracted.cell}: inner net {net} of {extracted.path} has the name of "
                               f"block net {names[net]}")
@@ -105,6 +133,32 @@ def rename(extracted, port_map, inner):
                       nets={names[net] for net in extracted.nets}, used={names[net] for net in extracted.used},
                       capacitance=capacitance)
     return renamed, {new: old for old, new in names.items()}
+
+
+# The block's own wiring
+
+INNER = "(inside primitives)"
+
+
+def without_primitives(extracted, folder, schematic_path):
+    """The block's capacitances less those of each primitive instance extracted on its own, which the
+    pre-layout netlist already held; a primitive's capacitance to its own inner nets comes off the totals."""
+    found = blocks(Path(schematic_path).read_text(), schematic_path)
+    capacitance = dict(extracted.capacitance)
+    for statement in found[TOP].elements:
+        named = [word for word in WORD.findall(statement)[1:] if "=" not in word]
+        if statement[0].lower() != "x" or not named or named[-1] not in PRIMITIVES:
+            continue
+        cell = named[-1]
+        share = read_extracted(Path(folder) / f"{cell}.spice", cell)
+        block_nets = dict(zip(found[cell].ports, nodes(statement, schematic_path)))
+        for key, value in share.capacitance.items():
+            first, second = (block_nets.get(net, INNER) for net in key)
+            if first == second:
+                continue
+            pair = frozenset((first, second))
+            capacitance[pair] = capacitance.get(pair, 0.0) - value
+    return replace(extracted, capacitance=capacitance)
 
 
 # Judging
@@ -140,6 +194,11 @@ def judge(cell, path, schematic_path=SCHEMATIC):
         extracted, extracted_names = rename(read_extracted(path, cell), port_map, inner)
     except (BudgetError, PairsError, PrelayoutError) as error:
         return [Line("FAIL", f"FAIL {cell}: {error}", cell)]
+    if cell == TOP:
+        try:
+            extracted = without_primitives(extracted, Path(path).parent, schematic_path)
+        except (BudgetError, PairsError, PrelayoutError) as error:
+            return [Line("FAIL", f"FAIL {cell}: {error}", cell)]
     names = {net: port for port, net in port_map.items()}
     names.update((net, net) for net in inner)
     names.update(extracted_names)
