@@ -19,7 +19,7 @@ from .sizes import COMPARATOR
 NAME = "comparator"
 GAP = 2.0
 # Room between the core and the CMOS column for the spines of the nets that join them
-SIDE_GAP = 19.0
+SIDE_GAP = 14.2
 # Metal widths and pads of the block's own wiring
 WIRE = 0.3
 PAD = {"metal1": 0.32, "metal2": 0.4, "metal3": 0.5, "metal4": 0.5}
@@ -162,21 +162,21 @@ ROUTES = {
                  ("xlatch", "D1", 5.9, {}), ("xslave", "INN", 2.5, {})]),
     "X1": (-7.035, [("xequalisers", "X1", -0.9, {}), ("xcascode", "S1", -3.0, {}), ("xinput", "D1", -7.0, {})]),
     "X2": (7.035, [("xequalisers", "X2", 0.9, {}), ("xcascode", "S2", 3.0, {}), ("xinput", "D2", 7.0, {})]),
-    "INP": (None, [("xinput", "G1", -1.1, {"edge": "left", "balance": BALANCE})]),
-    "INN": (None, [("xinput", "G2", 1.1, {"edge": "left", "balance": BALANCE})]),
-    "LS": (15.5, [("xlatch", "S", (0.0, 4.8), {"balance": -BALANCE}), ("xsteer", "D2", 2.2, {})]),
-    "CS": (16.5, [("xinput", "S", 8.3, {}), ("xcs", "CS", 3.1, {}), ("xsteer", "D1", 1.3, {})]),
-    "TAIL": (17.5, [("xsteer", "S", 3.0, {}), ("xmirror", "OUT", 8.1, {})]),
-    "STB": (18.5, [("xsteer", "G1", 0.9, {}), ("xstrobe", "STB", (1.65, 11.48), {})]),
-    "STP": (19.5, [("xsteer", "G2", 2.6, {}), ("xstrobe", "STP", 4.24, {})]),
-    "BG": (20.5, [("xmirror", "REF", 8.1, {}), ("xmirror", "G", 8.1, {}), ("xenable", "BG", 8.64, {"detour": -0.8})]),
-    "MS": (21.5, [("xmirror", "S", 8.1, {}), ("xenable", "MS", 11.64, {"detour": -1.7})]),
+    "INP": (None, [("xinput", "G1", -1.1, {"edge": "left"})]),
+    "INN": (None, [("xinput", "G2", 1.1, {"edge": "left"})]),
+    "LS": (15.1, [("xlatch", "S", (0.0, 4.8), {}), ("xsteer", "D2", 2.2, {})]),
+    "CS": (15.9, [("xinput", "S", 8.3, {}), ("xcs", "CS", 3.1, {}), ("xsteer", "D1", 1.3, {})]),
+    "TAIL": (16.7, [("xsteer", "S", 3.0, {}), ("xmirror", "OUT", 8.1, {})]),
+    "STB": (17.5, [("xsteer", "G1", 0.9, {}), ("xstrobe", "STB", (1.65, 11.48), {})]),
+    "STP": (18.3, [("xsteer", "G2", 2.6, {}), ("xstrobe", "STP", 4.24, {})]),
+    "BG": (19.1, [("xmirror", "REF", 8.1, {}), ("xmirror", "G", 8.1, {}), ("xenable", "BG", 8.64, {"detour": -0.8})]),
+    "MS": (19.9, [("xmirror", "S", 8.1, {}), ("xenable", "MS", 11.64, {"detour": -1.7})]),
     "RD": ("xbias.A2", [("xbias", "A2", 0.0, {}), ("xenable", "RD", 9.44, {})]),
-    "ENI": (23.5, [("xcascode", "G", (0.0, 5.8), {"balance": -BALANCE}), ("xequalisers", "ENI", 0.8, {"balance": -BALANCE}), ("xenable", "ENI", (5.84, 7.67), {})]),
-    "ENB": (24.5, [("xequalisers", "ENB", 0.0, {"detour": -0.7, "balance": -BALANCE}), ("xenable", "ENB", (3.64, 7.17), {"detour": -1.0})]),
-    "CLKS": (25.5, [("xslave", "CLK", 3.3, {"detour": -0.7, "balance": -BALANCE}), ("xstrobe", "CLKS", 18.34, {})]),
-    "SB": (26.5, [("xslave", "SB", 7.0, {"balance": -BALANCE}), ("xsr", "SB", 4.24, {})]),
-    "RB": (27.5, [("xslave", "RB", 7.0, {"balance": -BALANCE}), ("xsr", "RB", 5.94, {"detour": 0.7})]),
+    "ENI": (20.7, [("xcascode", "G", (0.0, 5.8), {"balance": -BALANCE}), ("xequalisers", "ENI", 0.8, {"balance": -BALANCE}), ("xenable", "ENI", (5.84, 7.67), {})]),
+    "ENB": (21.5, [("xequalisers", "ENB", 0.0, {"detour": -0.7}), ("xenable", "ENB", (3.64, 7.17), {"detour": -1.0})]),
+    "CLKS": (22.3, [("xslave", "CLK", 3.3, {"detour": -0.7}), ("xstrobe", "CLKS", 18.34, {})]),
+    "SB": (23.1, [("xslave", "SB", 7.0, {}), ("xsr", "SB", 4.24, {})]),
+    "RB": (23.9, [("xslave", "RB", 7.0, {}), ("xsr", "RB", 5.94, {"detour": 0.7})]),
     "EN": (None, [("xenable", "EN", 12.94, {"edge": "right"})]),
     "STROBE": (None, [("xstrobe", "STROBE", 10.44, {"edge": "right"})]),
     "OUTP": (None, [("xsr", "Q", (7.58, 6.14), {"edge": "right"})]),
@@ -186,7 +186,7 @@ ROUTES = {
 MATCHED = [("MP", "MN"), ("X1", "X2")]
 # Supply pins inside cells, each to the rail on its side
 SUPPLY = [("xload", "A1", -9.3, "left"), ("xload", "B1", 9.3, "channel"), ("xbias", "A1", 0.0, "right")]
-RAILS = {"left": {"VSS": -17.0, "VDD": -19.5}, "channel": {"VDD": 29.0, "VSS": 30.5},
+RAILS = {"left": {"VSS": -17.0, "VDD": -19.5}, "channel": {"VDD": 25.2, "VSS": 26.7},
          "right": {"VSS": 74.0, "VDD": 76.5}}
 EDGE = {"left": -22.0, "right": 79.0}
 # Side of each instance whose rings tie to the rails there

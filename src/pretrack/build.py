@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import magic
+from . import block, magic
 from .kit import Kit
 from .own import OWN
 from .primitives import CELLS, VARIANTS, make
@@ -12,13 +12,13 @@ from .primitives import CELLS, VARIANTS, make
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pretrack.build")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive, variant and own cell)")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive, variant and own cell, and the comparator)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--kit", default=None)
     args = parser.parse_args(argv)
 
     kit = Kit(args.kit)
-    known = list(CELLS) + list(VARIANTS) + list(OWN)
+    known = list(CELLS) + list(VARIANTS) + list(OWN) + [block.NAME]
     names = args.cells or known
     for name in names:
         if name not in known:
@@ -26,6 +26,10 @@ def main(argv=None):
     netlists = Path(args.build) / "cells"
     netlists.mkdir(parents=True, exist_ok=True)
     for name in names:
+        if name == block.NAME:
+            print(f"drawing {name}", flush=True)
+            print(f"  wrote {block.run(kit, args.build)}", flush=True)
+            continue
         cell = OWN[name](kit) if name in OWN else make(name, kit)
         print(f"drawing {name}", flush=True)
         gds = magic.run(cell.layout(), kit, args.build)
