@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_ring cascode_pair \
-            enable equalisers strobe_buffer slave_latch sr_latch cs_cap
+            enable equalisers strobe_buffer slave_latch sr_latch cs_cap comparator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout netlist prelayout pictures test wirecheck layoutcheck pairs budget signoff clean
@@ -45,9 +45,13 @@ pairs: layout
 	$(PYTHON) -m pretrack.pairs --all
 
 # Wiring of the own cells against the comparator's budget
+# Wiring of each own cell and of the whole comparator, which is judged less its primitives extracted alone
 budget: layout
-	cells="$$($(PYTHON) -c 'from pretrack.own import OWN; print(*OWN)')" && signoff extract signoff/comparator.toml -j 2 $$cells \
-	  && $(PYTHON) -m pretrack.budget $$cells
+	cells="$$($(PYTHON) -c 'from pretrack.sizes import PRIMITIVES; print(*PRIMITIVES)')" \
+	  && signoff extract signoff/primitives.toml -j 2 $$cells
+	cells="$$($(PYTHON) -c 'from pretrack.own import OWN; print(*OWN)')" \
+	  && signoff extract signoff/comparator.toml -j 2 $$cells comparator \
+	  && $(PYTHON) -m pretrack.budget $$cells comparator
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1010,3 +1010,132 @@ These misses load the nets whose sensitivities set the budget: ENI the tail sett
 SB1, D1 and D2 the slave clock. They are judged on the comparator after its extraction, in the layout step,
 where the energy, tail settling and timing rows show their effect. ``make budget`` is not part of CI while it
 fails on these listed misses, and its tests are.
+
+Comparator layout
+-----------------
+
+The comparator is one Magic cell, drawn by ``python3 -m pretrack.block`` (and by ``make layout``) from
+instances of the primitives and the own cells at the sizes of src/pretrack/sizes.py. The matched core is one
+column on the axis x = 0, from the top: the load array, the equalisers, the cascode pair, the master latch
+pair, the slave latch, the input pair, the common-source capacitor, the steering pair and the tail mirror.
+Each cell is centred on the axis, so the slave latch receives MP and MN as mirror images of each other. The
+enable cell, the SR latch and the strobe buffer stand in a second column to the right, each level with the
+core cell that it drives (the cascode pair, the slave latch and the steering pair). The bias array is turned
+over and placed right of the enable cell with its RD end level with the bias switch, so that RD is a single
+14.5 um met4 run. In the floorplan of the plan the bias array closes the core column at the bottom, and RD
+would then run the height of the core, far past its 2 fF budget (an earlier placement of that kind gave 18.7
+fF on RD and 19.1 mV of kick at ff_m40). INP and INN enter at the left edge, away from the CMOS column, at
+the height of the input pair's gate buses.
+
+.. image:: comparator.png
+   :width: 60%
+
+Each pin of a cell is stacked up to met4, runs on met4 to its net's vertical met3 spine, and every other pin
+of the net joins the spine the same way. The spines of MP and MN stand at x = -4 and 4 um and those of X1 and
+X2 at -7.035 and 7.035 um, and each pair's spines span the same heights. The spines of the nets that join the
+two columns stand in the channel between them. ENI's two jogs into the core run on past the axis to x = -7.7
+um, so that ENI crosses the spines of both sides of each pair. VDD and VSS run on met3 rails left of the core,
+in the channel and right of the bias array, joined by met4 straps above and below the block, and every ring
+is tied to them by a met2 strap, the core cells on both sides. The own cells keep to li and met1, so met2 is
+free above them, and the primitives keep met2 to themselves. Before Magic draws the block the generator
+checks that no two of its own shapes of different nets come closer than the metal spacing.
+
+Results of ``signoff run signoff/comparator.toml`` on the layout of commit 1992367 (2026-12-25): DRC clean
+in Magic's full rules and the KLayout deck, LVS clean with pins and sizes (101 devices and 8 ports match),
+extracted with C parasitics. The area is 14687 um2.
+
+Wiring table
+^^^^^^^^^^^^
+
+``make budget`` extracts the primitives, the own cells and the block, and ``python3 -m pretrack.budget
+comparator`` judges the block's own wiring: the extracted block less each primitive instance extracted alone,
+which the pre-layout netlist already held. The own cells' inner nets count under their names (xslave_t is
+T). Beside the budget of each net, the table holds the coupling of MP to MN, the differences within MP and
+MN, X1 and X2 and INP and INN, each switching net's coupling to MP against its coupling to MN (0.15 fF,
+finding 18) and to each input (0.3 fF, finding 19). On the layout of commit 1992367:
+
+==========================  ==================  ===========  =======
+Net or figure               Figure (fF)         Budget (fF)  Verdict
+==========================  ==================  ===========  =======
+MP, MN                      9.51, 9.31          4            over
+MP to MN                    1.37                1            over
+MP against MN (total)       +0.20               0.3          met
+X1 against X2 (total)       +0.76               0.15         over
+INP against INN (total)     -0.13               0.15         met
+switching nets, MP vs MN    0.11 worst          0.15         met
+switching nets to inputs    0.005 worst         0.3          met
+ENI                         15.06               1.5          over
+RD                          2.17                2            over
+CLKS                        19.45               10           over
+ENB                         13.06               10           over
+SB, RB                      12.36, 13.09        10           over
+STP, STB                    9.94, 7.63          10           met
+BG, MS                      18.56, 19.16        10           over
+OUTP, OUTN                  8.59, 8.96          5            over
+SB1, D1, D2                 6.79, 4.45, 3.88    2            over
+T, P1, P2                   2.33, 3.20, 3.21    2            over
+N1, N2                      0.75, 1.16          2            met
+==========================  ==================  ===========  =======
+
+The balance of the pairs came from three steps, each extracted (``make budget`` on the block of each step):
+with every ring tied on the left only, MP against MN read +0.60 fF and X1 against X2 +1.13 fF; ring ties on
+both sides and the cascode gate and latch source taken at their middle links gave +0.38 and +0.76 fF; every
+switching jog run across the core made X1 against X2 worse, and only ENI's are kept, which took ENI's
+coupling to MP against MN from -0.28 to -0.01 fF. X1 against X2 stays over; the X1 spine has 0.42 fF more to
+VDD and 0.24 fF more to MP than X2 has to VDD and MN.
+
+Cycle time after extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One run of the offset deck (12 decision cycles in one transient, the deck that ``signoff sim signoff/
+comparator.toml offset --samples 0`` writes) took, in ngspice alone on one core (median of three, 2026-12-25,
+layout of commit 1992367):
+
+=========  ===========  =========  =====
+Corner     Extracted    Schematic  Ratio
+=========  ===========  =========  =====
+tt_27      2.87 s       2.62 s     1.10
+ss_125     2.82 s       2.56 s     1.10
+=========  ===========  =========  =====
+
+The C-only extraction adds about a tenth to a cycle, and the whole ``signoff run`` of the comparator took 304
+s on six cores on the extracted layout (the same run on the schematic took 266 s on eight cores in CI).
+
+Results after extraction
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table is from ``signoff run signoff/comparator.toml`` of 2026-12-25 on the layout of commit 1992367 (run on
+six cores outside CI), each offset row over 40 samples. A dash is a corner with no figure.
+
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+tau (ps)            197.9   146.9   285.0   164.5   221.4   316.2   130.2   175.5   255.7   max 300
+tail (%)            6.44    1.98    13.8    7.29    15.5    25.1    0.30    2.01    6.05    max 5
+residue (uV)        0.087   0.019   0.50    0.38    1.21    3.57    0.030   0.103   0.076   max 0.1
+offset sigma (mV)   -       2.19    -       -       -       -       2.18    2.33    -       max 3
+offset mean (mV)    -       0.08    -       -       -       -       0.10    0.11    -       -2 to 2
+memory (mV)         -       -0.275  -       -       -       -       -0.225  -0.225  -       -2 to 2
+settled             0.985   0.973   1.028   0.870   0.918   1.015   1.000   1.009   1.033   min 0.95
+noise (uV)          -       -       -       -       -       -       -       -       -       max 500
+energy (pJ)         5.04    4.95    5.14    4.64    4.73    4.82    5.37    5.47    5.57    max 5
+kick (mV)           6.34    7.71    5.26    7.43    5.89    5.40    8.03    6.64    6.01    max 10
+==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+
+Kickback holds at every corner; RD's short run took the kick at ff_m40 from 19.1 mV (bias array at the foot
+of the core) to 8.03 mV. Every other row misses somewhere, and each miss is an item of signoff/pending with
+its figures, for the next step to close.
+
+- The decision comes too late. At tt_27 the slave clock CLKS rose 2.8 ns after the strobe (2.06 ns on the
+  schematic) and SB fell only after EN had fallen, so the read at EN falling saw the old outputs: no offset
+  or memory figure at six corners. The master also regenerates more slowly, tau 316 ps at ss_125. SB1, D1, D2
+  and CLKS carry 6.8, 4.5, 3.9 and 19.5 fF of wiring against 2, 2, 2 and 10 fF.
+- ENI carries 15.1 fF against 1.5 fF, and tail settling reads 25.1 % at ss_125; the lead and the residue
+  follow.
+- Energy is over 5 pJ at five corners, up to 5.57 pJ at ff_125, from the switching nets over their budgets.
+- The noise bench cannot size its sources on the flat extracted netlist (see signoff/pending).
+
+The nominal offset of the extracted layout, from the fine offset study bench, which reads each decision 3.9
+ns after EN falls (``signoff sim signoff/study/prelayout.toml offset_fine --corner tt_27,ss_125,ff_m40
+--samples 0``, 2026-12-25, layout of commit 1992367), is -0.258 mV at tt_27, -0.283 mV at ss_125 and -0.224
+mV at ff_m40, within the 0.5 mV that the layout is allowed (0.0002 mV on the schematic).

@@ -312,8 +312,11 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        the load array. The slave latch is drawn mirror-symmetric about its own axis (step 7,
        tests/test_cmos.py, test_slave_latch_is_mirror_symmetric_apart_from_the_crossing), and ``make pairs``
        judges its paired nets against 0.05 fF: -0.023 fF at worst (total SB against total RB) and 0.000
-       fF between its inputs, on the cells of commit e7eaacc. Its place on the core's axis and the wiring table
-       of the whole block follow with the layout (step 8).
+       fF between its inputs, on the cells of commit e7eaacc. In the block (step 8, layout of commit 1992367)
+       it sits on the core's axis, and the wiring table (``python3 -m pretrack.budget comparator``,
+       tests/test_budget.py) reads MP against MN +0.20 fF, every switching net's coupling to MP against MN
+       0.11 fF at worst, and X1 against X2 +0.76 fF, over the 0.15 fF (listed miss). The nominal extracted
+       offset is -0.258, -0.283 and -0.224 mV at tt_27, ss_125 and ff_m40 (offset_fine).
    * - 19
      - ENI's capacitance sets the lead and its coupling sets the kick. At ss_125, 2 fF more on ENI takes tail
        settling from 1.6 % to 5.6 % (27 % at 10 fF). One fF from ENI to INP lifts the kick at ff_m40 from 6.84
@@ -329,7 +332,10 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
        2026-12-25). The wiring budget in the comparator guide gives ENI 1.5 fF and the switching nets 0.1 fF in
        all to each input; the wiring table of the layout (step 8) is judged against it. The drawn own cells
        already put 3.16 fF of ENI in the enable cell and 1.24 fF in the equalisers (``make budget`` on commit
-       e7eaacc), a listed miss of step 7 that the extracted comparator is judged with.
+       e7eaacc), a listed miss of step 7 that the extracted comparator is judged with. In the block ENI carries 15.1
+       fF and tail settling reads 25.1 % at ss_125 after extraction (signoff run of 2026-12-25 on commit
+       1992367), a pending item; no switching net couples more than 0.005 fF to either input, and the kick is
+       8.03 mV at worst (ff_m40).
    * - 20
      - The energy budget does not close. Fifteen fF on each of the eight switching nets adds 1.15 pJ and the
        CMOS cells' internal nets with OUTP and OUTN 0.18 pJ more, so a 3.8 pJ schematic ends at 5.13 pJ.

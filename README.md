@@ -31,9 +31,9 @@ The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.s
 | sr_latch | SB RB Q QB VDD VSS | 126.15 |
 | cs_cap | CS VSS | 259.27 |
 
-The areas are the figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit e7eaacc (2026-12-25). The comparator itself is not laid out yet. The user guide, with the timing, the sizing equations, the results and the own cell layouts, is doc/comparator.rst.
+The areas are the figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` on commit e7eaacc (2026-12-25). The comparator is laid out whole by `python3 -m pretrack.block` (src/pretrack/block.py): the matched core in one column on its axis, the CMOS cells in a second column beside it, 14687 um2 (figure of `signoff run signoff/comparator.toml` on the layout of commit 1992367, 2026-12-25). It is DRC and LVS clean and extracted; its rows after extraction, and what they miss, are in doc/comparator.rst. The user guide, with the timing, the sizing equations, the results and the own cell layouts, is doc/comparator.rst.
 
-![diff_pair](doc/diff_pair.png)
+![comparator](doc/comparator.png)
 
 ## Building and sign-off
 
@@ -61,7 +61,7 @@ The tests run on one worker for each core that the process may use (pytest-xdist
 
 | Folder | Contents |
 |---|---|
-| src/pretrack/ | kit rules, the Magic writer, the rings and rows, the primitives, the CMOS row generator and the own cells, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, the noise sizing and bench, and the idle benches |
+| src/pretrack/ | kit rules, the Magic writer, the rings and rows, the primitives, the CMOS row generator and the own cells, the comparator block generator, the wiring table, the build, the paired capacitance differences, the pre-layout netlist, the comparator sizes and sizing, the regen and kickback bench figures, the noise sizing and bench, and the idle benches |
 | xschem/ | schematics, symbols and testbenches, with the scripts that write the regular ones (variants.py and the bench writers, one for each bench, with benchwriter.py) |
 | cells/ | netlists of every cell, written by xschem |
 | benches/ | bench decks, netlisted from the testbenches, and the idle decks, written as plain SPICE |
