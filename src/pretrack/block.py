@@ -5,7 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .cmos import CmosCell
@@ -67,12 +67,6 @@ class Placed:
         return self.rect(self.box)
 
 
-@dataclass
-class Net:
-    name: str
-    shapes: list = field(default_factory=list)
-
-
 def painted_box(layout):
     """Bounding box of every painted shape of a drawn cell."""
     xs, ys, box = [], [], None
@@ -131,18 +125,15 @@ def pick_local(item, port):
 def contacts(item, port):
     """Points of a port where the block may land, in block coordinates, with their layer."""
     generator, layout = item.generator, item.layout
-    net = port
     found = []
     if isinstance(generator, CmosCell):
-        found = [("metal1", x, y) for name, x, y in generator.vias if name == net]
+        found = [("metal1", x, y) for name, x, y in generator.vias if name == port]
     elif isinstance(getattr(generator, "row", None), MosRow):
         row = generator.row
-        wiring = generator.drawn if hasattr(generator, "drawn") else generator.wiring
         for (side, name), y in row.buses.items():
-            if name == net:
+            if name == port:
                 x0, x1 = row.spans[(side, name)]
                 found += [("metal2", x0 + 0.2, y), ("metal2", x1 - 0.2, y), ("metal2", (x0 + x1) / 2, y)]
-        del wiring
     if port in layout.pins:
         layer, rect = layout.pins[port]
         found.append((layer, rect.cx, rect.cy))
@@ -294,13 +285,12 @@ def route(placed, wiring):
 
 def supplies(placed, wiring, top, bottom):
     """Rails on met3 beside each column, joined by met4 straps above and below, and every ring tied."""
-    for side, rails in RAILS.items():
+    for rails in RAILS.values():
         for net, x in rails.items():
             wiring.wire(net, "metal3", x, bottom, x, top, RAIL)
     wiring.wire("VDD", "metal4", RAILS["left"]["VDD"], top, RAILS["right"]["VDD"], top, RAIL)
     wiring.wire("VSS", "metal4", RAILS["left"]["VSS"], bottom, RAILS["right"]["VSS"], bottom, RAIL)
-    del side
-    for side, rails in RAILS.items():
+    for rails in RAILS.values():
         for net, x in rails.items():
             y = top if net == "VDD" else bottom
             wiring.stack(net, "metal3", x, y, "metal4")
