@@ -1022,10 +1022,11 @@ Each cell is centred on the axis, so the slave latch receives MP and MN as mirro
 enable cell, the SR latch and the strobe buffer stand in a second column to the right, each level with the
 core cell that it drives (the cascode pair, the slave latch and the steering pair). The bias array is turned
 over and placed right of the enable cell with its RD end level with the bias switch, so that RD is a single
-14.5 um met4 run. In the floorplan of the plan the bias array closes the core column at the bottom, and RD
-would then run the height of the core, far past its 2 fF budget (an earlier placement of that kind gave 18.7
-fF on RD and 19.1 mV of kick at ff_m40). INP and INN enter at the left edge, away from the CMOS column, at
-the height of the input pair's gate buses.
+14.5 um met4 run. In the floorplan of Pretrack architecture (section Layout) the bias array closes the core
+column at the bottom, and RD would then run the height of the core, far past its 2 fF budget: the first
+placement, with the array there, gave 18.7 fF on RD and 19.1 mV of kick at ff_m40 (signoff run of 2026-12-25
+on the layout of commit 09367eb). INP and INN enter at the left edge, away from the CMOS column, at the height
+of the input pair's gate buses.
 
 .. image:: comparator.png
    :width: 60%
