@@ -8,12 +8,16 @@ PICTURES := diff_pair ptap_ring current_mirror latch_pair resistor_array nwell_r
             enable equalisers strobe_buffer slave_latch sr_latch cs_cap comparator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout netlist prelayout pictures test wirecheck layoutcheck pairs budget signoff clean
+.PHONY: all layout cells netlist prelayout pictures test wirecheck layoutcheck pairs budget signoff clean
 
 all: layout netlist
 
 layout:
 	$(PYTHON) -m pretrack.build --build build
+
+# The cells without the comparator, which a fault in a primitive may leave unroutable
+cells:
+	$(PYTHON) -m pretrack.build --build build --cells-only
 
 netlist:
 	bash scripts/netlist.sh

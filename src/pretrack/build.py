@@ -15,11 +15,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to draw (default: every primitive, variant and own cell, and the comparator)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--cells-only", action="store_true", help="every primitive, variant and own cell, no comparator")
     args = parser.parse_args(argv)
 
     kit = Kit(args.kit)
     known = list(CELLS) + list(VARIANTS) + list(OWN) + [block.NAME]
-    names = args.cells or known
+    names = args.cells or [name for name in known if not (args.cells_only and name == block.NAME)]
     for name in names:
         if name not in known:
             parser.error(f"no cell {name!r}; known: {', '.join(known)}")
