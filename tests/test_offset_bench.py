@@ -88,13 +88,27 @@ def test_resolution():
 
 def test_decision_cycle_is_the_product_timing():
     times = offset_tb.cycles()
-    assert len(times) == 1 + 2 + offset_tb.STEPS
+    assert len(times) == 1 + offset_tb.STEPS
     (rise, strobe, fall, release), (next_rise, _, _, _) = times[:2]
     assert all(later[0] - earlier[0] == pytest.approx(next_rise - rise) for earlier, later in zip(times, times[1:]))
     assert strobe - rise == pytest.approx(sizes.TIMING["lead"])
     assert fall - strobe == pytest.approx(sizes.TIMING["hold"])
     assert release - fall == pytest.approx(sizes.TIMING["release"])
     assert next_rise - release == pytest.approx(sizes.TIMING["idle"] + benchwriter.EDGE)
+
+
+def test_sample_is_ten_cycles(tmp_path):
+    sources, control = offset_tb.parts()
+    timing = {name: value for name, _, _, value in sources}
+    enables = timing["Ven"].count("{vdd}") // 2
+    strobes = timing["Vst"].count("{vdd}") // 2
+    end = float(re.search(r"^tran 100p (\S+)n$", control, re.M).group(1)) * 1e-9
+    last = offset_tb.cycles()[-1][3] + benchwriter.EDGE
+    decisions = len(re.findall(r"^high_p\s+=", simulate(tmp_path / "count", stand_in(0.3), offset_body()), re.M))
+    print(f"{enables} EN pulses, {strobes} strobes, transient to {end * 1e9:g} ns, {decisions} decisions read")
+    assert enables == strobes == 10
+    assert end == pytest.approx(last)
+    assert decisions + 1 == 10
 
 
 # Search with a planted offset
@@ -121,9 +135,18 @@ def test_offset_just_past_the_resolution_is_told_from_none(tmp_path):
     assert past > none
 
 
-@pytest.mark.parametrize("plant", [15.0, -15.0])
+@pytest.mark.parametrize("plant", [12.72, -12.72])
+def test_offset_in_the_last_step_inside_the_span(tmp_path, plant):
+    found = figure(simulate(tmp_path / "inside", stand_in(plant), offset_body()), "offset_mv")
+    print(f"stand-in {plant:+g} mV, read {found:+.4f} mV")
+    assert abs(found - plant) <= RESOLUTION_MV / 2 + 1e-9
+
+
+# The step at each end of the span is never bracketed by two decisions, so an offset there voids the run
+@pytest.mark.parametrize("plant", [15.0, -15.0, 12.78, -12.78])
 def test_offset_outside_the_span_fails(tmp_path, plant):
     log = simulate(tmp_path / "outside", stand_in(plant), offset_body())
+    print([line for line in log.splitlines() if line.startswith("offset")][-1])
     assert "does not flip" in log
     assert not re.search(r"^offset_mv = ", log, re.M)
 

@@ -41,7 +41,7 @@ def test_resolution_is_0p4_uv():
 
 
 def test_decision_is_read_after_strobe_falls_and_before_en_rises():
-    times = offset_tb.cycles(count=offset_fine_tb.STEPS + 3)
+    times = offset_tb.cycles(count=offset_fine_tb.STEPS + 1)
     _, control = offset_fine_tb.parts()
     decide = float(re.search(r"let decide_at = (\S+)n \+ cycle", control).group(1)) * 1e-9
     pause = float(re.search(r"let pause_at = (\S+)n \+ cycle", control).group(1)) * 1e-9
@@ -89,5 +89,5 @@ def test_every_decision_has_its_strobe():
     timing = {name: value for name, _, _, value in sources}
     rises = timing["Vst"].count("{vdd}") // 2
     enables = timing["Ven"].count("{vdd}") // 2
-    print(f"{enables} EN pulses and {rises} strobes for {offset_fine_tb.STEPS + 3} cycles")
-    assert rises == enables == offset_fine_tb.STEPS + 3
+    print(f"{enables} EN pulses and {rises} strobes for {offset_fine_tb.STEPS + 1} cycles")
+    assert rises == enables == offset_fine_tb.STEPS + 1

@@ -132,25 +132,19 @@ def decision_lines(times, where, late=0.0):
 
 def search(name, figure, times, steps, span, late=0.0):
     """Successive approximation of INN against INP in one transient: a warm-up cycle at the low end, then a
-    decision in each cycle, at the two ends of +-span and then in steps halvings. The offset INP - INN at the
-    trip point is printed in mV. Nothing is printed when the decision does not flip across the span or when a
-    decision voids."""
-    assert len(times) == steps + 3, "a warm-up cycle and a cycle for each decision"
+    decision in each cycle, in steps halvings of +-span. The offset INP - INN at the middle of the last bracket is
+    printed in mV. Nothing is printed when the bracket keeps an end of the span that no decision confirmed, or
+    when a decision voids."""
+    assert len(times) == steps + 1, "a warm-up cycle and a cycle for each halving"
     lines = [
-        f"* {name}: a warm-up cycle, decisions at the two ends, then {steps} halvings, in one transient",
+        f"* {name}: a warm-up cycle, then {steps} halvings, in one transient",
         "set voids = 0",
-        "set flips = 1",
+        "set low_decided = 0",
+        "set high_decided = 0",
         f"set low = -{span:g}",
         f"set high = {span:g}",
         "alter vdn dc = $low",
         *begin(times, late),
-        "foreach end $low $high",
-        "  alter vdn dc = $end",
-        *indented(decision_lines(times, f"{name} at $end V", late), 1),
-        "  if $end * decision > 0",
-        "    set flips = 0",
-        "  end",
-        "end",
         f"repeat {steps}",
         "  let middle = ($low + $high) / 2",
         "  set now = \"$&middle\"",
@@ -158,13 +152,17 @@ def search(name, figure, times, steps, span, late=0.0):
         *indented(decision_lines(times, f"{name} at $now V", late), 1),
         "  if decision > 0",
         "    set low = \"$now\"",
+        "    set low_decided = 1",
         "  else",
         "    set high = \"$now\"",
+        "    set high_decided = 1",
         "  end",
         "end",
+        "",
+        "* Void the run when either end of the bracket is still an end of the span",
         "let result = -($low + $high) / 2 * 1000",
-        "if $flips = 0",
-        f'  echo "{name}: the decision does not flip between -{span:g} and {span:g} V, no {figure}"',
+        "if $low_decided = 0 | $high_decided = 0",
+        f'  echo "{name}: the decision does not flip inside -{span:g} to {span:g} V, no {figure}"',
         "else",
         "  if $voids = 1",
         f'    echo "{name}: a decision voided, no {figure}"',

@@ -15,7 +15,7 @@ STEPS = 9
 SPAN = 0.0128
 
 
-def times(lead, count=STEPS + 3):
+def times(lead, count=STEPS + 1):
     """A warm-up decision at the test level, then decisions, each after INP sat at the history level while EN
     was low."""
     cycles = []

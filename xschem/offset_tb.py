@@ -10,7 +10,7 @@ STEPS = 9
 SPAN = 0.0128
 
 
-def cycles(count=STEPS + 3, lead=TIMING["lead"], idle=TIMING["idle"]):
+def cycles(count=STEPS + 1, lead=TIMING["lead"], idle=TIMING["idle"]):
     """(EN rise, strobe, EN fall, strobe fall) of a warm-up cycle and of the decisions that follow it."""
     times = []
     rise = START
@@ -24,7 +24,7 @@ def cycles(count=STEPS + 3, lead=TIMING["lead"], idle=TIMING["idle"]):
 
 
 def parts(steps=STEPS, late=0.0):
-    times = cycles(count=steps + 3)
+    times = cycles(count=steps + 1)
     sources = [
         ("Vdd", "VDD", "GND", "{vdd}"),
         ("Vss", "VSS", "GND", "0"),
