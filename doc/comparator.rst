@@ -264,22 +264,27 @@ Offset and memory benches
 
 Both benches are written by ``xschem/offset_tb.py`` and ``xschem/memory_tb.py`` (with the sheet code they share
 in ``xschem/benchwriter.py``) and netlisted into benches/offset.spice and benches/memory.spice. INP sits at
-1.65 V, and INN is searched by successive approximation inside one ngspice run. Both ends of the +-12.8 mV span
-are decided first and must come out opposite ways, and nine halvings then bring the trip point to 0.05 mV. The
-whole search is one transient of twelve decision cycles in the product timing: a warm-up cycle at the low end of
-the span, then one cycle for each of the eleven decisions. The control script stops the transient (``stop when
-time > ...``) once STROBE is low after each cycle, reads the decision from OUTP and OUTN at the time EN fell,
-alters INN for the next decision while EN is low, and resumes. One decision can follow another in the same run
-because the master nodes and the pair's drains are equalised while EN is low and the residue of a decision is
-under 0.1 uV at the next strobe (project row residue). The benches run with reltol 1e-4 and a 100 ps step, which
-gave the same offsets as reltol 1e-5 and 20 ps on two mismatch samples. A decision with OUTP equal to OUTN, or a
-span that does not flip, leaves the figure unprinted, so the run fails.
+1.65 V, and INN is searched by successive approximation inside one ngspice run. Nine halvings of the +-12.8 mV
+span bring the trip point into a bracket 0.05 mV wide, and the bench prints the middle of that bracket. The whole
+search is one transient of ten decision cycles in the product timing: a warm-up cycle at the low end of the span,
+then one cycle for each of the nine halvings. The control script stops the transient (``stop when time > ...``)
+once STROBE is low after each cycle, reads the decision from OUTP and OUTN at the time EN fell, alters INN for
+the next decision while EN is low, and resumes. One decision can follow another in the same run because the
+master nodes and the pair's drains are equalised while EN is low and the residue of a decision is under 0.1 uV
+at the next strobe (project row residue). The benches run with reltol 1e-4 and a 100 ps step, which gave the
+same offsets as reltol 1e-5 and 20 ps on two mismatch samples.
+
+Both ends of the last bracket must have been decided, one each way. When every halving decides the same way, the
+bracket still ends at an end of the span that no decision has confirmed, and the figure is left unprinted, so
+the run fails. The search therefore reads offsets within +-12.75 mV, and an offset in the last 0.05 mV step at
+either end of the span fails like one outside it. A decision with OUTP equal to OUTN also leaves the figure
+unprinted.
 
 The offset bench prints offset_mv, the value of INP - INN at which the decision flips. The specification rows
 offset_sigma and offset_mean take the sigma and the mean of 40 fixed-seed mismatch samples at each corner.
 
 In the memory bench, INP sits at the history level while EN is low for 20 ns before each decision, and it
-returns to 1.65 V 1 ns before EN rises. Each search is again one transient of a warm-up cycle and eleven
+returns to 1.65 V 1 ns before EN rises. Each search is again one transient of a warm-up cycle and nine
 decisions. The bench prints offset_mv with a history of 2.5 V, offset_33_mv with
 3.3 V (a printed case with no row), and settled. Settled is the master difference at the strobe for a 1 mV input
 after the 2.5 V history, over the same difference with a static input and four times the lead. It tells a
@@ -327,6 +332,27 @@ and mean moved by at most 0.01 mV at every corner against the run before it with
 2.29, 2.03, 2.14 and 2.30 mV; mean 0.19, 0.17, 0.21, 0.17, 0.18, 0.21, 0.18, 0.19 and 0.21 mV), and the memory
 offsets at ss_m40, ff_m40 and ff_27 moved by one step.
 
+The search of commit bc01103 decided both ends of the span before the halvings, in twelve cycles. The ten-cycle
+search was compared with it on the schematic, with ``signoff sim signoff/comparator.toml offset --corner
+tt_27,ss_125,ff_m40 --samples 40 --schematic -j 2`` three times for each deck on two cores (``taskset -c 2,3``).
+Every run gave the same figures as the other runs of its deck. The times are the ngspice time of the 40 runs at
+each corner, taken from the run folders, median of three.
+
+======  =============  ==================  ===============  ===============
+Corner  Samples equal  Largest difference  Twelve cycles    Ten cycles
+======  =============  ==================  ===============  ===============
+tt_27   39 of 40       0.05 mV             104.0 s          86.2 s
+ss_125  40 of 40       0                   94.0 s           85.7 s
+ff_m40  39 of 40       0.05 mV             104.2 s          88.6 s
+======  =============  ==================  ===============  ===============
+
+In each of the two samples that moved, both decks tested the same inputs down to one grid point and decided that
+point opposite ways (INN 3.6 mV above INP in sample 28 at tt_27, 1.1 mV below it in sample 11 at ff_m40), so
+the two brackets share that point and the trip point sits on it within what the different history of the cycles
+moves it. The whole ``signoff sim`` took 260 core-seconds against 302 (user and system time, median of three),
+14 % less rather than the 17 % of the cycle count, because each run also reads the model cards. The times
+spread by up to 10 % between repeats.
+
 Decision cycles of a CI run
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -337,23 +363,24 @@ of one cycle each, and the noise bench its strobes.
 ====================================================  ======  ================  ==============
 Run                                                   Runs    Cycles each       Cycles
 ====================================================  ======  ================  ==============
-offset, 40 samples at nine corners                    360     12                4,320
+offset, 40 samples at nine corners                    360     10                3,600
 regen, nine corners                                   9       42                378
-memory, nine corners                                  9       28                252
+memory, nine corners                                  9       24                216
 icmr, nine corners                                    9       52 at most        468 at most
 noise, nine corners                                   9       about 105         about 945
 energy and kickback, nine corners                     18      2 periods         36
-half-width input fault, offset_mean on 360 samples    360     12                4,320
+half-width input fault, offset_mean on 360 samples    360     10                3,600
 shrunk-latch fault, tau on nine corners               9       42                378
-clean copy of the spec benches but noise              -       -                 about 5,450
+clean copy of the spec benches but noise              -       -                 about 4,700
 ====================================================  ======  ================  ==============
 
-Without the faults a CI run simulates about 6,400 decision cycles, against about 10,300 before. A toy fault with
-fails = "spec:offset_mean" (one input device at half width in a scratch copy, ``signoff run --only faults`` of
-2026-12-24) simulated the offset bench at all nine corners with 40 samples each, 360 runs, and before it a
-clean copy of every spec bench but noise at the nine corners (the folder faults/clean-spec, 405 runs). Whether a
-whole ``signoff run`` takes the clean figures from its own spec run instead was not tried. With both faults and
-that clean copy the count is about 16,500 cycles; with the clean figures reused it is about 11,100.
+Without the faults a CI run simulates about 5,650 decision cycles (about 6,400 with the twelve-cycle offset
+search, and about 10,300 before the one-transient searches). A toy fault with fails = "spec:offset_mean" (one
+input device at half width in a scratch copy, ``signoff run --only faults`` of 2026-12-24) simulated the offset
+bench at all nine corners with 40 samples each, 360 runs, and before it a clean copy of every spec bench but
+noise at the nine corners (the folder faults/clean-spec, 405 runs). Whether a whole ``signoff run`` takes the
+clean figures from its own spec run instead was not tried. With both faults and that clean copy the count is
+about 14,300 cycles; with the clean figures reused it is about 9,600.
 
 One offset sample of twelve cycles took 3.4 to 3.7 s at tt_27 with four runs side by side on this machine
 (2026-12-24), of which about 0.3 s is reading the model cards, so a schematic decision cycle costs about 0.27 s
