@@ -16,16 +16,21 @@ TAU = 200e-12
 GAIN = 4.0
 MAGNITUDES = [10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 3e-3, 10e-3]
 
-# gain 4, residues 4 uV and 2 uV away from the reference, so 1 uV at the input
 RECORDS = {
     "trip": "regen trip 1.234560e-04",
     "resolution": "regen resolution 6.103516e-08",
-    "load": "regen load 9.900000e+01 1.000000e+02",
-    "reference": "regen reference 1.000000e-03",
-    "residue +": "regen residue + 1.004000e-03",
-    "residue -": "regen residue - 9.980000e-04",
     "end -": "regen end -0.02 -3.29996",
     "end +": "regen end 0.02 3.3",
+}
+
+# Gain 4, residues 4 uV and 2 uV away from the reference, so 1 uV at the input
+SETTLING = {
+    "reference": "settling reference 1.000000e-03",
+    "residue +": "settling residue + 1.004000e-03",
+    "residue -": "settling residue - 9.980000e-04",
+    "load": "settling load 9.900000e+01 1.000000e+02",
+    "sampled +": "settling sampled 1e-03 5.000000e-03",
+    "sampled -": "settling sampled -1e-03 -3.000000e-03",
 }
 
 
@@ -62,6 +67,19 @@ def regen_log(rows=None, extra=(), sampled=None, **changes):
     lines += sampled_lines() if sampled is None else sampled
     lines += list(extra)
     return "\n".join(lines) + "\n"
+
+
+def settling_log(extra=(), **changes):
+    """A settling bench log; a change of None drops that record."""
+    records = {**SETTLING, **changes}
+    lines = ["Circuit: * settling bench", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    lines += [line for line in records.values() if line is not None]
+    lines += list(extra)
+    return "\n".join(lines) + "\n"
+
+
+def settling(text):
+    return measure(text, "settling")
 
 
 def run_module(*arguments, folder=None):
@@ -102,7 +120,7 @@ def test_miss_fails_tau(missed):
     figures = measure(regen_log(rows))
     print(f"miss at {missed:g} V: {figures}")
     assert figures["tau_ps"] == figures["tau_pos_ps"] == figures["tau_neg_ps"] == FAILED_TAU_PS
-    assert figures["tail_error_pct"] == pytest.approx(1.0)
+    assert figures["gain"] == pytest.approx(GAIN)
 
 
 @pytest.mark.parametrize("wrong", [30e-6, -30e-6])
@@ -132,11 +150,17 @@ def test_flat_side_fails_tau(side):
     assert figures["tau_neg_ps" if side > 0 else "tau_pos_ps"] == pytest.approx(200, rel=0.02)
 
 
+def test_slope_bench_prints_no_settling_figure():
+    figures = measure(regen_log())
+    print(f"regen bench figures: {', '.join(figures)}")
+    assert list(figures) == ["tau_ps", "tau_pos_ps", "tau_neg_ps", "gain", "trip_uv"]
+
+
 # Tail and residue
 
 @pytest.mark.parametrize("strobe, final, percent", [(96, 100, 4.0), (104, 100, 4.0), (94.9, 100, 5.1)])
 def test_tail_error(strobe, final, percent):
-    figures = measure(regen_log(load=f"regen load {strobe} {final}"))
+    figures = settling(settling_log(load=f"settling load {strobe} {final}"))
     print(f"load {strobe} of {final}: tail_error_pct = {figures['tail_error_pct']:.4f}")
     assert figures["tail_error_pct"] == pytest.approx(percent)
     assert figures["tail_pct"] == pytest.approx(100 * float(strobe) / float(final))
@@ -144,19 +168,113 @@ def test_tail_error(strobe, final, percent):
 
 def test_residue_hand_point():
     # |1.004 mV - 1 mV| / 4 = 1 uV, above the 0.5 uV of the minus side
-    figures = measure(regen_log())
-    print(f"residue_uv = {figures['residue_uv']:g}, gain = {figures['gain']:g}, trip_uv = {figures['trip_uv']:g}")
+    figures = settling(settling_log())
+    print(f"residue_uv = {figures['residue_uv']:g}, gain = {figures['gain']:g}")
     assert figures["residue_uv"] == pytest.approx(1.0)
-    assert figures["gain"] == 4.0
-    assert figures["trip_uv"] == pytest.approx(123.456)
+    assert figures["gain"] == pytest.approx(4.0)
+    assert list(figures) == ["tail_pct", "tail_error_pct", "residue_uv", "gain"]
 
 
 @pytest.mark.parametrize("plus, minus", [(1.008e-3, 0.998e-3), (1.002e-3, 0.992e-3)])
 def test_residue_takes_the_larger(plus, minus):
-    log = regen_log(**{"residue +": f"regen residue + {plus:.6e}", "residue -": f"regen residue - {minus:.6e}"})
-    figures = measure(log)
+    log = settling_log(**{"residue +": f"settling residue + {plus:.6e}", "residue -": f"settling residue - {minus:.6e}"})
+    figures = settling(log)
     print(f"residues {plus:g} and {minus:g}: residue_uv = {figures['residue_uv']:g}")
     assert figures["residue_uv"] == pytest.approx(2.0)
+
+
+def test_residue_follows_the_linear_cycles():
+    # Twice the master difference at the linear strobes halves the residue at the input
+    figures = settling(settling_log(**{"sampled +": "settling sampled 1e-03 9e-03",
+                                       "sampled -": "settling sampled -1e-03 -7e-03"}))
+    assert figures["gain"] == pytest.approx(8.0)
+    assert figures["residue_uv"] == pytest.approx(0.5)
+
+
+# Settling logs that must fail
+
+@pytest.mark.parametrize("missing", [("sampled +", "sampled -"), ("sampled +",), ("sampled -",)])
+def test_settling_without_linear_cycles_fails(missing):
+    log = settling_log(**{record: None for record in missing})
+    with pytest.raises(RegenError, match="no sampled record|both sides") as caught:
+        settling(log)
+    print(f"without {', '.join(missing)}: {caught.value}")
+
+
+def test_settling_with_only_large_inputs_fails():
+    # A sampled point beyond the linear range does not stand in for a linear-input cycle
+    with pytest.raises(RegenError, match="both sides"):
+        settling(settling_log(**{"sampled -": "settling sampled -1e-02 -4e-02"}))
+
+
+@pytest.mark.parametrize("negative", ["-1e-03", "-3e-03"])
+def test_settling_gain_not_positive_fails(negative):
+    with pytest.raises(RegenError, match="gain"):
+        settling(settling_log(**{"sampled -": f"settling sampled -1e-03 {negative}",
+                                 "sampled +": "settling sampled 1e-03 -5e-03"}))
+
+
+SETTLING_GARBLED = [
+    ("number", "reference", "settling reference 1e-3V"),
+    ("finite", "reference", "settling reference -nan"),
+    ("expected 2 values", "load", "settling load 99"),
+    ("number", "load", "settling load 99 1,00"),
+    ("residue is not", "residue +", "settling residue 1e-3"),
+    ("residue is not", "residue +", "settling residue pos 1e-3"),
+    ("number", "residue -", "settling residue - 1e-3mV"),
+    ("expected 2 values", "sampled +", "settling sampled 1e-3"),
+    ("finite", "sampled -", "settling sampled -1e-3 inf"),
+    ("not a settling record", None, "settling trip 1e-4"),
+    ("not a settling record", None, "settling point 1e-5 1e-9 +1"),
+    ("not a settling record", None, "settling"),
+]
+
+
+@pytest.mark.parametrize("reason, record, line", SETTLING_GARBLED)
+def test_garbled_settling_record_fails(reason, record, line):
+    log = settling_log(**{record: line}) if record else settling_log(extra=[line])
+    with pytest.raises(RegenError, match=reason) as caught:
+        settling(log)
+    print(f"{line!r}: {caught.value}")
+
+
+SETTLING_SINGLES = ["reference", "residue +", "residue -", "load"]
+
+
+@pytest.mark.parametrize("record", SETTLING_SINGLES)
+def test_duplicate_settling_record_fails(record):
+    with pytest.raises(RegenError, match="a second"):
+        settling(settling_log(extra=[SETTLING[record]]))
+
+
+@pytest.mark.parametrize("record", SETTLING_SINGLES)
+def test_missing_settling_record_fails(record):
+    with pytest.raises(RegenError, match=re.escape(f"no {record} record")):
+        settling(settling_log(**{record: None}))
+
+
+@pytest.mark.parametrize("final", ["0", "-100"])
+def test_final_load_not_positive_fails(final):
+    with pytest.raises(RegenError, match="final load"):
+        settling(settling_log(load=f"settling load 99 {final}"))
+
+
+def test_settling_ngspice_error_fails():
+    with pytest.raises(RegenError, match="ngspice error"):
+        settling(settling_log(extra=[" Reference value :  0.00000e+00error: no such vector load"]))
+
+
+def test_logs_of_the_other_bench_fail():
+    # Each bench reads its own records alone, so a log of the other bench has none
+    with pytest.raises(RegenError, match="no reference"):
+        settling(regen_log())
+    with pytest.raises(RegenError, match="no trip"):
+        measure(settling_log())
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(RegenError, match="no bench 'slope'"):
+        measure(regen_log(), "slope")
 
 
 # Logs that must fail
@@ -171,12 +289,9 @@ GARBLED = [
     ("finite", "trip", "regen trip nan"),
     ("finite", None, "regen sampled 1e-3 inf"),
     ("number", "end -", "regen end -0.02 low"),
-    ("finite", "reference", "regen reference -nan"),
-    ("expected 2 values", "load", "regen load 99"),
-    ("number", "load", "regen load 99 1,00"),
-    ("residue is not", "residue +", "regen residue 1e-3"),
-    ("residue is not", "residue +", "regen residue pos 1e-3"),
-    ("number", "residue -", "regen residue - 1e-3mV"),
+    ("not a regen record", None, "regen reference 1e-3"),
+    ("not a regen record", None, "regen residue + 1e-3"),
+    ("not a regen record", None, "regen load 99 100"),
     ("number", None, "regen point 1e-5 fast +1"),
     ("expected dVin", None, "regen point 1e-5 1e-9"),
     ("decision", None, "regen point 1e-5 1e-9 2"),
@@ -246,12 +361,6 @@ def test_ngspice_error_fails(line):
         measure(regen_log(extra=[line]))
 
 
-@pytest.mark.parametrize("final", ["0", "-100"])
-def test_final_load_not_positive_fails(final):
-    with pytest.raises(RegenError, match="final load"):
-        measure(regen_log(load=f"regen load 99 {final}"))
-
-
 def test_gain_not_positive_fails():
     with pytest.raises(RegenError, match="gain"):
         measure(regen_log(sampled=sampled_lines(gain=-4)))
@@ -308,12 +417,40 @@ def test_module_reads_signoff_dir(tmp_path):
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["tau_ps", "tau_pos_ps", "tau_neg_ps", "tail_pct", "tail_error_pct", "residue_uv", "gain",
-                     "trip_uv"]
+    assert names == ["tau_ps", "tau_pos_ps", "tau_neg_ps", "gain", "trip_uv"]
     values = dict((name, float(line.split(" = ")[1])) for name, line in zip(names, lines))
     assert values["tau_ps"] == pytest.approx(200, rel=0.02)
+
+
+def test_module_reads_a_settling_log(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "settling_known.txt").read_text())
+    result = run_module("--bench", "settling", folder=tmp_path)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["tail_pct", "tail_error_pct", "residue_uv", "gain"]
+    values = dict((name, float(line.split(" = ")[1])) for name, line in zip(names, lines))
     assert values["tail_error_pct"] == pytest.approx(100 * 2.1 / 100.2, rel=1e-4)
+    assert values["gain"] == pytest.approx(4.0)
     assert values["residue_uv"] == pytest.approx(1.5)
+
+
+def test_module_fails_a_settling_log_without_linear_cycles(tmp_path):
+    text = (CASES / "settling_known.txt").read_text()
+    (tmp_path / "run.log").write_text("".join(line for line in text.splitlines(keepends=True)
+                                              if not line.startswith("settling sampled")))
+    result = run_module("--bench", "settling", folder=tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.splitlines()[-1] == "settling: FAIL no sampled record"
+
+
+@pytest.mark.parametrize("arguments", [["--bench"], ["--bench", "slope"], ["--bench", "settling", "a", "b"]])
+def test_module_refuses_bad_arguments(arguments):
+    result = run_module(*arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "FAIL" in result.stderr
 
 
 def test_module_prints_failed_tau_for_a_miss():

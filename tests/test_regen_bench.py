@@ -36,11 +36,14 @@ def test_first_decision_uses_the_product_lead():
     assert sample - rise == pytest.approx(sizes.TIMING["lead"], abs=1e-12)
 
 
-@pytest.mark.parametrize("lead, longest", [(10e-9, 40e-9), (20e-9, 80e-9)])
-def test_long_lead_cycle(lead, longest):
-    cycles = regen_tb.cycles(lead)
-    assert cycles[6][1] - cycles[6][0] == pytest.approx(longest)
-    assert all(later[0] > earlier[3] for earlier, later in zip(cycles, cycles[1:]))
+def test_every_transient_holds_one_decision():
+    # Tail settling and residue are the settling bench's, so the bench holds no pattern transient
+    stop = regen_tb.cycle(sizes.TIMING["lead"])[3]
+    ends = re.findall(r"^\s*tran 10p (\S+)n$", DECK.read_text(), re.M)
+    print(f"{len(ends)} tran lines, ending at {', '.join(sorted(set(ends)))} ns")
+    assert len(ends) == 3
+    assert [float(end) * 1e-9 for end in ends] == pytest.approx([stop] * 3, abs=1e-12)
+    assert not re.search(r"^V\w+ .*pattern", DECK.read_text(), re.M)
 
 
 def test_window_covers_twice_the_tau_limit(hand):

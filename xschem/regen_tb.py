@@ -1,7 +1,7 @@
 """Regeneration testbench writer"""
 
 import benchwriter
-from benchwriter import EDGE, HERE, ns, pwl
+from benchwriter import HERE, ns, pwl
 from pretrack.sizes import TIMING
 
 OUTPUT = HERE / "regen_tb.sch"
@@ -10,76 +10,32 @@ OUTPUT = HERE / "regen_tb.sch"
 WINDOW = 8e-9
 START = 2e-9
 AFTER = 1e-9
-IDLE = 6e-9
-LONG_LEAD = 4
 BISECTION_STEPS = 19
 RANGE = 0.02
 POINTS = [10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 3e-3, 10e-3]
-STEP = 0.01
 
 
-def cycles(lead):
-    """(EN rise, strobe, EN fall, strobe fall) of the six decisions and the long-lead cycle."""
-    period = lead + WINDOW + AFTER + IDLE
-    times = []
-    for index in range(7):
-        rise = START + index * period
-        strobe = rise + (lead * LONG_LEAD if index == 6 else lead)
-        times.append((rise, strobe, strobe + WINDOW, strobe + WINDOW + AFTER))
-    return times
+def cycle(lead):
+    """(EN rise, strobe, EN fall, strobe fall) of the one decision that each transient holds."""
+    strobe = START + lead
+    return START, strobe, strobe + WINDOW, strobe + WINDOW + AFTER
 
 
 def sources(times):
+    rise, sample, fall, release = times
     enable, strobe = [(0, 0)], [(0, 0)]
-    for rise, sample, fall, release in times:
-        enable += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
-        strobe += [(sample, 0), (sample + EDGE, "{vdd}"), (release, "{vdd}"), (release + EDGE, 0)]
-
-    # Zero, zero, +STEP, zero, -STEP, zero, zero: each change falls in the idle time before a cycle
-    levels = [0, 0, STEP, 0, -STEP, 0, 0]
-    pattern = [(0, 0)]
-    for index in range(1, 7):
-        change = times[index - 1][3] + 3e-9
-        pattern += [(change, f"{{pattern*{levels[index - 1] / 2:g}}}"),
-                    (change + EDGE, f"{{pattern*{levels[index] / 2:g}}}")]
-    return pwl(enable), pwl(strobe), pwl(pattern)
+    benchwriter.pulse(enable, rise, fall)
+    benchwriter.pulse(strobe, sample, release)
+    return pwl(enable), pwl(strobe)
 
 
 def control(times):
-    first = times[0]
-    decide = first[2]
-    stop = first[3]
-    end = times[-1][3] + 1e-9
-    strobe50 = [sample + EDGE / 2 for _, sample, _, _ in times]
+    _, sample, decide, stop = times
     lines = [
         ".control",
         "set num_threads=1",
         "option reltol=1e-5 vntol=1e-9",
         "save v(strobe) v(vdd) v(outp) v(outn) v(x1.mp) v(x1.mn)",
-        "",
-        "* Residue after a decision of each sign, and the load current at the strobe against a long lead",
-        f"tran 10p {ns(end)}",
-        "meas tran supply find v(vdd) at=1n",
-        "let half_supply = supply / 2",
-        "set half_supply = \"$&half_supply\"",
-        "let master = v(x1.mp) - v(x1.mn)",
-        "let load = 2 * v(vdd) - v(x1.mp) - v(x1.mn)",
-        f"meas tran reference find master at={ns(times[1][1])}",
-        f"meas tran after_positive find master at={ns(times[3][1])}",
-        f"meas tran after_negative find master at={ns(times[5][1])}",
-        f"meas tran load_strobe find load at={ns(times[1][1])}",
-        f"meas tran load_final find load at={ns(times[6][1])}",
-        "echo \"regen reference $&reference\"",
-        "echo \"regen residue + $&after_positive\"",
-        "echo \"regen residue - $&after_negative\"",
-        "echo \"regen load $&load_strobe $&load_final\"",
-        "",
-        "* Static inputs from here on",
-        "alterparam pattern=0",
-        "reset",
-        "* reset brings the default tolerances back",
-        "option reltol=1e-5 vntol=1e-9",
-        "destroy all",
         "",
         "* Decision at the two ends of the search range",
         f"set low = -{RANGE}",
@@ -90,6 +46,9 @@ def control(times):
         "  alter vdp dc = $&half",
         "  alter vdn dc = $&minus",
         f"  tran 10p {ns(stop)}",
+        "  meas tran supply find v(vdd) at=1n",
+        "  let half_supply = supply / 2",
+        "  set half_supply = \"$&half_supply\"",
         f"  meas tran high_p find v(outp) at={ns(decide)}",
         f"  meas tran high_n find v(outn) at={ns(decide)}",
         "  let decision = high_p - high_n",
@@ -136,7 +95,7 @@ def control(times):
         "  alter vdn dc = $&minus",
         f"  tran 10p {ns(stop)}",
         "  let master = v(x1.mp) - v(x1.mn)",
-        f"  meas tran sampled find master at={ns(first[1])}",
+        f"  meas tran sampled find master at={ns(sample)}",
         f"  meas tran last find master at={ns(decide)}",
         "  meas tran strobe_time when v(strobe)=$half_supply rise=1",
         f"  meas tran high_p find v(outp) at={ns(decide)}",
@@ -148,9 +107,9 @@ def control(times):
         "  end",
         "  if last * $input > 0 and abs(last) >= 0.4",
         "    if $input > 0",
-        f"      meas tran crossing when master=0.4 rise=1 from={ns(first[1])}",
+        f"      meas tran crossing when master=0.4 rise=1 from={ns(sample)}",
         "    else",
-        f"      meas tran crossing when master=-0.4 fall=1 from={ns(first[1])}",
+        f"      meas tran crossing when master=-0.4 fall=1 from={ns(sample)}",
         "    end",
         "    let delay = crossing - strobe_time",
         "    echo \"regen point $input $&delay $&sign\"",
@@ -166,16 +125,14 @@ def control(times):
 
 
 def parts():
-    times = cycles(TIMING["lead"])
-    enable, strobe, pattern = sources(times)
+    times = cycle(TIMING["lead"])
+    enable, strobe = sources(times)
     return [
         ("Vdd", "VDD", "GND", "{vdd}"),
         ("Vss", "VSS", "GND", "0"),
         ("Vcm", "CM", "GND", "1.65"),
-        ("Vdp", "INP_DC", "CM", "0"),
-        ("Vdn", "INN_DC", "CM", "0"),
-        ("Vpp", "INP", "INP_DC", pattern),
-        ("Vpn", "INN", "INN_DC", pattern.replace("pattern*", "-pattern*")),
+        ("Vdp", "INP", "CM", "0"),
+        ("Vdn", "INN", "CM", "0"),
         ("Ven", "EN", "GND", enable),
         ("Vst", "STROBE", "GND", strobe),
     ], control(times)
@@ -183,7 +140,7 @@ def parts():
 
 def schematic():
     sources_, control_ = parts()
-    return benchwriter.schematic("regen_tb.py", sources_, control_, "vdd=3.3 pattern=1")
+    return benchwriter.schematic("regen_tb.py", sources_, control_)
 
 
 if __name__ == "__main__":

@@ -24,55 +24,25 @@ C {devices/vsource.sym} 200 -200 0 0 {name=Vcm value="1.65" savecurrent=false}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l13 sig_type=std_logic lab=CM}
 C {devices/gnd.sym} 200 -170 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} 320 -200 0 0 {name=Vdp value="0" savecurrent=false}
-C {devices/lab_pin.sym} 320 -230 0 0 {name=l15 sig_type=std_logic lab=INP_DC}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l15 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l16 sig_type=std_logic lab=CM}
 C {devices/vsource.sym} 440 -200 0 0 {name=Vdn value="0" savecurrent=false}
-C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN_DC}
+C {devices/lab_pin.sym} 440 -230 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l18 sig_type=std_logic lab=CM}
-C {devices/vsource.sym} 560 -200 0 0 {name=Vpp value="PWL(0.000n 0 23.000n \{pattern*0\} 23.100n \{pattern*0\} 47.000n \{pattern*0\} 47.100n \{pattern*0.005\} 71.000n \{pattern*0.005\} 71.100n \{pattern*0\} 95.000n \{pattern*0\} 95.100n \{pattern*-0.005\} 119.000n \{pattern*-0.005\} 119.100n \{pattern*0\} 143.000n \{pattern*0\} 143.100n \{pattern*0\})" savecurrent=false}
-C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 560 -170 0 0 {name=l20 sig_type=std_logic lab=INP_DC}
-C {devices/vsource.sym} 680 -200 0 0 {name=Vpn value="PWL(0.000n 0 23.000n \{-pattern*0\} 23.100n \{-pattern*0\} 47.000n \{-pattern*0\} 47.100n \{-pattern*0.005\} 71.000n \{-pattern*0.005\} 71.100n \{-pattern*0\} 95.000n \{-pattern*0\} 95.100n \{-pattern*-0.005\} 119.000n \{-pattern*-0.005\} 119.100n \{-pattern*0\} 143.000n \{-pattern*0\} 143.100n \{-pattern*0\})" savecurrent=false}
-C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 680 -170 0 0 {name=l22 sig_type=std_logic lab=INN_DC}
-C {devices/vsource.sym} 800 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 19.000n \{vdd\} 19.100n 0 26.000n 0 26.100n \{vdd\} 43.000n \{vdd\} 43.100n 0 50.000n 0 50.100n \{vdd\} 67.000n \{vdd\} 67.100n 0 74.000n 0 74.100n \{vdd\} 91.000n \{vdd\} 91.100n 0 98.000n 0 98.100n \{vdd\} 115.000n \{vdd\} 115.100n 0 122.000n 0 122.100n \{vdd\} 139.000n \{vdd\} 139.100n 0 146.000n 0 146.100n \{vdd\} 190.000n \{vdd\} 190.100n 0)" savecurrent=false}
-C {devices/lab_pin.sym} 800 -230 0 0 {name=l23 sig_type=std_logic lab=EN}
-C {devices/gnd.sym} 800 -170 0 0 {name=l24 lab=GND}
-C {devices/vsource.sym} 920 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 20.000n \{vdd\} 20.100n 0 35.000n 0 35.100n \{vdd\} 44.000n \{vdd\} 44.100n 0 59.000n 0 59.100n \{vdd\} 68.000n \{vdd\} 68.100n 0 83.000n 0 83.100n \{vdd\} 92.000n \{vdd\} 92.100n 0 107.000n 0 107.100n \{vdd\} 116.000n \{vdd\} 116.100n 0 131.000n 0 131.100n \{vdd\} 140.000n \{vdd\} 140.100n 0 182.000n 0 182.100n \{vdd\} 191.000n \{vdd\} 191.100n 0)" savecurrent=false}
-C {devices/lab_pin.sym} 920 -230 0 0 {name=l25 sig_type=std_logic lab=STROBE}
-C {devices/gnd.sym} 920 -170 0 0 {name=l26 lab=GND}
+C {devices/vsource.sym} 560 -200 0 0 {name=Ven value="PWL(0.000n 0 2.000n 0 2.100n \{vdd\} 19.000n \{vdd\} 19.100n 0)" savecurrent=false}
+C {devices/lab_pin.sym} 560 -230 0 0 {name=l19 sig_type=std_logic lab=EN}
+C {devices/gnd.sym} 560 -170 0 0 {name=l20 lab=GND}
+C {devices/vsource.sym} 680 -200 0 0 {name=Vst value="PWL(0.000n 0 11.000n 0 11.100n \{vdd\} 20.000n \{vdd\} 20.100n 0)" savecurrent=false}
+C {devices/lab_pin.sym} 680 -230 0 0 {name=l21 sig_type=std_logic lab=STROBE}
+C {devices/gnd.sym} 680 -170 0 0 {name=l22 lab=GND}
 C {devices/code_shown.sym} -40 200 0 0 {name=models only_toplevel=true
-value=".param vdd=3.3 pattern=1
+value=".param vdd=3.3
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"}
 C {devices/code_shown.sym} -40 320 0 0 {name=control only_toplevel=true
 value=".control
 set num_threads=1
 option reltol=1e-5 vntol=1e-9
 save v(strobe) v(vdd) v(outp) v(outn) v(x1.mp) v(x1.mn)
-
-* Residue after a decision of each sign, and the load current at the strobe against a long lead
-tran 10p 192.000n
-meas tran supply find v(vdd) at=1n
-let half_supply = supply / 2
-set half_supply = \\"$&half_supply\\"
-let master = v(x1.mp) - v(x1.mn)
-let load = 2 * v(vdd) - v(x1.mp) - v(x1.mn)
-meas tran reference find master at=35.000n
-meas tran after_positive find master at=83.000n
-meas tran after_negative find master at=131.000n
-meas tran load_strobe find load at=35.000n
-meas tran load_final find load at=182.000n
-echo \\"regen reference $&reference\\"
-echo \\"regen residue + $&after_positive\\"
-echo \\"regen residue - $&after_negative\\"
-echo \\"regen load $&load_strobe $&load_final\\"
-
-* Static inputs from here on
-alterparam pattern=0
-reset
-* reset brings the default tolerances back
-option reltol=1e-5 vntol=1e-9
-destroy all
 
 * Decision at the two ends of the search range
 set low = -0.02
@@ -83,6 +53,9 @@ foreach end $low $high
   alter vdp dc = $&half
   alter vdn dc = $&minus
   tran 10p 20.000n
+  meas tran supply find v(vdd) at=1n
+  let half_supply = supply / 2
+  set half_supply = \\"$&half_supply\\"
   meas tran high_p find v(outp) at=19.000n
   meas tran high_n find v(outn) at=19.000n
   let decision = high_p - high_n

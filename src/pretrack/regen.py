@@ -12,7 +12,17 @@ from .benchlog import ERROR
 FAILED_TAU_PS = 9999.0
 RESOLUTION = 1e-7
 LEAST_POINTS = 3
-SINGLES = {"trip": 1, "resolution": 1, "load": 2, "reference": 1}
+
+# Records of each bench: the regen bench's slope transients and the settling bench's cycles. Both print the
+# master difference at the strobe of their linear points, for the gain.
+SINGLES = {
+    "regen": {"trip": 1, "resolution": 1},
+    "settling": {"reference": 1, "load": 2},
+}
+KINDS = {
+    "regen": {"point", "sampled", "end", "void"},
+    "settling": {"residue", "sampled"},
+}
 
 # The gain is fitted to the master difference at the strobe over the linear points
 LINEAR = 1e-3
@@ -65,8 +75,10 @@ def point(words, line):
     return Point(dvin, time, int(decision))
 
 
-def parse(text):
-    """Records of a regen bench log; RegenError when the log is not whole and clean."""
+def parse(text, bench="regen"):
+    """Records of a regen or settling bench log; RegenError when the log is not whole and clean."""
+    if bench not in SINGLES:
+        raise RegenError(f"no bench {bench!r}, only {' and '.join(SINGLES)}")
     if not text.strip():
         raise RegenError("the log is empty")
     lines = text.splitlines()
@@ -77,16 +89,19 @@ def parse(text):
             raise RegenError(f"ngspice error on line {index}: {line.strip()!r}")
 
     found = Records()
+    singles = SINGLES[bench]
     for line in lines:
         words = line.split()
-        if words[:1] != ["regen"]:
+        if words[:1] != [bench]:
             continue
         kind, rest = (words[1], words[2:]) if len(words) > 1 else ("", [])
+        if kind not in singles and kind not in KINDS[bench]:
+            raise RegenError(f"not a {bench} record: {line!r}")
 
-        if kind in SINGLES:
+        if kind in singles:
             if kind in found.singles:
                 raise RegenError(f"a second {kind} record: {line!r}")
-            found.singles[kind] = values(rest, SINGLES[kind], line)
+            found.singles[kind] = values(rest, singles[kind], line)
         elif kind == "residue":
             if len(rest) != 2 or rest[0] not in ("+", "-"):
                 raise RegenError(f"residue is not 'residue + V' or 'residue - V': {line!r}")
@@ -99,17 +114,24 @@ def parse(text):
             found.sampled.append(tuple(values(rest, 2, line)))
         elif kind == "end":
             found.ends.append(tuple(values(rest, 2, line)))
-        elif kind == "void":
-            raise RegenError(f"a decision had OUTP equal to OUTN: {line!r}")
         else:
-            raise RegenError(f"not a regen record: {line!r}")
+            raise RegenError(f"a decision had OUTP equal to OUTN: {line!r}")
 
     # Check that every record is there
-    missing = [kind for kind in SINGLES if kind not in found.singles]
-    missing += [f"residue {sign}" for sign in "+-" if sign not in found.residues]
-    missing += ["sampled"] * (not found.sampled) + ["end"] * (not found.ends)
+    missing = [kind for kind in singles if kind not in found.singles]
+    if bench == "settling":
+        missing += [f"residue {sign}" for sign in "+-" if sign not in found.residues]
+    missing += ["sampled"] * (not found.sampled)
+    if bench == "regen":
+        missing += ["end"] * (not found.ends)
     if missing:
         raise RegenError("no " + ", no ".join(missing) + " record")
+
+    # The settling bench takes its gain from its linear-input cycles alone
+    if bench == "settling":
+        linear_sides(found.sampled)
+        return found
+
     flips(found.ends)
     for name, side in sides(found.points).items():
         distinct = len({abs(each.dvin) for each in side})
@@ -139,12 +161,17 @@ def flips(ends):
 
 # Figures
 
+def linear_sides(sampled):
+    """The sampled points within the linear range; RegenError unless both signs of dVin are among them."""
+    linear = [(dvin, master) for dvin, master in sampled if abs(dvin) <= LINEAR * (1 + 1e-9)]
+    if not any(dvin < 0 for dvin, _ in linear) or not any(dvin > 0 for dvin, _ in linear):
+        raise RegenError(f"the gain needs sampled points on both sides within {LINEAR:g} V")
+    return linear
+
+
 def fitted_gain(sampled):
     """Slope of the master difference at the strobe against dVin over the linear points."""
-    linear = [(dvin, master) for dvin, master in sampled if abs(dvin) <= LINEAR * (1 + 1e-9)]
-    if len({dvin for dvin, _ in linear}) < 2 or min(dvin for dvin, _ in linear) >= 0 or \
-            max(dvin for dvin, _ in linear) <= 0:
-        raise RegenError(f"the gain needs sampled points on both sides within {LINEAR:g} V")
+    linear = linear_sides(sampled)
     x_mean = math.fsum(dvin for dvin, _ in linear) / len(linear)
     y_mean = math.fsum(master for _, master in linear) / len(linear)
     spread = math.fsum((dvin - x_mean) ** 2 for dvin, _ in linear)
@@ -178,30 +205,36 @@ def tau_figures(points):
     return {"tau_ps": max(taus), "tau_pos_ps": taus[0], "tau_neg_ps": taus[1]}
 
 
-def figures(found):
-    (trip,), (resolution,) = (found.singles[kind] for kind in ("trip", "resolution"))
+def figures(found, bench="regen"):
     gain = fitted_gain(found.sampled)
-    (reference,), (strobe, final) = found.singles["reference"], found.singles["load"]
-
-    if not 0 <= resolution <= RESOLUTION:
-        raise RegenError(f"bisection resolution {resolution:g} V, it must be within 0 and {RESOLUTION:g} V")
-    if final <= 0:
-        raise RegenError(f"final load current {final:g} is not positive")
     if gain <= 0:
         raise RegenError(f"preamplifier gain {gain:g} is not positive")
 
+    # Tail settling and residue
+    if bench == "settling":
+        (reference,), (strobe, final) = found.singles["reference"], found.singles["load"]
+        if final <= 0:
+            raise RegenError(f"final load current {final:g} is not positive")
+        return {
+            "tail_pct": 100 * strobe / final,
+            "tail_error_pct": 100 * abs(1 - strobe / final),
+            "residue_uv": max(abs(found.residues[sign] - reference) for sign in "+-") / gain * 1e6,
+            "gain": gain,
+        }
+
+    # Tau slope
+    (trip,), (resolution,) = (found.singles[kind] for kind in ("trip", "resolution"))
+    if not 0 <= resolution <= RESOLUTION:
+        raise RegenError(f"bisection resolution {resolution:g} V, it must be within 0 and {RESOLUTION:g} V")
     result = tau_figures(found.points)
-    result["tail_pct"] = 100 * strobe / final
-    result["tail_error_pct"] = 100 * abs(1 - strobe / final)
-    result["residue_uv"] = max(abs(found.residues[sign] - reference) for sign in "+-") / gain * 1e6
     result["gain"] = gain
     result["trip_uv"] = trip * 1e6
     return result
 
 
-def measure(text):
-    """Figures of a regen bench log as a dict; RegenError (a ValueError) with the reason."""
-    return figures(parse(text))
+def measure(text, bench="regen"):
+    """Figures of a regen or settling bench log as a dict; RegenError (a ValueError) with the reason."""
+    return figures(parse(text, bench), bench)
 
 
 # Command line
@@ -210,28 +243,41 @@ def read(path):
     return benchlog.read(path, RegenError)
 
 
-def log_path(argv):
-    return benchlog.log_path(argv, "regen", RegenError)
+def arguments(argv):
+    """(bench, log path) from [--bench regen|settling] [run.log]."""
+    bench = "regen"
+    if argv[:1] == ["--bench"]:
+        if len(argv) < 2 or argv[1] not in SINGLES:
+            raise RegenError(f"--bench takes {' or '.join(SINGLES)}")
+        bench, argv = argv[1], argv[2:]
+    return bench, benchlog.log_path(argv, "regen", RegenError)
+
+
+def report(found, bench):
+    """Print what the fit will use, and every point that fails tau."""
+    if bench == "settling":
+        linear = ", ".join(f"{master * 1e3:.4g} mV at {dvin * 1e3:+g} mV" for dvin, master in found.sampled)
+        print(f"settling: master difference {linear} at the strobe", file=sys.stderr)
+        return
+    above, below = sides(found.points).values()
+    print(f"regen: {len(above)} points above and {len(below)} below a trip point of "
+          f"{found.singles['trip'][0] * 1e6:g} uV", file=sys.stderr)
+    for each in failed(found.points):
+        what = "missed the window" if each.time is None else f"decided {each.decision:+d}"
+        print(f"regen: the point at dVin {each.dvin:g} V {what}, tau is {FAILED_TAU_PS:g}", file=sys.stderr)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    bench = "regen"
     try:
-        path = log_path(argv)
-        print(f"regen: reading {path}", file=sys.stderr)
-        found = parse(read(path))
-
-        # Report the points before the fit
-        above, below = sides(found.points).values()
-        print(f"regen: {len(above)} points above and {len(below)} below a trip point of "
-              f"{found.singles['trip'][0] * 1e6:g} uV", file=sys.stderr)
-        for each in failed(found.points):
-            what = "missed the window" if each.time is None else f"decided {each.decision:+d}"
-            print(f"regen: the point at dVin {each.dvin:g} V {what}, tau is {FAILED_TAU_PS:g}", file=sys.stderr)
-
-        result = figures(found)
+        bench, path = arguments(argv)
+        print(f"{bench}: reading {path}", file=sys.stderr)
+        found = parse(read(path), bench)
+        report(found, bench)
+        result = figures(found, bench)
     except RegenError as error:
-        print(f"regen: FAIL {error}", file=sys.stderr)
+        print(f"{bench}: FAIL {error}", file=sys.stderr)
         return 1
 
     for name, value in result.items():
