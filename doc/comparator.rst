@@ -205,38 +205,103 @@ tests/test_comparator_sim.py from the step before. The EN-rising kick used to ad
 8.14 mV against 4.09 mV. Now that the tail starts with EN, the common source falls while the drains rise, and
 the larger of the two is the bound.
 
-Regeneration bench
-------------------
+Regeneration and settling benches
+---------------------------------
+
+Two benches share the post script ``python3 -m pretrack.regen``. The regen bench gives tau, the locked row,
+from decision times, and the settling bench gives the project's rows tail settling and residue from repeated
+decisions in one transient. They are kept apart so that a fault of tau (the shrunk latch pair) reruns the slope
+transients alone. Both decks run with reltol 1e-5 and vntol 1e-9 and a 10 ps step limit.
 
 The regen bench is written by ``xschem/regen_tb.py`` into xschem/regen_tb.sch, with the lead of ``TIMING``,
-and netlisted into benches/regen.spice. It runs in one ngspice deck with reltol 1e-5 and vntol 1e-9:
+and netlisted into benches/regen.spice. Each of its transients holds one decision from the operating point
+with EN low. EN rises at 2 ns, STROBE a lead later, and EN stays high for 8 ns after the strobe, which is
+enough for a 600 ps latch at the lowest hand gain.
 
-1. Seven cycles with a zero differential input, +5 mV each side (a +10 mV decision), zero, -10 mV, zero and a
-   cycle with four times the lead. The master difference at the strobe of each zero cycle after a decision,
-   less that of the zero cycle before, is the residue. The load current 2 VDD - V(MP) - V(MN) at the strobe,
-   against its value after the long lead, is the tail settling.
-2. The trip point, bisected in 19 steps from +-20 mV to 76 nV. Both ends of the range must decide opposite
-   ways.
-3. Decisions at 10 uV, 30 uV, 100 uV, 300 uV, 1 mV, 3 mV and 10 mV on both sides of the trip point. EN stays
-   high for 8 ns after the strobe, which is enough for a 600 ps latch at the lowest hand gain. Each decision
-   time runs from STROBE at 50 % to a 0.4 V difference on MP and MN.
+1. Decisions at the two ends of the search range, +-20 mV, which must decide opposite ways.
+2. The trip point, bisected in 19 steps to 76 nV.
+3. Decisions at 10 uV, 30 uV, 100 uV, 300 uV, 1 mV, 3 mV and 10 mV on both sides of the trip point. Each
+   decision time runs from STROBE at 50 % to a 0.4 V difference on MP and MN.
 
-The deck prints raw records, and ``python3 -m pretrack.regen`` (the bench's post script) fits tau as the slope
-of decision time against ln(1/dVin) on each side and prints the larger. A point that misses the window or
-decides the wrong way makes tau_ps 9999, and a run in which OUTP equals OUTN prints no figure.
+The post script fits tau as the slope of decision time against ln(1/dVin) on each side and prints the larger.
+A point that misses the window or decides the wrong way makes tau_ps 9999, and a run in which OUTP equals OUTN
+prints no figure.
 
-=================  =========================================================
-Figure             Meaning
-=================  =========================================================
-tau_ps             the larger of tau_pos_ps and tau_neg_ps
-tail_pct           load current at the strobe, % of its value after a long lead
-tail_error_pct     abs(100 - tail_pct), the project row tail_settling, at most 5
-residue_uv         the larger residue of the two signs over the gain, the project row residue, at most 0.1
-gain               master difference at the strobe over dVin, fitted within 1 mV
-trip_uv            trip point
-=================  =========================================================
+The settling bench is written by ``xschem/settling_tb.py`` into xschem/settling_tb.sch and netlisted into
+benches/settling.spice. It runs nine cycles with the regen bench's window in one transient, 6 ns apart, and
+reads the master difference and the load current 2 VDD - V(MP) - V(MN) at each strobe:
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
+=====  ==============  ====================================================
+Cycle  dVin            Use
+=====  ==============  ====================================================
+1      0               warm-up
+2      0               reference master difference and load current
+3      +10 mV          decision
+4      0               residue after the positive decision
+5      -10 mV          decision
+6      0               residue after the negative decision
+7      0, four leads   load current after a long lead
+8      +1 mV           gain
+9      -1 mV           gain
+=====  ==============  ====================================================
+
+The residue is the master difference of a zero cycle after a decision, less the reference, over the gain of
+the two linear-input cycles (their difference over 2 mV). The tail settling compares the load current at the
+reference strobe with its value after the long lead. Its post script is ``python3 -m pretrack.regen --bench
+settling``, and a log without the records of the linear-input cycles fails with no figure.
+
+The residue sits at the solver's floor on the schematic, so it is judged against its 0.1 uV bound and never
+against earlier digits. Its resolution is vntol over the gain, 1.6e-4 uV at tt_27 and 1.9e-4 uV at ss_125, and
+a figure below it means that no residue was seen. Such a figure looks to signoff like a missing unit prefix, so
+the bench lists residue_uv in as_printed.
+
+========  ==============  =================================================================
+Bench     Figure          Meaning
+========  ==============  =================================================================
+regen     tau_ps          the larger of tau_pos_ps and tau_neg_ps
+regen     gain            master difference at the strobe over dVin, fitted within 1 mV
+regen     trip_uv         trip point
+settling  tail_pct        load current at the strobe, % of its value after a long lead
+settling  tail_error_pct  abs(100 - tail_pct), the project row tail_settling, at most 5
+settling  residue_uv      the larger residue of the two signs over the gain, the project row residue, at most 0.1
+settling  gain            master difference at the strobe of the linear-input cycles over dVin
+========  ==============  =================================================================
+
+The split was checked against the regen bench before it (commit bc01103) with ``signoff sim`` at two corners
+on 2026-12-25. Tau and tail settling are the same to every printed digit, and so is the master difference of
+each residue on the extracted netlist. The gain moves because the linear-input cycles follow a decision and a
+6 ns idle, as the residue cycles do, while the slope transients start from the operating point. On the
+extracted netlist that moves the residue with it.
+
+=====================  ============  ============  ==============  ====================
+Corner and netlist     Gain before   Gain after    Tail settling   Residue before, after
+=====================  ============  ============  ==============  ====================
+tt_27, schematic       6.323         6.332         0.0048 %        1.4e-7, 1.2e-7 uV
+ss_125, schematic      5.316         5.195         0.53 %          1.12e-4, 1.15e-4 uV
+tt_27, extracted       6.371         6.127         6.44 %          0.0874, 0.0909 uV
+ss_125, extracted      5.148         5.189         25.1 %          3.57, 3.55 uV
+=====================  ============  ============  ==============  ====================
+
+tests/test_settling_bench.py runs both benches on the schematic at tt_27 and holds the gain within 1 %, the
+tail settling within 1 % and the residue within its resolution of the bench before the split. It also runs the
+settling bench without its linear-input cycles, which must fail.
+
+Each run below is the median of three ``signoff sim`` runs with one ngspice thread, pinned to a core of its
+own with two runs side by side, and counts the ngspice time of the run folder:
+
+==================  =============  ===========  ==============  ====================
+Corner and netlist  Before split   regen        settling        regen and settling
+==================  =============  ===========  ==============  ====================
+tt_27, schematic    42.4 s         32.4 s       11.2 s          43.6 s
+ss_125, schematic   49.9 s         38.3 s       12.5 s          50.8 s
+tt_27, extracted    58.9 s         43.5 s       15.9 s          59.4 s
+ss_125, extracted   61.2 s         43.5 s       16.2 s          59.7 s
+==================  =============  ===========  ==============  ====================
+
+The two benches together cost what the one did, and a fault of tau now reruns 71 to 77 % of it.
+
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b,
+with the regen bench before the split:
 
 ==============  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 Figure          tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
@@ -287,7 +352,8 @@ preamplifier that has not settled from a nominal run that decides correctly on i
 has almost no offset. The project rows memory_offset (within 2 mV) and settled (0.95 or more) hold these at the
 nine corners without mismatch.
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b,
+with the regen bench before the split:
 
 ==================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ========
 Figure              tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit
@@ -402,7 +468,8 @@ The warm-up at each level stays because the common mode steps by up to 1.65 V wh
 warm-up for the whole bench, the bench read 0.528 V at tt_27, where plain transients that start at that level
 decide both signs the wrong way (tests/test_icmr_bench.py, test_schematic_edges_against_direct_transients).
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b,
+with the regen bench before the split:
 
 ================  =====  ======  ======  ======  =====  ======  ======  =====  ======  ==========
 Figure            tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit
@@ -478,7 +545,8 @@ the product timing, and noise_uv is the sigma of the 100 counted samples over th
 the source densities and amplitudes, the delay, the gain, the noiseless offset, the largest sample and the
 share of decisions that agree in sign with their sample.
 
-Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b:
+Results of ``signoff run signoff/comparator.toml`` of 2026-12-25 on the schematic, at commit 21b529b,
+with the regen bench before the split:
 
 ==========================  =====  ======  ======  ======  =====  ======  ======  =====  ======  =======
 Figure                      tt_27  tt_m40  tt_125  ss_m40  ss_27  ss_125  ff_m40  ff_27  ff_125  Limit

@@ -177,7 +177,8 @@ def test_residue_hand_point():
 
 @pytest.mark.parametrize("plus, minus", [(1.008e-3, 0.998e-3), (1.002e-3, 0.992e-3)])
 def test_residue_takes_the_larger(plus, minus):
-    log = settling_log(**{"residue +": f"settling residue + {plus:.6e}", "residue -": f"settling residue - {minus:.6e}"})
+    log = settling_log(**{"residue +": f"settling residue + {plus:.6e}",
+                          "residue -": f"settling residue - {minus:.6e}"})
     figures = settling(log)
     print(f"residues {plus:g} and {minus:g}: residue_uv = {figures['residue_uv']:g}")
     assert figures["residue_uv"] == pytest.approx(2.0)

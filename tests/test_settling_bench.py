@@ -19,13 +19,12 @@ DECK = BENCHES / "settling.spice"
 UNSPLIT = CASES / "regen_unsplit.spice"
 VNTOL = 1e-9
 
-# The gain of the linear-input cycles and the slope transients' fit differ by the history of the cycle (a decision
-# and the idle time against the operating point with EN low) and by the fit over 10 uV to 1 mV. The residue takes
-# the same relative error from the gain, which 1 % leaves far inside its bound.
+# The linear-input cycles follow a decision and a 6 ns idle, while the slope transients start from the operating
+# point with EN low and are fitted from 10 uV to 1 mV, so the two gains differ with the history of the cycle. At
+# tt_27 on the schematic, where the tail settles within 0.005 %, that difference stays within 1 %.
 GAIN_TOLERANCE = 0.01
 
-# The first seven cycles are the unsplit bench's pattern transient with the same step and tolerances, so the tail
-# settling is held to the 1 % that a change of step is held to
+# The first seven cycles are the unsplit bench's pattern transient with the same step and tolerances
 TAIL_TOLERANCE = 0.01
 
 
@@ -65,7 +64,8 @@ def unsplit_figures(log):
         if words[:2] == ["regen", "sampled"]:
             pattern.append("settling " + line.split(" ", 1)[1])
     figures = regen.measure("\n".join(slope))
-    figures.update({f"{name}_pattern": value for name, value in regen.measure("\n".join(pattern), "settling").items()})
+    pattern_figures = regen.measure("\n".join(pattern), "settling")
+    figures.update({f"{name}_pattern": value for name, value in pattern_figures.items()})
     return figures
 
 

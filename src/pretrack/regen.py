@@ -250,7 +250,7 @@ def arguments(argv):
         if len(argv) < 2 or argv[1] not in SINGLES:
             raise RegenError(f"--bench takes {' or '.join(SINGLES)}")
         bench, argv = argv[1], argv[2:]
-    return bench, benchlog.log_path(argv, "regen", RegenError)
+    return bench, benchlog.log_path(argv, "regen [--bench regen|settling]", RegenError)
 
 
 def report(found, bench):
