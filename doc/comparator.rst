@@ -424,29 +424,30 @@ Decision cycles of a CI run
 
 The count below is taken from the benches as built. A decision cycle of the offset, memory and icmr benches is
 one EN window with its idle time (24.1 ns, 39.1 ns in the memory bench); the regen bench counts its transients
-of one cycle each, and the noise bench its strobes.
+of one cycle each, the settling bench the cycles of its one transient, and the noise bench its strobes.
 
 ====================================================  ======  ================  ==============
 Run                                                   Runs    Cycles each       Cycles
 ====================================================  ======  ================  ==============
 offset, 40 samples at nine corners                    360     10                3,600
-regen, nine corners                                   9       42                378
+regen (tau slope), nine corners                       9       35                315
+settling (tail settling and residue), nine corners    9       9                 81
 memory, nine corners                                  9       24                216
 icmr, nine corners                                    9       52 at most        468 at most
 noise, nine corners                                   9       about 105         about 945
 energy and kickback, nine corners                     18      2 periods         36
 half-width input fault, offset_mean on 360 samples    360     10                3,600
-shrunk-latch fault, tau on nine corners               9       42                378
+shrunk-latch fault, tau on nine corners               9       35                315
 clean copy of the spec benches but noise              -       -                 about 4,700
 ====================================================  ======  ================  ==============
 
-Without the faults a CI run simulates about 5,650 decision cycles (about 6,400 with the twelve-cycle offset
+Without the faults a CI run simulates about 5,670 decision cycles (about 6,400 with the twelve-cycle offset
 search, and about 10,300 before the one-transient searches). A toy fault with fails = "spec:offset_mean" (one
 input device at half width in a scratch copy, ``signoff run --only faults`` of 2026-12-24) simulated the offset
 bench at all nine corners with 40 samples each, 360 runs, and before it a clean copy of every spec bench but
 noise at the nine corners (the folder faults/clean-spec, 405 runs). Whether a whole ``signoff run`` takes the
 clean figures from its own spec run instead was not tried. With both faults and that clean copy the count is
-about 14,300 cycles; with the clean figures reused it is about 9,600.
+about 14,300 cycles; with the clean figures reused it is about 9,580.
 
 One offset sample of twelve cycles took 3.4 to 3.7 s at tt_27 with four runs side by side on this machine
 (2026-12-24), of which about 0.3 s is reading the model cards, so a schematic decision cycle costs about 0.27 s

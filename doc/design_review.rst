@@ -325,9 +325,9 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
      - high
      - The ENI driver and the lead are sized for the extracted load; INP and INN join the nets that no switching
        net crosses, with at most 0.3 fF of coupling from any switching net.
-     - The regen bench's tail row and the kickback bench on the pre-layout netlist: with the cascode pair's 3.5
-       fF on ENI and the 1.5 fF allowance, tail settling is 23.1 % at ss_125 and the kick at most 5.68 mV
-       (ff_m40). Step 6 lifts ENI through a follower on EN and holds the bias while EN is low, and the
+     - The tail settling row (then of the regen bench, now of the settling bench) and the kickback bench on the
+       pre-layout netlist: with the cascode pair's 3.5 fF on ENI and the 1.5 fF allowance, tail settling is
+       23.1 % at ss_125 and the kick at most 5.68 mV (ff_m40). Step 6 lifts ENI through a follower on EN and holds the bias while EN is low, and the
        pre-layout kick reads 9.57 mV at ff_m40 and settled 0.954 or more at the nine corners (study run of
        2026-12-25). The wiring budget in the comparator guide gives ENI 1.5 fF and the switching nets 0.1 fF in
        all to each input; the wiring table of the layout (step 8) is judged against it. The drawn own cells

@@ -20,7 +20,7 @@ The user guide of the library, with the parameters, the benches, the paired capa
 
 ## Comparator
 
-The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and six cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. The idle benches (benches/idle_current.spice, idle_wake.spice and idle_startup.spice) give the supply current while EN is low, the first decision after a long idle and the first decisions after power-up, and run outside sign-off through `python3 -m pretrack.idle`. The own cells are drawn by a CMOS row generator (src/pretrack/cmos.py, plans in src/pretrack/own.py): an NMOS row inside a p-tap ring below a PMOS row in an n-well with an n-tap ring, gates meeting in a channel between the rings, neighbouring gates joined in poly, and the slave latch drawn mirror-symmetric about its own axis. Each is DRC and LVS clean and extracted in `signoff run signoff/comparator.toml`.
+The strobed comparator (xschem/comparator.sch, netlisted into cells/comparator.spice) is built from these primitives and six cells of its own. Its ports are VDD, VSS, INP, INN, EN, STROBE, OUTP and OUTN. Every size comes from src/pretrack/sizes.py, and `python3 -m pretrack.sizing` prints the hand figures of the design (gain, tau, lead, kick, offset and energy) at the nine corners of the specification, from ngspice operating points of the kit's models. The regeneration, settling, offset, memory, kickback, energy and common-mode benches (benches/regen.spice, settling.spice, offset.spice, memory.spice, kickback.spice, energy.spice and icmr.spice) run in `signoff run signoff/comparator.toml`, the offset rows with 40 mismatch samples at each corner. The noise bench (benches/noise.spice) runs there through `python3 -m pretrack.noise`, which sizes its noise sources from .noise at each corner before the transient. The idle benches (benches/idle_current.spice, idle_wake.spice and idle_startup.spice) give the supply current while EN is low, the first decision after a long idle and the first decisions after power-up, and run outside sign-off through `python3 -m pretrack.idle`. The own cells are drawn by a CMOS row generator (src/pretrack/cmos.py, plans in src/pretrack/own.py): an NMOS row inside a p-tap ring below a PMOS row in an n-well with an n-tap ring, gates meeting in a channel between the rings, neighbouring gates joined in poly, and the slave latch drawn mirror-symmetric about its own axis. Each is DRC and LVS clean and extracted in `signoff run signoff/comparator.toml`.
 
 | Own cell | Ports | Area (um2) |
 |---|---|---|
