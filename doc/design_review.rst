@@ -358,3 +358,26 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
      - The recount and the comparison of the old and new decks in the comparator guide (section Decision
        cycles of a CI run, from the runs of 2026-12-24), and the clean-clone CI runs on eight cores and on
        two (taskset) of the closing note of the CI budget issue.
+   * - 22
+     - A fast offset read does not land on the decision threshold: the latch pair's mismatch acts only while it
+       regenerates, so a linear read of MP - MN confirmed within 0.05 mV only 10 of 60 samples.
+     - high
+     - No linear read. The search keeps its decisions and folds its two end decisions into the halvings (12
+       cycles to 10); any other shortcut is measured on 40 samples at tt_27, ss_125 and ff_m40 first.
+     - The ten-cycle search (xschem/benchwriter.py, tests/test_offset_bench.py with planted offsets of both
+       signs and spans that do not flip) and its comparison with the twelve-cycle search on the schematic in
+       the comparator guide: 119 of 120 samples equal, the two others 0.05 mV apart.
+   * - 25
+     - A residue bench of its own cannot refer the residue to the input without sampled points for its gain,
+       and the residue sits at the vntol floor.
+     - medium
+     - A settling bench with two linear-input cycles (plus and minus 1 mV) for its own gain; the residue is
+       judged against its bound with a stated resolution of vntol over the gain.
+     - tests/test_settling_bench.py: the gain against the former combined bench at tt_27 (+0.14 %), tail
+       settling equal, the residue within vntol over the gain, and a run without the linear-input cycles fails.
+   * - 26
+     - Confirming decisions 0.05 mV either side of an estimate make a 0.1 mV bracket.
+     - low
+     - A confirming pair is 0.05 mV wide in all and the sample reports its midpoint.
+     - The search's last bracket is one 0.05 mV step, read at its midpoint (tests/test_offset_bench.py,
+       planted offsets read within 0.025 mV).
