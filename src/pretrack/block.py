@@ -1,15 +1,12 @@
 """Comparator block"""
 
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from .cmos import CmosCell
 from .kit import Kit
+from . import magic
 from .magic import Layout, MagicError, Rect, um
 from .own import OWN
 from .primitives import make
@@ -440,33 +437,22 @@ def tcl(placed, wiring, labels, gds):
     return "\n".join(lines) + "\n"
 
 
+@dataclass
+class BlockLayout:
+    """The block as magic.run draws a cell: its name and its Tcl."""
+
+    cell: str
+    text: callable
+
+    def tcl(self, gds):
+        return self.text(gds)
+
+
 def run(kit=None, build_folder="build"):
     """Draw the comparator in Magic, leaving build/mag/comparator/ and build/gds/comparator.gds."""
     kit = kit or Kit()
     placed, wiring, labels = build(kit)
-    magic = shutil.which("magic")
-    if magic is None:
-        raise MagicError("magic is not on PATH")
-    root = Path(build_folder).resolve()
-    folder = root / "mag" / NAME
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (root / "gds").mkdir(parents=True, exist_ok=True)
-    gds = root / "gds" / f"{NAME}.gds"
-    if gds.exists():
-        gds.unlink()
-    script = folder / f"{NAME}.tcl"
-    script.write_text(tcl(placed, wiring, labels, gds))
-    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name], cwd=folder,
-                            capture_output=True, text=True, timeout=900, env={**os.environ, "HOME": str(folder)})
-    (folder / "magic.out").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.startswith("Error") or "invalid command" in line]
-    if result.returncode != 0 or errors or not gds.is_file() or gds.stat().st_size == 0:
-        detail = "; ".join(errors[:5]) or f"exit {result.returncode}"
-        raise MagicError(f"magic failed on {NAME}: {detail} (log in {folder}/magic.out)")
-    return gds
+    return magic.run(BlockLayout(NAME, lambda gds: tcl(placed, wiring, labels, gds)), kit, build_folder)
 
 
 def main(argv=None):
