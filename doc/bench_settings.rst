@@ -1,8 +1,9 @@
 Bench time steps and solvers
 ============================
 
-Each comparator bench runs with the coarsest transient step limit and the cheapest solver whose figures stay
-within a stated tolerance of the finest setting tried. The settings below were measured on 2026-12-25 at commit
+Each comparator bench is to run with the coarsest transient step limit and the cheapest solver whose figures
+stay within a stated tolerance of the finest setting tried. The benches do not use the chosen settings yet; they
+still run at the steps and solver of their writers. The settings below were measured on 2026-12-25 at commit
 bc01103, with ngspice-45 on one thread and one core a run, at tt_27, ss_125 and ff_m40, on the schematic and on
 the extracted netlist that ``signoff sim`` builds today (Magic, C parasitics only). Each run was a copy of a
 ``signoff sim`` run folder with only its tran step and an ``option klu`` line changed.
