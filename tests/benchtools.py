@@ -77,19 +77,32 @@ def nfets(block):
     return found
 
 
-def devices(text, empty=False):
-    """Device lines as sorted (nodes, model, W, L), with W of a resistor taken from its model.
-
-    A netlist with no device fails unless empty is set, for a ring cell.
-    """
+def joined_lines(text):
+    """SPICE lines with their + continuations joined."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
+
+
+def stage(folder, case, cell):
+    """A case of tests/cases copied into an extracted folder under the cell's name."""
+    extracted = folder / "extracted"
+    extracted.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / case, extracted / f"{cell}.spice")
+    return extracted
+
+
+def devices(text, empty=False):
+    """Device lines as sorted (nodes, model, W, L), with W of a resistor taken from its model.
+
+    A netlist with no device fails unless empty is set, for a ring cell.
+    """
     found = []
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue

@@ -5,19 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import stage
 from pretrack import budget, prelayout
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "cells" / "comparator.spice"
-
-
-def stage(folder, case, cell):
-    """The case copied into an extracted folder under the cell's name."""
-    extracted = folder / "extracted"
-    extracted.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / case, extracted / f"{cell}.spice")
-    return extracted
 
 
 def judge(folder, cell):

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from benchtools import once
+from benchtools import joined_lines, once
 from drawtools import shapes
 from pretrack import magic
 from pretrack.cmos import CROSS_SECOND, CmosCell, RoutingError
@@ -44,14 +44,8 @@ def extracted_devices(text, ports=None):
 
     Nets other than ports read as *, because Magic names an unlabelled inner net by its place.
     """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     merged = Counter()
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words or words[0][0] not in "Xx":
             continue

@@ -6,19 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from benchtools import stage
 from pretrack import pairs
 from pretrack.build import main as build
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-def stage(folder, case, cell):
-    """The case copied into an extracted folder under the cell's name."""
-    extracted = folder / "extracted"
-    extracted.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / case, extracted / f"{cell}.spice")
-    return extracted
 
 
 def pending_file(folder, rows=""):
