@@ -9,8 +9,7 @@ II.A of that paper. A StrongARM slave latch and a NAND latch hold OUTP and OUTN 
 analog stages draw no current between decisions.
 
 Every device is a sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 or res_high_po unit. The
-schematic is xschem/comparator.sch, netlisted into cells/comparator.spice. Only the schematic exists so far.
-The layout is the next step.
+schematic is xschem/comparator.sch, netlisted into cells/comparator.spice.
 
 Ports
 -----
@@ -88,29 +87,68 @@ point of EN low (pre-layout netlist, ss_m40) and delayed the first decision.
 Timing
 ------
 
-A decision cycle runs as follows, with the times of ``TIMING`` in ``src/pretrack/sizes.py``.
+A decision cycle runs as follows, with the times of ``TIMING`` in ``src/pretrack/sizes.py``. The delays in the
+notes span the nine corners of the timing study below, on the schematic and on the extracted layout.
 
-============  ================================  =========================================================
-Event         Time                              Note
-============  ================================  =========================================================
-EN rises      strobe minus 9 ns                 the lead, for the common-source slew and the preamplifier
-STROBE rises  0                                 tail handed to the latch, CLKS follows 1.1 to 2.1 ns later
-EN falls      strobe plus 3.5 ns                the hold, after the slave has resolved
-STROBE falls  1 ns after EN                     STB rises over 2.5 to 4.9 ns (10 to 90 %)
-next EN       5 ns after STROBE falls           idle time for STB and the equalisers
-============  ================================  =========================================================
+============  =======================  =================================================================
+Event         Time                     Note
+============  =======================  =================================================================
+EN rises      strobe minus 9 ns        the lead, for the common-source slew and the preamplifier
+STROBE rises  0                        tail handed to the latch; CLKS follows 1.09 to 2.06 ns later on
+                                       the schematic and 2.09 to 3.99 ns later on the extracted layout
+EN falls      strobe plus 3.5 ns       the hold; on the extracted layout the slave latch resolves after
+                                       EN falls at tt_125, ss_27 and ss_125, and OUTP crosses after EN
+                                       falls at six corners, so read OUTP before the next EN rises, not
+                                       when EN falls
+STROBE falls  1 ns after EN            STB rises over 2.45 to 4.92 ns (10 to 90 %) on the schematic and
+                                       over 5.59 to 10.59 ns on the extracted layout
+next EN       5 ns after STROBE falls  idle time for STB and the equalisers; on the extracted layout STB
+                                       is still rising when the next EN rises, at 45.5 to 78.1 % of the
+                                       supply (86.2 to 98.9 % on the schematic)
+============  =======================  =================================================================
 
 One decision cycle therefore lasts 18.5 ns. At 10 MHz, STROBE stays high for half the period, and EN still falls
-3.5 ns after the strobe. The ranges above come from transients of the offset deck on cells/comparator.spice at
-ff_m40, tt_27 and ss_125 with a 1 mV input that flips the decision (2026-12-25, commit 21b529b), where CLKS
-crossed half the supply 1.10, 1.50 and 2.06 ns after the strobe and OUTP 1.29, 1.75 and 2.41 ns after it. At
-ss_125 that leaves 1.09 ns before EN falls. On the pre-layout netlist the same transients gave OUTP 2.62 ns
-after the strobe at tt_27 and 3.63 ns at ss_125, after EN falls (see Results on the pre-layout netlist).
+3.5 ns after the strobe.
 
-The slave clock cannot move earlier to win that time back. With the two delay inverters at L 1.5 um instead of
-2 um, CLKS came 1.02 ns after the strobe at tt_27 and the regeneration bench read tau as 9999 ps at five
-corners (``signoff run`` of 2026-12-25 on commit 24f8f30), because the slave latch then
-samples the master before it has resolved the bench's 10 uV inputs.
+The figures come from a timing study outside CI (2026-12-25): ``signoff sim`` of a scratch deck at the nine
+corners, on the extracted layout of commit 0f78ec4 and with ``--schematic`` on cells/comparator.spice. The deck
+runs the cycle above at 3.3 V. EN and STROBE come from 3.3 V CMOS inverters (pfet_g5v0d10v5 W 4 um and
+nfet_g5v0d10v5 W 2 um, L 0.5 um) driven with 0.1 ns edges, OUTP and OUTN each drive 20 fF, and each input comes
+through 500 ohm from 1.65 V +- 0.5 mV, so that INP - INN is +-1 mV and the decision flips in every cycle. It runs
+a warm-up cycle and four counted ones with reltol 1e-4 and a 10 ps step. Times run from the STROBE pin at half
+the supply: CLKS to half the supply, the slave latch to the first of SB and RB falling through half the supply,
+and OUTP to OUTP - OUTN crossing zero. Each figure is the latest of the four cycles, and STB at the next EN the
+least. EN fell 3.53 to 3.56 ns after the strobe at the pins.
+
+======  ===========  ===========  ===========  ==============  ===========
+Corner  CLKS (ns)    Slave (ns)   OUTP (ns)    STB 10 to 90 %  STB at next
+                                               (ns)            EN (%)
+======  ===========  ===========  ===========  ==============  ===========
+ff_m40  1.09, 2.09   1.19, 2.31   1.64, 2.96   2.45, 5.59      98.9, 78.1
+ff_27   1.32, 2.51   1.43, 2.78   1.94, 3.52   3.04, 6.95      96.8, 66.9
+ff_125  1.61, 3.07   1.75, 3.41   2.33, 4.28   3.79, 8.65      92.7, 58.0
+tt_m40  1.24, 2.38   1.34, 2.63   1.84, 3.36   2.69, 6.16      98.2, 71.9
+tt_27   1.49, 2.85   1.62, 3.16   2.18, 3.98   3.34, 7.68      95.1, 60.8
+tt_125  1.81, 3.48   1.97, 3.87   2.62, 4.84   4.15, 9.52      89.9, 52.4
+ss_m40  1.42, 2.74   1.54, 3.03   2.10, 3.84   2.98, 6.85      97.0, 64.7
+ss_27   1.71, 3.28   1.85, 3.63   2.49, 4.56   3.71, 8.56      92.7, 55.8
+ss_125  2.06, 3.99   2.25, 4.45   2.98, 5.54   4.92, 10.59     86.2, 45.5
+======  ===========  ===========  ===========  ==============  ===========
+
+Each cell holds the schematic's figure, then the extracted layout's. On the schematic, OUTP - OUTN held the new
+decision by more than half the supply when EN fell, at every corner and in every cycle. On the extracted layout
+it did so at ff_m40 in the four cycles and at tt_m40 in two (1.50 V into the new decision in the other two). At
+ff_27 the outputs were still crossing (OUTP - OUTN within 0.44 V of zero), and at the other six corners the read
+at EN falling saw the previous decision by more than half the supply. Every read at the next EN rise held the
+right decision, at every corner on both netlists. The extracted strobe buffer's nets carry the wiring of the
+wiring table below: SB1, D1, D2 and CLKS over their budgets, and STB, which rises through a weak PMOS, within
+its budget. On the pre-layout netlist, transients of the offset deck (2026-12-25) gave OUTP 2.62 ns after
+the strobe at tt_27 and 3.63 ns at ss_125, after EN falls (see Results on the pre-layout netlist).
+
+The slave clock cannot move earlier on the schematic to win time back. With the two delay inverters at L 1.5 um
+instead of 2 um, CLKS came 1.02 ns after the strobe at tt_27 and the regeneration bench read tau as 9999 ps at
+five corners (``signoff run`` of 2026-12-25 on commit 24f8f30), because the slave latch then samples the master
+before it has resolved the bench's 10 uV inputs.
 
 Sizing
 ------
@@ -468,9 +506,11 @@ deviation of each input from its source in four windows (EN rising, STROBE risin
 falling), and ``python3 -m pretrack.kickback`` prints kick_mv, the largest of them, with one figure per edge and
 the edge and input that set kick_mv in its log.
 
-The energy bench integrates the VDD current over the 100 ns period and prints energy_pj. Only VDD is counted.
-The EN and STROBE sources drive gates, and their energy belongs to whatever drives them (about 6 fJ each at
-tt_27).
+The energy bench integrates the VDD current over the 100 ns period and prints energy_pj, with OUTP and OUTN
+unloaded. Each fF on an output adds about 11 fJ to a flipping decision, the OUTP and OUTN sensitivity of the
+wiring budget below: a load C on each output costs about C VDD^2 in each flip, 0.218 pJ for 20 fF (see Results
+after extraction). Only VDD is counted. The charge that the EN and STROBE drivers supply to the pins in each
+cycle is not counted.
 
 The counted decision flips the outputs. INP sits 0.5 mV below INN for the warm-up decision and 0.5 mV above it
 for the counted one, at a common mode of 1.65 V, and the step comes 20 ns before the counted EN rise, while EN
@@ -1229,8 +1269,22 @@ its figures, for the next step to close.
   and CLKS carry 6.8, 4.5, 3.9 and 19.5 fF of wiring against 2, 2, 2 and 10 fF.
 - ENI carries 15.1 fF against 1.5 fF, and tail settling reads 25.1 % at ss_125; the lead and the residue
   follow.
-- Energy is over 5 pJ at five corners, up to 5.57 pJ at ff_125, from the switching nets over their budgets.
+- Energy is over 5 pJ at five corners, up to 5.57 pJ at ff_125, from the switching nets over their budgets,
+  with OUTP and OUTN unloaded. With 20 fF on each output it is over at tt_m40 and ss_125 as well (table below).
 - The noise bench cannot size its sources on the flat extracted netlist (see signoff/pending).
+
+The energy with a load on the outputs comes from ``signoff sim signoff/comparator.toml energy`` at the nine
+corners and the same run of a scratch copy of the energy bench with 20 fF from OUTP and from OUTN to VSS (study
+run outside CI, 2026-12-25, extracted layout of commit 0f78ec4). The difference is 0.7 to 3.1 % above C VDD^2,
+0.218 pJ.
+
+==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======
+Energy (pJ)                 tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit
+==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======
+OUTP and OUTN unloaded      5.039   4.949   5.141   4.641   4.725   4.823   5.367   5.465   5.575   max 5
+20 fF on each output        5.264   5.168   5.364   4.864   4.948   5.046   5.590   5.686   5.797   max 5
+difference                  0.225   0.219   0.223   0.223   0.222   0.223   0.222   0.222   0.222
+==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======
 
 The nominal offset of the extracted layout, from the fine offset study bench, which reads each decision 3.9
 ns after EN falls (``signoff sim signoff/study/prelayout.toml offset_fine --corner tt_27,ss_125,ff_m40

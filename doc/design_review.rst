@@ -381,3 +381,9 @@ netlist below are from the study run of 2026-12-24 in the comparator guide (sect
      - A confirming pair is 0.05 mV wide in all and the sample reports its midpoint.
      - The search's last bracket is one 0.05 mV step, read at its midpoint (tests/test_offset_bench.py,
        planted offsets read within 0.025 mV).
+   * - 27
+     - Guide timing was the schematic's and energy assumed unloaded outputs; extracted, OUTP read at EN falling
+       misses the new decision at seven corners.
+     - medium
+     - Read OUTP before next EN; energy names its load.
+     - Guide sections Timing and Results after extraction.
