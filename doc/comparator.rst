@@ -1276,7 +1276,8 @@ its figures, for the next step to close.
 The energy with a load on the outputs comes from ``signoff sim signoff/comparator.toml energy`` at the nine
 corners and the same run of a scratch copy of the energy bench with 20 fF from OUTP and from OUTN to VSS (study
 run outside CI, 2026-12-25, extracted layout of commit 0f78ec4). The difference is 0.7 to 3.1 % above C VDD^2,
-0.218 pJ.
+0.218 pJ. The unloaded row is this run's; it reads 5.465 pJ at ff_27, where the table above, from the run of
+commit 1992367, gives 5.47 pJ.
 
 ==========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======
 Energy (pJ)                 tt_27   tt_m40  tt_125  ss_m40  ss_27   ss_125  ff_m40  ff_27   ff_125  Limit
